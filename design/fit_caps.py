@@ -27,7 +27,7 @@ from nf import benches, fit, measure, ngspice, sweep  # noqa: E402
 
 CELLS = ["nf_bq1", "nf_bq2", "nf_bq3"]
 RQ = [(0.381, 0.684), (0.738, 1.810), (0.972, 6.51)]
-LEAVES = ["nf_bias", "nf_mirror", "nf_bq1", "nf_bq2", "nf_bq3", "nf_buf"]
+LEAVES = ["nf_bias", "nf_mirror", "nf_bank", "nf_bq1", "nf_bq2", "nf_bq3", "nf_buf"]
 WORK = os.path.join(ROOT, "build", "fit_caps")
 
 
