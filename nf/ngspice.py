@@ -15,6 +15,9 @@ ERROR_FORMS = [
     re.compile(r"unable to open", re.IGNORECASE),
     re.compile(r"undefined parameter", re.IGNORECASE),
     re.compile(r"^\s*\.?meas(ure)?\b.*\bfailed!", re.IGNORECASE),   # a measure that found nothing
+    # an operating point reached only by ngspice's transient fallback: a node may float or be
+    # unsettled there, so no figure is taken from it (review DR-17)
+    re.compile(r"transient op (started|finished)", re.IGNORECASE),
 ]
 SHOWN_LINES = 5
 

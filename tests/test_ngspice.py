@@ -71,10 +71,12 @@ def test_error_forms():
            "doAnalyses: TRAN:  Timestep too small; time = 1e-9", "run simulation(s) aborted",
            "Error on line 3: Unable to open file x.lib", "Undefined parameter [rr]",
            " .meas ac xx when v(out)=1e-6 failed!", " meas tran yy find v(a) at=1 failed!",
-           "Warning from checkvalid: vector nope is not available or has zero length."]
+           "Warning from checkvalid: vector nope is not available or has zero length.",
+           "Note: Transient op started", "Note: Transient op finished successfully"]
     good = ["Note: No compatibility mode selected!", "Circuit: * RC low-pass",
             "gain_1k             =  9.999605e-01", "Warning: Model issue on line 233 :",
-            "No. of Data Rows : 41"]
+            "No. of Data Rows : 41", "Note: Source stepping completed",
+            "Warning: Dynamic gmin stepping failed"]
     for line in bad:
         assert any(p.search(line) for p in ERROR_FORMS), line
     for line in good:
