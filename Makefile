@@ -4,7 +4,7 @@ PY     ?= python3
 B      ?= trim
 C      ?= tt
 
-.PHONY: test main bench signoff clean
+.PHONY: test main bench signoff crossings mismatch devices clean
 
 # the measurement code's tests (the README's test command)
 test:
@@ -23,6 +23,18 @@ bench:
 # the whole sign-off, as CI runs it
 signoff:
 	signoff run $(CONFIG)
+
+# outside CI: each block's shortest bench at the crossings the ranges allow (docs/crossings.md),
+# and fc and ripple over 10 fixed-seed mismatch samples at tt (docs/mismatch.md)
+crossings:
+	$(PY) design/outside_ci.py crossings
+
+mismatch:
+	$(PY) design/outside_ci.py mismatch
+
+# every MOS of the filter in fingers of at most 10 um (also a test)
+devices:
+	$(PY) -m nf.devices
 
 clean:
 	rm -rf build .pytest_cache

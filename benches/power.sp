@@ -3,18 +3,11 @@
 * power_mw is printed for each mode. The run is voided when IREF (across nf_bias's rppd, 6955 ohm
 * nominal) is below 5 uA at the end of either window.
 .include cells/newel_follower.spice
+.include benches/fixture.spice
+.param code=6
 vdd vdd 0 pwl(0 0 1u {vdd})
-vcm cm 0 0.8
-rp cm inp 100
-rn cm inn 100
+vsig sig 0 0
 vbw bw 0 pwl(0 0 20u 0 20.001u {vdd})
-vt0 t0 0 0
-vt1 t1 0 pwl(0 0 1u {vdd})
-vt2 t2 0 pwl(0 0 1u {vdd})
-vt3 t3 0 0
-xdut vdd 0 inp inn outp outn bw t0 t1 t2 t3 newel_follower
-cl1 outp 0 2p
-cl2 outn 0 2p
 .control
 tran 20n 40u 0 20n
 meas tran i10 avg i(vdd) from=15u to=20u

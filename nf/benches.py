@@ -29,10 +29,11 @@ from pathlib import Path
 
 import numpy as np
 
-from nf import fit, loop, measure, ngspice, noise, spectrum, sweep, trim
+from nf import fit, loop, measure, ngspice, noise, probes, spectrum, sweep, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "newel_follower.spice"
+FIXTURE = ROOT / "benches" / "fixture.spice"
 BIAS = ROOT / "cells" / "nf_bias.spice"
 FC_NOMINAL = {0: 10e6, 1: 20e6}          # BW20 = 0: 10 MHz mode
 CELL_F0 = (0.381, 0.738, 0.972)          # relative to fc
@@ -60,26 +61,21 @@ def environment():
     return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
 
 
-def fixture(netlist, bw20, code, top_text=None):
-    """The filter in its bench: source, load, mode and trim pins, at DC levels of the header's vdd."""
-    bits = [(code >> k) & 1 for k in range(4)]
-    top = f'.include "{TOP}"' if top_text is None else top_text
-    pins = "\n".join(f"vt{k} t{k} 0 {{{bits[k]}*vdd}}" for k in range(4))
+def fixture(netlist, bw20, code, sig="vsig sig 0 dc 0 ac 1", bw=None, vdd="vdd vdd 0 {vdd}"):
+    """The filter in the shared fixture (benches/fixture.spice): source, load, mode and trim pins.
+
+    sig: the line of the differential input source on node sig; bw: the line that drives node bw
+    (default: DC at bw20 times the header's vdd); vdd: the supply line.
+    """
+    bw = bw or f"vbw bw 0 {{{bw20}*vdd}}"
     return f"""
 .include "{netlist}"
-{top}
-vdd vdd 0 {{vdd}}
-vcm cm 0 0.8
-vd vd 0 dc 0 ac 1
-eip inp0 cm vd 0 0.5
-ein inn0 cm vd 0 -0.5
-rp inp0 inp 100
-rn inn0 inn 100
-vbw bw 0 {{{bw20}*vdd}}
-{pins}
-xdut vdd 0 inp inn outp outn bw t0 t1 t2 t3 newel_follower
-cl1 outp 0 2p
-cl2 outn 0 2p
+.include "{TOP}"
+.include "{FIXTURE}"
+.param code={code}
+{vdd}
+{sig}
+{bw}
 """
 
 
@@ -164,14 +160,50 @@ def say(name, value):
     print(f"{name} = {value:.6g}")
 
 
+CELL_Q = (0.684, 1.810, 6.51)
+
+
+def tracking(fits, ref_fits=None):
+    """The cells' tracking figures of one mode (architecture, "Tracking"; review DR-14).
+
+    fits: [(f0, Q)] of nf_bq1..nf_bq3 in situ. Returns {name: value}: f0 ratio errors of nf_bq2 and
+    nf_bq3 to nf_bq1 against the design's ratios (%), each cell's Q error (%), and with ref_fits
+    (the same cells at 1.2 V, same temperature) each cell's f0 supply shift (%).
+    """
+    out = {}
+    f0s = [f0 for f0, _ in fits]
+    for k in (2, 3):
+        want = CELL_F0[k - 1] / CELL_F0[0]
+        out[f"bq{k}_f0_ratio_err_pct"] = 100 * (f0s[k - 1] / f0s[0] / want - 1)
+    for k, (_, q) in enumerate(fits, start=1):
+        out[f"bq{k}_q_err_pct"] = 100 * (q / CELL_Q[k - 1] - 1)
+    if ref_fits is not None:
+        for k, ((f0, _), (f0r, _)) in enumerate(zip(fits, ref_fits), start=1):
+            out[f"bq{k}_f0_supply_pct"] = 100 * (f0 / f0r - 1)
+    return out
+
+
+def worst_signed(values):
+    """The value of largest magnitude, sign kept (the first of equal magnitudes)."""
+    values = list(values)
+    if not values:
+        raise BenchError("no value to pick a worst from")
+    return max(values, key=abs)
+
+
 def bench_trim():
     header_path, netlist, folder = environment()
     code, fc_search = searched_code(header_path, netlist, folder)
     head = ngspice.header(header_path)
+    vdd_now = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    temp_now = float(os.environ.get("SIGNOFF_TEMP", "nan"))
+    # the same temperature at 1.2 V, for the supply shift of each cell's f0
+    head12 = ngspice.header(header_path, vdd=SEARCH_VDD, temp=temp_now) if np.isfinite(temp_now) else None
     say("trim_code", code)
     say("fc_search_mhz", fc_search / 1e6)
     res = {bw: response(head, netlist, folder, bw, code, f"row{bw}") for bw in (0, 1)}
     say("iref_ua", res[0]["iref"] * 1e6)
+    track = {}
     for bw, m in ((0, "10"), (1, "20")):
         say(f"fc{m}_mhz", res[bw]["fc"] / 1e6)
         say(f"ripple{m}_db", res[bw]["ripple"])
@@ -179,15 +211,27 @@ def bench_trim():
         for k, (f0, q) in enumerate(res[bw]["fits"], start=1):
             say(f"bq{k}_f0_{m}_mhz", f0 / 1e6)
             say(f"bq{k}_q_{m}", q)
-        f0s = [f0 for f0, _ in res[bw]["fits"]]
-        for k in (2, 3):                    # f0 ratios to nf_bq1, against the design's (DR-10)
-            want = CELL_F0[k - 1] / CELL_F0[0]
-            say(f"bq{k}_f0_ratio_err_{m}_pct", 100 * (f0s[k - 1] / f0s[0] / want - 1))
+        ref = None
+        if head12 is not None and np.isfinite(vdd_now) and abs(vdd_now - SEARCH_VDD) > 1e-6:
+            ref = response(head12, netlist, folder, bw, code, f"ref12_{bw}")["fits"]
+        for name, value in tracking(res[bw]["fits"], ref).items():
+            say(name.replace("_pct", f"_{m}_pct"), value)
+            track.setdefault(name, []).append(value)
     say("fc_ratio", res[1]["fc"] / res[0]["fc"])
+    ripples = []
     for bw, m in ((0, "10"), (1, "20")):
         for c in (0, 15):
             r = response(head, netlist, folder, bw, c, f"code{c}_{bw}")
             say(f"fc{m}_code{c}_mhz", r["fc"] / 1e6)
+            say(f"ripple{m}_code{c}_db", r["ripple"])
+            ripples.append(r["ripple"])
+    # the project's tracking rows: the worst over both modes
+    say("ripple_codes_db", max(ripples))
+    say("f0_ratio_err_pct", worst_signed(track["bq2_f0_ratio_err_pct"] + track["bq3_f0_ratio_err_pct"]))
+    say("q12_err_pct", worst_signed(track["bq1_q_err_pct"] + track["bq2_q_err_pct"]))
+    say("q3_err_pct", worst_signed(track["bq3_q_err_pct"]))
+    if "bq1_f0_supply_pct" in track:
+        say("f0_supply_pct", worst_signed(sum((track[f"bq{k}_f0_supply_pct"] for k in (1, 2, 3)), [])))
 
 
 def bench_noise():
@@ -202,7 +246,7 @@ set wr_singlescale
 set wr_vecnames
 op
 print v(xdut.xbias.nr)
-noise v(outp,outn) vd dec 50 10k 10meg 1
+noise v(outp,outn) vsig dec 50 10k 10meg 1
 setplot noise1
 wrdata noise_in.txt inoise_spectrum
 setplot noise2
@@ -312,7 +356,7 @@ alter @{src}n[acmag] = 0""")
 {head}
 {fixture(probed, bw20, code)}
 .control
-alter @vd[acmag] = 0
+alter @vsig[acmag] = 0
 set wr_singlescale
 set wr_vecnames
 op
@@ -348,33 +392,24 @@ def bench_chansel():
     header_path, netlist, folder = environment()
     code, _ = searched_code(header_path, netlist, folder)
     head = ngspice.header(header_path)
-    amp = 0.05                      # 200 mVppd differential: 100 mV peak, 50 mV a leg
+    amp = 0.1                       # 200 mVppd differential: 100 mV peak (50 mV a leg)
     t_sw, t_end = 20e-6, 28e-6
     w1, w2 = (15e-6, 5e-6), (23e-6, 5e-6)           # (start, length): whole periods of both tones
     tones1, tones2 = (3e6, 20e6), (6e6, 40e6)
     tw = 2 * np.pi
-    src = (f"{amp}*(sin({tw:.12g}*{tones1[0]:g}*time)+sin({tw:.12g}*{tones1[1]:g}*time))*(time<{t_sw:g})"
-           f"+{amp}*(sin({tw:.12g}*{tones2[0]:g}*time)+sin({tw:.12g}*{tones2[1]:g}*time))*(time>={t_sw:g})")
-    bits = [(code >> k) & 1 for k in range(4)]
+
+    def pair(tones):
+        return "+".join(f"sin({tw:.12g}*{f:g}*time)" for f in tones)
+
+    src = f"{amp}*(({pair(tones1)})*(time<{t_sw:g})+({pair(tones2)})*(time>={t_sw:g}))"
+    # BW20 from a CMOS inverter (kit devices) whose input falls at t_sw with a 1 ns edge
+    bw_lines = "\n".join([
+        f"vbwin bwin 0 pwl(0 0 1u {{vdd}} {t_sw} {{vdd}} {t_sw + 1e-9} 0)",
+        "xinvn bw bwin 0 0 sg13_lv_nmos w=1u l=0.13u",
+        "xinvp bw bwin vdd vdd sg13_lv_pmos w=2u l=0.13u"])
     deck = f"""* newel_follower channel selection, code={code}
 {head}
-.include "{netlist}"
-.include "{TOP}"
-vdd vdd 0 pwl(0 0 1u {{vdd}})
-vcm cm 0 0.8
-bsig sig 0 v={src}
-eip inp0 cm sig 0 1
-ein inn0 cm sig 0 -1
-rp inp0 inp 100
-rn inn0 inn 100
-* BW20 from a CMOS inverter (kit devices) whose input falls at t_sw with a 1 ns edge
-vbwin bwin 0 pwl(0 0 1u {{vdd}} {t_sw} {{vdd}} {t_sw + 1e-9} 0)
-xinvn bw bwin 0 0 sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.7u pd=2.7u
-xinvp bw bwin vdd vdd sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.7u pd=4.7u
-{chr(10).join(f"vt{k} t{k} 0 pwl(0 0 1u {{{bits[k]}*vdd}})" for k in range(4))}
-xdut vdd 0 inp inn outp outn bw t0 t1 t2 t3 newel_follower
-cl1 outp 0 2p
-cl2 outn 0 2p
+{fixture(netlist, 0, code, sig=f"bsig sig 0 v={src}", bw=bw_lines, vdd="vdd vdd 0 pwl(0 0 1u {vdd})")}
 .options method=gear reltol=1e-4
 .control
 set wr_singlescale
@@ -403,7 +438,7 @@ wrdata chansel_out.txt vout v(xdut.xbias.nr) v(bw)
         ab = spectrum.tone_amplitude(t, vout, fb, start, periods_b)
         s = 20 * np.log10(aw / ab)
         say(f"sel{m}_db", s)
-        say(f"wanted{m}_gain_db", 20 * np.log10(aw / (2 * amp)))
+        say(f"wanted{m}_gain_db", 20 * np.log10(aw / amp))
         sel.append(s)
     say("trim_code", code)
     say("iref_ua", iref * 1e6)
@@ -412,18 +447,65 @@ wrdata chansel_out.txt vout v(xdut.xbias.nr) v(bw)
 
 # --- edge: full-scale tone at the band edge (the Q = 6.51 cell's D node swings Q f/f0 times O) ----
 
-EDGE_DEVICES = (   # (V_DS expression, V_dsat probe) of the devices that carry the band-edge swing
-    ("v(xdut.xbq3.c1p)-v(xdut.o3p)", "@n.xdut.xbq3.xm1p.nsg13_lv_nmos[vdss]"),
-    ("v(xdut.xbq3.dp)-v(xdut.xbq3.c1p)", "@n.xdut.xbq3.xm1cp.nsg13_lv_nmos[vdss]"),
-    ("v(xdut.xbq3.tp)-v(xdut.xbq3.dp)", "@n.xdut.xbq3.xmtcp.nsg13_lv_pmos[vdss]"),
-    ("v(vdd)-v(xdut.xbq3.tp)", "@n.xdut.xbq3.xmtp.nsg13_lv_pmos[vdss]"),
-    ("v(xdut.o3p)-v(xdut.xbq3.s2p)", "@n.xdut.xbq3.xm2p.nsg13_lv_nmos[vdss]"),
-    ("v(xdut.o3p)", "@n.xdut.xbq3.xmsp.nsg13_lv_nmos[vdss]"),
-    ("v(xdut.xbq1.dp)-v(xdut.o1p)", "@n.xdut.xbq1.xm1p.nsg13_lv_nmos[vdss]"),
-    ("v(xdut.o1p)-v(xdut.xbq1.s2p)", "@n.xdut.xbq1.xm2p.nsg13_lv_nmos[vdss]"),
-    ("v(xdut.o2p)-v(xdut.xbq2.dp)", "@n.xdut.xbq2.xm1p.nsg13_lv_pmos[vdss]"),
-    ("v(xdut.xbq2.s2p)-v(xdut.o2p)", "@n.xdut.xbq2.xm2p.nsg13_lv_pmos[vdss]"),
-)
+def tone_run(head, netlist, folder, bw20, code, ftone, t_start, periods, tag, step=1e-9):
+    """A 200 mVppd differential tone through the whole filter, with the headroom of its devices.
+
+    Runs the operating point (V_dsat and V_DS of every MOS of the signal cells, nf.probes), then a
+    transient to t_start + periods / ftone. Returns (t, v_out differential, least margin over
+    the window, the device that has it, the number of devices left out as switches). The run is
+    voided (BenchError) on a dead bias or a missing record.
+    """
+    found = probes.devices(Path(netlist).read_text(), TOP.read_text())
+    vds = [e for _, e, _, _ in found]
+    sat_lines, sat_files = probes.control_lines([p for _, _, p, _ in found], f"{tag}_vdsat")
+    op_lines, op_files = probes.control_lines(vds + [g for _, _, _, g in found], f"{tag}_op")
+    tr_lines, tr_files = probes.control_lines(vds, f"{tag}_vds")
+    t_end = t_start + periods / ftone
+    nl = "\n"
+    deck = f"""* newel_follower tone, BW20={bw20}, code={code}, {ftone / 1e6:.4f} MHz, 200 mVppd
+{head}
+{fixture(netlist, bw20, code, sig=f"vsig sig 0 sin(0 0.1 {ftone:.8g})")}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print v(xdut.xbias.nr)
+{nl.join(sat_lines)}
+{nl.join(op_lines)}
+tran {step:g} {t_end + 20 * step:.8g} 0 {step:g}
+wrdata {tag}_out.txt v(outp)-v(outn) v(xdut.xbias.nr)
+{nl.join(tr_lines)}
+.endc
+.end
+"""
+    log = ngspice.run(deck, folder, tag, timeout_s=3000)
+    check_bias(values(log))
+    _, d = sweep.read_table(os.path.join(folder, f"{tag}_out.txt"))
+    t = d[:, 0]
+    inside = t >= t_start
+    if not np.min(d[inside, 2]) / r_nominal() >= IREF_NOMINAL / 2:
+        raise BenchError(f"{tag}: bias dead in the window; run voided")
+    vdsat = np.concatenate([sweep.read_row(os.path.join(folder, f))[1] for f in sat_files])
+    at_op = np.concatenate([sweep.read_row(os.path.join(folder, f))[1] for f in op_files])
+    vds_op, vgs_op = at_op[:len(vds)], at_op[len(vds):]
+    vds_min = np.concatenate([np.min(sweep.read_table(os.path.join(folder, f))[1][inside, 1:], axis=0)
+                              for f in tr_files])
+    margin, k, left_out = probes.margins(vds_min, vds_op, vdsat, vgs_op)
+    return t, d[:, 1], margin, found[k][0], len(left_out)
+
+
+def bench_hd3():
+    """HD3 of 200 mVppd at 1 MHz, 10 MHz mode, the code searched and held; least V_DS margin."""
+    header_path, netlist, folder = environment()
+    code, _ = searched_code(header_path, netlist, folder)
+    head = ngspice.header(header_path)
+    f_tone, t_start, periods = 1e6, 15e-6, 5
+    t, vout, margin, where, n_sw = tone_run(head, netlist, folder, 0, code, f_tone, t_start, periods,
+                                            "hd3", step=2e-9)
+    say("trim_code", code)
+    say("hd3_dbc", spectrum.hd3_dbc(t, vout, f_tone, t_start, periods))
+    say("min_vds_margin_mv", 1000 * margin)
+    print(f"note: least margin on {where}; {n_sw} MOS left out as switches or idle gates (V_DS under 20 mV or V_GS under 0.1 V at the operating point)")
 
 
 def bench_edge():
@@ -439,55 +521,18 @@ def bench_edge():
         ftone = 0.95 * fc
         small = abs(np.interp(ftone, f, np.abs(h)))
         periods = int(round(2e-6 * ftone))
-        t_start = 15e-6
-        t_end = t_start + periods / ftone
-        vds = " ".join(e for e, _ in EDGE_DEVICES)
-        vdsat = " ".join(p for _, p in EDGE_DEVICES)
-        deck = f"""* newel_follower band-edge tone, BW20={bw}, code={code}, {ftone / 1e6:.4f} MHz
-{head}
-{fixture(netlist, bw, code)}
-vtone tone 0 sin(0 0.05 {ftone:.8g})
-etp inp0b cm tone 0 1
-etn inn0b cm tone 0 -1
-.control
-set wr_singlescale
-set wr_vecnames
-op
-print v(xdut.xbias.nr)
-wrdata edge{bw}_vdsat.txt {vdsat}
-tran 1n {t_end + 20e-9:.8g} 0 1n
-wrdata edge{bw}_tran.txt v(outp)-v(outn) v(xdut.xbias.nr) {vds}
-.endc
-.end
-"""
-        # the tone drives the legs through the same 100 ohm resistors as the ac source
-        deck = deck.replace("rp inp0 inp 100", "rp inp0b inp 100").replace("rn inn0 inn 100", "rn inn0b inn 100")
-        log = ngspice.run(deck, folder, f"edge{bw}", timeout_s=3000)
-        check_bias(values(log))
-        names, d = sweep.read_table(os.path.join(folder, f"edge{bw}_tran.txt"))
-        t = d[:, 0]
-        inside = t >= t_start
-        if not np.min(d[inside, 2]) / r_nominal() >= IREF_NOMINAL / 2:
-            raise BenchError("bias dead in the band-edge window; run voided")
-        amp = spectrum.tone_amplitude(t, d[:, 1], ftone, t_start, periods)
-        big = amp / 0.1                     # input: 100 mV peak differential
-        say(f"edge_gain_err{m}_db", 20 * np.log10(big / small))
-        _, vals = _row(os.path.join(folder, f"edge{bw}_vdsat.txt"))
-        margins = np.min(d[inside, 3:], axis=0) - np.abs(vals)
-        k = int(np.argmin(margins))
-        say(f"edge_vds_margin{m}_mv", 1000 * margins[k])
-        print(f"note: BW20={bw}: least margin on {EDGE_DEVICES[k][1]}")
-        worst_margin = margins[k] if worst_margin is None else min(worst_margin, margins[k])
+        t, vout, margin, where, n_sw = tone_run(head, netlist, folder, bw, code, ftone, 15e-6, periods,
+                                                f"edge{bw}")
+        amp = spectrum.tone_amplitude(t, vout, ftone, 15e-6, periods)
+        say(f"edge_gain_err{m}_db", 20 * np.log10(amp / 0.1 / small))    # input 100 mV peak
+        say(f"edge_vds_margin{m}_mv", 1000 * margin)
+        print(f"note: BW20={bw}: least margin on {where}; {n_sw} MOS left out as switches")
+        worst_margin = margin if worst_margin is None else min(worst_margin, margin)
     say("edge_vds_margin_mv", 1000 * worst_margin)
 
 
-def _row(path):
-    from nf.post import read_row
-    return read_row(path)
-
-
 BENCHES = {"trim": bench_trim, "noise": bench_noise, "loop": bench_loop, "chansel": bench_chansel,
-           "edge": bench_edge}
+           "edge": bench_edge, "hd3": bench_hd3}
 
 
 def main(argv):
@@ -496,7 +541,7 @@ def main(argv):
         return 2
     try:
         BENCHES[argv[0]]()
-    except (BenchError, ngspice.NgspiceError, ngspice.HeaderError, ValueError) as exc:
+    except (BenchError, ngspice.NgspiceError, ngspice.HeaderError, ValueError) as exc:   # ProbeError, SweepError too
         print(f"bench {argv[0]} failed: {exc}", file=sys.stderr)
         return 1
     return 0

@@ -97,3 +97,25 @@ def checked_pair(x, y, error, what="sweep"):
     if np.any(np.diff(x) <= 0):
         raise error(f"{what}: the first axis is not strictly rising")
     return x, y
+
+
+def read_row(path):
+    """(names, values) of a one-row wrdata file written after an operating point."""
+    if not os.path.isfile(path):
+        raise SweepError(f"{path}: missing")
+    with open(path, encoding="utf-8") as fh:
+        lines = [ln.split() for ln in fh.read().splitlines() if ln.strip()]
+    if len(lines) != 2:
+        raise SweepError(f"{path}: expected a names line and one row, got {len(lines)} lines")
+    try:
+        row = [float(x) for x in lines[1]]
+    except ValueError as exc:
+        raise SweepError(f"{path}: {exc}") from None
+    names = lines[0]
+    if len(row) != len(names) or len(row) < 2:
+        raise SweepError(f"{path}: {len(names)} names against {len(row)} values")
+    # with wr_singlescale the first column is the plot's scale, not a record
+    names, vals = names[1:], row[1:]
+    if not np.all(np.isfinite(vals)):
+        raise SweepError(f"{path}: a value is not finite")
+    return names, np.array(vals)

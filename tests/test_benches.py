@@ -1,9 +1,9 @@
 """The benches' own measurement helpers: log values, bias check, block shares, loop probes,
-Tian's return ratio, and the hd3 post script's operating-point reader."""
+Tian's return ratio, and the operating-point row reader."""
 import numpy as np
 import pytest
 
-from nf import benches, loop, post, sweep
+from nf import benches, loop, sweep
 
 NETLIST = """* two cells
 .subckt nf_bq1 VDD VSS INP INN OUTP OUTN
@@ -89,16 +89,16 @@ def test_return_ratio_known_answer():
 def test_post_reads_an_operating_point_row(tmp_path):
     p = tmp_path / "op.txt"
     p.write_text(" vdd  @a[vdss]  @b[vdss]\n 0.0  0.25  -0.1\n")
-    names, vals = post.read_row(str(p))
+    names, vals = sweep.read_row(str(p))
     assert names == ["@a[vdss]", "@b[vdss]"] and np.allclose(vals, [0.25, -0.1])
     p.write_text(" vdd  @a[vdss]  @b[vdss]\n 0.0  0.2x5  -0.1\n")           # garbled number
     with pytest.raises(sweep.SweepError):
-        post.read_row(str(p))
+        sweep.read_row(str(p))
     p.write_text(" vdd  @a[vdss]  @b[vdss]\n 0.0  0.25\n")                  # a value missing
     with pytest.raises(sweep.SweepError):
-        post.read_row(str(p))
+        sweep.read_row(str(p))
     with pytest.raises(sweep.SweepError):
-        post.read_row(str(tmp_path / "absent.txt"))
+        sweep.read_row(str(tmp_path / "absent.txt"))
 
 
 def test_benches_refuse_to_run_outside_signoff(monkeypatch):

@@ -1,0 +1,21 @@
+* newel-follower bench fixture, the one source, load and pin set of every whole-filter bench
+* (the plain decks include it; nf/benches.py includes it in the decks it writes).
+* The filter (cells/newel_follower.spice, included by the bench) is driven from a 200 ohm
+* differential source (100 ohm a leg) at the input common mode 0.80 V and loaded with 2 pF a side.
+* The bench itself supplies:
+*   node vdd   the supply source (DC {vdd}, or a ramp);
+*   node sig   the differential input signal in volts (sig = v(inp0) - v(inn0));
+*   node bw    the mode pin BW20 (0: 10 MHz, VDD: 20 MHz), DC or driven by a CMOS gate;
+*   .param code  the trim code TRIM<3:0>, binary, 0 the least capacitance.
+vcm cm 0 0.8
+eip inp0 cm sig 0 0.5
+ein inn0 cm sig 0 -0.5
+rp inp0 inp 100
+rn inn0 inn 100
+vt0 t0 0 {(code - 2*floor(code/2))*vdd}
+vt1 t1 0 {(floor(code/2) - 2*floor(code/4))*vdd}
+vt2 t2 0 {(floor(code/4) - 2*floor(code/8))*vdd}
+vt3 t3 0 {(floor(code/8) - 2*floor(code/16))*vdd}
+xdut vdd 0 inp inn outp outn bw t0 t1 t2 t3 newel_follower
+cl1 outp 0 2p
+cl2 outn 0 2p
