@@ -283,30 +283,40 @@ def block_shares(vals):
 # --- loop: Tian's return ratio at M2's gate of each biquad ------------------------------------
 
 # The line of M2 in each biquad and the net on its gate (the break point); the probe goes between.
+# The net on M2's gate in each biquad (the break point) and the net on its drain (the cell's
+# output O): the probe goes between that gate net and every MOS that has both, so a drawn cell
+# whose M2 is several devices is broken at each of them, and device names do not matter.
 M2_GATES = {"nf_bq1": ("G2P", "G2N"), "nf_bq2": ("DP", "DN"), "nf_bq3": ("G2P", "G2N")}
+M2_DRAINS = ("OUTP", "OUTN")
 
 
 def probed_netlist(text):
     """The leaf netlist with a probe pair (voltage source, current source) at each M2 gate.
 
-    In each biquad the gate net G of XM2P/XM2N is renamed GX on M2 alone; `vz G... ` joins GX (+)
-    to G (-), `iz` injects into GX. Both are zero unless altered. Raises BenchError if a cell or
-    its M2 line is not found.
+    In each biquad, on every MOS whose drain is the side's output and whose gate is the side's
+    M2 gate net G, the gate is renamed GX; `vz G... ` joins GX (+) to G (-), `iz` injects into
+    GX. Both are zero unless altered. Raises BenchError if a cell or its M2 is not found.
     """
-    out = text
+    out = re.sub(r"\n\+", " ", text)
     for cell, gates in M2_GATES.items():
         m = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b", out)
         if not m:
             raise BenchError(f"{cell} not found in the netlist")
-        body = m.group(0)
-        for side, gate in zip("PN", gates):
-            pat = rf"(?im)^(XM2{side}\s+\S+\s+){gate}(\s)"
-            if not re.search(pat, body):
-                raise BenchError(f"{cell}: no XM2{side} with gate {gate}")
-            body = re.sub(pat, rf"\g<1>{gate}X\g<2>", body, count=1)
-            probe = f"vz{side} {gate}X {gate} dc 0 ac 0\niz{side} 0 {gate}X dc 0 ac 0\n"
-            body = re.sub(r"(?im)^\.ends\b", probe + ".ends", body, count=1)
-        out = out[:m.start()] + body + out[m.end():]
+        lines = m.group(0).split("\n")
+        for side, gate, drain in zip("PN", gates, M2_DRAINS):
+            hits = 0
+            for n, line in enumerate(lines):
+                parts = line.split()
+                if (len(parts) > 5 and parts[0][:1] in "Xx" and re.fullmatch(r"sg13_lv_[np]mos", parts[5], re.I)
+                        and parts[1].upper() == drain and parts[2].upper() == gate.upper()):
+                    parts[2] = f"{gate}X"
+                    lines[n] = " ".join(parts)
+                    hits += 1
+            if not hits:
+                raise BenchError(f"{cell}: no MOS with drain {drain} and gate {gate}")
+            probe = f"vz{side} {gate}X {gate} dc 0 ac 0\niz{side} 0 {gate}X dc 0 ac 0"
+            lines.insert(len(lines) - 1, probe)
+        out = out[:m.start()] + "\n".join(lines) + out[m.end():]
     return out
 
 

@@ -66,6 +66,16 @@ def test_probed_netlist_breaks_each_m2_gate_once():
         benches.probed_netlist(NETLIST.replace("nf_bq3", "nf_bqx"))
 
 
+def test_probed_netlist_breaks_a_drawn_m2_of_several_devices():
+    drawn = NETLIST.replace("XM2P OUTP G2P S2P VSS sg13_lv_nmos w=1u l=1u\nXM2N OUTN G2N S2N VSS sg13_lv_nmos w=1u l=1u\n.ends nf_bq3",
+                            "X7 OUTP G2P S2P VSS sg13_lv_nmos w=1u l=1u\nX9 OUTP G2P S2P VSS sg13_lv_nmos w=1u l=1u\n"
+                            "X8 OUTN G2N S2N VSS sg13_lv_nmos w=1u l=1u\nX4 OUTN G2P VSS VSS sg13_lv_nmos w=1u l=1u\n.ends nf_bq3")
+    assert drawn != NETLIST
+    out = benches.probed_netlist(drawn)
+    assert "X7 OUTP G2PX S2P VSS" in out and "X9 OUTP G2PX S2P VSS" in out and "X8 OUTN G2NX S2N VSS" in out
+    assert "X4 OUTN G2P VSS VSS" in out              # gate G2P but drain on the other side: kept
+
+
 def test_return_ratio_known_answer():
     # a driver of gain A and output impedance Zo into a load of admittance Y: T = A / (1 + Zo Y)
     a = np.array([10 + 2j, 3.0, -0.5 + 1j])
