@@ -541,8 +541,81 @@ def bench_edge():
     say("edge_vds_margin_mv", 1000 * worst_margin)
 
 
+# --- bq3: the Q = 6.51 cell alone (the drawn core's own row) --------------------------------
+
+BQ3_CM = 0.82       # V: nf_bq2's output level at tt, the input common mode nf_bq3 is designed for
+
+
+def bq3_deck(head, netlist, bw20, code, tag, sweep_card="dec 100 1meg 100meg"):
+    """nf_bq3 alone: fed by nf_bias and nf_mirror, driven at BQ3_CM, loaded by nf_buf and 2 pF a side.
+
+    The other mirror outputs are loaded by diodes as their blocks load them (a PMOS diode on IB1
+    and IBO, an NMOS diode on IB2). The input source is the bench's (nf_bq3's input is a gate).
+    """
+    bits = [(code >> k) & 1 for k in range(4)]
+    pins = "\n".join(f"vt{k} t{k} 0 {{{bits[k]}*vdd}}" for k in range(4))
+    return f"""* nf_bq3 alone, BW20={bw20}, code={code}
+{head}
+.include "{netlist}"
+vdd vdd 0 {{vdd}}
+vcm cm 0 {BQ3_CM}
+vsig sig 0 dc 0 ac 1
+eip inp cm sig 0 0.5
+ein inn cm sig 0 -0.5
+vbw bw 0 {{{bw20}*vdd}}
+{pins}
+xbias vdd 0 iref nf_bias
+xmirror vdd 0 iref ib1 ib2 ib3 ibo nf_mirror
+xl1 ib1 ib1 vdd vdd sg13_lv_pmos l=1u w=10u ng=1
+xlo ibo ibo vdd vdd sg13_lv_pmos l=1u w=10u ng=1
+xl2 ib2 ib2 0 0 sg13_lv_nmos l=1u w=5u ng=1
+xbq3 vdd 0 inp inn o3p o3n ib3 bw t0 t1 t2 t3 nf_bq3
+xbuf vdd 0 o3p o3n outp outn ibo2 nf_buf
+xlb ibo2 ibo2 vdd vdd sg13_lv_pmos l=1u w=10u ng=1
+ibuf ibo2 0 10u
+cl1 outp 0 2p
+cl2 outn 0 2p
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print v(xbias.nr)
+ac {sweep_card}
+let h3 = (v(o3p) - v(o3n)) / (v(inp) - v(inn))
+wrdata {tag}_h3.txt h3
+.endc
+.end
+"""
+
+
+def bench_bq3():
+    """nf_bq3 alone: the code whose 10 MHz f0 is nearest 0.972 x 10 MHz at 1.2 V / 27 C, held;
+    each mode's fitted f0 and Q, and the worse Q error against 6.51."""
+    header_path, netlist, folder = environment()
+    search = ngspice.header(header_path, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
+    want = CELL_F0[2] * FC_NOMINAL[0]
+
+    def fit_of(head, bw20, code, tag, card="dec 100 1meg 100meg"):
+        log = ngspice.run(bq3_deck(head, netlist, bw20, code, tag, card), folder, tag)
+        check_bias(values(log), key="v(xbias.nr)")
+        f, h = sweep.read_ac(os.path.join(folder, f"{tag}_h3.txt"))
+        sel = f < 3 * CELL_F0[2] * FC_NOMINAL[bw20]
+        return fit.fit_biquad(f[sel], h[sel])[:2]
+
+    code, _, _ = trim.search_code(lambda c: fit_of(search, 0, c, f"search{c}", "dec 40 1meg 40meg")[0], want)
+    head = ngspice.header(header_path)
+    say("trim_code", code)
+    errs = []
+    for bw, m in ((0, "10"), (1, "20")):
+        f0, q = fit_of(head, bw, code, f"bq3_{bw}")
+        say(f"bq3_f0_{m}_mhz", f0 / 1e6)
+        say(f"bq3_q_{m}", q)
+        errs.append(100 * (q / CELL_Q[2] - 1))
+    say("q_err_pct", worst_signed(errs))
+
+
 BENCHES = {"trim": bench_trim, "noise": bench_noise, "loop": bench_loop, "chansel": bench_chansel,
-           "edge": bench_edge, "hd3": bench_hd3}
+           "edge": bench_edge, "hd3": bench_hd3, "bq3": bench_bq3}
 
 
 def main(argv):
