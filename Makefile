@@ -26,3 +26,8 @@ signoff:
 
 clean:
 	rm -rf build .pytest_cache
+
+# the drawn nf_bq3: layout/nf_bq3.py writes build/gds/nf_bq3.gds (sizes from cells/nf_bq3.spice)
+.PHONY: layout
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/nf_bq3.py
