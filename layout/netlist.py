@@ -39,7 +39,7 @@ def read(paths):
             line = line.split(";")[0].strip()
             if not line or line[0] == "*":
                 continue
-            words = re.findall(r"\{[^}]*\}|\S+", re.sub(r"\s*=\s*", "=", line))
+            words = re.findall(r"(?:\{[^}]*\}|[^\s{])+", re.sub(r"\s*=\s*", "=", line))
             first = words[0].lower()
             if first == ".subckt":
                 inside = (words[1].lower(), [w for w in words[2:] if "=" not in w],

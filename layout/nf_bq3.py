@@ -53,19 +53,26 @@ PROBED = ("DP", "DN", "OUTP", "OUTN", "G2P", "G2N", "FP", "FN")  # labelled when
 # core rows, top to bottom: each a list of device stems (the schematic's name without the side
 # letter P/N for a pair); what the list does not name goes into rows by kind at the end
 CORE_ROWS = [
-    ["XMT", "XMPB"],          # top sources with their diode (PMOS)
-    ["XMF", "XMTC"],          # fold common gates (folded cut) or top cascodes (first cut)
-    ["XM1C"],
-    ["XM1"],                  # input followers
-    ["XM2"],                  # loop devices
-    ["XMS", "XMK", "XMKC"],   # sinks
+    # (stem of a P/N pair, the single devices set in the pair's middle), top to bottom; devices
+    # that no row names are drawn in rows above these
+    [("XMT", ["XMPC", "XMPB", "XMPR"])],   # top sources, interdigitated, with the IB diode and its copies
+    [("XM1", [])],                         # input followers (F, O)
+    [("XMF", ["XMPV"])],                   # fold common gates (F, D), with the diode that sets VPF
+    [("XMS", ["XMND", "XMNV"])],           # sinks at D, interdigitated with the NB diode and its copy
+    [("XM2", ["XM2R"])],                   # loop devices (G2, O), with the replica that sets VBL
+    [("XR2", []), ("XRA", []), ("XRB", [])],   # M2's degeneration and the divider D -> G2 -> VBL
+    [("XCA", []), ("XCB", [])],            # the divider's compensation
 ]
+# nets whose two sides' coupling, or whose capacitance, moves Q (architecture, rule 3): their
+# tracks and spines keep the two sides apart
+SENSITIVE = [("DP", "DN"), ("G2P", "G2N"), ("FP", "FN")]
+RES_SEG = 25.0   # a longer rppd is drawn as an odd number of straight segments in series
 
 # --- geometry (um) ---
 GRID = 0.005
-TRACK_W, TRACK_P = 0.3, 0.8        # Metal2 tracks in rows
+TRACK_W, TRACK_P = 0.4, 0.9        # Metal2 tracks in rows (as wide as a via pad: no notches)
 SUP_W = 0.8                        # supply tracks
-SPINE_W, SPINE_P = 0.3, 1.0        # Metal3 spines in the channel
+SPINE_W, SPINE_P = 0.4, 1.0        # Metal3 spines in the channel
 UNIT_GAP = 0.6                     # between units of a row
 ROW_GAP = 2.0                      # between rows
 FINGER_MAX = 10.0                  # W/ng <= 10 um (the kit's model range)
@@ -202,17 +209,28 @@ class Mos(Unit):
 
 
 class Res(Unit):
-    """An rppd (straight, b = 0): first node at the top pad, second at the bottom pad."""
+    """An rppd as an odd number k of straight segments (b = 0) in series, side by side, joined by
+    Metal1 at alternate ends: the first node at the first segment's top, the second at the last
+    segment's bottom. Series segments of one width are one resistor to LVS."""
 
     def __init__(self, w, l, nets, name):
-        self.w, self.l, self.name = w, l, name
+        self.k = max(1, math.ceil(l / RES_SEG))
+        self.k += self.k % 2 == 0
+        self.w, self.l, self.name = w, round(l / self.k / 0.005) * 0.005, name
         self.nets = {"d": nets[0], "s": nets[1]}
-        self.width, self.top_ext, self.bot_ext = w + 0.4, l + 0.43, 0.61
+        self.pitch = w + 1.0
+        self.width, self.top_ext, self.bot_ext = self.k * self.pitch - 0.6, self.l + 0.43, 0.61
 
     def draw(self, x, y):
-        place(pcell("rppd", w=um(self.w * 1e-6), l=um(self.l * 1e-6), b="0"), x + 0.2, y)
-        cx = x + 0.2 + self.w / 2
-        return {"d": (cx, y + self.l + 0.43, "up"), "s": (cx, y - 0.43, "down")}
+        w, l = self.w, self.l
+        for j in range(self.k):
+            place(pcell("rppd", w=um(w * 1e-6), l=um(l * 1e-6), b="0"), x + 0.2 + j * self.pitch, y)
+        for j in range(self.k - 1):
+            yl = y - 0.43 if j % 2 == 0 else y + l + 0.13
+            box("Metal1", x + 0.22 + j * self.pitch, yl, x + 0.18 + w + (j + 1) * self.pitch, yl + 0.3)
+        c0 = x + 0.2 + w / 2
+        c1 = c0 + (self.k - 1) * self.pitch
+        return {"d": (c0, y + l + 0.43, "up"), "s": (c1, y - 0.43, "down")}
 
 
 class Cap(Unit):
@@ -254,7 +272,7 @@ class Channel:
             x += 3.0
         for net in nets:
             if net not in self.x:
-                x += 2.0 if net == D_NETS[1] else 0
+                x += 2.0 if net in [m for pair in SENSITIVE for m in pair] else 0
                 self.x[net] = x
                 x += SPINE_P
         self.right = x + 1.0
@@ -285,10 +303,18 @@ class Channel:
 
 
 def spread(nets):
-    """Track order: the two sides' D nets as far apart as the row allows (their coupling damps
-    the differential Q as twice a capacitance to ground), P's first, N's last."""
-    p, n = D_NETS
-    return [x for x in nets if x == p] + [x for x in nets if x not in D_NETS] + [x for x in nets if x == n]
+    """Track order: the P sides of the sensitive nets first, the N sides last (a net's coupling to
+    its other side damps the differential Q as twice a capacitance to ground)."""
+    ps = [p for p, n in SENSITIVE]
+    ns = [n for p, n in SENSITIVE]
+    return [x for x in nets if x in ps] + [x for x in nets if x not in ps + ns] + [x for x in nets if x in ns]
+
+
+def first_n(nets):
+    """The first N-side sensitive net of a list that also holds a P-side one (a gap goes before it)."""
+    ps = {p for p, n in SENSITIVE}
+    ns = [x for x in nets if x in {n for p, n in SENSITIVE}]
+    return ns[0] if ns and ps & set(nets) else None
 
 
 class Row:
@@ -343,15 +369,17 @@ class Row:
         wide = lambda n: SUP_W if n in ("VDD", "VSS") else TRACK_W
         tap_top = ytop - 0.9
         yy, up_y = tap_top - 0.55, {}
+        gap_up = first_n(up)
         for n in reversed(up):
-            yy -= 1.6 if n == D_NETS[0] and D_NETS[1] in up else 0
+            yy -= 1.6 if gap_up and n == up[up.index(gap_up) - 1] else 0
             up_y[n] = yy - 0.5 - wide(n) / 2
             yy -= 0.5 + wide(n)
         base = yy - 1.0 - max(u.top_ext for u in self.units)
         yy = base - max(u.bot_ext for u in self.units) - 0.6
         down_y = {}
+        gap_down = first_n(down)
         for n in down:
-            yy -= 1.6 if n == D_NETS[1] and D_NETS[0] in down else 0
+            yy -= 1.6 if n == gap_down else 0
             down_y[n] = yy - 0.5 - wide(n) / 2
             yy -= 0.5 + wide(n)
         tap_bot = yy - 1.05
@@ -399,8 +427,8 @@ class Row:
 class Array:
     """Bank capacitors whose top plates are the two nets tops = (P net, N net)."""
 
-    def __init__(self, caps, tops, quarters=False):
-        self.tops, self.quarters = tops, quarters
+    def __init__(self, caps, tops, halves=False):
+        self.tops, self.halves = tops, halves
         self.caps = caps  # [(name, top, bottom, area um2)]
         lsb = min(a for *_, a in caps)
         self.unit = lsb / 2
@@ -415,22 +443,31 @@ class Array:
         """Returns (lowest point, right edge, drops {bottom net: [(x, y)]})."""
         per_side = {s: [p for p in self.parts if p["top"] == t] for s, t in zip(SIDES, self.tops)}
         units = max(sum(p["n"] for p in ps) for ps in per_side.values())
-        # columns: a multiple of 4, about as many as rows per side
-        m = max(1, round(math.sqrt(units / 2.0) / 2))
-        nc = 4 * m
+        # columns: a multiple of 4. Interleaved (P N N P P N N P ..., each side's columns mirror
+        # onto themselves), about as many columns as rows; or in halves (P columns left, N right,
+        # each half mirrors onto itself), each half about square, so that each side's top plates
+        # are one plate of the least perimeter (a plate's edge loads its net to the substrate)
+        if self.halves:
+            nc = 2 * max(2, 2 * round(math.sqrt(units * (self.side + 2.0) / (self.side + 4.0)) / 2))
+        else:
+            nc = 4 * max(1, round(math.sqrt(units / 2.0) / 2))
         rows = math.ceil(units / (nc // 2))
-        block = nc // 4 if self.quarters else 1
-        side_of = ["P" if (c // block) % 4 in (0, 3) else "N" for c in range(nc)]
+        if self.halves:
+            side_of = ["P" if c < nc // 2 else "N" for c in range(nc)]
+            mirror = lambda c: nc // 2 - 1 - c if c < nc // 2 else nc // 2 + nc - 1 - c
+        else:
+            side_of = ["P" if c % 4 in (0, 3) else "N" for c in range(nc)]
+            mirror = lambda c: nc - 1 - c
         grid = [[None] * rows for _ in range(nc)]
         for s in SIDES:
-            cols = [c for c in range(nc) if side_of[c] == s and c < nc - 1 - c]
+            cols = [c for c in range(nc) if side_of[c] == s and c < mirror(c)]
             slots = [(c, r) for c in cols for r in range(rows)]
             k = 0
             for p in sorted(per_side[s], key=lambda p: -p["n"]):
                 for _ in range(p["n"] // 2):
                     c, r = slots[k]
                     grid[c][r] = p
-                    grid[nc - 1 - c][rows - 1 - r] = p
+                    grid[mirror(c)][rows - 1 - r] = p
                     k += 1
         # the gap right of each column holds one Metal4 track per bottom net in that column
         nets_in = [[] for _ in range(nc)]
@@ -439,8 +476,8 @@ class Array:
                 if p and p["bottom"] not in nets_in[c]:
                     nets_in[c].append(p["bottom"])
         s, dh = self.side, 2.0
-        gaps = [max(3.4, 2.6 + 0.6 * len(nets_in[c]))
-                + (4.0 if self.quarters and c + 1 < nc and side_of[c] != side_of[c + 1] else 0)
+        gaps = [max(3.4, 3.6 + 0.6 * len(nets_in[c]))
+                + (4.0 if self.halves and c + 1 < nc and side_of[c] != side_of[c + 1] else 0)
                 for c in range(nc)]
         pitch_y = s + 2.0
         # column x (left MIM edge), with a dummy column (a MIM strip dh wide) at each side
@@ -466,7 +503,7 @@ class Array:
             xc = xs[c]
             cx = xc + s / 2
             # units
-            tracks = {net: xc + s + 1.6 + 0.6 * k for k, net in enumerate(nets_in[c])}
+            tracks = {net: xc + s + 1.8 + 0.6 * k for k, net in enumerate(nets_in[c])}
             low = {}
             for r in range(rows):
                 p = grid[c][r]
@@ -476,22 +513,38 @@ class Array:
                 ux = xc + (s - u) / 2
                 uy = ry[r] + (s - u) / 2
                 place(cm(u, u), ux, uy)
+                # the bottom plate reaches 1.2 um past the column's strip on both sides: it
+                # shields the strip's long edges from the substrate
+                box("Metal5", xc - 1.2, uy - 0.6, xc + s + 1.2, uy + u + 0.6)
                 ty = ry[r] + s / 2
                 tx = tracks[p["bottom"]]
                 box("Metal5", ux + u, ty - 0.3, tx + 0.2, ty + 0.3)
                 via("Metal4", "Metal5", tx, ty)
                 low[p["bottom"]] = max(low.get(p["bottom"], ty), ty)
-            # end dummies: their Metal5 reaches out of the array, shorted to the strip by a TopVia1
+            # end dummies: shorted onto the column's top net by a TopVia1 just outside the MIM;
+            # their Metal5 stays small (it loads D or O to the substrate); an N column's strip
+            # reaches its Metal5 bus by a 1 um Metal5 jumper from that via
             place(cm(s, dh), xc, y_dum_top)
-            ext2 = y_busN + 1.0 if side_of[c] == "N" else y_top_mim + 3.0
-            box("Metal5", xc - 0.6, y_dum_top - 0.6, xc + s + 0.6, ext2)
+            box("Metal5", xc - 0.6, y_dum_top - 0.6, xc + s + 0.6, y_top_mim + 0.6)
+            box("Metal5", cx - 0.4, y_top_mim, cx + 0.4, y_top_mim + 1.9)
             via("Metal5", "TopMetal1", cx, y_top_mim + 1.5)
+            if side_of[c] == "N" and not self.halves:
+                box("Metal5", cx - 0.5, y_top_mim + 1.5, cx + 0.5, y_busN + 1.0)
             place(cm(s, dh), xc, y_dum_bot)
-            box("Metal5", xc - 0.6, y_dum_bot + dh + 0.6, xc + s + 0.6, y_dum_bot - 3.0)
-            via("Metal5", "TopMetal1", cx, y_dum_bot - 1.9)
-            # the column's top plate strip
+            box("Metal5", xc - 0.6, y_dum_bot + dh + 0.6, xc + s + 0.6, y_dum_bot - 0.6)
+            box("Metal5", cx - 0.4, y_dum_bot, cx + 0.4, y_dum_bot - 1.9)
+            via("Metal5", "TopMetal1", cx, y_dum_bot - 1.5)
+            # the column's top plate strip (in halves, one plate covers each half)
             ytop_strip = y_busP + 1.0 if side_of[c] == "P" else y_top_mim + 2.4
-            box("TopMetal1", xc - 0.04, y_dum_bot - 2.9, xc + s + 0.04, ytop_strip)
+            if self.halves:
+                ytop_strip = y_busP + 1.0 if side_of[c] == "P" else y_busN + 1.0
+                last = c + 1 == nc or side_of[c + 1] != side_of[c]
+                first = c == 0 or side_of[c - 1] != side_of[c]
+                x_l = xc - 0.04 if first else xs[c - 1] + s
+                x_r = xc + s + 0.04 if last else xc + s
+                box("TopMetal1", x_l, y_dum_bot - 2.4, x_r, ytop_strip)
+            else:
+                box("TopMetal1", xc - 0.04, y_dum_bot - 2.4, xc + s + 0.04, ytop_strip)
             # bottom-plate tracks, down out of the array
             for net, tx in tracks.items():
                 box("Metal4", tx - 0.15, bottom, tx + 0.15, low[net] + 0.2)
@@ -505,9 +558,16 @@ class Array:
             via("Metal5", "TopMetal1", xd + dh / 2, y_dum_bot - 1.9)
         # buses: P on TopMetal1, N on Metal5 above it; each down to its spine
         pnet, nnet = self.tops
-        box("TopMetal1", channel.right + 0.5, y_busP - 1.0, dummy_r, y_busP + 1.0)
-        box("Metal5", channel.x[nnet] - 0.5, y_busN - 1.0, dummy_r, y_busN + 1.0)
+        p_right = max(xs[c] + s for c in range(nc) if side_of[c] == "P")
+        box("TopMetal1", channel.right + 0.5, y_busP - 1.0, p_right, y_busP + 1.0)
         xp = channel.right + 1.5
+        if self.halves:     # the N plate's own TopMetal1 bus, above the P bus, to the channel
+            n_right = max(xs[c] + s for c in range(nc) if side_of[c] == "N")
+            box("TopMetal1", channel.right + 0.5, y_busN - 1.0, n_right, y_busN + 1.0)
+            via("Metal5", "TopMetal1", xp, y_busN)
+            box("Metal5", channel.x[nnet] - 0.4, y_busN - 0.4, xp, y_busN + 0.4)
+        else:
+            box("Metal5", channel.x[nnet] - 0.5, y_busN - 1.0, dummy_r, y_busN + 1.0)
         via("Metal5", "TopMetal1", xp, y_busP)
         box("Metal5", channel.x[pnet] - 0.4, y_busP - 0.4, xp, y_busP + 0.4)
         channel.join(pnet, y_busP, "Metal5")
@@ -537,8 +597,9 @@ def mos_units(dev, per_unit):
     return out
 
 
-def pair_units(a, b):
-    """ABBA along the row, a dummy at each end: the pair's common centroid is the row's middle."""
+def pair_units(a, b, mid=()):
+    """ABBA along the row, the units of mid (single devices of the same kind) in the middle, a
+    dummy at each end: the pair's common centroid is the row's middle."""
     wf, l, ng = split(a, a["kind"])
     per = 2 if (ng % 4 == 0) else 1
     n = ng // per
@@ -548,7 +609,8 @@ def pair_units(a, b):
         seq += [first, second]
     sup = ["VSS"] * 3 if a["kind"] == "nmos" else ["VDD"] * 3
     dummy = lambda: Mos(a["kind"], wf, l, 1, sup, "dummy", dummy=True)
-    return [dummy()] + [Mos(d["kind"], wf, l, per, d["nets"], d["name"]) for d in seq] + [dummy()]
+    units = [Mos(d["kind"], wf, l, per, d["nets"], d["name"]) for d in seq]
+    return [dummy()] + units[:n] + list(mid) + units[n:] + [dummy()]
 
 
 def main():
@@ -586,36 +648,45 @@ def main():
     # rows of the core, by role
     rows = []
     used = set()
-    for stems in CORE_ROWS:
+
+    def units_of(d):
+        if d["kind"] == "rppd":
+            return [Res(d["w"] * 1e6, d["l"] * 1e6, d["nets"], d["name"])]
+        if d["kind"] == "cmim":
+            return [Cap(d["w"] * 1e6, d["l"] * 1e6, d["nets"], d["name"])]
+        return mos_units(d, 10)
+
+    for groups in CORE_ROWS:
         units, kind = [], None
-        for stem in stems:
+        for stem, centre in groups:
             a, b = byname.get(stem + "P"), byname.get(stem + "N")
-            if a and b and a["name"] not in used:
-                units += pair_units(a, b)
-                used |= {a["name"], b["name"]}
-                kind = a["kind"]
-            elif stem in byname and stem not in used:
-                units += mos_units(byname[stem], 10)
-                used.add(stem)
-                kind = byname[stem]["kind"]
+            mid = [u for c in centre if c in byname and c not in used for u in units_of(byname[c])]
+            used |= set(centre) & set(byname)
+            if a and b and a["name"] not in used and a["kind"] in ("nmos", "pmos"):
+                units += pair_units(a, b, mid)
+            elif a and b and a["name"] not in used:
+                units += units_of(a) + mid + units_of(b)
+            else:
+                units += mid
+                continue
+            used |= {a["name"], b["name"]}
+            kind = a["kind"]
         if units:
-            rows.append(Row("p" if kind == "pmos" else "n", units))
+            kind = kind or byname[[c for g in groups for c in g[1] if c in byname][0]]["kind"]
+            rows.append(Row({"pmos": "p", "nmos": "n", "rppd": "r", "cmim": "c"}[kind], units))
+    # what no row names: above the named rows
     rest = [d for d in core if d["name"] not in used]
-    for kind, rk in (("pmos", "p"), ("nmos", "n")):
-        units = [u for d in rest if d["kind"] == kind for u in mos_units(d, 10)]
+    top_rows = []
+    for kind, rk in (("pmos", "p"), ("nmos", "n"), ("rppd", "r"), ("cmim", "c")):
+        units = [u for d in rest if d["kind"] == kind for u in units_of(d)]
         if units:
-            rows.append(Row(rk, units))
-    res = [Res(d["w"] * 1e6, d["l"] * 1e6, d["nets"], d["name"]) for d in rest if d["kind"] == "rppd"]
-    if res:
-        rows.append(Row("r", res))
-    ccap = [Cap(d["w"] * 1e6, d["l"] * 1e6, d["nets"], d["name"]) for d in rest if d["kind"] == "cmim"]
-    if ccap:
-        rows.append(Row("c", ccap))
+            top_rows.append(Row(rk, units))
+    rows = top_rows + rows
     dec_rows = [Row("n", [u for d in decoder if d["kind"] == "nmos" for u in mos_units(d, 10)]),
                 Row("p", [u for d in decoder if d["kind"] == "pmos" for u in mos_units(d, 10)])]
 
     cd = Array([(c["name"], c["nets"][0], c["nets"][1], c["w"] * c["l"] * 1e12) for c in bank
-                if c["nets"][0] in D_NETS], D_NETS, quarters=True)
+                if c["nets"][0] in D_NETS], D_NETS, halves=True)
     co = Array([(c["name"], c["nets"][0], c["nets"][1], c["w"] * c["l"] * 1e12) for c in bank
                 if c["nets"][0] in O_NETS], O_NETS)
     sw_cd = [s for s in switches if any(s["nets"][0] == c["nets"][1] for c in bank if c["nets"][0] in D_NETS)]
@@ -638,7 +709,7 @@ def main():
         for n in r.both():
             seen.setdefault(n, set()).update({300, 301})
     glob = [n for n in ports if n not in ("VDD", "VSS")] + sorted(n for n, ks in seen.items() if len(ks) > 1 and n not in ports)
-    glob = [n for n in glob if n not in D_NETS] + [n for n in D_NETS if n in glob]
+    glob = spread(glob)
     channel = Channel(glob, ["VSS", "VDD"])
     channel.global_net = lambda n: n in channel.x
     labels = set(ports) | set(PROBED)
