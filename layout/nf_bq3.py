@@ -60,8 +60,10 @@ CORE_ROWS = [
     [("XMF", ["XMPV"])],                   # fold common gates (F, D), with the diode that sets VPF
     [("XMS", ["XMND", "XMNV"])],           # sinks at D, interdigitated with the NB diode and its copy
     [("XM2", ["XM2R"])],                   # loop devices (G2, O), with the replica that sets VBL
-    [("XR2", []), ("XRA", []), ("XRB", [])],   # M2's degeneration and the divider D -> G2 -> VBL
-    [("XCA", []), ("XCB", [])],            # the divider's compensation
+    # M2's degeneration; a side's divider D -> G2 -> VBL as one chain (RA, CA, CB, RB; * = turned
+    # so that G2 comes out below), its G2 joint short
+    [("XR2", []), (("XRA", "XCA", "XCB*", "XRB*"), "P")],
+    [(("XRA", "XCA", "XCB*", "XRB*"), "N")],   # the N side's chain in its own row, its joint under P's
 ]
 # nets whose two sides' coupling, or whose capacitance, moves Q (architecture, rule 3): their
 # tracks and spines keep the two sides apart
@@ -96,11 +98,20 @@ def g(v):
     return int(round(v / GRID)) * int(round(GRID * 1000))
 
 
+DRY = [False]      # a dry pass places nothing: it only finds where the rows' stubs fall
+STUBS = {}         # net: the x of its stubs in the rows (from the dry pass)
+STACKS = []        # x of the via stacks through Metal3 in the rows (a local spine keeps clear)
+
+
 def box(layer, x1, y1, x2, y2):
+    if DRY[0]:
+        return
     top.shapes(LI[layer]).insert(db.Box(g(min(x1, x2)), g(min(y1, y2)), g(max(x1, x2)), g(max(y1, y2))))
 
 
 def label(layer, text, x, y):
+    if DRY[0]:
+        return
     lay = ly.layer(LAYERS[layer][0], 25)
     top.shapes(lay).insert(db.Text(text, db.Trans(g(x), g(y))))
 
@@ -132,6 +143,8 @@ def pcell(name, **params):
 
 
 def place(cell, x, y):
+    if DRY[0]:
+        return
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans(g(x), g(y))))
 
 
@@ -213,11 +226,12 @@ class Res(Unit):
     Metal1 at alternate ends: the first node at the first segment's top, the second at the last
     segment's bottom. Series segments of one width are one resistor to LVS."""
 
-    def __init__(self, w, l, nets, name):
+    def __init__(self, w, l, nets, name, mirror=False):
+        self.mirror = mirror
         self.k = max(1, math.ceil(l / RES_SEG))
         self.k += self.k % 2 == 0
         self.w, self.l, self.name = w, round(l / self.k / 0.005) * 0.005, name
-        self.nets = {"d": nets[0], "s": nets[1]}
+        self.nets = {"d": nets[1], "s": nets[0]} if mirror else {"d": nets[0], "s": nets[1]}
         self.pitch = w + 1.0
         self.width, self.top_ext, self.bot_ext = self.k * self.pitch - 0.6, self.l + 0.43, 0.61
 
@@ -226,10 +240,12 @@ class Res(Unit):
         for j in range(self.k):
             place(pcell("rppd", w=um(w * 1e-6), l=um(l * 1e-6), b="0"), x + 0.2 + j * self.pitch, y)
         for j in range(self.k - 1):
-            yl = y - 0.43 if j % 2 == 0 else y + l + 0.13
+            yl = y - 0.43 if (j % 2 == 0) != self.mirror else y + l + 0.13
             box("Metal1", x + 0.22 + j * self.pitch, yl, x + 0.18 + w + (j + 1) * self.pitch, yl + 0.3)
         c0 = x + 0.2 + w / 2
         c1 = c0 + (self.k - 1) * self.pitch
+        if self.mirror:     # the second node at the first segment's bottom, the first at the last's top
+            return {"d": (c1, y + l + 0.43, "up"), "s": (c0, y - 0.43, "down")}
         return {"d": (c0, y + l + 0.43, "up"), "s": (c1, y - 0.43, "down")}
 
 
@@ -237,14 +253,16 @@ class Cap(Unit):
     """A core capacitor (not part of a bank): square units of at most 70 um side in a column on
     one Metal5 plate, one TopMetal1 strip; top plate (first node) out above, bottom below."""
 
-    def __init__(self, w, l, nets, name):
+    def __init__(self, w, l, nets, name, mirror=False):
         area = w * l
         self.n = max(1, math.ceil(area / 4900.0))
         self.side = round(math.sqrt(area / self.n), 2)
-        self.name, self.nets = name, {"d": nets[0], "s": nets[1]}
+        self.mirror = mirror    # mirrored: the top plate comes out below, the bottom plate above
+        self.name = name
+        self.nets = {"d": nets[1], "s": nets[0]} if mirror else {"d": nets[0], "s": nets[1]}
         self.width = self.side + 2.4
         self.top_ext = self.n * (self.side + 2.0) + 4.0
-        self.bot_ext = 3.0
+        self.bot_ext = 3.6
 
     def draw(self, x, y):
         s, cx = self.side, x + 1.2 + self.side / 2
@@ -253,6 +271,13 @@ class Cap(Unit):
         ytop = y + (self.n - 1) * (s + 2.0) + s
         box("Metal5", x + 0.6, y - 0.6, x + 1.8 + s, ytop + 0.6)        # one bottom plate
         box("TopMetal1", x + 1.16, y - 0.04, x + 1.24 + s, ytop + 0.04)  # one top plate
+        STACKS.append(cx)
+        if self.mirror:
+            box("TopMetal1", cx - 0.82, y, cx + 0.82, y - 3.2)
+            via("Metal1", "TopMetal1", cx, y - 2.6)                      # the top plate out, below
+            box("Metal5", x + 0.6, ytop + 0.6, x + 1.8 + s, ytop + 2.0)
+            via("Metal1", "Metal5", cx, ytop + 1.6)                      # the bottom plate out, above
+            return {"d": (cx, ytop + 1.6, "up"), "s": (cx, y - 2.6, "down")}
         box("TopMetal1", cx - 0.82, ytop, cx + 0.82, ytop + 3.2)
         via("Metal1", "TopMetal1", cx, ytop + 2.6)                       # the top plate out
         box("Metal5", x + 0.6, y - 0.6, x + 1.8 + s, y - 2.0)
@@ -278,6 +303,7 @@ class Channel:
         self.right = x + 1.0
         self.taps = {net: [] for net in self.x}
         self.supplies = supplies
+        self.local = {}
 
     def width(self, net):
         return 2.0 if net in self.supplies else SPINE_W
@@ -289,7 +315,7 @@ class Channel:
             via("Metal2", "Metal3", x, y)
         else:
             via("Metal3", layer, x, y)
-        self.taps[net].append(y)
+        self.taps.setdefault(net, []).append(y)
 
     def draw(self, labels):
         for net, x in self.x.items():
@@ -389,6 +415,7 @@ class Row:
         for u in self.units:
             for key, (sx, sy, way) in u.draw(x, base).items():
                 net = u.nets[key]
+                STUBS.setdefault(net, []).append(sx)
                 ty = up_y[net] if way == "up" else down_y[net]
                 box("Metal1", sx - 0.08, sy, sx + 0.08, ty)
                 via("Metal1", "Metal2", sx, ty)
@@ -408,11 +435,10 @@ class Row:
             ty = (up_y if way == "up" else down_y)[net]
             xs = xs + [dx for dx, _ in drops.get(net, [])] if (way == "up") == (net in up_y) else xs
             w = wide(net)
-            left = min(xs) - 0.2
             if net in channel.x:
-                left = channel.x[net] - 0.2
+                xs = xs + [channel.x[net]]
                 channel.join(net, ty, "Metal2")
-            box("Metal2", left, ty - w / 2, max(xs) + 0.2, ty + w / 2)
+            box("Metal2", min(xs) - 0.2, ty - w / 2, max(xs) + 0.2, ty + w / 2)
             if net in label_nets:
                 label("Metal2", net, max(xs), ty)
         for net, pts in drops.items():
@@ -476,7 +502,7 @@ class Array:
                 if p and p["bottom"] not in nets_in[c]:
                     nets_in[c].append(p["bottom"])
         s, dh = self.side, 2.0
-        gaps = [max(3.4, 3.6 + 0.6 * len(nets_in[c]))
+        gaps = [max(2.4, 1.8 + 0.6 * len(nets_in[c]))
                 + (4.0 if self.halves and c + 1 < nc and side_of[c] != side_of[c + 1] else 0)
                 for c in range(nc)]
         pitch_y = s + 2.0
@@ -503,7 +529,7 @@ class Array:
             xc = xs[c]
             cx = xc + s / 2
             # units
-            tracks = {net: xc + s + 1.8 + 0.6 * k for k, net in enumerate(nets_in[c])}
+            tracks = {net: xc + s + 0.9 + 0.6 * k for k, net in enumerate(nets_in[c])}
             low = {}
             for r in range(rows):
                 p = grid[c][r]
@@ -513,9 +539,6 @@ class Array:
                 ux = xc + (s - u) / 2
                 uy = ry[r] + (s - u) / 2
                 place(cm(u, u), ux, uy)
-                # the bottom plate reaches 1.2 um past the column's strip on both sides: it
-                # shields the strip's long edges from the substrate
-                box("Metal5", xc - 1.2, uy - 0.6, xc + s + 1.2, uy + u + 0.6)
                 ty = ry[r] + s / 2
                 tx = tracks[p["bottom"]]
                 box("Metal5", ux + u, ty - 0.3, tx + 0.2, ty + 0.3)
@@ -559,6 +582,17 @@ class Array:
         # buses: P on TopMetal1, N on Metal5 above it; each down to its spine
         pnet, nnet = self.tops
         p_right = max(xs[c] + s for c in range(nc) if side_of[c] == "P")
+        if pnet in channel.local:
+            # the plates' buses meet their local spines, which come straight down from the rows
+            n_right = max(xs[c] + s for c in range(nc) if side_of[c] == "N")
+            for net, yb, right_end in ((pnet, y_busP, p_right), (nnet, y_busN, n_right)):
+                xl = channel.x[net]
+                box("TopMetal1", min(xl - 0.9, xs[0]), yb - 1.0, right_end, yb + 1.0)
+                channel.join(net, yb, "TopMetal1")
+            self.grid, self.nc, self.rows = grid, nc, rows
+            print(f"array {self.tops}: {nc} columns x {rows} rows, unit side {s:.2f} um, "
+                  f"{sum(p['n'] for p in self.parts)} units")
+            return bottom, right, drops
         box("TopMetal1", channel.right + 0.5, y_busP - 1.0, p_right, y_busP + 1.0)
         xp = channel.right + 1.5
         if self.halves:     # the N plate's own TopMetal1 bus, above the P bus, to the channel
@@ -659,6 +693,19 @@ def main():
     for groups in CORE_ROWS:
         units, kind = [], None
         for stem, centre in groups:
+            if isinstance(stem, tuple):     # a chain of one side: its devices side by side, joints short
+                sides = [centre]
+                names = [x.rstrip("*") + side for side in sides for x in stem]
+                if all(n in byname and n not in used for n in names):
+                    for side in sides:
+                        for x in stem:
+                            d = byname[x.rstrip("*") + side]
+                            kind_of = Res if d["kind"] == "rppd" else Cap
+                            units.append(kind_of(d["w"] * 1e6, d["l"] * 1e6, d["nets"], d["name"],
+                                                 mirror=x.endswith("*")))
+                    used |= set(names)
+                    kind = "rppd"
+                continue
             a, b = byname.get(stem + "P"), byname.get(stem + "N")
             mid = [u for c in centre if c in byname and c not in used for u in units_of(byname[c])]
             used |= set(centre) & set(byname)
@@ -709,11 +756,31 @@ def main():
         for n in r.both():
             seen.setdefault(n, set()).update({300, 301})
     glob = [n for n in ports if n not in ("VDD", "VSS")] + sorted(n for n, ks in seen.items() if len(ks) > 1 and n not in ports)
-    glob = spread(glob)
+    local = [n for pair in SENSITIVE for n in pair if n in seen]
+    glob = spread([n for n in glob if n not in local])
     channel = Channel(glob, ["VSS", "VDD"])
-    channel.global_net = lambda n: n in channel.x
     labels = set(ports) | set(PROBED)
     x0 = channel.right + 3.0
+
+    # a dry pass through the rows finds where each sensitive net's stubs fall; its spine is then
+    # drawn there (a local spine) rather than in the channel, so that its tracks stay short
+    DRY[0] = True
+    y = 0.0
+    for r in dec_rows + rows:
+        if r.units:
+            y, _ = r.draw(x0, y, channel)
+            y -= ROW_GAP
+    DRY[0] = False
+    channel.taps = {net: [] for net in channel.x}
+    want = sorted((sorted(STUBS[n])[len(STUBS[n]) // 2], n) for n in local if n in STUBS)
+    placed = []
+    for x, n in want:
+        x = max([x] + [p + 1.2 for p in placed])
+        while any(abs(x - c) < 1.0 for c in STACKS):
+            x += 0.5
+        placed.append(x)
+        channel.local[n] = x
+    channel.x.update(channel.local)
 
     y = 0.0
     right = x0
