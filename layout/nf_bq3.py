@@ -32,6 +32,7 @@ are wired is written here, by role:
 The internal nets the benches probe are labelled with the schematic's names (D, O, M2's gate,
 F of each side, as they exist in the schematic); every port is labelled on its spine.
 """
+import hashlib
 import math
 import os
 import sys
@@ -572,13 +573,17 @@ class Array:
             for net, tx in tracks.items():
                 box("Metal4", tx - 0.15, bottom, tx + 0.15, low[net] + 0.2)
                 drops.setdefault(net, []).append((tx, bottom))
-        # dummy columns: one MIM strip each, plates shorted, floating
+        # dummy columns: one MIM strip each, plates shorted, on VSS by a Metal5 line under the
+        # array (a floating dummy leaves ngspice a node with no DC path)
+        y_ring = y_dum_bot - 3.2
         for xd in (dummy_l, dummy_r):
             h = y_top_mim - y_dum_bot
             place(cm(dh, h), xd, y_dum_bot)
-            box("Metal5", xd - 0.6, y_dum_bot - 3.0, xd + dh + 0.6, y_top_mim + 0.6)
+            box("Metal5", xd - 0.6, y_ring, xd + dh + 0.6, y_top_mim + 0.6)
             box("TopMetal1", xd - 0.04, y_dum_bot - 2.9, xd + dh + 0.04, y_top_mim + 0.04)
             via("Metal5", "TopMetal1", xd + dh / 2, y_dum_bot - 1.9)
+        box("Metal5", channel.x["VSS"] - 0.5, y_ring - 0.5, dummy_r + dh + 0.6, y_ring + 0.5)
+        channel.join("VSS", y_ring, "Metal5")
         # buses: P on TopMetal1, N on Metal5 above it; each down to its spine
         pnet, nnet = self.tops
         p_right = max(xs[c] + s for c in range(nc) if side_of[c] == "P")
@@ -809,6 +814,9 @@ def main():
     channel.draw(labels)
     os.makedirs(os.path.dirname(OUT), exist_ok=True)
     ly.write(OUT)
+    digest = hashlib.sha1(open(SCHEMATIC, "rb").read()).hexdigest()[:10]
+    with open(os.path.splitext(OUT)[0] + ".txt", "w") as f:      # what the layout was drawn from
+        f.write(f"{SCHEMATIC} sha1 {digest}\n")
     print(f"wrote {OUT}: {(right) * (-y) / 1e6:.3f} mm2 bounding, {len(devs)} devices")
 
 

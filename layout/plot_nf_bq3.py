@@ -20,11 +20,14 @@ top = ly.top_cell()
 box = top.dbbox()
 caption = ly.layer(63, 0)
 size = box.width() / 45
+side = os.path.splitext(GDS)[0] + ".txt"
+source = open(side).read().split()[0:3] if os.path.exists(side) else ["(unknown schematic)"]
 for k, text in enumerate([
         "nf_bq3, drawn: layout/nf_bq3.py (klayout.db, the kit's PCells) -> build/gds/nf_bq3.gds",
+        "from the schematic " + " ".join(source) + " " + os.environ.get("NF_BQ3_NOTE", ""),
         "rendered by layout/plot_nf_bq3.py; top to bottom: decoder, core rows, C_D array and switches,",
         "C_O array and switches; Metal3 channel on the left"]):
-    t = db.DText(text, db.DTrans(box.left, box.top + size * (4.5 - 1.6 * k)))
+    t = db.DText(text, db.DTrans(box.left, box.top + size * (6.1 - 1.6 * k)))
     t.size = size
     t.font = 0
     top.shapes(caption).insert(t)
@@ -40,7 +43,7 @@ for layer in view.each_layer():
                              (1, 0), (5, 0), (31, 0), (63, 0), (128, 0))
     if info == (63, 0):
         layer.fill_color = layer.frame_color = 0x000000
-target = db.DBox(box.left - size, box.bottom - size, box.right + size, box.top + size * 6)
+target = db.DBox(box.left - size, box.bottom - size, box.right + size, box.top + size * 7.6)
 os.makedirs(os.path.dirname(PNG), exist_ok=True)
 view.save_image_with_options(PNG, 900, int(900 * target.height() / target.width()), 0, 1, 0, target, False)
 print(f"wrote {PNG}: {os.path.getsize(PNG) // 1024} kB")
