@@ -1,0 +1,99 @@
+# The drawn nf_bq3: layout notes (failures met, cause, fix)
+
+What `layout/nf_bq3.py` does and why, and each failure met while building it, with the run that
+showed it. Runs named "trial" are `signoff run signoff/nf_bq3.toml --only drc,lvs,pex[,faults]`
+and `signoff extract` on a scratch copy of the repository whose cells/nf_bq3.spice is the schematic
+named (scratch folders, not in the repository); "scratch AC deck" is a plain ngspice deck run by
+`signoff sim` (not in the repository): nf_bq3 alone, IB an ideal 10 uA sink, inputs at 0.80 V CM
+with a differential AC source, 0.2 pF per output, code 6, BW20 = 0 unless said; it prints the peak
+of the differential response over its low-frequency value ("peak ratio", about Q for a high-Q
+pole pair) and the frequency of the peak. Every figure below is from the extracted layout unless
+it says schematic.
+
+## Structure (by role)
+- Floorplan, top to bottom: decoder rows, core rows, C_D array, C_D switch row, C_O array, C_O
+  switch row; a channel of vertical Metal3 spines on the left for every net that leaves a block,
+  except D, G2 and F of each side, whose spines (local spines) run beside their devices.
+- A device row: PCell units on one baseline; gate and source bars below, drain bar above (Metal1),
+  Metal1 stubs to Metal2 tracks, one track per net and direction; a tap strip (substrate or
+  n-well) at the top and at the bottom of the row, outside the tracks.
+- Pairs: ABBA along the row, a dummy (gate, source and drain shorted to the row's supply) at each
+  end; a pair's own bias devices (the IB diode and its copies with MT, the NB diode with MS, the
+  VPF diode with MF, the VBL replica with M2) sit in the middle of the pair's row.
+- Each side's divider (RA, CA, CB, RB) is one chain in a row of its own, so that its G2 joint is
+  a few um long. rppd longer than 25 um is drawn as an odd number of straight segments in series
+  (b = 0), which LVS merges into one resistor.
+- Capacitor arrays: every bank capacitor is an even number of units of one size (the unit of the
+  schematic's parameters: ud and uo in the folded cut), each capacitor's units in pairs mirrored
+  through the centre of its side's columns (common centroid), a dummy row at both ends of every
+  column (shorted onto the column's top net) and a dummy column at both sides (on VSS). C_O: P and
+  N columns interleaved P N N P ...; C_D: P columns left, N right, each side under one TopMetal1
+  plate (least perimeter, see 3), its bus straight under its local spine.
+
+## 1. PCell geometry under 0.3 um (trial on the first cut, its 0.22 um switch)
+- Seen: Metal1 space and area errors (M1.b, M1.d) and an open source in LVS at the narrowest
+  switches.
+- Cause: under 0.3 um the PCell draws a dogbone (contact pads wider than the channel) with the
+  fingers moved; the script had assumed the wide-device geometry.
+- Fix: the script reads the strips, fingers and diffusion from the PCell it placed; finger widths
+  under 0.3 um are rounded to 10 nm (the kit's trap), wider ones to 5 nm.
+
+## 2. A dummy's supply made a wide track where a drain track should be (trial on the first cut)
+- Seen: Metal2 spacing errors in a PMOS row: a 0.8 um wide track among the drain tracks.
+- Cause: dummies carried their supply as a drain net, so the row drew a supply track above.
+- Fix: a dummy has only a source terminal (its metal shorts gate and drain to it).
+
+## 3. D's capacitance in the extraction
+- Seen (trial on the folded first cut, 646951e): D 75-88 fF to VSS and 25 fF between DP and DN,
+  against the schematic's 15 fF estimate.
+- Cause: Magic gives a TopMetal1 edge about 0.03 fF/um to the substrate even over the Metal5
+  bottom plate (a test of one 7.16 um unit: 0.90 fF from its top plate, of which 0.05 fF is area;
+  a 70 um strip: 5.4 fF; widening Metal5 by 3 um beyond it: 4.5 fF), so 16 column strips a side
+  cost about 60 fF; interleaved P and N strips coupled the two sides.
+- Fix: C_D's sides in halves, each under one plate; the end dummies' Metal5 kept small; the D
+  tracks and spines beside their devices; the two sides' tracks apart. Now (trial on 9463686) D
+  has 67 fF (P) and 86 fF (N) to VSS and 8 fF between the sides. The N side is larger because its
+  bus crosses the P half to reach its spine.
+
+## 4. G2's capacitance sets the divider's ratio (trial on 646951e and 9463686)
+- Seen: on 646951e the extracted peak ratio was 7.2 while G2P and G2N coupled by 30 fF (their
+  tracks side by side), and 3.9 once the two sides' tracks were kept apart (the schematic without
+  wire loads: 3.4). On the schematic (9463686 with
+  its wire loads, scratch AC deck, tt) G2's load from 5 fF to 30 fF raises the peak ratio from
+  6.26 to 7.43 and lowers the peak frequency from 9.54 to 9.23 MHz; D from 15 to 70 fF lowers it
+  to 6.00, F from 15 to 80 fF raises it to 6.51, O from 30 to 400 fF to 6.31.
+- Cause: the divider's capacitors are 100 fF (CA) and 45 fF (CB): a few tens of fF on G2 move its
+  capacitive ratio away from its resistive one, and the loop's phase with it.
+- Fix in the layout: each side's divider as one chain (RA, CA, CB, RB), the chains one above the
+  other under the M2 row, G2's spine beside them: G2 now 22 fF (P) and 26 fF (N), 16-19 fF of it
+  to VSS. Still open in the schematic: CB should take G2's extracted capacitance into account
+  (scaling CA and CB up instead was tried on the schematic: CA x10, CB to 0.95 pF: the G2
+  sensitivity goes (peak ratio 3.10 at 5 fF, 3.09 at 30 fF) but the divider then loads D and the
+  peak ratio falls to 3.1, so it needs retuning either way).
+
+## 5. A floating dummy made ngspice's operating point fail (trial on 9463686, ff_hot)
+- Seen: at ff_hot the extracted cell's outputs sat 3 mV apart and its peak fell to 4.8 at
+  6.8 MHz; the log showed "singular matrix" at a Metal5 node and failed gmin stepping.
+- Cause: the arrays' dummy columns were shorted onto themselves and left floating: a node with
+  only capacitors.
+- Fix: the dummy columns go to VSS by a Metal5 line under each array. At ff_hot the extracted
+  cell's operating point now converges by dynamic gmin stepping like the others.
+
+## 6. Notches between via pads on one track (trial on 9463686)
+- Seen: two Metal2 space errors in the C_O switch row, where a drop's via pad and a stub's via pad
+  fell 0.1 um apart on one track.
+- Fix: tracks as wide as a via pad (0.4 um), pitch 0.9 um.
+
+## 7. The first cut's MIM area is over the kit's recommended total
+- Seen (trial on the first cut c740656, signoff's DRC runs the kit's recommended rules): MIM.gR,
+  178,400 um2 of MIM against 174,800.
+- Cause: its C_O of 80 pF a side. The folded cut (9463686) has 123,500 um2 with the dummies.
+
+## Open
+- Extracted against schematic (9463686 with its wire loads, scratch AC deck): tt 10 MHz mode, peak
+  ratio 7.23 at 8.59 MHz against 6.26 at 9.54 MHz; ss_cold 5.39 at 8.59 against 5.14 at 9.54;
+  ff_hot 10.2 at 8.41 against 7.49 at 9.44; tt 20 MHz mode 4.20 at 14.9 MHz against 5.27 at
+  18.4 MHz. The 20 MHz mode falls because bank B's bottom plates float there: the base's X node
+  carries 78 fF to VSS (mostly the Metal4 drops to the switch row) and 75 fF to O (the switch's own
+  strips), which D sees through C_B. The cell has to be tuned on its extracted netlist.
+- The N side's D is 19 fF above the P side's (3).
