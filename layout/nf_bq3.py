@@ -7,28 +7,29 @@ cells/nf_bank.spice subcircuits it uses, read by layout/netlist.py); where they 
 are wired is written here, by role:
 
   floorplan, top to bottom, with one channel of vertical Metal3 spines on the left that carries
-  every net joining two blocks or leaving the cell:
+  every net joining two blocks or leaving the cell, but D, G2 and F of each side, whose spines
+  run beside their devices (local spines: their capacitance sets Q, layout/NOTES.md):
     decoder rows    the static-CMOS trim decoder (NMOS row, PMOS row)
-    core rows       matched pairs common-centroid (ABBA along the row, P and N side units
-                    interleaved, one dummy at each end), current sources interdigitated with
-                    their diode, then resistors and the core's own capacitors
-    C_D array       the D-to-O capacitor units, common-centroid, with a dummy ring; its top
-                    plates (D) join at the edge nearest the core, so D stays short
-    C_D switches    one NMOS per unit group, under the columns that its units sit in
-    C_O array       the O-to-ground units, the same way
+    core rows       what CORE_ROWS does not name; then, by role: matched pairs common-centroid
+                    (ABBA along the row, one dummy at each end) with their own bias devices
+                    (current sources with their diode) in the pair's middle; each side's divider
+                    RA, CA, CB, RB as one chain, G2 joint short, under the M2 row
+    C_D array       the D-to-O capacitor units, common-centroid, with a dummy ring; each side
+                    under one top plate whose bus meets its local spine, so D stays short
+    C_D switches    one NMOS per capacitor, ordered as their units' columns
+    C_O array       the O-to-ground units, P and N columns interleaved
     C_O switches
   A device row: units (PCell fingers) side by side on one baseline; each unit's gate, source and
   drain come out as Metal1 bars (gate and source below, drain above) and Metal1 stubs drop from
-  them to horizontal Metal2 tracks, one track per net of the row; the row's substrate tap (or
-  n-well tap) lies under the first track below, which carries the supply. A track of a net that
-  leaves the row runs left to that net's spine.
-  A capacitor array: cap_cmim units in columns, P and N columns in the order P N N P P N N P
-  (each side's columns mirror onto themselves), each capacitor's units in pairs mirrored through
-  the array's centre (so every capacitor has its centroid there), a shorted dummy at both ends
-  of every column and a dummy column at both sides. Top plates: one TopMetal1 strip a column;
-  the P strips join on a TopMetal1 bus, the N strips (through their end dummies' Metal5) on a
-  Metal5 bus above it. Bottom plates: a Metal5 tab from each unit to a Metal4 track in the gap
-  to the column's right; the tracks drop to the switch row below.
+  them to horizontal Metal2 tracks, one track per net and direction; a tap strip (substrate, or
+  n-well in a PMOS row) at the top and the bottom of the row, outside the tracks, on a supply rail.
+  A capacitor array: cap_cmim units of one size (an even count a capacitor), in columns; each
+  capacitor's units in pairs mirrored through the centre of its side's columns (so each has its
+  centroid there); a shorted dummy at both ends of every column and a dummy column at both sides
+  (on VSS). Top plates: C_O one TopMetal1 strip a column, P strips on a TopMetal1 bus, N strips
+  (through their end dummies) on a Metal5 bus above it; C_D one plate a side. Bottom plates: a
+  Metal5 tab from each unit to a Metal4 track in the gap to the column's right; the tracks drop
+  to the switch row below.
 The internal nets the benches probe are labelled with the schematic's names (D, O, M2's gate,
 F of each side, as they exist in the schematic); every port is labelled on its spine.
 """
