@@ -55,13 +55,15 @@ PROBED = ("DP", "DN", "OUTP", "OUTN", "G2P", "G2N", "FP", "FN")  # labelled when
 # core rows, top to bottom: each a list of device stems (the schematic's name without the side
 # letter P/N for a pair); what the list does not name goes into rows by kind at the end
 CORE_ROWS = [
-    # (stem of a P/N pair, the single devices set in the pair's middle), top to bottom; devices
-    # that no row names are drawn in rows above these
-    [("XMT", ["XMPC", "XMPB", "XMPR"])],   # top sources, interdigitated, with the IB diode and its copies
+    # (stem of a P/N pair, the single devices set in the pair's middle), top to bottom; a name
+    # the schematic lacks is skipped; devices that no row names are drawn in rows above these
+    [("XMT", ["XMPC", "XMPB", "XMPR", "XMPNC"])],  # top sources, interdigitated, with the IB diode and its copies
+    [("XMTC", ["XMPV", "XMPCD"])],         # top cascodes, with the PMOS bias diodes
     [("XM1", [])],                         # input followers (F, O)
     [("XMF", ["XMPV"])],                   # fold common gates (F, D), with the diode that sets VPF
-    [("XMS", ["XMND", "XMNV"])],           # sinks at D, interdigitated with the NB diode and its copy
-    [("XM2", ["XM2R"])],                   # loop devices (G2, O), with the replica that sets VBL
+    [("XMS", ["XMND", "XMNV", "XMNC"])],   # sinks, interdigitated with the NB diode and its copies
+    [("XMSC", ["XMNCD"])],                 # sink cascodes (D), with the VNC diode
+    [("XM2", ["XM2R"])],                   # loop devices (G2 or D, O), with the replica that sets VBL
     # M2's degeneration; a side's divider D -> G2 -> VBL as one chain (RA, CA, CB, RB; * = turned
     # so that G2 comes out below), its G2 joint short
     [("XR2", []), (("XRA", "XCA", "XCB*", "XRB*"), "P")],
