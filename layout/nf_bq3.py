@@ -507,7 +507,7 @@ class Array:
                     nets_in[c].append(p["bottom"])
         s, dh = self.side, 2.0
         gaps = [max(2.4, 1.8 + 0.6 * len(nets_in[c]))
-                + (4.0 if self.halves and c + 1 < nc and side_of[c] != side_of[c + 1] else 0)
+                + (10.0 if self.halves and c + 1 < nc and side_of[c] != side_of[c + 1] else 0)
                 for c in range(nc)]
         pitch_y = s + 2.0
         # column x (left MIM edge), with a dummy column (a MIM strip dh wide) at each side
@@ -651,8 +651,18 @@ def pair_units(a, b, mid=()):
         seq += [first, second]
     sup = ["VSS"] * 3 if a["kind"] == "nmos" else ["VDD"] * 3
     dummy = lambda: Mos(a["kind"], wf, l, 1, sup, "dummy", dummy=True)
-    units = [Mos(d["kind"], wf, l, per, d["nets"], d["name"]) for d in seq]
-    return [dummy()] + units[:n] + list(mid) + units[n:] + [dummy()]
+    # neighbours of one device (the BB and AA of ABBA) are one PCell: they share a drain strip
+    # instead of each ending in its own diffusion (the drains are F, D, O: their capacitance counts)
+    halves = []
+    for half in (seq[:n], seq[n:]):
+        runs = []
+        for d in half:
+            if runs and runs[-1][0] is d:
+                runs[-1][1] += per
+            else:
+                runs.append([d, per])
+        halves.append([Mos(d["kind"], wf, l, k, d["nets"], d["name"]) for d, k in runs])
+    return [dummy()] + halves[0] + list(mid) + halves[1] + [dummy()]
 
 
 def main():
@@ -780,7 +790,14 @@ def main():
             y -= ROW_GAP
     DRY[0] = False
     channel.taps = {net: [] for net in channel.x}
-    want = sorted((sorted(STUBS[n])[len(STUBS[n]) // 2], n) for n in local if n in STUBS)
+    # a pair's two spines 6 um apart, P left and N right of the median of both sides' stubs (side
+    # by side, the two spines of D coupled 11 fF over 130 um)
+    want = []
+    for p, q in SENSITIVE:
+        xs = sorted(STUBS.get(p, []) + STUBS.get(q, []))
+        if xs:
+            want += [(xs[len(xs) // 2] - 3.0, p), (xs[len(xs) // 2] + 3.0, q)]
+    want = sorted((x, n) for x, n in want if n in local)
     placed = []
     for x, n in want:
         x = max([x] + [p + 1.2 for p in placed])
