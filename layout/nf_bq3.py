@@ -57,7 +57,7 @@ PROBED = ("DP", "DN", "OUTP", "OUTN", "G2P", "G2N", "FP", "FN")  # labelled when
 CORE_ROWS = [
     # (stem of a P/N pair, the single devices set in the pair's middle), top to bottom; a name
     # the schematic lacks is skipped; devices that no row names are drawn in rows above these
-    [("XMT", ["XMPC", "XMPB", "XMPR", "XMPNC"])],  # top sources, interdigitated, with the IB diode and its copies
+    [("XMT", ["XMPC", "XMPB", "XMPR", "XMPNC", "XMPVS"])],  # top sources, interdigitated, with the IB diode and its copies
     [("XMTC", ["XMPV", "XMPCD"])],         # top cascodes, with the PMOS bias diodes
     [("XM1", [])],                         # input followers (F, O)
     [("XMF", ["XMPV"])],                   # fold common gates (F, D), with the diode that sets VPF
