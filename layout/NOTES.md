@@ -89,11 +89,27 @@ it says schematic.
   178,400 um2 of MIM against 174,800.
 - Cause: its C_O of 80 pF a side. The folded cut (9463686) has 123,500 um2 with the dummies.
 
-## Open
-- Extracted against schematic (9463686 with its wire loads, scratch AC deck): tt 10 MHz mode, peak
-  ratio 7.23 at 8.59 MHz against 6.26 at 9.54 MHz; ss_cold 5.39 at 8.59 against 5.14 at 9.54;
-  ff_hot 10.2 at 8.41 against 7.49 at 9.44; tt 20 MHz mode 4.20 at 14.9 MHz against 5.27 at
-  18.4 MHz. The 20 MHz mode falls because bank B's bottom plates float there: the base's X node
-  carries 78 fF to VSS (mostly the Metal4 drops to the switch row) and 75 fF to O (the switch's own
-  strips), which D sees through C_B. The cell has to be tuned on its extracted netlist.
-- The N side's D is 19 fF above the P side's (3).
+## 8. The latest cut's MIM is over the kit's recommended total (trial on e9b7988)
+- Seen: LVS matches, but DRC fails MIM.gR: 212,300 um2 of MIM against 174,800.
+- Cause: the schematic's own capacitors are 207,600 um2 (311 pF both sides: uo = 929.4 fF, 160
+  C_O units a side); the dummies add 4,700 um2. Its header still says 210 pF (18fc1e1's total).
+- Not a layout fix: the schematic's total MIM must stay under 174,800 um2 less the dummies.
+
+## Where the extracted cell departs from the schematic (trial on 18fc1e1)
+- Scratch AC deck, extracted against the schematic with its own wire loads: 10 MHz mode, peak
+  ratio 6.01 at 9.00 MHz against 6.48 at 9.54 (tt), 6.22 at 8.59 against 6.71 at 9.11 (ss_cold),
+  5.46 at 9.32 against 5.85 at 9.99 (ff_hot); 20 MHz mode 5.49 at 16.96 MHz against 6.44 at 19.25
+  (tt), 5.61 at 16.33 against 6.60 at 18.36 (ss_cold), 4.80 at 17.36 against 5.50 at 19.93
+  (ff_hot). The mode ratio of the peak frequencies falls from 2.02 to 1.88 at tt.
+- The extracted netlist without its wiring capacitors (the same ngspice deck, Cw lines removed)
+  gives 6.39 at 9.53 MHz and 6.30 at 19.04 MHz: the devices as drawn match the schematic; the
+  wiring moves the cell. Keeping only the wiring capacitors that touch D: 6.04 at 9.22 MHz (10 MHz
+  mode), 5.78 at 18.39 (20 MHz mode); D and C_D's bottom plates: 5.24 at 17.56 (20 MHz mode);
+  O alone 6.39 at 9.40 (10 MHz mode). F, the cascode nodes and SX move it by under 0.5 %.
+- D now: 58 fF (P) and 72 fF (N) to VSS, 48 fF to O (the base's bottom plates under D's plate),
+  5 fF between the sides. In the 20 MHz mode bank B's floating bottom plates add to D through C_B
+  (its base's node: 28 fF to VSS, 42 fF to O, 40 fF to its neighbour's).
+- Latest cut (e9b7988), tt: 6.13 at 9.11 MHz against 6.53 at 9.65 (10 MHz mode), 5.66 at 17.35
+  against 6.48 at 19.26 (20 MHz mode).
+- So the cell's capacitors (bank B above all, DR-11) have to be fitted on its extracted netlist.
+- The N side's D is 14 fF above the P side's: its bus crosses the P half (3).
