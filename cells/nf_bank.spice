@@ -83,3 +83,15 @@ XNB1 TN1 BW20 TB1 VDD VSS nf_nor2
 XNB2 TN2 BW20 TB2 VDD VSS nf_nor2
 XNB3 TN3 BW20 TB3 VDD VSS nf_nor2
 .ends nf_trimdec
+
+* nf_trim4   the four binary trim units (1, 2, 4, 8 LSB, enables E0..E3) of a bank whose base part
+*            is not switched (added for nf_bq3). In the Q = 6.51 cell a switch in series with a
+*            capacitor damps as Q w0 Ron C_sw^2 / C (C_D) or w0 Ron C_sw^2 / C_O (C_O): a switched
+*            base (0.78 of the capacitance) would need about 1 ohm, so nf_bq3's always-in bases are
+*            plain MIMs and only the trim units and bank B sit behind switches.
+.subckt nf_trim4 A B E0 E1 E2 E3 VSS cl=0.1p wpf=4e6
+XU0 A B E0 VSS nf_capsw c={cl} wpf={wpf}
+XU1 A B E1 VSS nf_capsw c={2*cl} wpf={wpf}
+XU2 A B E2 VSS nf_capsw c={4*cl} wpf={wpf}
+XU3 A B E3 VSS nf_capsw c={8*cl} wpf={wpf}
+.ends nf_trim4
