@@ -99,3 +99,81 @@ repository).
 - Cause: nf_bq3's D node swings about Q f/f0 times its output (several hundred mV at the band
   edge), more than the stack's headroom.
 - Still open: listed in the pending list with the figures.
+
+## 12. nf_bq3 folded (second circuit): the always-in bank bases behind switches
+- Seen (scratch deck tune.py, not in the repository: nf_bq3 alone with nf_bias, nf_mirror,
+  nf_bank, nf_buf and 2 pF a side, ideal input at 0.825 V, .ac fitted by nf.fit; schematic): the
+  first folded cut did not reach Q 6.51 in the 20 MHz mode (at most 5.8-6.2 near 17-19 MHz), and
+  with Q reached its fitted Q moved from 5.37 at 1.14 V to 7.16 at 1.26 V (tt, -20 C; scratch deck
+  corners.py).
+- Cause: nf_bank puts every capacitor, the always-in base too, behind a switch. A resistance in
+  series with a capacitor damps as Q w0 Ron C_sw^2 / C (C_D) or w0 Ron C_sw^2 / C_O x Q (C_O); for
+  the C_O base (0.78 of C_O) that asks for about 1 ohm, and the switch's Ron follows the supply.
+- Fix: the bank A bases are plain MIMs (always in); the trim units are a new nf_trim4 in
+  cells/nf_bank.spice; bank B keeps nf_bank. Then the supply moved Q by +-1 % at -20 C.
+
+## 13. nf_bq3: the top source's conductance at F damps through the fold
+- Seen (scratch variant deck diag2.py: MF replaced by an ideal current conveyor with F held, same
+  sizes; schematic, tt, 27 C, 10 MHz mode): Q went from 6.5 to 25 and f0 up 22 %.
+- Cause: a current lost at F (MT's output conductance g_T, 80 uS for a plain MT with 0.23 V
+  across it) leaves M1 at O but never reaches D. In the transfer function the damping term is
+  multiplied by 1 + (Gms1/Gm2) g_T / Y_F (Y_F about g_mF): 1.87 in the first cut.
+- Fix: MT cascoded (MTC). This takes about 0.2 V from the window that the plan gave D.
+
+## 14. nf_bq3: the compensated divider's corner in the band spread Q over process
+- Seen (scratch corners.py, 10 MHz mode, 27 C, 1.2 V): Q 5.70 at ss, 6.50 at tt, 7.72 at ff with
+  the divider (RA = RB = 300 kohm, CA 100 fF, CB 45 fF plus M2's input); with an ideal divider
+  (diag2.py variant) 4.24, 4.56, 4.91.
+- Cause: the divider's RC corner (about 5 MHz) falls in the band, and its compensation depends on
+  M2's input capacitance and the rppd's own capacitance, which do not track the MIMs. Long enough
+  resistors to move the corner below the band (several Mohm) bring more capacitance to D than the
+  divider saves.
+- Fix: M2's gate on D (k = 1) with R2 degeneration (Gm2 65 % set by rppd). M2's g_ds then damps
+  as g_ds2/g_m2 (5-7 %) instead of g_ds2/(k g_m2). D's window and M2's linear range at the band
+  edge are lost (edge rows).
+
+## 15. nf_bq3: the kit's NMOS output conductance at D
+- Seen (scratch characterisation deck c.py: one device at a fixed current and V_DS; schematic,
+  tt, 27 C): NMOS g_ds/I_D 0.14-0.3 V^-1 at L 3-10 um and V_DS 0.3-0.5 V, intrinsic gain 20-30
+  at every length; PMOS at L = 2 um 0.06-0.08 V^-1 at 0.4-0.5 V. A single MS at 22 uA (scratch
+  variant with MS cascoded by an ideal gate) damped Q by about 12 %.
+- Cause: the plan's g_D <= 1 uS per mS of Gms1 "by its length" is out of reach for a single NMOS
+  of this kit.
+- Fix: MS cascoded (MSC, gate VNC). Against the plan (DR-19), for the frequency rows; the band
+  edge's window at D is gone.
+
+## 16. nf_bq3: bank B's C_D switch loads D in the 20 MHz mode
+- Seen (scratch corners.py): with the C_D switches at 100e6 m/F (330 um for bank B's base) the
+  20 MHz mode's Q fell from 6.51 to 5.37 at tt after bank B was refitted.
+- Cause: an open C_D unit hangs its switch junction on D in series with the unit, a capacitance
+  from D to ground of about the junction's (Q^2 C_Dg / C_O).
+- Fix: 15e6 m/F for the C_D units (21 um for bank B's base; Ron 103 ohm at ss, -20 C, 1.14 V).
+
+## 17. nf_bq3: Q falls hot (open)
+- Seen (scratch corners.py, both modes, three corners): Q 6.5-6.9 at -20 C, 5.3-6.2 at 85 C; the
+  +-4 % rows miss at every 85 C point. 1/Q rises by 0.011-0.016 from -20 to 85 C in every variant
+  tried (scratch diag3/diag4/diag5: ideal cascodes on M2 or MS, longer MF, M1, M2, MSC, a smaller
+  or larger MF and MTC, a capacitor at F, ideal PTAT or constant bias current): no one device
+  carries it. Small switches (4e6 m/F) took it to 0.013: the open switches' leakage hot is about a
+  fifth. With F held ideal it was 0.007.
+- Cause: the damping terms left (g_ds2/g_m2, MF's and the cascodes' output conductances, the
+  switches' leakage) each rise 30-90 % from -20 to 85 C in the kit's models, and they add to
+  about 25-30 % of 1/Q.
+- Still open: the terms must come down to a few % each, or a term that falls hot must balance
+  them.
+
+## 18. nf_bq3: headroom at 1.14 V and 85 C with the cascodes
+- Seen (scratch levels.py, .op at 1.14 V): at ff, 85 C, MF 49 mV and MSC 86 mV above V_dsat;
+  M1 26 mV into triode with the input CM at +50 mV (0.875 V); Q 5.3 and f0 -4.4 % there.
+- Cause: MT, MTC and MF stack above D, MSC and MS below it; the bias drops (I RV, I RC, I RN) are
+  PTAT and grow hot.
+- Fix so far: MT wider (V_dsat 0.12-0.14 V), MPCD wider (MT's V_SD 0.18 V at tt), RV shorter
+  (F at VDD - 0.42 V), MS wider. Still short of the 100 mV rule there.
+
+## 19. signoff did not find nf_trimdec in nf_bq3's schematic
+- Seen (`signoff sim signoff/newel_follower.toml trim --corner tt`): "the schematic of nf_bq3 has
+  no .subckt nf_trimdec, which nf_bq3 uses"; no row measured.
+- Cause: signoff finds another cell's file by the cell's name (nf_bank); the other subcircuits
+  of that file are known only once an nf_bank instance has been read.
+- Fix: nf_bq3's nf_bank instances come before its nf_trim4 and nf_trimdec instances (said in the
+  cell).
