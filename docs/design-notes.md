@@ -160,7 +160,9 @@ repository).
   switches' leakage) each rise 30-90 % from -20 to 85 C in the kit's models, and they add to
   about 25-30 % of 1/Q.
 - Still open: the terms must come down to a few % each, or a term that falls hot must balance
-  them.
+  them. Later: with M1 at L = 0.2 um its gm rises hot against the constant-gm current and takes
+  back most of it, and the open switches were narrowed (entries 20, 21); what is left misses at
+  ff, 85 C only.
 
 ## 18. nf_bq3: headroom at 1.14 V and 85 C with the cascodes
 - Seen (scratch levels.py, .op at 1.14 V): at ff, 85 C, MF 49 mV and MSC 86 mV above V_dsat;
@@ -177,3 +179,39 @@ repository).
   of that file are known only once an nf_bank instance has been read.
 - Fix: nf_bq3's nf_bank instances come before its nf_trim4 and nf_trimdec instances (said in the
   cell).
+
+## 20. nf_bq3: f0 against temperature and supply, set by M1's length
+- Seen (scratch corners.py, tt, both modes, code 6 held): f0 at 85 C against 27 C, over rppd's
+  R(27 C)/R(T): -1.0..-2.5 % with M1 20 um x 0.5 um; +1.2..+2.2 % with 40 um x 0.15 um;
+  +0.2..+1.2 % with 40 um x 0.2 um (and -1.1..-2.2 % at -20 C). f0 rose 1.0 % from 1.14 to
+  1.26 V at 27 C; with an ideal 10 uA into IB instead of nf_bias and nf_mirror, 0.37 %.
+- Cause: M1 is in moderate inversion (its O level needs V_GS about 0.44 V), so its gm does not
+  follow the constant-gm current as the bias core's MN1 does; a short M1 (higher threshold, gm
+  rising hot) turns the drift over. The rest of the supply term is IREF's own +-0.36 % over
+  1.14-1.26 V (nf_bias header), which f0 follows almost one for one.
+- Fix so far: M1 40 um x 0.2 um; F referred to VSS (VPF from I RV + V_SG) so that M1's V_DS does
+  not follow the supply. Still open: +-1 % misses at 1.14 V, -20 C (-2.2 %) and 1.26 V, 85 C
+  (+1.2 %); the supply row (+-0.5 %) misses by the bias generator's part.
+
+## 21. nf_bq3: the open C_O switches leak at ff, 85 C
+- Seen (scratch deck pw, .op; schematic): at ff, 85 C, 1.26 V in the 20 MHz mode the open switch
+  of bank B's C_O base (2.2 mm at 40e6 m/F) read 57 uS, the open trim units 16 uS more, against a
+  Gm2 of about 1 mS; Q there was 12 % below its 27 C value (7.5 % at 12e6 m/F).
+- Cause: an open switch's channel conductance at V_DS near 0 hangs on O through its unit (the unit
+  is large against the junction), and it grows about fifty times from tt, 27 C to ff, 85 C.
+- Fix: C_O switches at 12e6 m/F (bank B's base 575 um, 1.08 ohm at ss, -20 C, 1.14 V; open at
+  ff, 85 C, 15 uS). Still open: Q at ff, 85 C is 6.04-6.17 (20 MHz mode) and 6.11 (10 MHz,
+  1.14 V), 5-7 % low.
+
+## 22. nf_bq3: the input range at 1.14 V and 85 C
+- Seen (scratch deck win.py, .op; schematic): with M1 20 um x 0.5 um and M2 60 um x 0.5 um the
+  input common mode that kept M1 and M2 in saturation at ff, 85 C, 1.14 V was about 30 mV wide,
+  against the 0.72-0.90 V the brief of this cell asks; in the chain (today's nf_bq2 at 0.59-0.72 V)
+  nf_bq3's Q fell to 3.0-3.6 at 85 C in the trim bench (`signoff sim ... trim --corner tt`).
+- Cause: F at VDD - 0.49 V hot (PTAT drop) with M1's V_dsat 0.22 V above, and M2's V_dsat 0.17 V
+  plus 0.12 V of degeneration below O.
+- Fix: M1 at L = 0.2 um (V_dsat 0.11-0.17 V), M2 120 um wide (0.10-0.15 V), F referred to VSS
+  (entry 20). At 0.72 V in, M2 keeps about 50 mV; at 0.90 V, M1 none at ff, 85 C. In the chain's
+  trim bench at tt nf_bq3's fitted Q is then 6.18-6.36 at 85 C and 6.67-6.79 at -20 C, and the
+  cut-off rows are met at the four points (ripple still misses: nf_bq2's ratio error and the
+  chain's capacitor fit, not rerun).
