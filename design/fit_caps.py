@@ -1,12 +1,16 @@
 """Design script: fits the biquads' capacitor parameters in the whole filter (not part of CI).
 
-It was run at tt, 1.2 V, 27 C, code 6 to set `.param cd co bd bo` of nf_bq1, nf_bq2 and nf_bq3:
+It is run at tt, 1.2 V, 27 C, code 6 to set `.param cd co bd bo` of nf_bq1 and nf_bq2. nf_bq3 is
+drawn: its capacitors (units ud, uo and bank B's counts) are set on its extracted netlist against
+its own bench (`bq3`), and the chain is fitted around it, so the chain here holds the extracted
+nf_bq3 (build/extracted/nf_bq3.spice: `make layout` and `signoff extract signoff/nf_bq3.toml
+nf_bq3` first; the script stops if it is missing or older than the schematic). Then
 the 20 MHz mode (bank A alone) sets cd and co of each cell, then the 10 MHz mode sets bd and bo
 (bank B's scale). Each step is a damped Gauss-Newton fit of the chain's .ac magnitude (0.1 to
 1.25 fc, and 1.5 and 2 fc at a fifth of the weight) to the ideal 0.5 dB Chebyshev cascade, with
 each cell's in-situ f0 and Q (its output over its input in the chain, fitted by nf.fit) held near
 its design value at 0.15 of the weight (the magnitude alone lets cells trade poles). It rewrites
-the `.param cd=` lines of the three cell files in place; the values in the cells were written by
+the `.param cd=` lines of nf_bq1 and nf_bq2 in place; the values in those cells were written by
 it (5 iterations a mode). Run from the repository root:
 
     python3 design/fit_caps.py [iterations] [modes, e.g. 1,0]
@@ -25,7 +29,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 from nf import benches, fit, measure, ngspice, sweep  # noqa: E402
 
-CELLS = ["nf_bq1", "nf_bq2", "nf_bq3"]
+CELLS = ["nf_bq1", "nf_bq2"]                 # the cells whose capacitors are fitted here
 RQ = [(0.381, 0.684), (0.738, 1.810), (0.972, 6.51)]
 LEAVES = ["nf_bias", "nf_mirror", "nf_bank", "nf_bq1", "nf_bq2", "nf_bq3", "nf_buf"]
 WORK = os.path.join(ROOT, "build", "fit_caps")
@@ -37,9 +41,18 @@ def header():
             f".lib {m}/cornerCAP.lib cap_typ\n.temp 27\n.param vdd=1.2\n")
 
 
+EXTRACTED = os.path.join(ROOT, "build", "extracted", "nf_bq3.spice")
+
+
 def leaves():
+    """The leaf cells as one file, with the extracted nf_bq3 first (ngspice keeps the first
+    definition of a subcircuit, as signoff's own bench netlists do)."""
+    if not os.path.isfile(EXTRACTED) or os.path.getmtime(EXTRACTED) < os.path.getmtime(cell_file("nf_bq3")):
+        raise SystemExit(f"{EXTRACTED} is missing or older than cells/nf_bq3.spice: make layout and "
+                         "signoff extract signoff/nf_bq3.toml nf_bq3 first")
     path = os.path.join(WORK, "cells.spice")
     with open(path, "w", encoding="utf-8") as fh:
+        fh.write(open(EXTRACTED, encoding="utf-8").read() + "\n")
         for c in LEAVES:
             fh.write(open(os.path.join(ROOT, "cells", f"{c}.spice"), encoding="utf-8").read() + "\n")
     return path

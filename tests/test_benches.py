@@ -16,8 +16,8 @@ XM2P OUTP DP S2P VDD sg13_lv_pmos w=1u l=1u
 XM2N OUTN DN S2N VDD sg13_lv_pmos w=1u l=1u
 .ends nf_bq2
 .subckt nf_bq3 VDD VSS INP INN OUTP OUTN
-XM2P OUTP G2P S2P VSS sg13_lv_nmos w=1u l=1u
-XM2N OUTN G2N S2N VSS sg13_lv_nmos w=1u l=1u
+XM2P OUTP DP S2P VSS sg13_lv_nmos w=1u l=1u
+XM2N OUTN DN S2N VSS sg13_lv_nmos w=1u l=1u
 .ends nf_bq3
 """
 
@@ -58,7 +58,8 @@ def test_probed_netlist_breaks_each_m2_gate_once():
     assert "XM2P OUTP G2PX S2P VSS" in out and "XM2N OUTN G2NX S2N VSS" in out
     assert "XM2P OUTP DPX S2P VDD" in out and "XM2N OUTN DNX S2N VDD" in out
     assert "XMLP VDD DP G2P VSS" in out                      # the driver keeps its net
-    assert out.count("vzP G2PX G2P dc 0 ac 0") == 2          # nf_bq1 and nf_bq3
+    assert out.count("vzP G2PX G2P dc 0 ac 0") == 1          # nf_bq1
+    assert "XM2P OUTP DPX S2P VSS" in out                    # nf_bq3: M2's gate on D
     assert "vzN DNX DN dc 0 ac 0" in out and "izP 0 DPX dc 0 ac 0" in out
     with pytest.raises(benches.BenchError):
         benches.probed_netlist(NETLIST.replace("XM2N OUTN DN", "XM2N OUTN DQ"))
@@ -67,13 +68,14 @@ def test_probed_netlist_breaks_each_m2_gate_once():
 
 
 def test_probed_netlist_breaks_a_drawn_m2_of_several_devices():
-    drawn = NETLIST.replace("XM2P OUTP G2P S2P VSS sg13_lv_nmos w=1u l=1u\nXM2N OUTN G2N S2N VSS sg13_lv_nmos w=1u l=1u\n.ends nf_bq3",
-                            "X7 OUTP G2P S2P VSS sg13_lv_nmos w=1u l=1u\nX9 OUTP G2P S2P VSS sg13_lv_nmos w=1u l=1u\n"
-                            "X8 OUTN G2N S2N VSS sg13_lv_nmos w=1u l=1u\nX4 OUTN G2P VSS VSS sg13_lv_nmos w=1u l=1u\n.ends nf_bq3")
+    drawn = NETLIST.replace("XM2P OUTP DP S2P VSS sg13_lv_nmos w=1u l=1u\nXM2N OUTN DN S2N VSS sg13_lv_nmos w=1u l=1u\n.ends nf_bq3",
+                            "X7 OUTP dp S2P VSS sg13_lv_nmos w=1u l=1u\nX9 OUTP dp S2P VSS sg13_lv_nmos w=1u l=1u\n"
+                            "X8 OUTN dn S2N VSS sg13_lv_nmos w=1u l=1u\nX4 OUTN dp VSS VSS sg13_lv_nmos w=1u l=1u\n.ends nf_bq3")
     assert drawn != NETLIST
     out = benches.probed_netlist(drawn)
-    assert "X7 OUTP G2PX S2P VSS" in out and "X9 OUTP G2PX S2P VSS" in out and "X8 OUTN G2NX S2N VSS" in out
-    assert "X4 OUTN G2P VSS VSS" in out              # gate G2P but drain on the other side: kept
+    # Magic writes inner nets in lower case: matched whatever the case
+    assert "X7 OUTP DPX S2P VSS" in out and "X9 OUTP DPX S2P VSS" in out and "X8 OUTN DNX S2N VSS" in out
+    assert "X4 OUTN dp VSS VSS" in out               # gate on DP but drain on the other side: kept
 
 
 def test_return_ratio_known_answer():
