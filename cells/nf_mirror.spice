@@ -39,10 +39,18 @@
 * input diode, 10 uA, V_SG 0.49 V at tt (leaves nf_bias's cascode 0.32 V at ss_cold, 1.14 V)
 XMPD IREF IREF VDD VDD sg13_lv_pmos l=4u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 * IB2 source, 1:1 with MPD
-XMPB2 IB2 IREF VDD VDD sg13_lv_pmos l=4u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMPB2 nb2 IREF VDD VDD sg13_lv_pmos l=4u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMPB2C IB2 vcp nb2 VDD sg13_lv_pmos l=1u w=40u ng=8
 * 1/2 copy into the NMOS diode, with a series PMOS diode to match MPD's V_SD
 XMPI npi IREF VDD VDD sg13_lv_pmos l=4u w=20u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XMPIC nd nd npi VDD sg13_lv_pmos l=1u w=20u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMPIC nd vcp npi VDD sg13_lv_pmos l=1u w=20u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* PMOS cascode bias vcp = VDD - V_SG(MPD's density) - V_SG(the cascodes' density): two PMOS diodes
+* fed 1.25 uA by an NMOS copy of MND. MPIC and MPB2C, on vcp, hold MPI's and MPB2's V_SD at MPD's,
+* so the copies no longer follow VDD (with MPIC a diode, MPI's current moved +1.25% over
+* 1.14-1.26 V and IB1 +1.42%; with the cascode +0.84% and +1.02%, the rest is the core's +0.56%)
+XMPX1 nx1 nx1 VDD VDD sg13_lv_pmos l=4u w=5u ng=1
+XMPX2 vcp vcp nx1 VDD sg13_lv_pmos l=1u w=5u ng=1
+XMNX vcp nd VSS VSS sg13_lv_nmos l=4u w=10u ng=1
 * 1/8 copy for the cascode bias
 XMPV vcn IREF VDD VDD sg13_lv_pmos l=4u w=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * internal NMOS diode, 5 uA

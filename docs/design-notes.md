@@ -99,3 +99,82 @@ repository).
 - Cause: nf_bq3's D node swings about Q f/f0 times its output (several hundred mV at the band
   edge), more than the stack's headroom.
 - Still open: listed in the pending list with the figures.
+
+## 12. nf_bq1 and nf_bq2 did not follow 1/R (DR-14): the bias core's gm R moves too
+- Seen: whole sign-off run of the first circuit (trim bench): nf_bq2's f0 ratio to nf_bq1 -5.5 to
+  +23% over the twelve points, +3-6% from 1.14 to 1.26 V, its Q up to 2.1 at ss. Two scratch decks
+  (schematic, not in the repository) found the parts of the cause:
+  nf_bias + nf_mirror alone (op, the twelve points): gm R of the core's MN1 is +2.0% at -20 C and
+  -3.2% at 85 C against 27 C (tt, 1.14 V; R a plain rppd), so even an exact copy of the core's
+  density does not hold 1/R within 1%; IB1 R moves -16.9/+20.7%, near UT/R.
+  Devices fed k IREF (op, tt/ss/ff at -20/27/85 C): NMOS at L = 2 um (the core's density) gm R
+  +1.3/-3.0%, at 2 um 1 uA/um +2.6/-4.7%; NMOS at L = 0.5 um 0.25-1 uA/um and PMOS at 0.5 um
+  0.25 uA/um move 0.1-1.7%.
+- Cause: the first nf_bq2's M2 was a PMOS in strong inversion (V_SG about 0.8 V, 40 mV of rppd),
+  whose gm goes as sqrt(mu_p I) against a weak-inversion NMOS-referenced current; its D followed
+  VDD while O followed the input, and nf_bq1's M1 (6 um x 1 um, strong inversion) drifted the
+  other way. The first cut of the new cells (scratch bench below, M1 and M2 of nf_bq1 at L 1-2 um)
+  still gave nf_bq1 +1.7/-2.2% and nf_bq2 +1.9/-1.5% against 1/R, +1.9% over the supply.
+- Fix: both cells folded (items 13, 14), M1 and M2 at the densities that track (NMOS 0.5 um
+  0.5 uA/um; PMOS 0.5 um 0.25 uA/um for M1, 1 um 0.5 uA/um for M2), light rppd degeneration.
+  Scratch bench (nf_bq1 -> nf_bq2 with nf_bias + nf_mirror, the 200 ohm source at CM 0.80 V,
+  nf_bq2 loaded by an NMOS follower pair standing in for nf_bq3's input, code 6, each cell's
+  in-situ f0 and Q fitted by nf.fit, both modes): see the cells' headers for the figures.
+
+## 13. A fixed PMOS source at nf_bq2's O set the noise (the DR-20 arrangement, tried first)
+- Seen: scratch bench, first cut of nf_bq2 with an NMOS M2 degenerated to VSS and a fixed PMOS
+  source (200 um x 2 um, 208 uA) at O: input noise of nf_bq1 + nf_bq2 331 uVrms at tt (code 6,
+  f0 16-18% low, 10 kHz-10 MHz), the PMOS source the largest single contributor.
+- Cause: with O at 0.80-0.85 V only about 0.25 V is left above O at 1.14 V, so the source cannot
+  be degenerated; its noise current reaches the input as (i/Gm2)(f/(Q f0))/|H1|, like M2's, and it
+  carries M1's and M2's current.
+- Fix: the PMOS at O is M2 itself (gate on D), and M1's drain is folded to a low node F so that D
+  (one PMOS V_SG under VDD) needs no shift. Scratch bench, f0 and Q set at the design at tt:
+  167 uVrms (both cells at 100 uA) then 95-110 uVrms with nf_bq2 at 200 uA.
+
+## 14. Local copies off their diode's V_DS moved the cells' currents with temperature and supply
+- Seen: scratch bench (cut 9): nf_bq2's f0 against 1/R -2.0% at -20 C, +1.0 to +2.2% at 85 C; M1's
+  current times R moved -18.4/+24.4% against the mirror output's -16.9/+20.7%.
+- Cause: the fold's cascode gate came from one long NMOS diode, so F (MB's drain) moved 0.28-0.49 V
+  over corners and temperature and MB's copy error reached +2.4% at 85 C; M1's current is MB's less
+  MSP's, which multiplies the error by 1.2. The PMOS line's NMOS copy sat at VDD - V_SG and moved
+  2% over the supply range.
+- Fix: VNC from two stacked diodes (MND's density with its rppd, MF's density), so MB's V_DS is its
+  diode's V_GS; that NMOS copy cascoded on VNC. nf_bq2 then -0.8 to +0.85% against 1/R at tt and ff.
+
+## 15. The mirror's PMOS copies followed VDD
+- Seen: nf_bias + nf_mirror alone (scratch deck, op): IB1 +1.42%, IB2 +1.14% from 1.14 to 1.26 V at
+  -20 C, of which the core (MN1) +0.56%; both cells' f0 rose with it.
+- Cause: MPI's V_SD was VDD less an NMOS and a PMOS V_GS, MPB2's drain sits at nf_bq2's diode.
+- Fix: PMOS cascodes MPIC (was a diode) and MPB2C on a new bias vcp (two PMOS diodes and an NMOS
+  copy, 1.25 uA): IB1 +1.02%, IB2 +0.84%. Still open: the core's own +0.56% and nf_bq2's M2 gm,
+  which moves with V_SD: nf_bq2's f0 rises 0.84-1.05% from 1.14 to 1.26 V (half of it either side
+  of 1.2 V).
+
+## 16. nf_bq1's M1 left saturation at ff, 85 C, 1.14 V
+- Seen: scratch bench: with MF's gate from one short strong-inversion PMOS diode, M1 was 36-47 mV
+  below V_dsat + 0 at ff 85 C 1.14 V (input CM 0.80 V) and nf_bq1's f0 fell 4.9% against 1/R there
+  (Q -5.5%). Making MF a strong-inversion device (8 um) raised F hot but the input noise rose from
+  95 to 114 uVrms at tt.
+- Cause: S1 follows the input up as M1's V_GS falls hot (about -1.5 mV/K) while F was VDD less a
+  nearly temperature-flat drop.
+- Fix: VPC from two stacked PMOS diodes, one in weak inversion, so F = VDD - RT I - V_SG(weak
+  inversion) rises with temperature as S1 does: M1 +66 mV at ff 85 C 1.14 V, MT +86 mV there;
+  nf_bq1 within -1.03..+0.69% of 1/R at tt and ff.
+
+## 17. nf_bank_tg: no operating point at ss, -20 C without the transient fallback
+- Seen: scratch bench (nf_bq1 -> nf_bq2, the present cells): at ss, -20 C, 1.14 and 1.26 V, every
+  code and mode tried, gmin stepping and source stepping fail and ngspice falls back to a transient
+  operating point that leaves both cells dead; the whole-filter trim bench (`signoff sim ... trim
+  --corner ss_cold`, this tree) fails its fit at both -20 C points. With nf_bank (NMOS) in place of
+  nf_bank_tg for nf_bq2's C_D the same chain converges by source stepping at every ss point (but an
+  NMOS at O = 0.84 V has no overdrive). Scratch variants of nf_capsw_tg: the PMOS gate on VSS (no
+  inverter) converges at all 15 ss points tried; no PMOS, converges; an inverter of 4/8 um instead
+  of 1/2 um, 4 of 45 points still fall back; a 260 kohm keeper from X to B, or the PMOS bulk on B,
+  do not help; narrower PMOS (wppf 5e6, 3e6) do not help.
+- Cause: the per-unit minimum inverter that drives the transmission gate's wide PMOS gate (found by
+  elimination; the mechanism is not shown).
+- Fix: not in these cells (nf_bank is shared): asked of its owner (drive the PMOS gates from a
+  static complementary line of the decoder, or size the inverter and show convergence at ss -20 C).
+  The ss -20 C figures in the cells' headers were taken with the PMOS gate on VSS (the DC levels do
+  not depend on the switch) and say so.
