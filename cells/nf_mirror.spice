@@ -28,7 +28,12 @@
 * (the three NMOS outputs are identical devices and read the same without mismatch).
 * Mismatch, 40 samples at tt, 1.2 V, pins at 0.5 V (mos and rppd mismatch libraries, seeds
 * 1-40): sigma of each copy over IREF 0.78% (IB1), 0.84% (IB3), 0.80% (IBO), 0.30% (IB2).
-* Supply current at this block's VDD pin: 26.4 uA at tt, 1.2 V (IREF 10, IB2 10, MND 5, vcn 1.25);
+* The figures above were taken before MPIC became a cascode and MPB2C was added (vcp branch, see
+* below); with them (nf_bias + nf_mirror alone, scratch deck, op, tt, IB1 pin at VDD - 0.5 V, IB2 at
+* 0.45 V): IB1 +1.02% and IB2 +0.84% from 1.14 to 1.26 V at -20 C (+0.95%, +0.77% at 85 C), against
+* +1.42% and +1.14% before; the core's MN1 moves +0.56%. The other figures were not rerun.
+* Supply current at this block's VDD pin: 26.4 uA at tt, 1.2 V (IREF 10, IB2 10, MND 5, vcn 1.25;
+* the vcp branch adds 1.25 uA);
 * the 30 uA of IB1, IB3 and IBO is drawn through the using blocks. With nf_bias and the four
 * outputs on diode loads, the whole draw from VDD was 77.9 uA at tt, 58.1 uA at ss_cold and
 * 105.7 uA at ff_hot.
