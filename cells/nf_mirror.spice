@@ -28,7 +28,12 @@
 * (the three NMOS outputs are identical devices and read the same without mismatch).
 * Mismatch, 40 samples at tt, 1.2 V, pins at 0.5 V (mos and rppd mismatch libraries, seeds
 * 1-40): sigma of each copy over IREF 0.78% (IB1), 0.84% (IB3), 0.80% (IBO), 0.30% (IB2).
-* Supply current at this block's VDD pin: 26.4 uA at tt, 1.2 V (IREF 10, IB2 10, MND 5, vcn 1.25);
+* The figures above were taken before MPIC became a cascode and MPB2C was added (vcp branch, see
+* below); with them (nf_bias + nf_mirror alone, scratch deck, op, tt, IB1 pin at VDD - 0.5 V, IB2 at
+* 0.45 V): IB1 +1.02% and IB2 +0.84% from 1.14 to 1.26 V at -20 C (+0.95%, +0.77% at 85 C), against
+* +1.42% and +1.14% before; the core's MN1 moves +0.56%. The other figures were not rerun.
+* Supply current at this block's VDD pin: 26.4 uA at tt, 1.2 V (IREF 10, IB2 10, MND 5, vcn 1.25;
+* the vcp branch adds 1.25 uA);
 * the 30 uA of IB1, IB3 and IBO is drawn through the using blocks. With nf_bias and the four
 * outputs on diode loads, the whole draw from VDD was 77.9 uA at tt, 58.1 uA at ss_cold and
 * 105.7 uA at ff_hot.
@@ -39,10 +44,18 @@
 * input diode, 10 uA, V_SG 0.49 V at tt (leaves nf_bias's cascode 0.32 V at ss_cold, 1.14 V)
 XMPD IREF IREF VDD VDD sg13_lv_pmos l=4u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 * IB2 source, 1:1 with MPD
-XMPB2 IB2 IREF VDD VDD sg13_lv_pmos l=4u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMPB2 nb2 IREF VDD VDD sg13_lv_pmos l=4u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMPB2C IB2 vcp nb2 VDD sg13_lv_pmos l=1u w=40u ng=8
 * 1/2 copy into the NMOS diode, with a series PMOS diode to match MPD's V_SD
 XMPI npi IREF VDD VDD sg13_lv_pmos l=4u w=20u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
-XMPIC nd nd npi VDD sg13_lv_pmos l=1u w=20u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+XMPIC nd vcp npi VDD sg13_lv_pmos l=1u w=20u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
+* PMOS cascode bias vcp = VDD - V_SG(MPD's density) - V_SG(the cascodes' density): two PMOS diodes
+* fed 1.25 uA by an NMOS copy of MND. MPIC and MPB2C, on vcp, hold MPI's and MPB2's V_SD at MPD's,
+* so the copies no longer follow VDD (with MPIC a diode, MPI's current moved +1.25% over
+* 1.14-1.26 V and IB1 +1.42%; with the cascode +0.84% and +1.02%, the rest is the core's +0.56%)
+XMPX1 nx1 nx1 VDD VDD sg13_lv_pmos l=4u w=5u ng=1
+XMPX2 vcp vcp nx1 VDD sg13_lv_pmos l=1u w=5u ng=1
+XMNX vcp nd VSS VSS sg13_lv_nmos l=4u w=10u ng=1
 * 1/8 copy for the cascode bias
 XMPV vcn IREF VDD VDD sg13_lv_pmos l=4u w=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * internal NMOS diode, 5 uA
