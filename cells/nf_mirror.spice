@@ -50,12 +50,14 @@ XMPB2C IB2 vcp nb2 VDD sg13_lv_pmos l=1u w=40u ng=8
 XMPI npi IREF VDD VDD sg13_lv_pmos l=4u w=20u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 XMPIC nd vcp npi VDD sg13_lv_pmos l=1u w=20u ng=4 as=5.3p ad=3.8p ps=32.12u pd=21.52u
 * PMOS cascode bias vcp = VDD - V_SG(MPD's density) - V_SG(the cascodes' density): two PMOS diodes
-* fed 1.25 uA by an NMOS copy of MND. MPIC and MPB2C, on vcp, hold MPI's and MPB2's V_SD at MPD's,
+* fed 1.25 uA by MNX, a copy of MNV1 (on nv, which MPV feeds from IREF directly). MNX first copied
+* MND, whose current comes through MPIC, whose gate is vcp: a loop with a state at zero current,
+* where the whole filter's operating point fell at ss, -20 C (IB1 and IB2 dead; design notes 29). MPIC and MPB2C, on vcp, hold MPI's and MPB2's V_SD at MPD's,
 * so the copies no longer follow VDD (with MPIC a diode, MPI's current moved +1.25% over
 * 1.14-1.26 V and IB1 +1.42%; with the cascode +0.84% and +1.02%, the rest is the core's +0.56%)
 XMPX1 nx1 nx1 VDD VDD sg13_lv_pmos l=4u w=5u ng=1
 XMPX2 vcp vcp nx1 VDD sg13_lv_pmos l=1u w=5u ng=1
-XMNX vcp nd VSS VSS sg13_lv_nmos l=4u w=10u ng=1
+XMNX vcp nv VSS VSS sg13_lv_nmos l=4u w=10u ng=1
 * 1/8 copy for the cascode bias
 XMPV vcn IREF VDD VDD sg13_lv_pmos l=4u w=5u ng=1 as=1.7p ad=1.7p ps=10.68u pd=10.68u
 * internal NMOS diode, 5 uA

@@ -64,7 +64,7 @@ def header(process, res, cap, temp, vdd, seed=None):
              f".lib {m}/cornerHBT.lib hbt_typ{end}",
              f".lib {m}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
              f".include {m}/sg13g2_bondpad.lib",
-             f".option seed={seed or 1} reltol=1e-4 method=gear", f".temp {temp}", f".param vdd={vdd}"]
+             f".option seed={seed or 1} reltol=1e-4 method=gear rshunt=1e10", f".temp {temp}", f".param vdd={vdd}"]
     return "\n".join(lines) + "\n"
 
 

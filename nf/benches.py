@@ -286,7 +286,7 @@ def block_shares(vals):
 # The net on M2's gate in each biquad (the break point) and the net on its drain (the cell's
 # output O): the probe goes between that gate net and every MOS that has both, so a drawn cell
 # whose M2 is several devices is broken at each of them, and device names do not matter.
-M2_GATES = {"nf_bq1": ("G2P", "G2N"), "nf_bq2": ("DP", "DN"), "nf_bq3": ("DP", "DN")}
+M2_GATES = {"nf_bq1": ("DP", "DN"), "nf_bq2": ("DP", "DN"), "nf_bq3": ("DP", "DN")}
 M2_DRAINS = ("OUTP", "OUTN")
 
 

@@ -294,3 +294,37 @@ repository).
   static complementary line of the decoder, or size the inverter and show convergence at ss -20 C).
   The ss -20 C figures in the cells' headers were taken with the PMOS gate on VSS (the DC levels do
   not depend on the switch) and say so.
+
+## 29. No operating point at ss, -20 C: a dead mirror state and floating bottom plates
+- Seen (whole filter, scratch op deck at ss, -20 C, 1.14 V on the merged cells, not in the
+  repository): gmin and source stepping failed at every code and in both modes, and ngspice's
+  transient fallback ended in a state with nf_bq1's output at 0.06 V, IB1's pin at 1.00 V and
+  IB2's at 0.09 V: the mirror's IB1 and IB2 copies carried no current. The trim bench could not
+  run the -20 C points of ss_cold.
+- Cause, first: nf_mirror's new PMOS cascode bias vcp was fed by MNX, a copy of MND, whose own
+  current comes through the cascode MPIC on vcp: a loop with a zero-current state (MND off, vcp
+  at VDD, MPIC off). Fix: MNX copies MNV1 (node nv, fed from IREF by MPV), which no loop holds.
+  The fallback then ended in the working state (O1 0.395 V), but the stepping still failed.
+- Cause, second: an open switch leaves its unit's bottom plate on junction leakage alone, and
+  at -20 C that is below ngspice's gmin. The transmission-gate units of nf_bq2 (PMOS junction to
+  the n-well at VDD, NMOS junction to the substrate) made it fail; with NMOS-only banks in nf_bq2
+  source stepping converged. `.option rshunt=1e10` (100 pS from every node to ground) made
+  source stepping converge at ss -20 C 1.14 and 1.26 V, tt, ss 85 C and ff 85 C 1.14 V; 1e12
+  did not.
+- Fix: rshunt=1e10 in the sign-off's [spice] options (both configurations) and in the design
+  scripts' headers. 100 pS is below a junction's leakage hot and far below every bias current
+  (the least is the start-up leg's pull-up, 0.24 uA); the planted start-up fault (leg reversed)
+  still leaves the bias dead with it (scratch run of benches/startup.sp at ss_cold with the
+  patch applied). A keeper on every bottom plate would do the same in the circuit; it is not
+  drawn, since rshunt stands for the leakage the silicon has.
+
+## 30. The drawn nf_bq3 alone exceeds the kit's recommended MIM area for a whole chip
+- Seen (`signoff run signoff/nf_bq3.toml --only drc,lvs,pex` on the folded cell): DRC fails
+  only MIM.gR, "Max. recommended total MIM area per chip is 174,800 um^2": the cell has 193,800
+  um^2 with its arrays' dummies (284 pF of schematic MIM).
+- Cause: the plan budgeted 0.3 mm^2 of MIM for a channel (first circuit 0.39 mm^2), but the
+  kit recommends at most 0.175 mm^2 for a whole chip, and the receiver has two channels. The
+  plan's area line is wrong by more than a factor of three.
+- Fix for the drawn cell: nf_bq3 impedance-scaled at its O node to fit under the rule (see the
+  cell's header). For the whole filter (nf_bq1 and nf_bq2 carry about 0.42 mm^2 of full trim
+  arrays, not drawn yet, so not checked by DRC): open, listed in signoff/pending (mim_area).
