@@ -7,9 +7,10 @@ from nf import benches, loop, sweep
 
 NETLIST = """* two cells
 .subckt nf_bq1 VDD VSS INP INN OUTP OUTN
-XM2P OUTP G2P S2P VSS sg13_lv_nmos w=1u l=1u
-XM2N OUTN G2N S2N VSS sg13_lv_nmos w=1u l=1u
-XMLP VDD DP G2P VSS sg13_lv_nmos w=1u l=1u
+XM2P OUTP DP S2P VSS sg13_lv_nmos w=1u l=1u
+XM2N OUTN DN S2N VSS sg13_lv_nmos w=1u l=1u
+XMSP DP NB VSS VSS sg13_lv_nmos w=1u l=1u
+XMCP OUTP DP OUTP VSS sg13_lv_nmos w=1u l=1u
 .ends nf_bq1
 .subckt nf_bq2 VDD VSS INP INN OUTP OUTN
 XM2P OUTP DP S2P VDD sg13_lv_pmos w=1u l=1u
@@ -55,14 +56,15 @@ def test_block_shares_known_answer_in_both_orders():
 
 def test_probed_netlist_breaks_each_m2_gate_once():
     out = benches.probed_netlist(NETLIST)
-    assert "XM2P OUTP G2PX S2P VSS" in out and "XM2N OUTN G2NX S2N VSS" in out
-    assert "XM2P OUTP DPX S2P VDD" in out and "XM2N OUTN DNX S2N VDD" in out
-    assert "XMLP VDD DP G2P VSS" in out                      # the driver keeps its net
-    assert out.count("vzP G2PX G2P dc 0 ac 0") == 1          # nf_bq1
-    assert "XM2P OUTP DPX S2P VSS" in out                    # nf_bq3: M2's gate on D
+    assert out.count("XM2P OUTP DPX S2P VSS") == 2           # nf_bq1 and nf_bq3 (NMOS M2)
+    assert "XM2N OUTN DNX S2N VSS" in out
+    assert "XM2P OUTP DPX S2P VDD" in out and "XM2N OUTN DNX S2N VDD" in out   # nf_bq2 (PMOS)
+    assert "XMSP DP NB VSS VSS" in out                       # the sink on D keeps its net
+    assert "XMCP OUTP DPX OUTP VSS" in out                   # drain O, gate D: part of M2 too
+    assert out.count("vzP DPX DP dc 0 ac 0") == 3
     assert "vzN DNX DN dc 0 ac 0" in out and "izP 0 DPX dc 0 ac 0" in out
     with pytest.raises(benches.BenchError):
-        benches.probed_netlist(NETLIST.replace("XM2N OUTN DN", "XM2N OUTN DQ"))
+        benches.probed_netlist(NETLIST.replace("XM2N OUTN DN S2N VDD", "XM2N OUTN DQ S2N VDD"))
     with pytest.raises(benches.BenchError):
         benches.probed_netlist(NETLIST.replace("nf_bq3", "nf_bqx"))
 
