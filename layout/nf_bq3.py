@@ -469,6 +469,28 @@ class Array:
             self.parts.append(dict(name=name, top=t, bottom=b, n=n, side=round(math.sqrt(a / n), 2)))
         self.side = max(p["side"] for p in self.parts)
 
+    def shield(self, xs, s, gaps, nc, side_of, x_left, x_right, y_lo, y_hi, channel):
+        """A Metal3 comb under each half of the C_D array, on that side's O: what D's plate and
+        the bank units' bottom plates (Metal5, and their Metal4 tracks) would see of the
+        substrate they see of O instead. In the 20 MHz mode bank B's open units float their
+        bottom plates on D, so their capacitance to the substrate was D's (layout/NOTES.md, 9);
+        to O it is part of C_D, which the fit takes up and which does not damp. Fingers 6 um
+        tall at 7 um pitch (no plate over 35 x 35 um, the kit's slit rule), a 3 um bar on the
+        left, a Metal2 line from O's spine in the channel."""
+        for side, onet in zip(SIDES, O_NETS):
+            cols = [c for c in range(nc) if side_of[c] == side]
+            xl = x_left if cols[0] == 0 else xs[cols[0]] - 4.0
+            xr = x_right if cols[-1] == nc - 1 else xs[cols[-1]] + s + gaps[cols[-1]] - 6.0
+            box("Metal3", xl, y_lo, xl + 3.0, y_hi)
+            y = y_hi
+            while y - 6.0 >= y_lo:
+                box("Metal3", xl, y - 6.0, xr, y)
+                y -= 7.0
+            yc = y_hi - 3.0 - (0 if side == "P" else 7.0)
+            channel.join(onet, yc, "Metal2")
+            box("Metal2", channel.x[onet] - 0.2, yc - 0.2, xl + 1.5, yc + 0.2)
+            via("Metal2", "Metal3", xl + 1.5, yc)
+
     def draw(self, x0, ytop, channel):
         """Returns (lowest point, right edge, drops {bottom net: [(x, y)]})."""
         per_side = {s: [p for p in self.parts if p["top"] == t] for s, t in zip(SIDES, self.tops)}
@@ -587,6 +609,9 @@ class Array:
             via("Metal5", "TopMetal1", xd + dh / 2, y_dum_bot - 1.9)
         box("Metal5", channel.x["VSS"] - 0.5, y_ring - 0.5, dummy_r + dh + 0.6, y_ring + 0.5)
         channel.join("VSS", y_ring, "Metal5")
+        if self.halves:
+            self.shield(xs, s, gaps, nc, side_of, dummy_l, dummy_r + dh, y_dum_bot - 2.9,
+                        y_top_mim + 0.6, channel)
         # buses: P on TopMetal1, N on Metal5 above it; each down to its spine
         pnet, nnet = self.tops
         p_right = max(xs[c] + s for c in range(nc) if side_of[c] == "P")
