@@ -215,3 +215,44 @@ repository).
   trim bench at tt nf_bq3's fitted Q is then 6.18-6.36 at 85 C and 6.67-6.79 at -20 C, and the
   cut-off rows are met at the four points (ripple still misses: nf_bq2's ratio error and the
   chain's capacitor fit, not rerun).
+
+## 23. nf_bq3: the drawn cell carried more MIM than a chip should (MIM.gR)
+- Seen (the kit's DRC in `signoff run signoff/nf_bq3.toml --only drc`, earlier cut): 284 pF of
+  schematic MIM, about 189,000 um^2 with the dummies, against the recommended 174,800 um^2 a chip.
+- Cause: C_O = Q Gm2 / w0 at Gm2 about 1 mS: 135 pF a side.
+- Fix: O impedance-scaled: R2 4.6 -> 6.2 um (Gm2 about x0.82), uo x0.82 (scratch tuner tune.py,
+  extracted, tt, code 6: f0 held within 0.6 %). The trade, measured on the extracted cell (tt,
+  code 6): Q fell 6.13 -> 5.92 (10 MHz mode) and 5.67 -> 5.31 (20 MHz), since the term C_Dg/Gm2
+  in 1/(Q w0) (Q^2 C_Dg / C_O as a share of 1/Q) grows as Gm2 and C_O fall; C_D is cut to take
+  it up (ud 48.65 -> 29.44 fF). The Q spread over temperature grew with it: 20 MHz mode, tt,
+  code 6, -20 -> 85 C: -7.8 % at R2 6.54 um against -6.3 % at 4.6 um (scratch drift.py). Now
+  238 pF, 162,800 um^2 drawn with the dummies.
+
+## 24. nf_bq3 extracted: fitted at tt, the 20 MHz mode's Q spreads 12 % over the corners (open)
+- Seen (`signoff sim signoff/nf_bq3.toml bq3 --corner tt|ss_cold|ff_hot`, extracted, this cut):
+  Q 6.51 / 6.46 at tt (10 / 20 MHz), 6.56 / 6.86 at ss_cold (code 1), 6.42 / 6.09 at ff_hot
+  (code 14): bq3_q met at tt, missed at ss_cold (+5.3 %) and ff_hot (-6.4 %).
+- Cause, from scratch runs on the extracted netlist (tune.py decks, 20 MHz mode, code 6): the
+  passive corners move Q by under 1 % (cap or res wcs/bcs alone); temperature -20 -> 85 C at tt
+  moves it -7.8 %, ss/-20 C/1.14 V against ff/85 C/1.26 V 12.4 %. Holding M1 alone at -20 C
+  (dta) in an 85 C run restores Q (6.22 -> 6.78) and raises f0 10 %: M1's gm falls hot against the
+  rppd-set Gm2, so Q = sqrt(Gms1 C_O / (Gm2 C_D)) falls; no other device group moves it by over
+  1 % (MF, MSC, MS, MT, MTC, switches; M2 cold lowers Q). In the 10 MHz mode Q rises with the
+  code (6.40, 6.52, 6.73 at codes 1, 6, 14, tt), which offsets the corners' codes; in the 20 MHz
+  mode it does not.
+- Tried: M1 at L 0.15 um (scratch spread.py, R2 6.54 um): spread 12.2 % instead of 12.4 %, and
+  f0 drifts +2.3 % cold to hot instead of +0.5 %: not kept. R2 back at 4.6 um: 9.9 %, but C_O
+  then needs about 285 pF of MIM (over MIM.gR). Q 20 centred at 6.47 instead of 6.51: ss_cold
+  +5.3 %, ff_hot -6.4 %.
+- Still open: Gms1 and Gm2 must follow each other over temperature and process (M1 and M2 at
+  one inversion level, or Gm2 less rppd-set within the MIM limit), or the damping lowered.
+
+## 25. nf_bq3 extracted: bank B's open C_D units load D through their bottom plates
+- Seen (scratch diag.py, extracted, tt, 20 MHz mode, code 6, wiring capacitors removed by kind):
+  all wiring 6.43 at 19.33 MHz; removing only the bottom plates' (X) wiring 6.28 at 18.19 MHz,
+  only D's to VSS 5.91; with all of it 5.73 at 17.13 MHz.
+- Cause: in the 20 MHz mode bank B's bottom plates float on D through their units; their Metal5
+  plates and Metal4 tracks see the substrate (35 fF for the base's node) and O.
+- Fix: a Metal3 comb on each side's O under the C_D array (layout/nf_bq3.py, Array.shield): the
+  base's node to VSS 35 -> 13 fF, D to VSS 65/80 -> 49/64 fF (P/N), D to O 54 -> 96 fF; what is
+  left to O is C_D, which the fit on the extracted cell takes up (DR-11).

@@ -113,3 +113,15 @@ it says schematic.
   against 6.48 at 19.26 (20 MHz mode).
 - So the cell's capacitors (bank B above all, DR-11) have to be fitted on its extracted netlist.
 - The N side's D is 14 fF above the P side's: its bus crosses the P half (3).
+
+## 9. A Metal3 shield on O under the C_D array (scratch tuner runs, extracted)
+- Seen: with bank B open (20 MHz mode) its bottom plates, floating on D, loaded D with their
+  Metal5 and Metal4 capacitance to the substrate; D's plate over the array's gaps saw the
+  substrate too.
+- Fix: under each half of the C_D array a Metal3 comb (fingers 6 um at 7 um pitch, no plate over
+  35 x 35 um) on that side's O, by a Metal2 line from O's spine. Base node to VSS 35 -> 13 fF; D to
+  VSS 65/80 -> 49/64 fF (P/N), D to O up by 41 fF. Q at tt, code 6: +0.4 % (10 MHz mode), +1 %
+  (20 MHz mode) before the refit; DRC clean, LVS matched.
+- Latest cut (ud 29.44 fF, uo 738.9 fF, nbd 75, nbo 52, R2 6.51 um): MIM 162,800 um^2 with the
+  dummies (MIM.gR: 174,800); D 45 fF (P) and 61 fF (N) to VSS, 102 fF to O. The N side's D still
+  carries about 15 fF more than P's (its bus crosses the P half, 3): not changed in this cut.
