@@ -82,6 +82,8 @@ def devices(netlist_text, top_text, cells=SIGNAL_CELLS, inst="xdut"):
             if len(nodes) != 4:
                 raise ProbeError(f"{cell}: {parts[0]} has {len(nodes)} nodes, not d g s b")
             d, g, s, _ = (node(n.lower()) for n in nodes)
+            if d == s:
+                continue            # a dummy (drain on its source): it carries nothing
             nmos = model.lower().endswith("nmos")
             vds = difference(d, s) if nmos else difference(s, d)
             vgs = difference(g, s) if nmos else difference(s, g)

@@ -26,6 +26,15 @@ def test_known_devices_nodes_and_signs():
     ]                                       # the nf_bank instance is not a device of the cell
 
 
+def test_a_dummy_with_drain_on_source_is_no_signal_device():
+    drawn = CELLS.replace("XMSP OUTP NB VSS VSS sg13_lv_nmos w=4u l=2u",
+                          "XMSP OUTP NB VSS VSS sg13_lv_nmos w=4u l=2u\nX9 VSS VSS VSS VSS sg13_lv_nmos w=1u l=1u")
+    assert drawn != CELLS
+    labels = [d[0] for d in devices(drawn, TOP, cells=("nf_bq1", "nf_buf"))]
+    assert "xbq1.x9" not in labels and len(labels) == 4
+    assert all("v(0)" not in e for d in devices(drawn, TOP, cells=("nf_bq1",)) for e in d[1:])
+
+
 def test_missing_or_garbled_netlist_fails():
     with pytest.raises(ProbeError, match="no .subckt nf_bq3"):
         devices(CELLS, TOP, cells=("nf_bq1", "nf_bq3"))

@@ -24,3 +24,26 @@ the plan".
 | DR-10 | f0 ratios within +-0.5%, Q3 +-4%; nf_bq2's PMOS gm must track | trim prints each cell's f0, Q and f0 ratio error | the in-situ fits include each cell's loading by the next one (Cgs (1 - H)); nf_bq2's f0 ratio to nf_bq1 is off by -5.5 to +7.4% over the points run; missed, listed with the ripple rows |
 | DR-11 | bank B must stand for each node's fixed capacitance | trim prints fc20/fc10 and per-cell f0 and Q in both modes | bank B is bank A scaled by its own factor for C_D and for C_O in each cell (bd, bo), set in the chain at tt |
 | DR-12 | arithmetic of the budgets | the datasheet's error budget, from the runs | the budgets are not restated yet: the datasheet's error budget is not written (listed) |
+
+## Review of the first whole circuit (DR-13 to DR-23)
+
+The findings of the review of the first whole circuit ("Review of the first whole circuit" in the
+plan's design review). Each with the run that shows it and its result in the second circuit.
+"Sign-off run" is `signoff run signoff/newel_follower.toml` (and `signoff/nf_bq3.toml` for the
+drawn cell) on this step's circuit, nf_bq3 as its extracted layout; its figures stand in the
+README's results table and, where missed, in `signoff/pending`. "Scratch" runs are the designers'
+own decks, not in the repository; each is named in the cell header or design note it comes from.
+
+| # | finding (short) | run that shows it | result now |
+|---|---|---|---|
+| DR-13 | nf_bq3's cascoded unfolded stack leaves saturation hot at 1.14 V; the band-edge tone compresses | trim (nf_bq3's in-situ Q at every point), edge rows, hd3's min_vds_margin_mv | nf_bq3 folded (MT, MTC, M1 into F, MF into D, MS, MSC, M2 on D; header and design notes 12-22). Alone and extracted, its Q is within +-1.5% in the 10 MHz mode at the three corners; the 20 MHz mode misses at ss_cold (+5.2%) and ff_hot (-6.6%) (nf_bq3.toml's bq3 row, sign-off run; notes 32). The band-edge rows: see the README; rule 2's currents (M2 about 0.3 mA a side) do not fit the power budget (nf_bq3's header, rule 2) |
+| DR-14 | nf_bq2's f0 does not track nf_bq1's | trim: the project's rows track_f0, track_q12, track_q3, f0_supply | nf_bq1 and nf_bq2 folded, M1 and M2 at the densities that track, local copies at their diodes' V_DS, the mirror's PMOS copies cascoded (notes 23-27). Cells alone (scratch chain bench): f0 x R within -1.03..+0.85% of its 1.2 V / 27 C value, Q within -3.2..+2.7%. In the whole filter: the rows' figures in the README; missed ones in the pending list |
+| DR-15 | switches single fingers up to 160 um, outside the model | a product test (tests/test_devices.py, nf.devices) on ngspice's expansion; trim prints ripple at codes 0 and 15 | every MOS at most 10 um a finger, switches' ng computed (nf_bank); the test passes on the cells. ripple_codes is a project row (README) |
+| DR-16 | nf_bq3's Q in the 20 MHz mode low | bq3 (nf_bq3 alone, extracted) and trim | bank B's C_D and C_O counts set apart on the extracted cell (nbd 75, nbo 52): 6.46 at tt; its spread over corners is open (above) |
+| DR-17 | figures taken from a transient-fallback operating point | every command bench fails on ngspice's 'Transient op' lines (nf/ngspice.py); signoff's note on the plain decks | a dead state of nf_mirror's new cascode bias removed, and rshunt = 10 Gohm from every node (open switches' bottom plates) made the operating point converge at every point tried (design notes 29) |
+| DR-18 | source degeneration alone cannot give rule 2 with O at 0.3-0.4 V | nf_bq3's level table; edge_headroom | tried as planned (a compensated divider, k 0.3-0.5): its corner fell in the band and spread Q from 5.7 to 7.7 (notes 14); M2's gate is on D (k = 1) with light degeneration |
+| DR-19 | a degenerated MT and a cascoded MS leave D no window | nf_bq3's level table; edge_headroom | MT undegenerated; MS and MT cascoded after all: the kit's NMOS output conductance cost 12% of Q with a single MS (notes 15). D's window at ff, 85 C, 1.14 V is not met (nf_bq3's header) |
+| DR-20 | nf_bq2's PMOS M2 has 0.12 V of V_SD at 1.14 V | hd3's min_vds_margin_mv; trim's nf_bq2 ratio | the NMOS M2 with a fixed PMOS source was tried and set the noise (notes 24); nf_bq2 folded with its PMOS M2 at O instead, 89 mV at ff 85 C 1.14 V without signal (nf_bq2's header) |
+| DR-21 | rules 2 and 3 together cost more than the power budget | power; edge rows; nf_bq3's Q spread | confirmed: M2 would need 272-308 uA a side and MF 140 uA against 143 and 40 (nf_bq3's header); the band-edge rows yield to power and stay pending |
+| DR-22 | noise at 85 C over budget | noise at 85 C, every corner, each block's share | nf_bq1 and nf_bq2 impedance-scaled: 96-126 uVrms for the two alone (scratch chain bench); the whole filter: the noise row in the README |
+| DR-23 | cut-off budget: half an LSB at code 0 is +-2.4% | trim at codes 0 and 15 | restated in the plan's budget: quantisation +-2.4%, supply and temperature +-2.5%, mode ratio +-0.5%: +-5.4% of the +-8% |
