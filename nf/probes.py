@@ -121,10 +121,14 @@ def margins(vds_min, vds_op, vdsat, vgs_op):
 
 
 def control_lines(exprs, stem, per_file=8, command="wrdata"):
-    """wrdata lines of at most per_file expressions each (no overlong deck lines), and their files."""
-    lines, files = [], []
+    """Control lines that write the expressions, at most per_file to a file (no overlong deck
+    lines), and the files' names. Each expression is first given a vector of its own name
+    (`let stem_k = ...`): wrdata writes a vector repeated in its list only once, which would put
+    the columns out of step with the devices (two devices on the same nets)."""
+    lets = [f"let {stem}_{k} = {e}" for k, e in enumerate(exprs)]
+    lines, files = list(lets), []
     for k in range(0, len(exprs), per_file):
         name = f"{stem}{k // per_file}.txt"
         files.append(name)
-        lines.append(f"{command} {name} " + " ".join(exprs[k:k + per_file]))
+        lines.append(f"{command} {name} " + " ".join(f"{stem}_{j}" for j in range(k, min(k + per_file, len(exprs)))))
     return lines, files

@@ -70,4 +70,5 @@ def test_margins_pick_the_least_and_leave_out_switches():
 def test_control_lines_split():
     lines, files = control_lines([f"v(n{k})" for k in range(10)], "x", per_file=4)
     assert files == ["x0.txt", "x1.txt", "x2.txt"]
-    assert lines[2] == "wrdata x2.txt v(n8) v(n9)"
+    assert lines[:2] == ["let x_0 = v(n0)", "let x_1 = v(n1)"] and len(lines) == 13
+    assert lines[-1] == "wrdata x2.txt x_8 x_9"          # one named vector an expression

@@ -1,5 +1,9 @@
 # newel-follower datasheet (first whole circuit, schematic)
 
+**Stale: this page still holds the first circuit's figures (schematic, cascoded nf_bq3).** The
+second circuit's figures are in the README's results table; rewriting this page with the error
+budget by cell stands in signoff/pending (datasheet_budget).
+
 Every figure here is from schematic ngspice runs (blocks with estimated wire loads) on the kit's
 models, from the whole sign-off run `signoff run signoff/newel_follower.toml` unless another run is
 named. No figure comes from an extracted layout or from the model; neither exists yet. The table of
