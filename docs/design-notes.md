@@ -206,7 +206,7 @@ repository).
 ## 22. nf_bq3: the input range at 1.14 V and 85 C
 - Seen (scratch deck win.py, .op; schematic): with M1 20 um x 0.5 um and M2 60 um x 0.5 um the
   input common mode that kept M1 and M2 in saturation at ff, 85 C, 1.14 V was about 30 mV wide,
-  against the 0.72-0.90 V the brief of this cell asks; in the chain (today's nf_bq2 at 0.59-0.72 V)
+  against the 0.72-0.90 V the plan asks of this cell; in the chain (today's nf_bq2 at 0.59-0.72 V)
   nf_bq3's Q fell to 3.0-3.6 at 85 C in the trim bench (`signoff sim ... trim --corner tt`).
 - Cause: F at VDD - 0.49 V hot (PTAT drop) with M1's V_dsat 0.22 V above, and M2's V_dsat 0.17 V
   plus 0.12 V of degeneration below O.
