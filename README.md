@@ -37,8 +37,8 @@ netlist.
 Figures from the whole sign-off run of this step (`signoff run signoff/newel_follower.toml` and
 `signoff run signoff/nf_bq3.toml`; ngspice 45, the kit's corner models), nf_bq3 as its extracted
 layout and the other blocks as schematics with estimated wire loads; the hd3 figures from `signoff
-sim signoff/newel_follower.toml hd3` at the three corners after a probe fix (the whole run's hd3
-and edge benches failed on it). "Worst" is the worst over every point run. Earlier figures: the
+sim signoff/newel_follower.toml hd3` at the three corners after a probe fix (the first whole run's
+hd3 and edge benches failed on it; the edge figures are from the CI run on a clean clone after it). "Worst" is the worst over every point run. Earlier figures: the
 first circuit, schematic throughout. No figure is from the model (not built).
 
 | row (specification or project) | limit | second circuit, nf_bq3 extracted: worst | where | first circuit, schematic | status |
@@ -62,7 +62,7 @@ first circuit, schematic throughout. No figure is from the model (not built).
 | nf_bq3 drawn: DRC, LVS, extraction, layout fault | zero errors, match | pass | signoff/nf_bq3.toml | (not drawn) | met |
 | project rows track_f0, track_q12, f0_supply | +-1 %, +-3 %, +-0.5 % | -64 %, -86 %, -5.6 % | see signoff/pending (the in-situ fit of nf_bq1 is suspect) | | missed |
 | project rows track_q3, ripple_codes | +-4 %, 1.5 dB | -8.8 %, 3.28 dB | ff_hot 85 C 1.14 V; ss_cold -20 C 1.26 V | | missed |
-| band edge (edge rows) | +-1.5 dB, 100 mV | no figure this run | | -12.0 dB, -135 mV | open |
+| band edge (edge rows) | +-1.5 dB, 100 mV | -9.86 dB, -623 mV | ss_cold, ff_hot | -12.0 dB, -135 mV | missed |
 | model cut-off against transistors | within 3% | (no model yet) | | | not built |
 
 What stays open, with its reason and attempts, is in `signoff/pending`; the review's findings
