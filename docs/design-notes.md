@@ -368,3 +368,16 @@ repository).
 - Fix: a Metal3 comb on each side's O under the C_D array (layout/nf_bq3.py, Array.shield): the
   base's node to VSS 35 -> 13 fF, D to VSS 65/80 -> 49/64 fF (P/N), D to O 54 -> 96 fF; what is
   left to O is C_D, which the fit on the extracted cell takes up (DR-11).
+
+## 34. The headroom probes failed on the extracted nf_bq3
+- Seen (whole sign-off run of the second circuit): the hd3 and edge benches gave no figure at any
+  corner, "no such vector 0"; after a first fix, "9 names against 5 values" in one record file
+  (`signoff sim signoff/newel_follower.toml hd3`).
+- Cause: the drawn cell has dummies with drain, gate and source all on VSS, whose V_DS expression
+  became v(0); and ngspice's wrdata writes a vector once however often it is listed, so two
+  devices on the same nets put the columns out of step with the device list.
+- Fix: nf.probes leaves out a device whose drain is its source (a dummy carries nothing), and
+  gives every expression a vector of its own name before writing it; both with tests. hd3 then
+  ran at the three corners (-46.5 dBc worst) and the clean-clone CI run gave the edge rows'
+  figures. The hd3 bench's least margin on the extracted cell (-475 to -543 mV) points at devices
+  of the drawn cell that are not examined yet (listed under corner_crossings).
