@@ -1,33 +1,36 @@
-"""Design script: fits the biquads' capacitor parameters in the whole filter (not part of CI).
+"""Design script: sets the capacitors of nf_bq1 and nf_bq2 in the whole filter (not part of CI).
 
 It is run at tt, 1.2 V, 27 C, code 6 to set `.param cd co bd bo` of nf_bq1 and nf_bq2. nf_bq3 is
 drawn: its capacitors (units ud, uo and bank B's counts) are set on its extracted netlist against
-its own bench (`bq3`), and the chain is fitted around it, so the chain here holds the extracted
+its own bench (`bq3`), and the chain is set around it, so the chain here holds the extracted
 nf_bq3 (build/extracted/nf_bq3.spice: `make layout` and `signoff extract signoff/nf_bq3.toml
-nf_bq3` first; the script stops if it is missing or older than the schematic). Then
-the 20 MHz mode (bank A alone) sets cd and co of each cell, then the 10 MHz mode sets bd and bo
-(bank B's scale). Each step is a damped Gauss-Newton fit of the chain's .ac magnitude (0.1 to
-1.25 fc, and 1.5 and 2 fc at a fifth of the weight) to the ideal 0.5 dB Chebyshev cascade, with
-each cell's in-situ f0 and Q (its output over its input in the chain, fitted by nf.fit) held near
-its design value at 0.15 of the weight (the magnitude alone lets cells trade poles). It rewrites
-the `.param cd=` lines of nf_bq1 and nf_bq2 in place; the values in those cells were written by
-it (5 iterations a mode). Run from the repository root:
+nf_bq3` first; the script stops if it is missing or older than the schematic).
 
-    python3 design/fit_caps.py [iterations] [modes, e.g. 1,0]
+Each cell is set on its own in-situ response (its output over its input in the chain, fitted by
+nf.fit), not on the chain's magnitude: a magnitude fit lets the cells trade poles, and one did
+(design notes 35). The targets are the design's ratios to nf_bq3's in-situ f0 (0.381/0.972 and
+0.738/0.972 of it) and the design's Q (0.684, 1.810), so the chain is the Chebyshev cascade at
+whatever f0 the drawn cell has, and the trim code takes it to the cut-off. For a super source
+follower H = 1/(1 + s C_D/Gms1 + s^2 C_D C_O/(Gms1 Gm2)), so f0 = sqrt(Gms1 Gm2/(C_D C_O))/2pi and
+Q = sqrt(Gms1 C_O/(Gm2 C_D)): the update C_D *= (f0/f0_t)(Q/Q_t), C_O *= (f0/f0_t)(Q_t/Q) is
+exact for fixed transconductances and converges in a few passes with the parasitics. The 20 MHz
+mode (bank A alone) sets cd and co; the 10 MHz mode then sets bank B's scales bd and bo (the
+whole bank is A + B = (1 + b) A, so 1 + b is scaled). It rewrites the `.param` lines of nf_bq1
+and nf_bq2 in place; the values in those cells were written by it. Run from the repository root:
+
+    python3 design/fit_caps.py [passes] [modes, e.g. 1,0]
 
 It builds its own model header for the tt corner from $PDK_ROOT (the sign-off's header is not
 available outside signoff) and runs ngspice in build/fit_caps/.
 """
 import os
 import re
-import subprocess
 import sys
 
-import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from nf import benches, fit, measure, ngspice, sweep  # noqa: E402
+from nf import benches, fit, measure  # noqa: E402
 
 CELLS = ["nf_bq1", "nf_bq2"]                 # the cells whose capacitors are fitted here
 RQ = [(0.381, 0.684), (0.738, 1.810), (0.972, 6.51)]
@@ -74,50 +77,49 @@ def setp(c, k, v):
     open(cell_file(c), "w").write(s)
 
 
-def ideal(f, fc):
-    h = np.ones_like(f, dtype=complex)
-    for r, q in RQ:
-        s = 1j * f / (r * fc)
-        h *= 1 / (1 + s / q + s * s)
-    return h
-
-
-def residual(bw20):
+def cell_fits(bw20):
+    """In-situ (f0, Q) of the three cells and the chain's fc, ripple and attenuation at code 6."""
     fc = benches.FC_NOMINAL[bw20]
     f, h, cells, _ = benches.ac_run(header(), leaves(), WORK, bw20, 6, f"fit{bw20}")
-    pts = np.concatenate([np.linspace(0.1, 1.25, 47), [1.5, 2.0]]) * fc
-    g = 20 * np.log10(np.interp(pts, f, np.abs(h)) / abs(h[0]))
-    w = np.ones_like(pts)
-    w[-2:] = 0.2
-    res = list((g - 20 * np.log10(np.abs(ideal(pts, fc)))) * w)
-    for (r, q), hc in zip(RQ, cells):
+    fits = []
+    for (r, _), hc in zip(RQ, cells):
         sel = f < 3 * r * fc
-        f0, qq, _ = fit.fit_biquad(f[sel], hc[sel])
-        res += [0.15 * 20 * np.log10(f0 / (r * fc)), 0.15 * 0.5 * 20 * np.log10(qq / q)]
+        fits.append(fit.fit_biquad(f[sel], hc[sel])[:2])
     fcm = measure.cutoff_hz(f, h)
-    return np.array(res), (fcm, measure.ripple_db(f, h, fcm), measure.atten_db(f, h, fcm))
+    return fits, (fcm, measure.ripple_db(f, h, fcm), measure.atten_db(f, h, fcm))
 
 
-def tune(bw20, iters):
-    keys = [(c, k) for c in CELLS for k in (("cd", "co") if bw20 else ("bd", "bo"))]
-    for it in range(iters):
-        x = np.log([getp(c, k) for c, k in keys])
-        e, (fc, rip, att) = residual(bw20)
-        print(f"BW20={bw20} it{it}: rms {np.sqrt(np.mean(e ** 2)):.3f} dB, fc {fc / 1e6:.3f} MHz, "
-              f"ripple {rip:.2f} dB, atten {att:.1f} dB", flush=True)
-        jac = np.zeros((len(e), len(keys)))
-        for j, (c, k) in enumerate(keys):
-            setp(c, k, np.exp(x[j] + 0.03))
-            jac[:, j] = (residual(bw20)[0] - e) / 0.03
-            setp(c, k, np.exp(x[j]))
-        lam = 1e-2 * np.trace(jac.T @ jac) / len(keys)
-        dx = np.clip(np.linalg.solve(jac.T @ jac + lam * np.eye(len(keys)), -jac.T @ e), -0.3, 0.3)
-        for j, (c, k) in enumerate(keys):
-            setp(c, k, np.exp(x[j] + dx[j]))
+def tune(bw20, passes, tol=0.002):
+    """Scale each cell's C_D and C_O (20 MHz mode: cd, co; 10 MHz mode: 1 + bd, 1 + bo) until its
+    in-situ f0 ratio to nf_bq3 and its Q are within tol of the design's."""
+    for it in range(passes):
+        fits, (fc, rip, att) = cell_fits(bw20)
+        f3 = fits[2][0]
+        errs = []
+        line = []
+        for c, (r, q), (f0, qq) in zip(CELLS, RQ, fits):
+            f0t = f3 * r / RQ[2][0]
+            kd = (f0 / f0t) * (qq / q)          # C_D's factor
+            ko = (f0 / f0t) * (q / qq)          # C_O's factor
+            errs += [abs(f0 / f0t - 1), abs(qq / q - 1)]
+            line.append(f"{c} f0 {f0 / 1e6:.3f} (want {f0t / 1e6:.3f}) Q {qq:.3f}")
+            if bw20:
+                setp(c, "cd", getp(c, "cd") * kd)
+                setp(c, "co", getp(c, "co") * ko)
+            else:
+                setp(c, "bd", (1 + getp(c, "bd")) * kd - 1)
+                setp(c, "bo", (1 + getp(c, "bo")) * ko - 1)
+        print(f"BW20={bw20} pass {it}: fc {fc / 1e6:.3f} MHz, ripple {rip:.2f} dB, atten {att:.1f} dB; "
+              f"nf_bq3 f0 {f3 / 1e6:.3f} Q {fits[2][1]:.3f}; " + "; ".join(line), flush=True)
+        if max(errs) < tol:
+            return
+    fits, (fc, rip, att) = cell_fits(bw20)
+    print(f"BW20={bw20} final: fc {fc / 1e6:.3f} MHz, ripple {rip:.2f} dB, atten {att:.1f} dB; "
+          + "; ".join(f"f0 {f0 / 1e6:.3f} Q {q:.3f}" for f0, q in fits), flush=True)
 
 
 if __name__ == "__main__":
     os.makedirs(WORK, exist_ok=True)
-    n = int(sys.argv[1]) if len(sys.argv) > 1 else 5
+    n = int(sys.argv[1]) if len(sys.argv) > 1 else 6
     for bw in (sys.argv[2].split(",") if len(sys.argv) > 2 else ["1", "0"]):
         tune(int(bw), n)
