@@ -4,7 +4,7 @@ PY     ?= python3
 B      ?= trim
 C      ?= tt
 
-.PHONY: test main bench signoff crossings mismatch devices clean
+.PHONY: test main bench signoff crossings mismatch devices clean model model-record
 
 # the measurement code's tests (the README's test command)
 test:
@@ -19,6 +19,16 @@ main:
 # one bench at one corner: make bench B=noise C=ss_cold
 bench:
 	signoff sim $(CONFIG) $(B) --corner $(C)
+
+# the SystemVerilog model against the transistors at the typical corner (nf/model.py): the code
+# searched and held, each cell fitted, the model in Icarus and Verilator, fc_err_pct
+model:
+	signoff sim $(CONFIG) model --corner tt
+
+# outside CI: long 802.11ax-like multitone records through the model in both simulators, on the
+# parameters of the last `make model`; writes docs/model.md (ripple, attenuation, run times)
+model-record:
+	$(PY) model/long_record.py
 
 # the whole sign-off, as CI runs it
 signoff:
