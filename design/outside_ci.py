@@ -84,7 +84,8 @@ def cells_file():
     with open(path, "w", encoding="utf-8") as fh:
         fh.write(open(EXTRACTED, encoding="utf-8").read() + "\n")
         for c in LEAVES:
-            fh.write(open(os.path.join(ROOT, "cells", f"{c}.spice"), encoding="utf-8").read() + "\n")
+            if c != "nf_bq3":            # drawn: its extracted netlist stands for it
+                fh.write(open(os.path.join(ROOT, "cells", f"{c}.spice"), encoding="utf-8").read() + "\n")
     return path
 
 

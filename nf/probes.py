@@ -26,13 +26,16 @@ class ProbeError(ValueError):
 
 
 def subcircuits(text):
-    """{name: (ports, body lines)} of the .subckt blocks of a netlist text (lower case)."""
+    """{name: (ports, body lines)} of the .subckt blocks of a netlist text (lower case).
+
+    A subcircuit defined twice keeps its first definition, as ngspice does (it ignores the
+    redefinition), so the devices probed are the devices simulated."""
     text = re.sub(r"\n\+", " ", text)
     out = {}
     for m in re.finditer(r"(?ims)^\.subckt\s+(\S+)([^\n]*)\n(.*?)^\.ends\b", text):
         ports = [p.lower() for p in m.group(2).split() if "=" not in p]
         body = [ln.strip() for ln in m.group(3).splitlines() if ln.strip() and not ln.lstrip().startswith("*")]
-        out[m.group(1).lower()] = (ports, body)
+        out.setdefault(m.group(1).lower(), (ports, body))
     return out
 
 

@@ -35,6 +35,17 @@ def test_a_dummy_with_drain_on_source_is_no_signal_device():
     assert all("v(0)" not in e for d in devices(drawn, TOP, cells=("nf_bq1",)) for e in d[1:])
 
 
+def test_a_cell_defined_twice_keeps_its_first_definition_as_ngspice_does():
+    # an extracted cell included before its schematic: ngspice simulates the first, so the probes
+    # must list the first's devices (here nf_buf's first definition has a device named XMFX)
+    first = CELLS.replace("XMFP", "XMFX")
+    assert first != CELLS
+    labels = [d[0] for d in devices(first + "\n" + CELLS, TOP, cells=("nf_buf",))]
+    assert labels == ["xbuf.xmfx"]
+    labels = [d[0] for d in devices(CELLS + "\n" + first, TOP, cells=("nf_buf",))]
+    assert labels == ["xbuf.xmfp"]
+
+
 def test_missing_or_garbled_netlist_fails():
     with pytest.raises(ProbeError, match="no .subckt nf_bq3"):
         devices(CELLS, TOP, cells=("nf_bq1", "nf_bq3"))

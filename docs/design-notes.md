@@ -381,3 +381,68 @@ repository).
   ran at the three corners (-46.5 dBc worst) and the clean-clone CI run gave the edge rows'
   figures. The hd3 bench's least margin on the extracted cell (-475 to -543 mV) points at devices
   of the drawn cell that are not examined yet (listed under corner_crossings).
+
+## 35. The chain's capacitor fit let nf_bq1 and nf_bq2 trade poles
+- Seen (trim bench at tt, 2026-12-23, nf_bq3 extracted): nf_bq1's in-situ fit read f0 9.18 MHz,
+  Q 0.661 (design 3.81 MHz, 0.684) and nf_bq2's 6.53 MHz, Q 0.658 (design 7.38, 1.810), in the
+  10 MHz mode; the tracking rows read -64 % and -86 % and the chain 2.8 dB of ripple at tt, while
+  fc was met. The in-situ fit was right: the cells were not what they were meant to be.
+- Cause: design/fit_caps.py fitted the four capacitor parameters of each cell to the chain's
+  magnitude, with each cell's f0 and Q held toward the design only at 0.15 of the weight. The
+  cells depart from a second-order section near fc (note 36); the magnitude fit bent them into
+  another pole set (nf_bq1's C_O 42 -> 12.7 pF, nf_bq2's 89 -> 27 pF) that was neither Chebyshev
+  nor flat.
+- Fix: fit_caps.py now sets each cell on its own in-situ response: f0 at the design's ratio to
+  nf_bq3's in-situ f0, Q at the design's, by C_D *= (f0/f0_t)(Q/Q_t), C_O *= (f0/f0_t)(Q_t/Q)
+  (exact for a super source follower with fixed transconductances); two passes a mode converge to
+  0.2 %. Run from the values before the magnitude fit: the cells land on their design at tt.
+
+## 36. The input reaches O straight: zeros near 5 f0 in nf_bq1 and nf_bq2
+- Seen (scratch decks in build/scratch, tt, 27 C, 1.2 V, code 6, nf_bq3 extracted): with every
+  cell on its design f0 and Q (note 35) the chain still had 2.5 dB (20 MHz mode) and 2.9 dB
+  (10 MHz mode) of ripple, fc 15.8 MHz with nf_bq3 at 19.4 MHz. nf_bq1's response fell 2.1 dB
+  (3.5 dB with nf_bq2 on it) below its fitted section at 0.9 fc with 13 deg of lag, and a
+  rational fit put a zero pair at 36 MHz (4.7 f0); nf_bq2's fell 1.8 dB at fc and flattened to
+  -23 dB above 70 MHz. Isolating nf_bq1 from nf_bq2 (a controlled source between them) did not
+  remove it; neither did ideal capacitors in place of the banks, 100 pF on the bias lines, or
+  0.5 pF more on D.
+- Cause: a current from the input that enters O without passing the loop: H = (1 + s^2 C_D
+  C_ff/(Gms1 Gm2)) / (1 + s C_D/Gms1 + s^2 C_D (C_O + C_ff)/(Gms1 Gm2)), zeros at
+  w0 sqrt(1 + C_O/C_ff). C_ff is M1's gate capacitance to its source side (nf_bq1 0.17 pF; nf_bq2
+  1.8 pF, Cgg of its 800 um PMOS, bulk on O) plus the fold's delay: the part of M1's current that
+  charges F instead of reaching D acts as gm1 C_F/gm_MF from IN to O. In nf_bq1 about 0.8 pF
+  against C_O 21 pF (20 MHz mode): zeros at about 5 f0 = 1.9 fc.
+- Fix: a cross-coupled cap_cmim from the other side's input to S1 (nf_bq1) or O (nf_bq2), which
+  injects the opposite current: 0.8 pF and 4.5 pF, chosen in the chain at tt (nf_bq1 0.4, 0.6,
+  0.8, 1.2 pF; nf_bq2 1, 1.5, 2, 3, 4.5 pF) and the chain refitted (note 35). Chain at tt: ripple
+  0.98 dB (10 MHz mode) and 1.27 dB (20 MHz mode), fc 10.01 / 19.98 MHz (scratch grid run). The
+  cells' slopes from 3 f0 to 10 f0 moved from -33.5 / -10.7 to -31.6 / -30.3 dB/dec (10 MHz mode)
+  and from -12.0 / +7.5 to -27.4 / -17.4 (20 MHz mode): better, still short of -40 +- 2 (DR-1's
+  check in the model bench).
+- Tried and not kept: nf_bq1's fold current raised from 40 to 100 uA (MT 400 um, MS 800 um, MF
+  50 um) to shorten the fold's delay: the departure grew (-2.6 dB at fc) and f0 moved 5 %; the
+  fold's delay is not the larger part there.
+- Still open: the neutralisers are MIM and M1's capacitance is MOS, so they part over process and
+  temperature; at ss_cold and ff_hot the chain reads 2.35 / 2.17 dB and 2.77 / 2.00 dB of ripple
+  (trim bench on a scratch worktree), against 3.03 / 3.15 dB before. nf_bq3 has the same
+  feed-forward (a notch near 9 f0 in the 10 MHz mode and 6.4 f0 in the 20 MHz mode, from the model
+  bench's fits); its neutralisers need the layout.
+
+## 37. The cells' Q moves with temperature more than the plan's budget
+- Seen (trim bench, scratch worktree with notes 35-36 in, ss_cold and ff_hot): nf_bq1's Q
+  +2.8..+8.4 % at -20 C and -5.2 % at 85 C (ff, 1.14 V); nf_bq2's f0 ratio +1.0..+5.3 % at ss
+  (the 20 MHz mode the worse), -3.0 % at ff -20 C; nf_bq3's Q +5.2 % cold at ss and -8.6 % hot at
+  ff. The ripple follows: worst at ff, 85 C, 1.14 V (2.77 dB) and ss, -20 C, 1.26 V (2.35 dB).
+- Cause (partly shown): in the 20 MHz mode the capacitors are half, so the fixed MOS and wiring
+  capacitances (and the neutralisers' mismatch with them, note 36) weigh twice; the codes at ss
+  and ff (1 and 13) move the MIM further from the MOS part. nf_bq3's part is note 32.
+- Not yet fixed: stands with the ripple and tracking rows in signoff/pending.
+
+## 38. The headroom probes read a cell's second definition
+- Seen (`make crossings`, first run of this step): the hd3 bench failed at every crossing, "vector
+  @n.xdut.xbq3.xmpc.nsg13_lv_pmos[vdss] is not available": a device of nf_bq3's schematic, while
+  the run simulated its extracted netlist.
+- Cause: design/outside_ci.py wrote the extracted nf_bq3 and then the schematic into one file
+  (ngspice keeps the first and ignores the second), and nf.probes kept the last definition.
+- Fix: nf.probes keeps the first definition, as ngspice does (with a test, both orders), and
+  outside_ci.py leaves nf_bq3's schematic out of its file. The crossings' hd3 was run again.
