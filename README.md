@@ -83,7 +83,8 @@ does (`bash .ci/run` installs what it needs, runs the tests, draws the core, sig
 configurations and prints the pending list). Outside CI: `make crossings` (each block's benches at
 the crossings of the ranges, into docs/crossings.md), `make mismatch` (fc and ripple over 10
 fixed-seed mismatch samples at tt, into docs/mismatch.md), `make devices` (every MOS at most 10 um
-a finger).
+a finger); `make model` runs the SystemVerilog model against the transistors at tt and `make
+model-record` runs long multitone records through it in both simulators (docs/model.md).
 
 ## Sign-off
 
@@ -104,10 +105,14 @@ synthesised logic (the switch drivers are transistor-level gates in nf_bank), so
 fault and no logic flow. The planted circuit fault is the bias generator's start-up leg reversed
 (`tests/faults/startup_leg.patch`); it must fail the start-up state row and void the power row.
 The planted layout fault (`tests/faults/layout_pair_gate.patch`) gives the second side of a
-common-centroid pair the first side's gate; LVS must fail.
+common-centroid pair the first side's gate; LVS must fail. The planted fault for the model's row
+(`tests/faults/cd_bank_to_ground.patch`) returns nf_bq1's bank A of C_D to VSS instead of O (the
+placement review DR-1 rejects); the model bench must fail on the zero it brings. While the model's
+row fails on the clean circuit too, signoff cannot count that fault as caught (pending).
 
 Tools used: ngspice 45, signoff, Python 3 with numpy and pytest, KLayout (the layout script and
-DRC), Magic and Netgen (signoff's LVS and extraction).
+DRC), Magic and Netgen (signoff's LVS and extraction), Icarus Verilog and Verilator (the
+SystemVerilog model).
 
 ## Repository
 
@@ -117,6 +122,7 @@ DRC), Magic and Netgen (signoff's LVS and extraction).
 | `layout/` | `nf_bq3.py`, the layout script of the drawn core (klayout.db, the kit's PCells), its notes and plot script |
 | `benches/` | the shared fixture deck and plain ngspice decks: `fixture.spice`, `offset.sp`, `power.sp`, `startup.sp` |
 | `nf/` | measurement code and the command benches (`python3 -m nf.benches trim|noise|loop|chansel|edge|hd3|bq3`), the finger check `nf.devices`, the headroom probes `nf.probes` |
+| `model/` | the real-number SystemVerilog model (`nf_filter.sv`, `nf_biquad.sv`), its testbench and the long-record script; its bench is `python3 -m nf.model` |
 | `tests/` | pytest cases (`tests/cases/` self-written inputs), planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
 | `design/` | `fit_caps.py` (the chain's capacitor fit around the extracted nf_bq3) and `outside_ci.py` (crossings and mismatch), not run by CI |

@@ -414,7 +414,7 @@ repository).
   against C_O 21 pF (20 MHz mode): zeros at about 5 f0 = 1.9 fc.
 - Fix: a cross-coupled cap_cmim from the other side's input to S1 (nf_bq1) or O (nf_bq2), which
   injects the opposite current: 0.8 pF and 4.5 pF, chosen in the chain at tt (nf_bq1 0.4, 0.6,
-  0.8, 1.2 pF; nf_bq2 1, 1.5, 2, 3, 4.5 pF) and the chain refitted (note 35). Chain at tt: ripple
+  0.8, 1.2 pF; nf_bq2 1, 1.5, 2, 3, 4.5 pF; 3 pF kept, note 39) and the chain refitted (note 35). With 4.5 pF, chain at tt: ripple
   0.98 dB (10 MHz mode) and 1.27 dB (20 MHz mode), fc 10.01 / 19.98 MHz (scratch grid run). The
   cells' slopes from 3 f0 to 10 f0 moved from -33.5 / -10.7 to -31.6 / -30.3 dB/dec (10 MHz mode)
   and from -12.0 / +7.5 to -27.4 / -17.4 (20 MHz mode): better, still short of -40 +- 2 (DR-1's
@@ -446,3 +446,17 @@ repository).
   (ngspice keeps the first and ignores the second), and nf.probes kept the last definition.
 - Fix: nf.probes keeps the first definition, as ngspice does (with a test, both orders), and
   outside_ci.py leaves nf_bq3's schematic out of its file. The crossings' hd3 was run again.
+
+## 39. nf_bq2's neutraliser took nf_bq1's loop phase margin below its row
+- Seen (whole sign-off run of this step, 18:55, neutralisers of note 36: 0.8 pF on nf_bq1's S1,
+  4.5 pF in nf_bq2): loop_bq1 41.9..42.6 deg at the three corners (limit 45; 55.3 deg in the
+  second circuit's run), a row that was met. With nf_bq1's neutraliser on O instead of S1:
+  40.6 deg (`signoff sim ... loop --corner ff_hot`). With nf_bq2's neutraliser removed: 52.0 deg.
+- Cause: nf_bq2's input admittance is s (Cgg (1 - H2) + C_N (1 + H2)); what C_N has above Cgg
+  (1.8 pF) loads nf_bq1's O with s (C_N - Cgg) H2, which follows nf_bq2's phase near the loop's
+  crossover.
+- Fix: nf_bq2's neutraliser 3 pF (2 pF: 52.3 deg; 3 pF: 47.9 deg at ff_hot), the chain refitted
+  (design/fit_caps.py). The price is ripple: at ff_hot the chain reads 3.01 / 2.54 dB (10 / 20 MHz
+  mode) against 2.77 / 2.00 dB with 4.5 pF and 3.27 / 2.98 dB with 2 pF (trim bench on scratch
+  worktrees). nf_bq1's neutraliser stays on S1 (on O the chain's ripple at tt was 1.15 / 1.46 dB
+  against 0.98 / 1.27 dB).
