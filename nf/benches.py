@@ -29,7 +29,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nf import fit, loop, measure, ngspice, noise, probes, spectrum, sweep, trim
+from nf import budget, fit, loop, measure, ngspice, noise, probes, spectrum, sweep, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "newel_follower.spice"
@@ -457,13 +457,20 @@ wrdata chansel_out.txt vout v(xdut.xbias.nr) v(bw)
 
 # --- edge: full-scale tone at the band edge (the Q = 6.51 cell's D node swings Q f/f0 times O) ----
 
-def tone_run(head, netlist, folder, bw20, code, ftone, t_start, periods, tag, step=1e-9):
+# The differential nodes of the chain, input to output, as the hd3 bench records them.
+CHAIN_NODES = ("v(inp)-v(inn)", "v(xdut.o1p)-v(xdut.o1n)", "v(xdut.o2p)-v(xdut.o2n)",
+               "v(xdut.o3p)-v(xdut.o3n)", "v(outp)-v(outn)")
+
+
+def tone_run(head, netlist, folder, bw20, code, ftone, t_start, periods, tag, step=1e-9, chain=False):
     """A 200 mVppd differential tone through the whole filter, with the headroom of its devices.
 
     Runs the operating point (V_dsat and V_DS of every MOS of the signal cells, nf.probes), then a
     transient to t_start + periods / ftone. Returns (t, v_out differential, least margin over
     the window, the device that has it, the number of devices left out as switches). The run is
-    voided (BenchError) on a dead bias or a missing record.
+    voided (BenchError) on a dead bias or a missing record. With chain=True the transient also
+    writes {tag}_chain.txt: time and the differential voltages of CHAIN_NODES (the filter's input
+    pins, o1, o2, o3, the output).
     """
     found = probes.devices(Path(netlist).read_text(), TOP.read_text())
     vds = [e for _, e, _, _ in found]
@@ -472,6 +479,7 @@ def tone_run(head, netlist, folder, bw20, code, ftone, t_start, periods, tag, st
     tr_lines, tr_files = probes.control_lines(vds, f"{tag}_vds")
     t_end = t_start + periods / ftone
     nl = "\n"
+    chain_line = f"\nwrdata {tag}_chain.txt {' '.join(CHAIN_NODES)}" if chain else ""
     deck = f"""* newel_follower tone, BW20={bw20}, code={code}, {ftone / 1e6:.4f} MHz, 200 mVppd
 {head}
 {fixture(netlist, bw20, code, sig=f"vsig sig 0 sin(0 0.1 {ftone:.8g})")}
@@ -484,7 +492,7 @@ print v(xdut.xbias.nr)
 {nl.join(op_lines)}
 tran {step:g} {t_end + 20 * step:.8g} 0 {step:g}
 wrdata {tag}_out.txt v(outp)-v(outn) v(xdut.xbias.nr)
-{nl.join(tr_lines)}
+{nl.join(tr_lines)}{chain_line}
 .endc
 .end
 """
@@ -504,18 +512,73 @@ wrdata {tag}_out.txt v(outp)-v(outn) v(xdut.xbias.nr)
     return t, d[:, 1], margin, found[k][0], len(left_out)
 
 
+def cell_transfers(head, netlist, folder, bw20, code, ftone, tag):
+    """Each stage's small-signal transfer in the chain at ftone and 3 ftone, at the held code.
+
+    One .ac run of the fixture (its own operating point, bias checked), 21 points from ftone to
+    3 ftone. Returns (h at ftone, h at 3 ftone), each a complex array of the four stages (nf_bq1
+    from the input pins, nf_bq2, nf_bq3, nf_buf: each its output over its input in the chain).
+    """
+    names = [f"t{k}" for k in range(1, len(CHAIN_NODES))]
+    lets = "\n".join(f"let {n} = ({CHAIN_NODES[k + 1]}) / ({CHAIN_NODES[k]})" for k, n in enumerate(names))
+    deck = f"""* newel_follower stage transfers, BW20={bw20}, code={code}
+{head}
+{fixture(netlist, bw20, code)}
+.control
+set wr_singlescale
+set wr_vecnames
+op
+print v(xdut.xbias.nr)
+ac lin 21 {ftone:.10g} {3 * ftone:.10g}
+{lets}
+wrdata {tag}_t.txt {' '.join(names)}
+.endc
+.end
+"""
+    log = ngspice.run(deck, folder, tag)
+    check_bias(values(log))
+    cols, d = sweep.read_table(os.path.join(folder, f"{tag}_t.txt"))
+    if len(cols) != 1 + 2 * len(names):
+        raise BenchError(f"{tag}_t.txt: {len(cols)} columns, want {1 + 2 * len(names)}")
+    out = []
+    for f in (ftone, 3 * ftone):
+        i = int(np.argmin(np.abs(d[:, 0] - f)))
+        if abs(d[i, 0] - f) > 1e-6 * f:
+            raise BenchError(f"{tag}_t.txt: no point at {f:.6g} Hz")
+        out.append(np.array([d[i, 1 + 2 * k] + 1j * d[i, 2 + 2 * k] for k in range(len(names))]))
+    return out[0], out[1]
+
+
 def bench_hd3():
-    """HD3 of 200 mVppd at 1 MHz, 10 MHz mode, the code searched and held; least V_DS margin."""
+    """HD3 of 200 mVppd at 1 MHz, 10 MHz mode, the code searched and held; least V_DS margin;
+    each stage's own HD3 in the chain (nf.budget.hd3_by_cell)."""
     header_path, netlist, folder = environment()
     code, _ = searched_code(header_path, netlist, folder)
     head = ngspice.header(header_path)
     f_tone, t_start, periods = 1e6, 15e-6, 5
     t, vout, margin, where, n_sw = tone_run(head, netlist, folder, 0, code, f_tone, t_start, periods,
-                                            "hd3", step=2e-9)
+                                            "hd3", step=2e-9, chain=True)
     say("trim_code", code)
     say("hd3_dbc", spectrum.hd3_dbc(t, vout, f_tone, t_start, periods))
     say("min_vds_margin_mv", 1000 * margin)
     print(f"note: least margin on {where}; {n_sw} MOS left out as switches or idle gates (V_DS under 20 mV or V_GS under 0.1 V at the operating point)")
+    # each stage's own third harmonic: the chain's phasors at f and 3 f, and the stages' transfers
+    _, d = sweep.read_table(os.path.join(folder, "hd3_chain.txt"))
+    if d.shape[1] != 1 + len(CHAIN_NODES):
+        raise BenchError(f"hd3_chain.txt: {d.shape[1]} columns, want {1 + len(CHAIN_NODES)}")
+    ph1 = [spectrum.tone_phasor(d[:, 0], d[:, 1 + k], f_tone, t_start, periods) for k in range(len(CHAIN_NODES))]
+    ph3 = [spectrum.tone_phasor(d[:, 0], d[:, 1 + k], f_tone, t_start, periods, harmonic=3)
+           for k in range(len(CHAIN_NODES))]
+    h1, h3 = cell_transfers(head, netlist, folder, 0, code, f_tone, "hd3_ac")
+    split = budget.hd3_by_cell(ph1, ph3, h1, h3)
+    for name, own, at_out in zip(budget.STAGES, split["own_dbc"], split["at_out_dbc"]):
+        say(f"hd3_{name}_dbc", own)
+        say(f"hd3_{name}_at_out_dbc", at_out)
+    gains = ", ".join(f"{n} {g:+.3f} dB" for n, g in zip(budget.STAGES, split["gain_err_db"]))
+    carried = split["input_at_out_dbc"]
+    print(f"note: each stage's fundamental gain against its small-signal transfer at {f_tone / 1e6:g} MHz: "
+          f"{gains}; the input pins' own third harmonic at the output: "
+          + ("none" if carried is None else f"{carried:.1f} dBc"))
 
 
 def bench_edge():
