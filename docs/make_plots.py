@@ -1,14 +1,26 @@
-"""Writes the datasheet's plots (docs/plots/*.png) from the run folders of a sign-off or bench run.
+"""Draws the datasheet's plots (docs/plots/*.png) from the bench folders of a sign-off run.
 
-Generated files: docs/plots/response_tt.png and docs/plots/cells_tt.png are made by this script
-from the trim bench's .ac runs (schematic, ngspice), for example after
-    signoff sim signoff/newel_follower.toml trim --corner tt
-    python3 docs/make_plots.py build/signoff/newel_follower.sim.trim/spec/trim
-(a folder holding the tt point folders of a whole `signoff run` serves too, with its run's name as
-the second argument).
-It needs matplotlib (pip install matplotlib); the project's tests and sign-off do not.
+    python3 docs/make_plots.py RUN_FOLDER "RUN NAME"
+
+RUN_FOLDER is a run's folder (build/signoff/newel_follower after `signoff run
+signoff/newel_follower.toml`, or build/signoff/newel_follower.sim.BENCH after `signoff sim`); its
+spec/BENCH/POINT/ folders hold each bench's records. RUN NAME goes into every title. Drawn, each
+about 900 x 360 px:
+
+    response_corners.png  the whole filter's response at every trim point (trim: row0_h, row1_h)
+    cells_tt.png          each biquad's response in the chain at the first tt point (trim: row0_h1..3)
+    noise_density.png     input-referred noise density at every noise point (noise: noise_in.txt)
+    hd3_runs.png          the 1 MHz, 200 mVppd output and its harmonics at each corner (hd3_out.txt)
+    edge_runs.png         the 0.95 fc, 200 mVppd output in each mode at each corner (edge0/1_out.txt)
+
+A bench folder absent from the run leaves its plot out, and `main` says which were drawn; a folder
+that is there with a record missing or garbled stops the script (non-zero). The layout plot
+(layout_nf_bq3.png) is drawn by layout/plot_nf_bq3.py, not here. Every figure is from ngspice on
+nf_bq3's extracted layout and the other blocks' schematics, as the filter's configuration runs.
+Needs matplotlib (pip install matplotlib); the project's tests and sign-off do not.
 """
 import os
+import re
 import sys
 
 import matplotlib
@@ -18,46 +30,182 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from nf import sweep  # noqa: E402
+from nf import spectrum, sweep  # noqa: E402
+
+VIEW = "nf_bq3 extracted, other blocks schematic"
+SIZE, DPI = (9, 3.6), 100                  # 900 x 360 px
 
 
-def main(folder, out="docs/plots", run_name="signoff sim signoff/newel_follower.toml trim --corner tt"):
-    points = sorted(p for p in os.listdir(folder) if os.path.isdir(os.path.join(folder, p)))
-    if not points:
-        raise SystemExit(f"no run folders in {folder}")
-    os.makedirs(out, exist_ok=True)
-    fig, axes = plt.subplots(1, 2, figsize=(9, 3.6), sharey=True)
+class PlotError(RuntimeError):
+    """A record that a plot needs is missing or garbled."""
+
+
+def points(run, bench):
+    """Sorted point folders of one bench in a run (empty if the bench did not run)."""
+    folder = os.path.join(run, "spec", bench)
+    if not os.path.isdir(folder):
+        return folder, []
+    return folder, sorted(p for p in os.listdir(folder) if os.path.isdir(os.path.join(folder, p)))
+
+
+def label(point):
+    """'tt_temp_-20_vdd_1.26' (a point folder) -> 'tt, -20 C, 1.26 V'."""
+    m = re.fullmatch(r"(.+?)(?:_temp_(-?[\d.]+))?(?:_vdd_([\d.]+))?", point)
+    corner, temp, vdd = m.groups()
+    return ", ".join([corner] + ([f"{temp} C"] if temp else []) + ([f"{vdd} V"] if vdd else []))
+
+
+def _read(reader, path):
+    try:
+        return reader(path)
+    except sweep.SweepError as exc:
+        raise PlotError(str(exc)) from None
+
+
+def _title(fig, what, run_name):
+    fig.suptitle(f"{what}; {VIEW}; run: {run_name}", fontsize=7)
+
+
+def _save(fig, out, name):
+    fig.tight_layout(rect=(0, 0, 1, 0.94))
+    path = os.path.join(out, name)
+    fig.savefig(path, dpi=DPI)
+    plt.close(fig)
+    return path
+
+
+def response(run, out, run_name):
+    folder, pts = points(run, "trim")
+    if not pts:
+        return None
+    fig, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for ax, bw, title in ((axes[0], 0, "10 MHz mode"), (axes[1], 1, "20 MHz mode")):
-        for p in points:
-            f, h = sweep.read_ac(os.path.join(folder, p, f"row{bw}_h.txt"))
-            ax.semilogx(f / 1e6, 20 * np.log10(np.abs(h) / np.abs(h[0])), lw=1, label=p.replace("_", " "))
+        for p in pts:
+            f, h = _read(sweep.read_ac, os.path.join(folder, p, f"row{bw}_h.txt"))
+            ax.semilogx(f / 1e6, 20 * np.log10(np.abs(h) / np.abs(h[0])), lw=0.7, label=label(p))
         ax.set_xlim(0.3, 100)
         ax.set_ylim(-80, 5)
         ax.grid(True, which="both", lw=0.3)
-        ax.set_title(title)
+        ax.set_title(title, fontsize=8)
         ax.set_xlabel("frequency (MHz)")
     axes[0].set_ylabel("gain re DC (dB)")
-    axes[1].legend(fontsize=7, loc="lower left")
-    fig.suptitle(f"newel_follower response, schematic, trim code held; run: {run_name}", fontsize=8)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "response_tt.png"), dpi=90)
-    fig, ax = plt.subplots(figsize=(5.5, 3.6))
-    p = points[0]
-    for k in (1, 2, 3):
-        f, h = sweep.read_ac(os.path.join(folder, p, f"row0_h{k}.txt"))
-        ax.semilogx(f / 1e6, 20 * np.log10(np.abs(h) / np.abs(h[0])), lw=1, label=f"nf_bq{k} in the chain")
-    ax.set_xlim(0.3, 100)
-    ax.set_ylim(-50, 20)
-    ax.grid(True, which="both", lw=0.3)
+    axes[1].legend(fontsize=5, loc="lower left", ncol=2)
+    _title(fig, "newel_follower response at every trim point, code searched and held", run_name)
+    return _save(fig, out, "response_corners.png")
+
+
+def cells(run, out, run_name):
+    folder, pts = points(run, "trim")
+    pts = [p for p in pts if p.startswith("tt")]
+    if not pts:
+        return None
+    p = pts[0]
+    fig, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for ax, bw, title in ((axes[0], 0, "10 MHz mode"), (axes[1], 1, "20 MHz mode")):
+        for k in (1, 2, 3):
+            f, h = _read(sweep.read_ac, os.path.join(folder, p, f"row{bw}_h{k}.txt"))
+            ax.semilogx(f / 1e6, 20 * np.log10(np.abs(h) / np.abs(h[0])), lw=1, label=f"nf_bq{k}")
+        ax.set_xlim(0.3, 100)
+        ax.set_ylim(-50, 20)
+        ax.grid(True, which="both", lw=0.3)
+        ax.set_title(f"{title}, {label(p)}", fontsize=8)
+        ax.set_xlabel("frequency (MHz)")
+    axes[0].set_ylabel("cell gain re DC (dB)")
+    axes[1].legend(fontsize=7)
+    _title(fig, "each biquad in the chain (its output over its input)", run_name)
+    return _save(fig, out, "cells_tt.png")
+
+
+def noise_density(run, out, run_name):
+    folder, pts = points(run, "noise")
+    if not pts:
+        return None
+    fig, ax = plt.subplots(figsize=SIZE)
+    for p in pts:
+        names, d = _read(sweep.read_table, os.path.join(folder, p, "noise_in.txt"))
+        if len(names) != 2:
+            raise PlotError(f"{folder}/{p}/noise_in.txt: {len(names)} columns, want 2")
+        ax.semilogx(d[:, 0] / 1e6, d[:, 1] * 1e9, lw=1, label=label(p))
     ax.set_xlabel("frequency (MHz)")
-    ax.set_ylabel("cell gain re DC (dB)")
-    ax.legend(fontsize=7)
-    ax.set_title(f"cells in the chain, 10 MHz mode, {p.replace('_', ' ')}, schematic; run: {run_name}", fontsize=6)
-    fig.tight_layout()
-    fig.savefig(os.path.join(out, "cells_tt.png"), dpi=90)
+    ax.set_ylabel("input noise (nV/rtHz)")
+    ax.set_xlim(0.01, 10)
+    ax.set_ylim(bottom=0)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6, ncol=2)
+    _title(fig, "input-referred noise density, 10 MHz mode, 200 ohm source (noise bench)", run_name)
+    return _save(fig, out, "noise_density.png")
+
+
+def hd3_runs(run, out, run_name, f_tone=1e6, t_start=15e-6, periods=5):
+    folder, pts = points(run, "hd3")
+    if not pts:
+        return None
+    fig, axes = plt.subplots(1, 2, figsize=SIZE)
+    width = 0.8 / len(pts)
+    for n, p in enumerate(pts):
+        _, d = _read(sweep.read_table, os.path.join(folder, p, "hd3_out.txt"))
+        t, v = d[:, 0], d[:, 1]
+        inside = (t >= t_start) & (t <= t_start + periods / f_tone)
+        axes[0].plot((t[inside] - t_start) * 1e6, v[inside] * 1e3, lw=0.8, label=label(p))
+        try:
+            a = [abs(spectrum.tone_phasor(t, v, f_tone, t_start, periods, harmonic=k)) for k in range(1, 8)]
+        except spectrum.SpectrumError as exc:
+            raise PlotError(f"{folder}/{p}/hd3_out.txt: {exc}") from None
+        dbc = 20 * np.log10(np.maximum(a[1:], 1e-30) / a[0])
+        axes[1].bar(np.arange(2, 8) + (n - (len(pts) - 1) / 2) * width, dbc + 160, width, bottom=-160,
+                    label=label(p))
+    axes[0].set_xlabel("time in the window (us)")
+    axes[0].set_ylabel("differential output (mV)")
+    axes[0].grid(True, lw=0.3)
+    axes[0].legend(fontsize=6)
+    axes[1].set_xlabel("harmonic of 1 MHz")
+    axes[1].set_ylabel("dBc")
+    axes[1].set_ylim(-160, 0)
+    axes[1].axhline(-40, color="k", lw=0.6, ls="--")
+    axes[1].text(7.4, -38, "limit", fontsize=6, ha="right")
+    axes[1].grid(True, axis="y", lw=0.3)
+    _title(fig, "HD3 run: 200 mVppd at 1 MHz, 10 MHz mode, 5 periods from 15 us (hd3 bench)", run_name)
+    return _save(fig, out, "hd3_runs.png")
+
+
+def edge_runs(run, out, run_name, t_start=15e-6):
+    folder, pts = points(run, "edge")
+    if not pts:
+        return None
+    fig, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
+    for ax, bw, title in ((axes[0], 0, "10 MHz mode"), (axes[1], 1, "20 MHz mode")):
+        for p in pts:
+            _, d = _read(sweep.read_table, os.path.join(folder, p, f"edge{bw}_out.txt"))
+            inside = d[:, 0] >= t_start
+            ax.plot((d[inside, 0] - t_start) * 1e6, d[inside, 1] * 1e3, lw=0.6, label=label(p))
+        ax.set_title(title, fontsize=8)
+        ax.set_xlabel("time from 15 us (us)")
+        ax.grid(True, lw=0.3)
+    axes[0].set_ylabel("differential output (mV)")
+    axes[1].legend(fontsize=6)
+    _title(fig, "band-edge run: 200 mVppd at 0.95 fc (edge bench; small-signal peak about 100 mV)", run_name)
+    return _save(fig, out, "edge_runs.png")
+
+
+PLOTS = (response, cells, noise_density, hd3_runs, edge_runs)
+
+
+def main(run, out="docs/plots", run_name="signoff run signoff/newel_follower.toml"):
+    """Draws every plot whose bench is in the run; returns {plot function name: path or None}."""
+    if not os.path.isdir(os.path.join(run, "spec")):
+        raise PlotError(f"{run}: no spec/ folder (not a run's folder)")
+    os.makedirs(out, exist_ok=True)
+    return {fn.__name__: fn(run, out, run_name) for fn in PLOTS}
 
 
 if __name__ == "__main__":
-    # argv: the folder of the trim runs, then the name of the run that made them (for the titles)
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/newel_follower.sim.trim/spec/trim",
-         run_name=sys.argv[2] if len(sys.argv) > 2 else "signoff sim signoff/newel_follower.toml trim --corner tt")
+    if len(sys.argv) != 3:
+        print(__doc__, file=sys.stderr)
+        sys.exit(2)
+    try:
+        drawn = main(sys.argv[1], run_name=sys.argv[2])
+    except PlotError as exc:
+        print(f"make_plots: {exc}", file=sys.stderr)
+        sys.exit(1)
+    for name, path in drawn.items():
+        print(f"{name}: {path or 'not drawn (its bench is not in the run)'}")

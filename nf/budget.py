@@ -109,6 +109,7 @@ def cutoff_budget(fits, fc_nominal, fc_measured=None):
         f0_err_pct, q_err_pct        per cell (lists of 3)
         share_pct, share_f0_pct, share_q_pct, ripple_db   per cell (lists of 3)
         cells_pct                    the joint shift of the three cells (all fitted, scale 1)
+        joint_ripple_db              the ripple of that chain (all three cells as fitted)
         interaction_pct              cells_pct less the sum of share_pct
         predicted_hz, predicted_pct  f_s times the fitted chain's cut-off; against nominal
         ideal_ripple_db              the design chain's ripple on the same grid
@@ -135,8 +136,10 @@ def cutoff_budget(fits, fc_nominal, fc_measured=None):
             out[key].append(100 * (chain_fc(r, q) / fc0 - 1))
             if key == "share_pct":
                 out["ripple_db"].append(chain_ripple_db(r, q))
-    joint = chain_fc([r * (1 + x) for r, x in zip(CELL_R, e)], qs)
+    joint_r = [r * (1 + x) for r, x in zip(CELL_R, e)]
+    joint = chain_fc(joint_r, qs)
     out["cells_pct"] = 100 * (joint / fc0 - 1)
+    out["joint_ripple_db"] = chain_ripple_db(joint_r, qs)
     out["interaction_pct"] = out["cells_pct"] - sum(out["share_pct"])
     out["predicted_hz"] = scale * joint
     out["predicted_pct"] = 100 * (out["predicted_hz"] / fc_nominal - 1)

@@ -31,6 +31,7 @@ def test_ideal_fits_give_zero_shares():
     for key in ("f0_err_pct", "q_err_pct", "share_pct", "share_f0_pct", "share_q_pct"):
         assert b[key] == pytest.approx([0, 0, 0], abs=1e-8)
     assert b["ripple_db"] == pytest.approx([b["ideal_ripple_db"]] * 3, abs=1e-9)
+    assert b["joint_ripple_db"] == pytest.approx(b["ideal_ripple_db"], abs=1e-9)
     assert b["residual_pct"] == pytest.approx(0.0, abs=1e-8)
 
 
@@ -196,3 +197,61 @@ def test_hd3_bad_input_fails(case):
         h1 = ["a", "b", "c", "d"]
     with pytest.raises(BudgetError):
         budget.hd3_by_cell(v1, v3, h1, h3)
+
+
+# --- the datasheet generator's readers and worst pick (docs/make_datasheet.py; no plotting) ----
+
+def _datasheet():
+    import importlib.util
+    from pathlib import Path
+    path = Path(__file__).resolve().parents[1] / "docs" / "make_datasheet.py"
+    spec = importlib.util.spec_from_file_location("make_datasheet", path)
+    mod = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(mod)
+    return mod
+
+
+def test_datasheet_worst_both_orders():
+    ds = _datasheet()
+    two_sided = {"min": 9.2, "max": 10.8}
+    pts = [("a", 9.9), ("b", 10.7), ("c", 9.5)]          # b is 0.1 from its limit, c 0.3
+    assert ds.worst_of(two_sided, pts) == ("b", 10.7)
+    assert ds.worst_of(two_sided, pts[::-1]) == ("b", 10.7)
+    assert ds.worst_of({"max": 1.5}, [("a", 2.0), ("b", 3.0)]) == ("b", 3.0)
+    assert ds.worst_of({"max": 1.5}, [("b", 3.0), ("a", 2.0)]) == ("b", 3.0)
+    assert ds.worst_of({"min": 45}, [("a", 52.0), ("b", 47.0)]) == ("b", 47.0)
+    assert ds.worst_of({"min": 45}, [("b", 47.0), ("a", 52.0)]) == ("b", 47.0)
+
+
+def test_datasheet_statistic():
+    ds = _datasheet()
+    pts = [("tt", v) for v in (1.0, -1.0, 3.0)]           # mean 1, sigma 2
+    assert ds.statistic_of({"statistic": "3sigma"}, pts) == pytest.approx(7.0)
+    assert ds.statistic_of({"statistic": "mean"}, pts) == pytest.approx(1.0)
+
+
+def test_datasheet_missing_or_garbled_run_fails(tmp_path):
+    ds = _datasheet()
+    with pytest.raises(ds.DatasheetError):
+        ds.read_report(str(tmp_path))                      # no report.json
+    (tmp_path / "report.json").write_text("{not json")
+    with pytest.raises(ds.DatasheetError):
+        ds.read_report(str(tmp_path))
+    (tmp_path / "report.json").write_text('{"verdict": "OPEN"}')
+    with pytest.raises(ds.DatasheetError):
+        ds.read_report(str(tmp_path))                      # no checks
+    (tmp_path / "spec").mkdir()
+    with pytest.raises(ds.DatasheetError):
+        ds.read_values(str(tmp_path))                      # no values.csv
+    (tmp_path / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nfc_10m,tt,garbled,MHz,schematic\n")
+    with pytest.raises(ds.DatasheetError):
+        ds.read_values(str(tmp_path))
+    with pytest.raises(ds.DatasheetError):
+        ds.bench_points(str(tmp_path), "trim")             # no bench folder
+
+
+def test_datasheet_point_names():
+    ds = _datasheet()
+    assert ds.where_text("ss_cold_temp_-20_vdd_1.26") == "ss_cold, -20 C, 1.26 V"
+    assert ds.where_text("ff_hot_temp_85") == "ff_hot, 85 C"
+    assert ds.csv_where_text("tt temp=85 vdd=1.14") == "tt, 85 C, 1.14 V"

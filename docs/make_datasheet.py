@@ -1,0 +1,607 @@
+"""Generates docs/datasheet.md (and its plots) from a sign-off run: never edit the datasheet by hand.
+
+    python3 docs/make_datasheet.py [--run build/signoff/newel_follower] [--bq3 build/signoff/nf_bq3]
+                                   [--out docs/datasheet.md] [--plots docs/plots]
+
+Reads the filter's run folder (after `signoff run signoff/newel_follower.toml`): its report.json
+(verdict, each check and item), spec/values.csv (every row's figure at every point), the netlists
+it simulated (which view each block was), and the bench folders spec/BENCH/POINT/command.log for
+the per-point figures the report does not hold (the trim bench's fits, the noise bench's shares,
+the hd3 bench's per-stage figures); and the drawn core's run folder (after `signoff run
+signoff/nf_bq3.toml`): its report.json and spec/values.csv. The row limits are read from the
+configuration the run judged (signoff/newel_follower.toml and the file it includes). The cut-off
+budget is nf.budget on the trim bench's fits. Plots: docs/make_plots.py on the same run folder.
+
+Exits non-zero, writing neither the page nor a plot, on a missing or unreadable report, a row without figures, a
+missing bench folder or figure that a table needs, or a plot that cannot be drawn; the hd3 bench's
+per-stage figures alone may be absent (a run made before the bench printed them), and the
+datasheet then says so.
+"""
+import argparse
+import csv
+import datetime
+import hashlib
+import json
+import os
+import re
+import shutil
+import sys
+import tempfile
+import tomllib
+
+ROOT = os.path.abspath(os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, ROOT)
+sys.path.insert(0, os.path.join(ROOT, "docs"))
+from nf import budget  # noqa: E402
+
+SCRIPT = "docs/make_datasheet.py"
+CONFIG = "signoff/newel_follower.toml"
+BQ3_CONFIG = "signoff/nf_bq3.toml"
+CORNERS = ("tt", "ss_cold", "ff_hot")
+FC_NOMINAL = {"10": 10e6, "20": 20e6}
+STAGES = (("bq1", "nf_bq1"), ("bq2", "nf_bq2"), ("bq3", "nf_bq3"), ("buf", "nf_buf"))
+NOISE_BLOCKS = ("bq1", "bq2", "bq3", "buf", "bias", "mirror")
+
+
+class DatasheetError(RuntimeError):
+    """The datasheet cannot be made: a report, record or figure it needs is missing or garbled."""
+
+
+# --- reading the run ------------------------------------------------------------------------
+
+def read_report(folder):
+    path = os.path.join(folder, "report.json")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no report (the run did not finish, or another folder)")
+    raw = open(path, "rb").read()
+    try:
+        rep = json.loads(raw)
+    except ValueError as exc:
+        raise DatasheetError(f"{path}: not JSON ({exc})") from None
+    for key in ("verdict", "checks", "name"):
+        if key not in rep:
+            raise DatasheetError(f"{path}: no '{key}' in the report")
+    written = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
+    rep["_path"], rep["_sha"] = path, hashlib.sha256(raw).hexdigest()[:12]
+    rep["_written"] = written.strftime("%Y-%m-%d %H:%M UTC")
+    return rep
+
+
+def spec_items(rep):
+    """{item name: (status, text)} of the report's spec check."""
+    spec = rep["checks"].get("spec")
+    if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
+        raise DatasheetError(f"{rep['_path']}: no spec check with items")
+    out = {}
+    for it in spec["items"]:
+        if not isinstance(it, dict) or "name" not in it or "status" not in it:
+            raise DatasheetError(f"{rep['_path']}: a spec item without name or status: {it!r}")
+        out[it["name"]] = (it["status"], it.get("text", ""))
+    return out
+
+
+def read_values(folder):
+    """{row: [(where, value, unit, netlist)]} from spec/values.csv."""
+    path = os.path.join(folder, "spec", "values.csv")
+    if not os.path.isfile(path):
+        raise DatasheetError(f"{path}: no values table")
+    rows = {}
+    with open(path, newline="") as fh:
+        reader = csv.DictReader(fh)
+        need = {"row", "where", "value", "unit", "netlist"}
+        if not reader.fieldnames or not need <= set(reader.fieldnames):
+            raise DatasheetError(f"{path}: columns {reader.fieldnames}, want {sorted(need)}")
+        for n, r in enumerate(reader, start=2):
+            try:
+                v = float(r["value"])
+            except (TypeError, ValueError):
+                raise DatasheetError(f"{path}:{n}: value {r['value']!r} is not a number") from None
+            rows.setdefault(r["row"], []).append((r["where"], v, r["unit"], r["netlist"]))
+    if not rows:
+        raise DatasheetError(f"{path}: no rows")
+    return rows
+
+
+def read_limits(root=ROOT, config=CONFIG):
+    """[{name, min, max, unit, about, stretch, figure}] of the configuration and its includes."""
+    specs, seen = [], set()
+
+    def load(rel):
+        path = os.path.join(root, rel)
+        if path in seen:
+            return
+        seen.add(path)
+        try:
+            data = tomllib.load(open(path, "rb"))
+        except (OSError, tomllib.TOMLDecodeError) as exc:
+            raise DatasheetError(f"{path}: {exc}") from None
+        inc = data.get("include", [])
+        for r in [inc] if isinstance(inc, str) else inc:
+            load(r)
+        specs.extend(data.get("spec", []))
+
+    load(config)
+    if not specs:
+        raise DatasheetError(f"{config}: no [[spec]] rows")
+    return specs
+
+
+def views(folder):
+    """{block: 'extracted layout' or 'schematic'} from the netlists the run simulated."""
+    nl = os.path.join(folder, "netlists")
+    if not os.path.isdir(nl):
+        raise DatasheetError(f"{nl}: the run's netlists are not there")
+    out = {}
+    for name in sorted(os.listdir(nl)):
+        if not name.endswith(".spice"):
+            continue
+        block = name.split(".")[0]
+        with open(os.path.join(nl, name)) as fh:
+            first = fh.readline().lower()
+        out[block] = "extracted layout" if "extracted" in first else "schematic"
+    if not out:
+        raise DatasheetError(f"{nl}: no netlists")
+    return out
+
+
+def view_text(v, short=False):
+    """'nf_bq3 extracted; nf_bank, ... schematic' (short: 'nf_bq3 extracted, rest schematic')."""
+    ext = [b for b, k in v.items() if k == "extracted layout"]
+    sch = [b for b, k in v.items() if k == "schematic"]
+    if short and ext and sch:
+        return f"{', '.join(ext)} extracted, rest schematic"
+    parts = []
+    if ext:
+        parts.append(f"{', '.join(ext)} extracted")
+    if sch:
+        parts.append(f"{', '.join(sch)} schematic")
+    return "; ".join(parts)
+
+
+def bench_points(folder, bench):
+    """{point folder name: {figure: value}} of one bench's command.log files."""
+    base = os.path.join(folder, "spec", bench)
+    if not os.path.isdir(base):
+        raise DatasheetError(f"{base}: the {bench} bench's folders are not in the run")
+    out = {}
+    for p in sorted(os.listdir(base)):
+        log = os.path.join(base, p, "command.log")
+        if not os.path.isdir(os.path.join(base, p)):
+            continue
+        if not os.path.isfile(log):
+            raise DatasheetError(f"{log}: missing")
+        vals = {}
+        for line in open(log, errors="replace"):
+            m = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
+            if m:
+                vals[m.group(1)] = float(m.group(2))
+        out[p] = vals
+    if not out:
+        raise DatasheetError(f"{base}: no point folders")
+    return out
+
+
+def need(vals, point, *names):
+    missing = [n for n in names if n not in vals]
+    if missing:
+        raise DatasheetError(f"point {point}: no {', '.join(missing)} in its command.log")
+    return [vals[n] for n in names]
+
+
+def where_text(point):
+    """'tt_temp_-20_vdd_1.26' -> 'tt, -20 C, 1.26 V' (the bench folders' names)."""
+    m = re.fullmatch(r"(.+?)(?:_temp_(-?[\d.]+))?(?:_vdd_([\d.]+))?(?:_sample_(\d+))?", point)
+    corner, temp, vdd, sample = m.groups()
+    parts = [corner]
+    if temp is not None:
+        parts.append(f"{temp} C")
+    if vdd is not None:
+        parts.append(f"{vdd} V")
+    if sample is not None:
+        parts.append(f"sample {sample}")
+    return ", ".join(parts)
+
+
+def csv_where_text(where):
+    """'tt temp=-20 vdd=1.26' -> 'tt, -20 C, 1.26 V' (values.csv's points)."""
+    out = []
+    for tok in where.split():
+        k, _, v = tok.partition("=")
+        out.append({"temp": f"{v} C", "vdd": f"{v} V", "sample": f"sample {v}"}.get(k, tok) if v else tok)
+    return ", ".join(out)
+
+
+# --- figures --------------------------------------------------------------------------------
+
+def fmt(x, digits=4):
+    if x is None:
+        return "-"
+    return f"{x:.{digits}g}"
+
+
+def limit_text(spec):
+    lo, hi = spec.get("min"), spec.get("max")
+    unit = spec.get("unit", "")
+    if lo is not None and hi is not None:
+        s = f"{fmt(lo)} to {fmt(hi)}"
+    elif lo is not None:
+        s = f"at least {fmt(lo)}"
+    elif hi is not None:
+        s = f"at most {fmt(hi)}"
+    else:
+        s = "no bound"
+    return f"{s} {unit}".strip()
+
+
+def worst_of(spec, points):
+    """(where, value) of the point nearest to or furthest past its limit (least margin)."""
+    lo, hi = spec.get("min"), spec.get("max")
+
+    def margin(v):
+        m = []
+        if lo is not None:
+            m.append(v - lo)
+        if hi is not None:
+            m.append(hi - v)
+        return min(m) if m else 0.0
+
+    w = min(points, key=lambda p: margin(p[1]))
+    return w[0], w[1]
+
+
+def statistic_of(spec, points):
+    """A mismatch row's figure over its samples (mean, sigma, 3sigma = |mean| + 3 sigma, ...)."""
+    import numpy as np
+    v = np.array([p[1] for p in points])
+    stat = spec.get("statistic")
+    mean, sd = float(np.mean(v)), float(np.std(v, ddof=1)) if v.size > 1 else 0.0
+    return {"mean": mean, "sigma": sd, "sigma/mean": sd / mean if mean else float("nan"),
+            "3sigma": abs(mean) + 3 * sd}.get(stat)
+
+
+def status_of(items, name):
+    """The report's status of a row (its item, or the items under it), as 'met'/'missed'/..."""
+    hits = [(n, s) for n, (s, _) in items.items() if n == name or n.startswith(name + "/")]
+    hits = [h for h in hits if not h[0].startswith("pending/")]
+    if not hits:
+        return None
+    states = {s for _, s in hits}
+    if states == {"pass"}:
+        return "met"
+    if "fail" in states:
+        return "missed"
+    return "/".join(sorted(states))
+
+
+# --- the document ---------------------------------------------------------------------------
+
+def results_table(rep, values, specs, view):
+    items = spec_items(rep)
+    lines = ["| row | limit | worst | where | tt | ss_cold | ff_hot | report | view |",
+             "|---|---|---|---|---|---|---|---|---|"]
+    for spec in specs:
+        name = spec["name"]
+        pts = values.get(name)
+        status = status_of(items, name)
+        label = spec.get("about", name) + (" (stretch)" if spec.get("stretch") else "")
+        if not pts:
+            if status is None:
+                raise DatasheetError(f"row {name}: neither figures in values.csv nor an item in the report")
+            text = next((t for n, (s, t) in items.items() if n == name), "")
+            lines.append(f"| {name}: {label} | {limit_text(spec)} | no figure | {text[:140]} | | | | "
+                         f"{status} | {view} |")
+            continue
+        unit = spec.get("unit", "")
+        if spec.get("statistic"):
+            per = {c: [p for p in pts if p[0].split()[0] == c] for c in CORNERS}
+            cells = [fmt(statistic_of(spec, per[c])) if per[c] else "-" for c in CORNERS]
+            figs = [(c, statistic_of(spec, per[c])) for c in CORNERS if per[c]]
+            w_where, w_val = worst_of(spec, figs)
+            w_where = f"{w_where}, {spec['statistic']} of {len(per[w_where])} samples"
+        else:
+            cells = []
+            for c in CORNERS:
+                per = [p for p in pts if p[0].split()[0] == c]
+                cells.append(fmt(worst_of(spec, per)[1]) if per else "-")
+            w_where, w_val = worst_of(spec, pts)
+            w_where = csv_where_text(w_where)
+        lines.append(f"| {name}: {label} | {limit_text(spec)} | {fmt(w_val)} {unit} | {w_where} | "
+                     f"{' | '.join(cells)} | {status or 'no item'} | {view} |")
+    return lines
+
+
+def noise_section(noise, limit, stretch):
+    lines = ["| point | input noise (uVrms) | " + " | ".join(f"{b} % / uVrms" for b in NOISE_BLOCKS) + " |",
+             "|---|---|" + "---|" * len(NOISE_BLOCKS)]
+    totals = []
+    for p, vals in noise.items():
+        total, = need(vals, p, "noise_uvrms")
+        shares = need(vals, p, *[f"share_{b}_pct" for b in NOISE_BLOCKS])
+        if abs(sum(shares) - 100) > 0.5:
+            raise DatasheetError(f"noise point {p}: the block shares add to {sum(shares):.2f} %, not 100")
+        totals.append((total, p))
+        cells = [f"{s:.1f} / {total * (s / 100) ** 0.5:.1f}" for s in shares]
+        lines.append(f"| {where_text(p)} | {total:.1f} | " + " | ".join(cells) + " |")
+    worst, wp = max(totals)
+    lines += ["", f"Total against the limits: worst {worst:.1f} uVrms at {where_text(wp)} "
+              f"(limit {fmt(limit)} uVrms: {'met' if worst <= limit else 'missed'}; "
+              f"stretch {fmt(stretch)} uVrms: {'met' if worst <= stretch else 'missed'})."]
+    return lines
+
+
+def hd3_section(hd3, limit):
+    have = all(f"hd3_{s}_dbc" in v for v in hd3.values() for s, _ in STAGES)
+    lines = []
+    if have:
+        lines += ["| point | HD3 at the output (dBc) | " + " | ".join(f"{c}: own / at output" for _, c in STAGES) + " |",
+                  "|---|---|" + "---|" * len(STAGES)]
+        for p, vals in hd3.items():
+            total, = need(vals, p, "hd3_dbc")
+            own = need(vals, p, *[f"hd3_{s}_dbc" for s, _ in STAGES])
+            out = need(vals, p, *[f"hd3_{s}_at_out_dbc" for s, _ in STAGES])
+            lines.append(f"| {where_text(p)} | {total:.1f} | " +
+                         " | ".join(f"{a:.1f} / {b:.1f}" for a, b in zip(own, out)) + " |")
+    else:
+        lines += ["**Not in this run:** the hd3 bench of this run did not print the per-stage figures "
+                  "(hd3_bq1_dbc, hd3_bq2_dbc, hd3_bq3_dbc, hd3_buf_dbc); the bench prints them from the "
+                  "next sign-off run on. This run gives the output's HD3 alone:", "",
+                  "| point | HD3 at the output (dBc) |", "|---|---|"]
+        for p, vals in hd3.items():
+            total, = need(vals, p, "hd3_dbc")
+            lines.append(f"| {where_text(p)} | {total:.1f} |")
+    worst = max((need(v, p, "hd3_dbc")[0], p) for p, v in hd3.items())
+    lines += ["", f"Total against the limit: worst {worst[0]:.1f} dBc at {where_text(worst[1])} "
+              f"(limit {fmt(limit)} dBc: {'met' if worst[0] <= limit else 'missed'}; stretch -50 dBc: "
+              f"{'met' if worst[0] <= -50 else 'missed'})."]
+    return lines
+
+
+def cutoff_budgets(trim):
+    """{mode: [(point, budget, measured ripple)]} from the trim bench's fits at every point."""
+    out = {}
+    for m in ("10", "20"):
+        rows = []
+        for p, vals in trim.items():
+            names = [x for k in (1, 2, 3) for x in (f"bq{k}_f0_{m}_mhz", f"bq{k}_q_{m}")]
+            v = need(vals, p, *names, f"fc{m}_mhz", f"ripple{m}_db")
+            fits = [(v[2 * k] * 1e6, v[2 * k + 1]) for k in range(3)]
+            try:
+                b = budget.cutoff_budget(fits, FC_NOMINAL[m], v[6] * 1e6)
+            except budget.BudgetError as exc:
+                raise DatasheetError(f"trim point {p}, {m} MHz mode: {exc}") from None
+            rows.append((p, b, v[7]))
+        out[m] = rows
+    return out
+
+
+def cutoff_section(budgets, fc_limit_pct, ripple_limit):
+    lines = []
+    for m, rows in budgets.items():
+        bs = [b for _, b, _ in rows]
+        i = budget.worst_index([b["measured_pct"] for b in bs])
+        p, b, rip = rows[i]
+        lines += [f"**{m} MHz mode.** At the point of the largest cut-off error ({where_text(p)}): the "
+                  f"measured fc is {b['measured_pct']:+.2f} % from {m} MHz, the budget's prediction "
+                  f"{b['predicted_pct']:+.2f} % (residual {b['residual_pct']:+.2f} %).", "",
+                  "| term | f0 error (%) | Q error (%) | share of fc error (%) | of which f0 / Q | ripple (dB) |",
+                  "|---|---|---|---|---|---|",
+                  f"| common scale (trim residual and common drift) | | | {b['scale_pct']:+.2f} | | |"]
+        for k, cell in enumerate(("nf_bq1", "nf_bq2", "nf_bq3")):
+            lines.append(f"| {cell} | {b['f0_err_pct'][k]:+.2f} | {b['q_err_pct'][k]:+.2f} | "
+                         f"{b['share_pct'][k]:+.2f} | {b['share_f0_pct'][k]:+.2f} / {b['share_q_pct'][k]:+.2f} | "
+                         f"{b['ripple_db'][k]:.2f} |")
+        lines += [f"| interaction of the cells (together less the sum) | | | {b['interaction_pct']:+.2f} | | |",
+                  f"| the three cells together, as fitted | | | {b['cells_pct']:+.2f} | | {b['joint_ripple_db']:.2f} |",
+                  f"| predicted (the scale and the cells together) | | | {b['predicted_pct']:+.2f} | | |",
+                  f"| measured (trim bench) | | | {b['measured_pct']:+.2f} | | {rip:.2f} (the filter's) |",
+                  f"| limit | | | +-{fc_limit_pct:g} | | {ripple_limit:g} |", ""]
+        worst = budget.worst_by_cell(bs)
+        worst_r = [max(range(len(bs)), key=lambda j: bs[j]["ripple_db"][k]) for k in range(3)]
+        lines += [f"Each cell's worst over the {len(rows)} points of the {m} MHz mode:", "",
+                  "| cell | largest share of fc error (%) | where | largest ripple alone (dB) | where |",
+                  "|---|---|---|---|---|"]
+        for k, cell in enumerate(("nf_bq1", "nf_bq2", "nf_bq3")):
+            j, val = worst[k]
+            lines.append(f"| {cell} | {val:+.2f} | {where_text(rows[j][0])} | "
+                         f"{bs[worst_r[k]]['ripple_db'][k]:.2f} | {where_text(rows[worst_r[k]][0])} |")
+        meas = [b["measured_pct"] for b in bs]
+        pred = [b["predicted_pct"] for b in bs]
+        res = [b["residual_pct"] for b in bs]
+        rips = [r for _, _, r in rows]
+        lines += ["", f"Totals over every point, {m} MHz mode: measured fc error {min(meas):+.2f} to "
+                  f"{max(meas):+.2f} % (limit +-{fc_limit_pct:g} %: "
+                  f"{'met' if max(abs(x) for x in meas) <= fc_limit_pct else 'missed'}); predicted "
+                  f"{min(pred):+.2f} to {max(pred):+.2f} %; residual (measured over predicted) "
+                  f"{min(res):+.2f} to {max(res):+.2f} %. The filter's ripple {min(rips):.2f} to "
+                  f"{max(rips):.2f} dB (limit {ripple_limit:g} dB: "
+                  f"{'met' if max(rips) <= ripple_limit else 'missed'}); the ideal chain's "
+                  f"{b['ideal_ripple_db']:.2f} dB on the same measure.", ""]
+    return lines
+
+
+def bq3_section(rep, values):
+    lines = [f"Run: `signoff run {BQ3_CONFIG}`, report {rep['_path']} (sha256 {rep['_sha']}, written "
+             f"{rep['_written']}), verdict {rep['verdict']}.", "",
+             "| check | status |", "|---|---|"]
+    for name, chk in rep["checks"].items():
+        st = chk.get("status", "?") if isinstance(chk, dict) else "?"
+        lines.append(f"| {name} | {st} |")
+    if values:
+        lines += ["", "| row | point | figure |", "|---|---|---|"]
+        for row, pts in values.items():
+            for where, v, unit, netlist in pts:
+                lines.append(f"| {row} | {csv_where_text(where)} | {fmt(v)} {unit} ({netlist}) |")
+    return lines
+
+
+def plot_block(drawn, run_name):
+    captions = {
+        "response": ("response_corners.png", "The filter's response at every trim point (code searched at "
+                     "1.2 V / 27 C and held), both modes (trim bench)."),
+        "cells": ("cells_tt.png", "Each biquad in the chain, its output over its input, at the first tt "
+                  "point (trim bench)."),
+        "noise_density": ("noise_density.png", "Input-referred noise density, 10 MHz mode, every noise "
+                          "point (noise bench's noise_in.txt)."),
+        "hd3_runs": ("hd3_runs.png", "The HD3 run at each corner: 200 mVppd at 1 MHz, the output over "
+                     "the 5-period window and its harmonics (hd3 bench's transient)."),
+        "edge_runs": ("edge_runs.png", "The band-edge run at each corner: 200 mVppd at 0.95 fc in each "
+                      "mode (edge bench's transient)."),
+    }
+    lines = []
+    for key, (png, text) in captions.items():
+        if not drawn.get(key):
+            raise DatasheetError(f"plot {png} was not drawn: its bench is not in the run")
+        lines += [f"![{key}](plots/{png})", "", f"{text} ngspice; {run_name}; nf_bq3 extracted, the "
+                  "other blocks schematic.", ""]
+    return lines
+
+
+def generate(run, bq3_run, plots_dir, root=ROOT):
+    rep = read_report(run)
+    values = read_values(run)
+    specs = read_limits(root)
+    blocks = views(run)
+    view, short_view = view_text(blocks), view_text(blocks, short=True)
+    bq3 = read_report(bq3_run)
+    try:
+        bq3_values = read_values(bq3_run)
+    except DatasheetError:
+        bq3_values = {}
+        if not any(isinstance(c, dict) for c in bq3["checks"].values()):
+            raise
+    trim = bench_points(run, "trim")
+    noise = bench_points(run, "noise")
+    hd3 = bench_points(run, "hd3")
+    lim = {s["name"]: s for s in specs}
+    for name in ("fc_10m", "ripple_10m", "noise", "noise_stretch", "hd3"):
+        if name not in lim:
+            raise DatasheetError(f"the configuration has no row {name}")
+    fc_pct = 100 * (lim["fc_10m"]["max"] / 10.0 - 1)
+    run_name = f"signoff run {CONFIG} (report sha256 {rep['_sha']})"
+    layout_png = os.path.join(plots_dir, "layout_nf_bq3.png")
+    if not os.path.isfile(layout_png):
+        raise DatasheetError(f"{layout_png}: missing (layout/plot_nf_bq3.py draws it)")
+
+    L = [f"# newel-follower datasheet",
+         "",
+         f"**Generated file: do not edit.** Written by `{SCRIPT}` from the sign-off run "
+         f"`signoff run {CONFIG}` (report {rep['_path']}, sha256 {rep['_sha']}, written "
+         f"{rep['_written']}, signoff {rep.get('version', '?')}, verdict **{rep['verdict']}**) and its "
+         f"bench folders, and from `signoff run {BQ3_CONFIG}` (report sha256 {bq3['_sha']}). Every "
+         f"figure below is from ngspice on the kit's models with {view}, as the run simulated them; "
+         "none is from the model. The tables are generated from the run's files, not typed.",
+         "",
+         "## What it is",
+         "",
+         "A sixth-order 0.5 dB Chebyshev-I baseband low-pass filter: one channel (I or Q) of an "
+         "802.11ax receiver, on IHP SG13G2 at 1.2 V. Three fully differential super source-follower "
+         "biquads (nf_bq1, nf_bq2, nf_bq3: f0 0.381 / 0.738 / 0.972 fc, Q 0.684 / 1.810 / 6.51), a "
+         "beta-multiplier bias (nf_bias), a mirror tree (nf_mirror) and a source-follower output buffer "
+         "(nf_buf). Cut-off 10 or 20 MHz (BW20), trimmed by a 4-bit capacitor code (TRIM<3:0>).",
+         "",
+         "## Pins",
+         "",
+         "| pin | function |",
+         "|---|---|",
+         "| VDD, VSS | supply, 1.14 to 1.26 V |",
+         "| INP, INN | differential input, common mode 0.80 V, from a 200 ohm differential source |",
+         "| OUTP, OUTN | differential output, 2 pF a side |",
+         "| BW20 | 0: 10 MHz mode, 1: 20 MHz mode (static CMOS level) |",
+         "| TRIM3..TRIM0 | capacitor trim code, binary; code 0 is the least capacitance (highest cut-off) |",
+         "",
+         "## Levels",
+         "",
+         "From the cells' headers (their scratch operating-point tables, schematic), not from this run:",
+         "",
+         "| node | level |",
+         "|---|---|",
+         "| INP/INN (nf_bq1's input, N) | 0.80 V common mode |",
+         "| nf_bq1 out (O1) | 0.452 V at tt, 1.2 V, 27 C; 0.395 V (ss, -20 C, 1.14 V) to 0.505 V (ff, 85 C, 1.14 V) |",
+         "| nf_bq2 out (O2, P cell) | about 0.80 to 0.85 V |",
+         "| nf_bq3 out (O3, N cell) | 0.349 V at tt for a 0.775 V input; 0.29 to 0.49 V over ss -20 C and ff 85 C at 1.14 V |",
+         "| OUTP/OUTN (nf_buf, P follower) | about 0.70 V at tt for a 0.30 V input common mode |",
+         "| IREF | 10 uA from the beta multiplier, one 10 uA copy into each block's diode |",
+         "",
+         "## Operating range",
+         "",
+         "The specification's: supply 1.14 to 1.26 V, -20 to 85 C; source 200 ohm differential, load "
+         "2 pF a side; signal up to 200 mVppd differential; trim code chosen at 1.2 V and 27 C for the "
+         "process corner and held across supply and temperature. Corners run: tt (1.2 V, 27 C), "
+         "ss_cold (ss, 1.14 V, -20 C, rppd and MIM wcs), ff_hot (ff, 1.26 V, 85 C, bcs); the frequency "
+         "rows also at 1.14 and 1.26 V, -20 and 85 C of each corner, the noise row at -20 and 85 C.",
+         "",
+         "## Results at every corner",
+         "",
+         f"Each row of the configuration (`{CONFIG}` and the locked rows it includes): its limit, the "
+         "worst figure over every point and where, the worst at each corner (over that corner's points; "
+         "a mismatch row: its statistic over the corner's samples), the report's status of the row "
+         "(met: every item passed; missed: an item failed) and the view simulated. Run: "
+         f"`signoff run {CONFIG}`, report sha256 {rep['_sha']}.",
+         ""]
+    L += results_table(rep, values, specs, short_view)
+    L += ["", "### nf_bq3 alone, drawn (extracted layout)", ""]
+    L += bq3_section(bq3, bq3_values)
+    L += ["", "## Error budget by cell", "",
+          "### Noise", "",
+          "Each block's share of the output noise power, 10 kHz to 10 MHz, 10 MHz mode (the noise "
+          "bench's share_*_pct, from .noise's per-device totals), and the input-referred rms it "
+          "stands for (total times the square root of its share). Same run.", ""]
+    L += noise_section(noise, lim["noise"]["max"], lim["noise_stretch"]["max"])
+    L += ["", "### HD3", "",
+          "Each stage's own HD3 in the chain at the 1 MHz, 200 mVppd level (nf.budget.hd3_by_cell: its "
+          "output's third harmonic less what its small-signal transfer at 3 MHz passes on from its input, "
+          "over its output's fundamental), and that part carried to the filter's output over the "
+          "output's fundamental. The approximation: each stage passes its input's third harmonic on as "
+          "a linear circuit at 3 MHz (the mixing of the small harmonic with the fundamental is left "
+          "out). The parts add as phasors, not as dB.", ""]
+    L += hd3_section(hd3, lim["hd3"]["max"])
+    L += ["", "### Cut-off error", "",
+          "From the trim bench's in-situ fits of each cell (its output over its input in the chain, "
+          "nf.fit) at every point, propagated by nf.budget.cutoff_budget: the chain's own f0 scale is "
+          "the geometric mean of each cell's f0 over its design ratio (what a common capacitor ratio, "
+          "the trim, moves); each cell's f0 error is against that scale, its Q error against the design; "
+          "its share is the cut-off shift of the ideal 0.5 dB chain with that cell alone moved to its "
+          "fitted f0 ratio and Q, the others ideal (split into its f0 part and its Q part), and its "
+          "ripple is that chain's ripple to 0.95 of its own fc. The common scale's share is the trim "
+          "residual and common drift. The predicted fc leaves out the buffer and anything the "
+          "second-order fits miss; the residual says how far they hold.", ""]
+    L += cutoff_section(cutoff_budgets(trim), fc_pct, lim["ripple_10m"]["max"])
+    # the plots last, once every table has been made from the run: drawn into a scratch folder,
+    # moved into plots_dir only when all of them are there
+    import make_plots
+    scratch = tempfile.mkdtemp(prefix="plots.", dir=os.path.dirname(os.path.abspath(plots_dir)))
+    try:
+        drawn = make_plots.main(run, scratch, run_name)
+        L += ["## Plots", ""]
+        L += plot_block(drawn, f"`signoff run {CONFIG}` (report sha256 {rep['_sha']})")
+        for path in drawn.values():
+            shutil.move(path, os.path.join(plots_dir, os.path.basename(path)))
+    except make_plots.PlotError as exc:
+        raise DatasheetError(f"plots: {exc}") from None
+    finally:
+        shutil.rmtree(scratch, ignore_errors=True)
+    L += ["![layout](plots/layout_nf_bq3.png)", "",
+          "The drawn nf_bq3 (layout/nf_bq3.py; plot by layout/plot_nf_bq3.py).", ""]
+    return "\n".join(L)
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--run", default=os.path.join(ROOT, "build/signoff/newel_follower"))
+    ap.add_argument("--bq3", default=os.path.join(ROOT, "build/signoff/nf_bq3"))
+    ap.add_argument("--out", default=os.path.join(ROOT, "docs/datasheet.md"))
+    ap.add_argument("--plots", default=os.path.join(ROOT, "docs/plots"))
+    a = ap.parse_args(argv)
+    try:
+        text = generate(a.run, a.bq3, a.plots)
+    except DatasheetError as exc:
+        print(f"make_datasheet: {exc}", file=sys.stderr)
+        return 1
+    with open(a.out, "w") as fh:
+        fh.write(text)
+    print(f"wrote {a.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
