@@ -1,14 +1,15 @@
 """Generates docs/datasheet.md (and its plots) from a sign-off run: never edit the datasheet by hand.
 
     python3 docs/make_datasheet.py [--run build/signoff/newel_follower] [--bq3 build/signoff/nf_bq3]
-                                   [--out docs/datasheet.md] [--plots docs/plots]
+                                   [--without-bq3] [--out docs/datasheet.md] [--plots docs/plots]
 
 Reads the filter's run folder (after `signoff run signoff/newel_follower.toml`): its report.json
 (verdict, each check and item), spec/values.csv (every row's figure at every point), the netlists
 it simulated (which view each block was), and the bench folders spec/BENCH/POINT/command.log for
 the per-point figures the report does not hold (the trim bench's fits, the noise bench's shares,
 the hd3 bench's per-stage figures); and the drawn core's run folder (after `signoff run
-signoff/nf_bq3.toml`): its report.json and spec/values.csv. The row limits are read from the
+signoff/nf_bq3.toml`): its report.json and spec/values.csv (--without-bq3: none, and the page says
+so). The row limits are read from the
 configuration the run judged (signoff/newel_follower.toml and the file it includes). The cut-off
 budget is nf.budget on the trim bench's fits. Plots: docs/make_plots.py on the same run folder.
 
@@ -62,13 +63,16 @@ def read_report(folder):
         if key not in rep:
             raise DatasheetError(f"{path}: no '{key}' in the report")
     written = datetime.datetime.fromtimestamp(os.path.getmtime(path), datetime.timezone.utc)
-    rep["_path"], rep["_sha"] = path, hashlib.sha256(raw).hexdigest()[:12]
+    # named from build/ on (the run's folder in the checkout that ran it)
+    parts = os.path.abspath(path).split(os.sep)
+    shown = os.sep.join(parts[parts.index("build"):]) if "build" in parts else path
+    rep["_path"], rep["_sha"] = shown, hashlib.sha256(raw).hexdigest()[:12]
     rep["_written"] = written.strftime("%Y-%m-%d %H:%M UTC")
     return rep
 
 
 def spec_items(rep):
-    """{item name: (status, text)} of the report's spec check."""
+    """{item name: (status, text, pending reason or None)} of the report's spec check."""
     spec = rep["checks"].get("spec")
     if not isinstance(spec, dict) or not isinstance(spec.get("items"), list):
         raise DatasheetError(f"{rep['_path']}: no spec check with items")
@@ -76,7 +80,7 @@ def spec_items(rep):
     for it in spec["items"]:
         if not isinstance(it, dict) or "name" not in it or "status" not in it:
             raise DatasheetError(f"{rep['_path']}: a spec item without name or status: {it!r}")
-        out[it["name"]] = (it["status"], it.get("text", ""))
+        out[it["name"]] = (it["status"], it.get("text", ""), it.get("pending"))
     return out
 
 
@@ -203,7 +207,9 @@ def where_text(point):
 
 
 def csv_where_text(where):
-    """'tt temp=-20 vdd=1.26' -> 'tt, -20 C, 1.26 V' (values.csv's points)."""
+    """'tt temp=-20 vdd=1.26' -> 'tt, -20 C, 1.26 V' (values.csv's points); others as they are."""
+    if "=" not in where:
+        return where
     out = []
     for tok in where.split():
         k, _, v = tok.partition("=")
@@ -249,64 +255,63 @@ def worst_of(spec, points):
     return w[0], w[1]
 
 
-def statistic_of(spec, points):
-    """A mismatch row's figure over its samples (mean, sigma, 3sigma = |mean| + 3 sigma, ...)."""
-    import numpy as np
-    v = np.array([p[1] for p in points])
-    stat = spec.get("statistic")
-    mean, sd = float(np.mean(v)), float(np.std(v, ddof=1)) if v.size > 1 else 0.0
-    return {"mean": mean, "sigma": sd, "sigma/mean": sd / mean if mean else float("nan"),
-            "3sigma": abs(mean) + 3 * sd}.get(stat)
+def item_where(text):
+    """The point a report item names for its worst figure: '... (limit) at WHERE; N values ...'."""
+    m = re.search(r"\) at (.+?)(?:;|$)", text)
+    return csv_where_text(m.group(1)) if m else None
 
 
-def status_of(items, name):
-    """The report's status of a row (its item, or the items under it), as 'met'/'missed'/..."""
-    hits = [(n, s) for n, (s, _) in items.items() if n == name or n.startswith(name + "/")]
-    hits = [h for h in hits if not h[0].startswith("pending/")]
-    if not hits:
+def row_status(items, notes, name, stretch):
+    """The report's word for a row: met, missed, missed (pending), not measured (error), ..."""
+    if stretch:
+        for n in notes:
+            m = re.match(rf"stretch row {re.escape(name)}, (met|missed)\b", n)
+            if m:
+                return f"stretch, {m.group(1)}"
         return None
-    states = {s for _, s in hits}
-    if states == {"pass"}:
-        return "met"
-    if "fail" in states:
-        return "missed"
-    return "/".join(sorted(states))
+    it = items.get(name)
+    if it is None:
+        return None
+    status, _, pending = it
+    word = {"pass": "met", "fail": "missed", "error": "not measured (error)"}.get(status, status)
+    return f"{word} (pending)" if pending else word
 
 
 # --- the document ---------------------------------------------------------------------------
 
 def results_table(rep, values, specs, view):
+    """Every row: limit, the report's worst figure and where, the worst at each corner (values.csv),
+    the report's status. Raises DatasheetError on a row that the report neither judged nor noted."""
     items = spec_items(rep)
-    lines = ["| row | limit | worst | where | tt | ss_cold | ff_hot | report | view |",
+    notes = rep["checks"]["spec"].get("notes", [])
+    figures = rep.get("figures", {})
+    lines = ["| row | limit | worst | where | tt | ss_cold | ff_hot | status | view |",
              "|---|---|---|---|---|---|---|---|---|"]
     for spec in specs:
-        name = spec["name"]
-        pts = values.get(name)
-        status = status_of(items, name)
-        label = spec.get("about", name) + (" (stretch)" if spec.get("stretch") else "")
-        if not pts:
-            if status is None:
-                raise DatasheetError(f"row {name}: neither figures in values.csv nor an item in the report")
-            text = next((t for n, (s, t) in items.items() if n == name), "")
-            lines.append(f"| {name}: {label} | {limit_text(spec)} | no figure | {text[:140]} | | | | "
+        name, unit = spec["name"], spec.get("unit", "")
+        stretch = bool(spec.get("stretch"))
+        status = row_status(items, notes, name, stretch)
+        if status is None:
+            raise DatasheetError(f"row {name}: the report has no item or note for it")
+        label = spec.get("about", name)
+        text = items[name][1] if name in items else ""
+        fig = figures.get(f"spec.{name}")
+        pts = values.get(name, [])
+        if fig is None:
+            lines.append(f"| {name}: {label} | {limit_text(spec)} | no figure | {text[:160]} | - | - | - | "
                          f"{status} | {view} |")
             continue
-        unit = spec.get("unit", "")
-        if spec.get("statistic"):
-            per = {c: [p for p in pts if p[0].split()[0] == c] for c in CORNERS}
-            cells = [fmt(statistic_of(spec, per[c])) if per[c] else "-" for c in CORNERS]
-            figs = [(c, statistic_of(spec, per[c])) for c in CORNERS if per[c]]
-            w_where, w_val = worst_of(spec, figs)
-            w_where = f"{w_where}, {spec['statistic']} of {len(per[w_where])} samples"
+        if stretch:
+            base = next((n for n in notes if n.startswith(f"stretch row {name},")), "")
+            where = item_where(base)
         else:
-            cells = []
-            for c in CORNERS:
-                per = [p for p in pts if p[0].split()[0] == c]
-                cells.append(fmt(worst_of(spec, per)[1]) if per else "-")
-            w_where, w_val = worst_of(spec, pts)
-            w_where = csv_where_text(w_where)
-        lines.append(f"| {name}: {label} | {limit_text(spec)} | {fmt(w_val)} {unit} | {w_where} | "
-                     f"{' | '.join(cells)} | {status or 'no item'} | {view} |")
+            where = item_where(text)
+        cells = []
+        for c in CORNERS:
+            per = [p for p in pts if re.split(r"[ ,]", p[0])[0] == c]
+            cells.append(fmt(worst_of(spec, per)[1]) if per else "-")
+        lines.append(f"| {name}: {label} | {limit_text(spec)} | {fmt(fig)} {unit} | {where or '-'} | "
+                     f"{' | '.join(cells)} | {status} | {view} |")
     return lines
 
 
@@ -462,13 +467,11 @@ def generate(run, bq3_run, plots_dir, root=ROOT):
     specs = read_limits(root)
     blocks = views(run)
     view, short_view = view_text(blocks), view_text(blocks, short=True)
-    bq3 = read_report(bq3_run)
-    try:
+    if bq3_run is None:
+        bq3, bq3_values = None, {}
+    else:
+        bq3 = read_report(bq3_run)
         bq3_values = read_values(bq3_run)
-    except DatasheetError:
-        bq3_values = {}
-        if not any(isinstance(c, dict) for c in bq3["checks"].values()):
-            raise
     trim = bench_points(run, "trim")
     noise = bench_points(run, "noise")
     hd3 = bench_points(run, "hd3")
@@ -487,9 +490,10 @@ def generate(run, bq3_run, plots_dir, root=ROOT):
          f"**Generated file: do not edit.** Written by `{SCRIPT}` from the sign-off run "
          f"`signoff run {CONFIG}` (report {rep['_path']}, sha256 {rep['_sha']}, written "
          f"{rep['_written']}, signoff {rep.get('version', '?')}, verdict **{rep['verdict']}**) and its "
-         f"bench folders, and from `signoff run {BQ3_CONFIG}` (report sha256 {bq3['_sha']}). Every "
+         f"bench folders, and from " + (f"`signoff run {BQ3_CONFIG}` (report sha256 {bq3['_sha']})"
+                                        if bq3 else f"no run of `{BQ3_CONFIG}`") + ". Every "
          f"figure below is from ngspice on the kit's models with {view}, as the run simulated them; "
-         "none is from the model. The tables are generated from the run's files, not typed.",
+         "none is from the model. The results and budget tables are generated from the run's files, not typed; the pins, levels and operating range are typed in the script (the cells' headers and the specification).",
          "",
          "## What it is",
          "",
@@ -533,14 +537,29 @@ def generate(run, bq3_run, plots_dir, root=ROOT):
          "## Results at every corner",
          "",
          f"Each row of the configuration (`{CONFIG}` and the locked rows it includes): its limit, the "
-         "worst figure over every point and where, the worst at each corner (over that corner's points; "
-         "a mismatch row: its statistic over the corner's samples), the report's status of the row "
-         "(met: every item passed; missed: an item failed) and the view simulated. Run: "
+         "worst figure over every point and where (the report's), the worst at each corner (from the "
+         "run's values table, over that corner's points; a mismatch row: the worse of mean - 3 sigma "
+         "and mean + 3 sigma), the report's status of the row (met; missed; not measured; "
+         "(pending): the row stands in signoff/pending; stretch rows gate nothing) and the view "
+         "simulated. Run: "
          f"`signoff run {CONFIG}`, report sha256 {rep['_sha']}.",
          ""]
     L += results_table(rep, values, specs, short_view)
+    L += ["", "The run's other checks (the report's status, and each item that is not a pass or "
+          "that names a fault):", "", "| check | status | items |", "|---|---|---|"]
+    for cname, chk in rep["checks"].items():
+        if cname == "spec" or not isinstance(chk, dict):
+            continue
+        its = [f"{i.get('name')}: {i.get('status')}" for i in chk.get("items", [])
+               if i.get("status") != "pass" or cname == "faults"]
+        L.append(f"| {cname} | {chk.get('status', '?')} | {'; '.join(its) or '-'} |")
     L += ["", "### nf_bq3 alone, drawn (extracted layout)", ""]
-    L += bq3_section(bq3, bq3_values)
+    if bq3 is None:
+        L += [f"**Not in this datasheet:** the drawn core's own sign-off (`signoff run {BQ3_CONFIG}`: "
+              "DRC, LVS, extraction, the cell's own Q row and the layout fault) was not given to the "
+              "generator (`--without-bq3`); no figure of it stands here."]
+    else:
+        L += bq3_section(bq3, bq3_values)
     L += ["", "## Error budget by cell", "",
           "### Noise", "",
           "Each block's share of the output noise power, 10 kHz to 10 MHz, 10 MHz mode (the noise "
@@ -589,11 +608,13 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--run", default=os.path.join(ROOT, "build/signoff/newel_follower"))
     ap.add_argument("--bq3", default=os.path.join(ROOT, "build/signoff/nf_bq3"))
+    ap.add_argument("--without-bq3", action="store_true",
+                    help="no run of signoff/nf_bq3.toml: the page says so in its place")
     ap.add_argument("--out", default=os.path.join(ROOT, "docs/datasheet.md"))
     ap.add_argument("--plots", default=os.path.join(ROOT, "docs/plots"))
     a = ap.parse_args(argv)
     try:
-        text = generate(a.run, a.bq3, a.plots)
+        text = generate(a.run, None if a.without_bq3 else a.bq3, a.plots)
     except DatasheetError as exc:
         print(f"make_datasheet: {exc}", file=sys.stderr)
         return 1

@@ -30,7 +30,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from nf import spectrum, sweep  # noqa: E402
+from nf import measure, spectrum, sweep  # noqa: E402
 
 VIEW = "nf_bq3 extracted, other blocks schematic"
 SIZE, DPI = (9, 3.6), 100                  # 900 x 360 px
@@ -63,11 +63,11 @@ def _read(reader, path):
 
 
 def _title(fig, what, run_name):
-    fig.suptitle(f"{what}; {VIEW}; run: {run_name}", fontsize=7)
+    fig.suptitle(f"{what}\n{VIEW}; run: {run_name}", fontsize=7)
 
 
 def _save(fig, out, name):
-    fig.tight_layout(rect=(0, 0, 1, 0.94))
+    fig.tight_layout(rect=(0, 0, 1, 0.92))
     path = os.path.join(out, name)
     fig.savefig(path, dpi=DPI)
     plt.close(fig)
@@ -78,19 +78,26 @@ def response(run, out, run_name):
     folder, pts = points(run, "trim")
     if not pts:
         return None
-    fig, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
-    for ax, bw, title in ((axes[0], 0, "10 MHz mode"), (axes[1], 1, "20 MHz mode")):
-        for p in pts:
+    fig, axes = plt.subplots(1, 2, figsize=SIZE)
+    colors = plt.cm.tab20(np.linspace(0, 1, max(len(pts), 2)))
+    for p, c in zip(pts, colors):
+        for bw, ls, fn in ((0, "-", 10e6), (1, "--", 20e6)):
             f, h = _read(sweep.read_ac, os.path.join(folder, p, f"row{bw}_h.txt"))
-            ax.semilogx(f / 1e6, 20 * np.log10(np.abs(h) / np.abs(h[0])), lw=0.7, label=label(p))
-        ax.set_xlim(0.3, 100)
-        ax.set_ylim(-80, 5)
-        ax.grid(True, which="both", lw=0.3)
-        ax.set_title(title, fontsize=8)
-        ax.set_xlabel("frequency (MHz)")
+            g = 20 * np.log10(np.abs(h) / np.abs(h[0]))
+            axes[0].semilogx(f / 1e6, g, lw=0.7, ls=ls, color=c, label=label(p) if bw == 0 else None)
+            axes[1].plot(f / fn, g, lw=0.7, ls=ls, color=c)
+    axes[0].set_xlim(0.3, 100)
+    axes[0].set_ylim(-80, 5)
+    axes[0].set_xlabel("frequency (MHz); solid: 10 MHz mode, dashed: 20 MHz", fontsize=8)
     axes[0].set_ylabel("gain re DC (dB)")
-    axes[1].legend(fontsize=5, loc="lower left", ncol=2)
-    _title(fig, "newel_follower response at every trim point, code searched and held", run_name)
+    axes[0].legend(fontsize=5, loc="lower left", ncol=2)
+    axes[1].set_xlim(0, 1.2)
+    axes[1].set_ylim(-4, 3)
+    axes[1].axvline(0.95, color="k", lw=0.5, ls=":")
+    axes[1].set_xlabel("frequency over the nominal cut-off (dotted: 0.95)", fontsize=8)
+    for ax in axes:
+        ax.grid(True, which="both", lw=0.3)
+    _title(fig, "newel_follower response at every trim point, code searched at 1.2 V / 27 C and held", run_name)
     return _save(fig, out, "response_corners.png")
 
 
@@ -168,22 +175,32 @@ def hd3_runs(run, out, run_name, f_tone=1e6, t_start=15e-6, periods=5):
     return _save(fig, out, "hd3_runs.png")
 
 
-def edge_runs(run, out, run_name, t_start=15e-6):
+def edge_runs(run, out, run_name, t_start=15e-6, shown=0.6e-6):
     folder, pts = points(run, "edge")
     if not pts:
         return None
     fig, axes = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     for ax, bw, title in ((axes[0], 0, "10 MHz mode"), (axes[1], 1, "20 MHz mode")):
-        for p in pts:
+        for n, p in enumerate(pts):
             _, d = _read(sweep.read_table, os.path.join(folder, p, f"edge{bw}_out.txt"))
-            inside = d[:, 0] >= t_start
-            ax.plot((d[inside, 0] - t_start) * 1e6, d[inside, 1] * 1e3, lw=0.6, label=label(p))
+            inside = (d[:, 0] >= t_start) & (d[:, 0] <= t_start + shown)
+            line, = ax.plot((d[inside, 0] - t_start) * 1e6, d[inside, 1] * 1e3, lw=0.6, label=label(p))
+            # the small-signal peak: 100 mV times the bench's own .ac gain at 0.95 fc
+            f, h = _read(sweep.read_ac, os.path.join(folder, p, f"edge_ac{bw}_h.txt"))
+            try:
+                fc = measure.cutoff_hz(f, h)
+            except measure.MeasureError as exc:
+                raise PlotError(f"{folder}/{p}/edge_ac{bw}_h.txt: {exc}") from None
+            peak = 0.1 * float(np.interp(0.95 * fc, f, np.abs(h))) * 1e3
+            for sign in (1, -1):
+                ax.axhline(sign * peak, color=line.get_color(), lw=0.6, ls="--")
         ax.set_title(title, fontsize=8)
         ax.set_xlabel("time from 15 us (us)")
         ax.grid(True, lw=0.3)
     axes[0].set_ylabel("differential output (mV)")
     axes[1].legend(fontsize=6)
-    _title(fig, "band-edge run: 200 mVppd at 0.95 fc (edge bench; small-signal peak about 100 mV)", run_name)
+    _title(fig, "band-edge run: 200 mVppd at 0.95 fc, the first 0.6 us of the window (edge bench; dashed: "
+           "the small-signal peak from its .ac)", run_name)
     return _save(fig, out, "edge_runs.png")
 
 

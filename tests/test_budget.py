@@ -223,11 +223,19 @@ def test_datasheet_worst_both_orders():
     assert ds.worst_of({"min": 45}, [("b", 47.0), ("a", 52.0)]) == ("b", 47.0)
 
 
-def test_datasheet_statistic():
+def test_datasheet_report_words():
     ds = _datasheet()
-    pts = [("tt", v) for v in (1.0, -1.0, 3.0)]           # mean 1, sigma 2
-    assert ds.statistic_of({"statistic": "3sigma"}, pts) == pytest.approx(7.0)
-    assert ds.statistic_of({"statistic": "mean"}, pts) == pytest.approx(1.0)
+    text = "9.6768 MHz (at least 9.2, at most 10.8) at ff_hot temp=85 vdd=1.14; 12 values from 9.6768 to 10.096"
+    assert ds.item_where(text) == "ff_hot, 85 C, 1.14 V"
+    assert ds.item_where("1.89 mW (at most 2.4) at tt") == "tt"
+    assert ds.item_where("no point named") is None
+    items = {"a": ("pass", "", None), "b": ("fail", "", "a reason"), "c": ("error", "", None)}
+    notes = ["stretch row s, missed on the schematic: 134 uVrms (at most 100) at ff_hot temp=85"]
+    assert ds.row_status(items, notes, "a", False) == "met"
+    assert ds.row_status(items, notes, "b", False) == "missed (pending)"
+    assert ds.row_status(items, notes, "c", False) == "not measured (error)"
+    assert ds.row_status(items, notes, "s", True) == "stretch, missed"
+    assert ds.row_status(items, notes, "x", False) is None
 
 
 def test_datasheet_missing_or_garbled_run_fails(tmp_path):
