@@ -1,7 +1,8 @@
 """Generates docs/datasheet.md (and its plots) from a sign-off run: never edit the datasheet by hand.
 
     python3 docs/make_datasheet.py [--run build/signoff/newel_follower] [--bq3 build/signoff/nf_bq3]
-                                   [--without-bq3] [--out docs/datasheet.md] [--plots docs/plots]
+                                   [--without-bq3] [--hd3-run FOLDER] [--out docs/datasheet.md]
+                                   [--plots docs/plots]
 
 Reads the filter's run folder (after `signoff run signoff/newel_follower.toml`): its report.json
 (verdict, each check and item), spec/values.csv (every row's figure at every point), the netlists
@@ -160,6 +161,19 @@ def view_text(v, short=False):
     if sch:
         parts.append(f"{', '.join(sch)} schematic")
     return "; ".join(parts)
+
+
+def same_netlists(run, other):
+    """Words on whether another run simulated the same leaf netlists as the run (file by file)."""
+    a, b = os.path.join(run, "netlists"), os.path.join(other, "netlists")
+    if not os.path.isdir(b):
+        raise DatasheetError(f"{b}: that run's netlists are not there")
+    names = sorted(set(os.listdir(a)) | set(os.listdir(b)))
+    differ = [n for n in names if not (os.path.isfile(os.path.join(a, n)) and os.path.isfile(os.path.join(b, n))
+                                       and open(os.path.join(a, n), "rb").read() == open(os.path.join(b, n), "rb").read())]
+    if differ:
+        return f"its simulated netlists differ from the sign-off run's in {', '.join(differ)}"
+    return "its simulated netlists are the sign-off run's, file for file"
 
 
 def bench_points(folder, bench):
@@ -334,18 +348,28 @@ def noise_section(noise, limit, stretch):
     return lines
 
 
-def hd3_section(hd3, limit):
-    have = all(f"hd3_{s}_dbc" in v for v in hd3.values() for s, _ in STAGES)
+def _stage_table(hd3):
+    lines = ["| point | HD3 at the output (dBc) | " + " | ".join(f"{c}: own / at output" for _, c in STAGES) + " |",
+             "|---|---|" + "---|" * len(STAGES)]
+    for p, vals in hd3.items():
+        total, = need(vals, p, "hd3_dbc")
+        own = need(vals, p, *[f"hd3_{s}_dbc" for s, _ in STAGES])
+        out = need(vals, p, *[f"hd3_{s}_at_out_dbc" for s, _ in STAGES])
+        lines.append(f"| {where_text(p)} | {total:.1f} | " +
+                     " | ".join(f"{a:.1f} / {b:.1f}" for a, b in zip(own, out)) + " |")
+    return lines
+
+
+def _has_stages(hd3):
+    return all(f"hd3_{s}_dbc" in v for v in hd3.values() for s, _ in STAGES)
+
+
+def hd3_section(hd3, limit, extra=None, extra_name=None):
+    """The per-stage table of the run's hd3 bench, or the output's HD3 alone and, with extra (the
+    hd3 bench's points of another run, named extra_name), that run's per-stage table."""
     lines = []
-    if have:
-        lines += ["| point | HD3 at the output (dBc) | " + " | ".join(f"{c}: own / at output" for _, c in STAGES) + " |",
-                  "|---|---|" + "---|" * len(STAGES)]
-        for p, vals in hd3.items():
-            total, = need(vals, p, "hd3_dbc")
-            own = need(vals, p, *[f"hd3_{s}_dbc" for s, _ in STAGES])
-            out = need(vals, p, *[f"hd3_{s}_at_out_dbc" for s, _ in STAGES])
-            lines.append(f"| {where_text(p)} | {total:.1f} | " +
-                         " | ".join(f"{a:.1f} / {b:.1f}" for a, b in zip(own, out)) + " |")
+    if _has_stages(hd3):
+        lines += _stage_table(hd3)
     else:
         lines += ["**Not in this run:** the hd3 bench of this run did not print the per-stage figures "
                   "(hd3_bq1_dbc, hd3_bq2_dbc, hd3_bq3_dbc, hd3_buf_dbc); the bench prints them from the "
@@ -354,10 +378,17 @@ def hd3_section(hd3, limit):
         for p, vals in hd3.items():
             total, = need(vals, p, "hd3_dbc")
             lines.append(f"| {where_text(p)} | {total:.1f} |")
+        if extra is not None:
+            if not _has_stages(extra):
+                raise DatasheetError(f"{extra_name}: its hd3 bench printed no per-stage figures")
+            lines += ["", f"The per-stage split from another run (not the sign-off run): {extra_name}. "
+                      "Its output HD3 stands beside the split, to compare with the sign-off run's at the "
+                      "same point:", ""]
+            lines += _stage_table(extra)
     worst = max((need(v, p, "hd3_dbc")[0], p) for p, v in hd3.items())
-    lines += ["", f"Total against the limit: worst {worst[0]:.1f} dBc at {where_text(worst[1])} "
-              f"(limit {fmt(limit)} dBc: {'met' if worst[0] <= limit else 'missed'}; stretch -50 dBc: "
-              f"{'met' if worst[0] <= -50 else 'missed'})."]
+    lines += ["", f"Total against the limit (the sign-off run): worst {worst[0]:.1f} dBc at "
+              f"{where_text(worst[1])} (limit {fmt(limit)} dBc: {'met' if worst[0] <= limit else 'missed'}; "
+              f"stretch -50 dBc: {'met' if worst[0] <= -50 else 'missed'})."]
     return lines
 
 
@@ -461,7 +492,7 @@ def plot_block(drawn, run_name):
     return lines
 
 
-def generate(run, bq3_run, plots_dir, root=ROOT):
+def generate(run, bq3_run, plots_dir, root=ROOT, hd3_run=None):
     rep = read_report(run)
     values = read_values(run)
     specs = read_limits(root)
@@ -475,6 +506,14 @@ def generate(run, bq3_run, plots_dir, root=ROOT):
     trim = bench_points(run, "trim")
     noise = bench_points(run, "noise")
     hd3 = bench_points(run, "hd3")
+    hd3_extra = bench_points(hd3_run, "hd3") if hd3_run else None
+    hd3_name = None
+    if hd3_run:
+        m = re.fullmatch(r"(.+)\.sim\.(\w+)", os.path.basename(os.path.normpath(hd3_run)))
+        corners = ", ".join(hd3_extra)
+        hd3_name = (f"`signoff sim signoff/{m.group(1)}.toml {m.group(2)}` (points: {corners})" if m
+                    else f"run folder {os.path.basename(os.path.normpath(hd3_run))}")
+        hd3_name += "; " + same_netlists(run, hd3_run)
     lim = {s["name"]: s for s in specs}
     for name in ("fc_10m", "ripple_10m", "noise", "noise_stretch", "hd3"):
         if name not in lim:
@@ -493,7 +532,9 @@ def generate(run, bq3_run, plots_dir, root=ROOT):
          f"bench folders, and from " + (f"`signoff run {BQ3_CONFIG}` (report sha256 {bq3['_sha']})"
                                         if bq3 else f"no run of `{BQ3_CONFIG}`") + ". Every "
          f"figure below is from ngspice on the kit's models with {view}, as the run simulated them; "
-         "none is from the model. The results and budget tables are generated from the run's files, not typed; the pins, levels and operating range are typed in the script (the cells' headers and the specification).",
+         "none is from the model. The results and budget tables are generated from the run's files, "
+         "not typed; the pins, levels and operating range are typed in the script (the cells' headers "
+         "and the specification).",
          "",
          "## What it is",
          "",
@@ -573,7 +614,7 @@ def generate(run, bq3_run, plots_dir, root=ROOT):
           "output's fundamental. The approximation: each stage passes its input's third harmonic on as "
           "a linear circuit at 3 MHz (the mixing of the small harmonic with the fundamental is left "
           "out). The parts add as phasors, not as dB.", ""]
-    L += hd3_section(hd3, lim["hd3"]["max"])
+    L += hd3_section(hd3, lim["hd3"]["max"], hd3_extra, hd3_name)
     L += ["", "### Cut-off error", "",
           "From the trim bench's in-situ fits of each cell (its output over its input in the chain, "
           "nf.fit) at every point, propagated by nf.budget.cutoff_budget: the chain's own f0 scale is "
@@ -610,11 +651,14 @@ def main(argv=None):
     ap.add_argument("--bq3", default=os.path.join(ROOT, "build/signoff/nf_bq3"))
     ap.add_argument("--without-bq3", action="store_true",
                     help="no run of signoff/nf_bq3.toml: the page says so in its place")
+    ap.add_argument("--hd3-run", default=None,
+                    help="a run folder (signoff sim ... hd3) whose hd3 bench printed the per-stage "
+                         "figures, shown beside a sign-off run whose hd3 bench did not")
     ap.add_argument("--out", default=os.path.join(ROOT, "docs/datasheet.md"))
     ap.add_argument("--plots", default=os.path.join(ROOT, "docs/plots"))
     a = ap.parse_args(argv)
     try:
-        text = generate(a.run, None if a.without_bq3 else a.bq3, a.plots)
+        text = generate(a.run, None if a.without_bq3 else a.bq3, a.plots, hd3_run=a.hd3_run)
     except DatasheetError as exc:
         print(f"make_datasheet: {exc}", file=sys.stderr)
         return 1

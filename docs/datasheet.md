@@ -115,7 +115,13 @@ Each stage's own HD3 in the chain at the 1 MHz, 200 mVppd level (nf.budget.hd3_b
 | ss_cold | -57.6 |
 | tt | -61.3 |
 
-Total against the limit: worst -57.6 dBc at ss_cold (limit -40 dBc: met; stretch -50 dBc: met).
+The per-stage split from another run (not the sign-off run): `signoff sim signoff/newel_follower.toml hd3` (points: tt); its simulated netlists are the sign-off run's, file for file. Its output HD3 stands beside the split, to compare with the sign-off run's at the same point:
+
+| point | HD3 at the output (dBc) | nf_bq1: own / at output | nf_bq2: own / at output | nf_bq3: own / at output | nf_buf: own / at output |
+|---|---|---|---|---|---|
+| tt | -61.3 | -63.2 / -61.3 | -83.9 / -83.1 | -88.2 / -88.2 | -100.6 / -100.6 |
+
+Total against the limit (the sign-off run): worst -57.6 dBc at ss_cold (limit -40 dBc: met; stretch -50 dBc: met).
 
 ### Cut-off error
 
