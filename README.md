@@ -34,36 +34,40 @@ netlist.
 
 ## Results
 
-Figures from the whole sign-off run of this step (`signoff run signoff/newel_follower.toml` and
-`signoff run signoff/nf_bq3.toml`; ngspice 45, the kit's corner models), nf_bq3 as its extracted
-layout and the other blocks as schematics with estimated wire loads; the hd3 figures from `signoff
-sim signoff/newel_follower.toml hd3` at the three corners after a probe fix (the first whole run's
-hd3 and edge benches failed on it; the edge figures are from the CI run on a clean clone after it). "Worst" is the worst over every point run. Earlier figures: the
-first circuit, schematic throughout. No figure is from the model (not built).
+Figures from the whole sign-off run of this step (`signoff run signoff/newel_follower.toml`,
+2026-12-23 18:55 UTC; ngspice 45, the kit's corner models), nf_bq3 as its extracted layout and the
+other blocks as schematics with estimated wire loads. After that run nf_bq2's neutraliser went from
+4.5 to 3 pF to give back nf_bq1's loop margin (design notes 39): the rows it moves are marked, with
+the figure of the one-bench run named. The full table, the error budget by cell and the curves
+are in the datasheet (docs/datasheet.md, generated from that run's report). "Second circuit": the
+previous step's whole run. The model's figures are from the model bench of the same run.
 
-| row (specification or project) | limit | second circuit, nf_bq3 extracted: worst | where | first circuit, schematic | status |
+| row (specification or project) | limit | this step: worst | where | second circuit | status |
 |---|---|---|---|---|---|
-| cut-off, 10 MHz mode | 9.2 to 10.8 MHz | 9.79 to 10.24 MHz | every point | 7.66 MHz | met |
-| cut-off, 20 MHz mode | 18.4 to 21.6 MHz | 19.41 to 20.86 MHz | every point | 15.03 MHz | met |
-| ripple to 0.95 fc, 10 MHz | at most 1.5 dB | 3.03 dB | ss_cold, -20 C, 1.26 V | 5.38 dB | missed |
-| ripple to 0.95 fc, 20 MHz | at most 1.5 dB | 3.15 dB | tt, -20 C, 1.26 V | 2.71 dB | missed |
-| attenuation at 2 fc, 10 MHz | at least 45 dB | 52.7 dB | ss_cold, 85 C, 1.14 V | 43.5 dB | met |
-| attenuation at 2 fc, 20 MHz | at least 45 dB | 47.0 dB | ss_cold, 85 C, 1.14 V | 46.6 dB | met |
-| input noise 10 kHz-10 MHz | at most 150 uVrms | 121.9 uVrms | tt, 85 C | 192.7 uVrms | met (stretch 100 missed) |
-| HD3, 200 mVppd at 1 MHz | at most -40 dBc | -46.5 dBc | ss_cold | -45.7 dBc | met (stretch -50 missed at ss_cold) |
-| output offset, abs(mean) + 3 sigma | at most 20 mV | 6.1 mV | ff_hot, 30 samples | 5.1 mV | met |
-| supply power | at most 2.4 mW | 1.89 mW | tt | 1.80 mW | met |
-| channel selection, tt, BW20 changed mid-run | at least 45 dB | 45.2 dB | tt | 60.8 dB | met |
-| channel selection, every corner | at least 45 dB | 41.5 dB | ss_cold | 59.7 dB | missed |
-| loop phase margin, Q 0.684 / 1.810 / 6.51 cells | 45 / 20 / 6 deg | 55.3 / 59.0 / 6.3 deg | ff_hot, ff_hot, ss_cold | 58.2 / 26.9 / 8.4 deg | met |
-| loop gain margin | at least 10 dB | 28.7 dB | ff_hot | 47.2 dB | met |
-| bias start-up time / state | 10 us / 0.98-1.02 | 1.28 us / 1.00 | ss_cold / every corner | 0.98 us / 1.00 | met |
-| nf_bq3 alone, extracted: Q error (bq3_q) | +-4 % | -6.6 % (+5.2 % at ss_cold, -0.7 % at tt) | ff_hot, 20 MHz mode | (not drawn) | missed |
-| nf_bq3 drawn: DRC, LVS, extraction, layout fault | zero errors, match | pass | signoff/nf_bq3.toml | (not drawn) | met |
-| project rows track_f0, track_q12, f0_supply | +-1 %, +-3 %, +-0.5 % | -64 %, -86 %, -5.6 % | see signoff/pending (the in-situ fit of nf_bq1 is suspect) | | missed |
-| project rows track_q3, ripple_codes | +-4 %, 1.5 dB | -8.8 %, 3.28 dB | ff_hot 85 C 1.14 V; ss_cold -20 C 1.26 V | | missed |
-| band edge (edge rows) | +-1.5 dB, 100 mV | -9.86 dB, -623 mV | ss_cold, ff_hot | -12.0 dB, -135 mV | missed |
-| model cut-off against transistors | within 3% | (no model yet) | | | not built |
+| cut-off, 10 MHz mode | 9.2 to 10.8 MHz | 9.68 to 10.10 MHz | every point | 9.79 to 10.24 MHz | met |
+| cut-off, 20 MHz mode | 18.4 to 21.6 MHz | 19.21 to 20.53 MHz | every point | 19.41 to 20.86 MHz | met |
+| ripple to 0.95 fc, 10 MHz | at most 1.5 dB | 2.77 dB (3.01 dB with 3 pF: trim bench, ff_hot) | ff_hot, 85 C, 1.14 V | 3.03 dB | missed |
+| ripple to 0.95 fc, 20 MHz | at most 1.5 dB | 2.17 dB (2.54 dB at ff_hot with 3 pF) | ss_cold, 85 C, 1.14 V | 3.15 dB | missed |
+| attenuation at 2 fc, 10 / 20 MHz | at least 45 dB | 53.3 / 52.2 dB | ss_cold, 85 C | 52.7 / 47.0 dB | met |
+| input noise 10 kHz-10 MHz | at most 150 uVrms | 134.7 uVrms | ff_hot, 85 C | 121.9 uVrms | met (stretch 100 missed) |
+| HD3, 200 mVppd at 1 MHz | at most -40 dBc | -57.6 dBc | ss_cold | -46.5 dBc | met (stretch -50 met) |
+| output offset, abs(mean) + 3 sigma | at most 20 mV | 5.3 mV | ss_cold, 30 samples | 6.1 mV | met |
+| supply power | at most 2.4 mW | 1.89 mW | tt | 1.89 mW | met |
+| channel selection, tt, BW20 changed mid-run | at least 45 dB | 58.7 dB | tt | 45.2 dB | met |
+| channel selection, every corner | at least 45 dB | 56.6 dB | ss_cold | 41.5 dB | met |
+| loop phase margin, Q 0.684 / 1.810 / 6.51 cells | 45 / 20 / 6 deg | 41.9 / 22.6 / 6.5 deg; with 3 pF 47.9 / 24.4 / 7.8 deg (loop bench, ff_hot) | ff_hot, ff_hot, ss_cold | 55.3 / 59.0 / 6.3 deg | met with 3 pF |
+| loop gain margin | at least 10 dB | 36.6 dB | ff_hot | 28.7 dB | met |
+| bias start-up time / state | 10 us / 0.98-1.02 | 1.28 us / 1.00 | ss_cold / every corner | 1.28 us / 1.00 | met |
+| model cut-off against transistors | within 3 % | no figure: DR-1's slope check stops the bench; the model would read +0.05 to +1.36 % | every corner, both simulators | (no model) | missed (pending) |
+| nf_bq3 alone, extracted: Q error (bq3_q) | +-4 % | -6.6 % / +5.2 % (nf_bq3 unchanged; previous step's run) | ff_hot / ss_cold, 20 MHz mode | -6.6 % | missed |
+| nf_bq3 drawn: DRC, LVS, extraction, layout fault | zero errors, match | pass (previous step's run; nf_bq3 unchanged) | signoff/nf_bq3.toml | pass | met |
+| project rows track_f0, track_q12, track_q3, f0_supply | +-1, +-3, +-4, +-0.5 % | +6.5, +8.4, -8.6, -0.60 % | see signoff/pending | -64, -86, -8.8, -5.6 % | missed |
+| project row ripple_codes | 1.5 dB | 3.51 dB | ss_cold, 85 C, 1.14 V | 3.28 dB | missed |
+| band edge (edge rows) | +-1.5 dB, 100 mV | -8.87 dB, -645 mV | ss_cold, ff_hot | -9.86 dB, -623 mV | missed |
+
+Outside CI (docs/crossings.md, docs/mismatch.md, docs/model.md): the crossings of the ranges and 10
+mismatch samples at tt, run on the circuit as committed; the long multitone records through the
+model in Icarus and Verilator.
 
 What stays open, with its reason and attempts, is in `signoff/pending`; the review's findings
 DR-13 to DR-23 and their results are in docs/design-review.md.

@@ -12,7 +12,7 @@ the plan".
 
 | # | finding (short) | run that shows it | result now |
 |---|---|---|---|
-| DR-1 | C_D must join D to the same side's O, or a zero at Q w0 spoils ripple and attenuation | per-cell .ac slope -40 dB/dec from 3 f0 to 10 f0; the model bench's zero check | C_D joins D to the same side's O in all three cells. The per-cell slope check and the model bench are not run yet (the model bench is not built); the whole filter's attenuation at 2 fc is met at tt (trim) |
+| DR-1 | C_D must join D to the same side's O, or a zero at Q w0 spoils ripple and attenuation | per-cell .ac slope -40 dB/dec from 3 f0 to 10 f0; the model bench's zero check | C_D joins D to the same side's O in all three cells. The model bench (whole sign-off run of 2026-12-23 18:55) finds no cell at -40 +- 2 dB/dec from 3 f0 to 10 f0: not from C_D's placement but from the input's feed-forward to O (M1's gate capacitance and the fold's delay, design notes 36), partly cancelled by neutralisers in nf_bq1 and nf_bq2, not yet in the drawn nf_bq3 (pending: model_fc, bq3_neutraliser). The planted fault with C_D to ground (tests/faults/cd_bank_to_ground.patch) moves the slope as DR-1 says |
 | DR-2 | open banks must float (no low-impedance hold); switches need overdrive at ss_cold | trim: fc20/fc10 and fc at codes 0 and 15, both modes, every corner | open C_D units float on the off switch's leakage; C_D switches sit on the low side (O in N cells, PMOS on O in the P cell), C_O switches at the bottom plate. trim: fc20/fc10 = 1.95-2.02 at tt, 1.86-1.97 at ss_cold, 2.06-2.11 at ff_hot (2.00 +- 1% met only at tt, -20 C, 1.26 V); fc(code 0)/fc(code 15) = 1.66-1.80 (planned about 1.7) |
 | DR-3 | headroom: every device V_DS - V_dsat >= 100 mV at ss_cold and ff_hot | hd3 prints min_vds_margin_mv; edge prints the band-edge margin | missed: min_vds_margin_mv -19 mV at ss_cold, -23 mV at tt (nf_bq3's level-shift sink MK) and -82 mV at ff_hot (nf_bq3's M2); at the band edge (edge) -80 to -135 mV. nf_bq3's cascoded stack is about 1.1 V tall. Listed |
 | DR-4 | nf_bq3's Q rests on output conductances; cascode M1 and the source at D | trim prints nf_bq3's fitted Q in both modes at every point | both cascoded (M1C, MTC); fitted in-situ Q of nf_bq3 in the 10 MHz mode 6.3-6.6 at -20 C but 2.3-2.8 at 85 C and 1.14 V (4.1-4.5 at 85 C, 1.26 V): missed; the rule of the second review (g_ds1 + g_D <= 1 uS per mS) is not met yet |
@@ -23,7 +23,7 @@ the plan".
 | DR-9 | the noise split: later cells are boosted by 1/abs(H)^2 of those before | noise prints each block's share at every corner and both temperatures | printed (output noise power): nf_bq1 41-50%, nf_bq2 26-31%, nf_bq3 17-31%, nf_buf 2-5%; the band edge (6-10 MHz) holds most of the integral; 116-125 uVrms at -20 C, 184-193 at 85 C (missed hot) |
 | DR-10 | f0 ratios within +-0.5%, Q3 +-4%; nf_bq2's PMOS gm must track | trim prints each cell's f0, Q and f0 ratio error | the in-situ fits include each cell's loading by the next one (Cgs (1 - H)); nf_bq2's f0 ratio to nf_bq1 is off by -5.5 to +7.4% over the points run; missed, listed with the ripple rows |
 | DR-11 | bank B must stand for each node's fixed capacitance | trim prints fc20/fc10 and per-cell f0 and Q in both modes | bank B is bank A scaled by its own factor for C_D and for C_O in each cell (bd, bo), set in the chain at tt |
-| DR-12 | arithmetic of the budgets | the datasheet's error budget, from the runs | the budgets are not restated yet: the datasheet's error budget is not written (listed) |
+| DR-12 | arithmetic of the budgets | the datasheet's error budget, from the runs | the datasheet's budget by cell is generated from the whole sign-off run of 2026-12-23 18:55 (docs/make_datasheet.py, nf/budget.py): noise 134.7 uVrms worst (nf_bq3 41-44 % of the power), HD3 -57.6 dBc worst (nf_bq1 sets it), cut-off error -3.2 / -4.0 % at ff_hot, 85 C, 1.14 V against a predicted -1.5 / -2.2 % (1.8 % not yet explained) |
 
 ## Review of the first whole circuit (DR-13 to DR-23)
 
