@@ -23,7 +23,7 @@ the plan".
 | DR-9 | the noise split: later cells are boosted by 1/abs(H)^2 of those before | noise prints each block's share at every corner and both temperatures | printed (output noise power): nf_bq1 41-50%, nf_bq2 26-31%, nf_bq3 17-31%, nf_buf 2-5%; the band edge (6-10 MHz) holds most of the integral; 116-125 uVrms at -20 C, 184-193 at 85 C (missed hot) |
 | DR-10 | f0 ratios within +-0.5%, Q3 +-4%; nf_bq2's PMOS gm must track | trim prints each cell's f0, Q and f0 ratio error | the in-situ fits include each cell's loading by the next one (Cgs (1 - H)); nf_bq2's f0 ratio to nf_bq1 is off by -5.5 to +7.4% over the points run; missed, listed with the ripple rows |
 | DR-11 | bank B must stand for each node's fixed capacitance | trim prints fc20/fc10 and per-cell f0 and Q in both modes | bank B is bank A scaled by its own factor for C_D and for C_O in each cell (bd, bo), set in the chain at tt |
-| DR-12 | arithmetic of the budgets | the datasheet's error budget, from the runs | the datasheet's budget by cell is generated from the whole sign-off run of 2026-12-23 18:55 (docs/make_datasheet.py, nf/budget.py): noise 134.7 uVrms worst (nf_bq3 41-44 % of the power), HD3 -57.6 dBc worst (nf_bq1 sets it), cut-off error -3.2 / -4.0 % at ff_hot, 85 C, 1.14 V against a predicted -1.5 / -2.2 % (1.8 % not yet explained) |
+| DR-12 | arithmetic of the budgets | the datasheet's error budget, from the runs | the datasheet's budget by cell is generated (docs/make_datasheet.py, nf/budget.py) from the clean-clone CI run of commit 87b802a: noise 138.0 uVrms worst (ss_cold, 85 C; limit 150), HD3 -57.6 dBc worst (nf_bq1 sets it; limit -40), cut-off error +2.85 % (10 MHz mode, ff_hot, -20 C, 1.26 V; predicted +4.16 %) and -3.53 % (20 MHz mode, ff_hot, 85 C, 1.14 V; predicted 0.00 %) against +-8 %: the prediction from the cells' fits does not yet hold to 1 % (pending: datasheet_budget) |
 
 ## Review of the first whole circuit (DR-13 to DR-23)
 
