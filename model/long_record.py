@@ -1,4 +1,5 @@
-"""Long multitone records through the model (issue 7, part 3): writes docs/model.md.
+"""Long multitone records through the model (use case 4 of the specification: records too long for
+the transistors in CI): writes docs/model.md.
 
 Run by `make model-record`, after `make model` (the model bench at tt), from the repository root:
 

@@ -196,7 +196,7 @@ def build(simulator, param_dir, work):
     """Build the model's bench in one simulator; returns the command that runs it (a list).
 
     Icarus: iverilog -g2012. Verilator: --binary (its own main), one build job, the default
-    compiler flags (no -march=native), lint warnings are errors. Raises ModelError if the tool is
+    compiler flags (verilated.mk: -Os, no tuning to the build machine), lint warnings are errors. Raises ModelError if the tool is
     missing, the build fails, or the parameter file is not in param_dir.
     """
     work = Path(work)
