@@ -88,8 +88,7 @@ def devices(netlist_text, top_text, cells=SIGNAL_CELLS, inst="xdut"):
             if d == s:
                 continue            # a dummy (drain on its source): it carries nothing
             nmos = model.lower().endswith("nmos")
-            vds = difference(d, s) if nmos else difference(s, d)
-            vgs = difference(g, s) if nmos else difference(s, g)
+            vds, vgs = oriented(d, g, s, nmos)
             probe = f"@n.{inst}.{xname}.{parts[0].lower()}.n{model.lower()}[vdss]"
             out.append((f"{xname}.{parts[0].lower()}", vds, probe, vgs))
     if not out:
@@ -97,11 +96,27 @@ def devices(netlist_text, top_text, cells=SIGNAL_CELLS, inst="xdut"):
     return out
 
 
-def difference(a, b):
-    """The ngspice expression of v(a) - v(b), with ground ('0') left out."""
-    if b == "0":
-        return f"v({a})"
-    return f"-v({b})" if a == "0" else f"v({a})-v({b})"
+def potential(net):
+    """The ngspice expression of a net's voltage: ground ('0') is the number 0, not v(0)."""
+    return "0" if net == "0" else f"v({net})"
+
+
+def oriented(d, g, s, nmos):
+    """(V_DS, V_GS) expressions of a MOS (V_SD, V_SG for PMOS), whichever of its two channel
+    terminals the netlist lists first.
+
+    A MOS is symmetric and ngspice takes as its source the terminal at the lower potential (NMOS;
+    the higher for PMOS). An extractor names the two ends in either order (the drawn nf_bq3 lists
+    its cascode MTC with TX first and F second, the schematic F first), so drain minus source as
+    written reads a saturated device as V_DS -0.27 V. Here V_DS = |v(d) - v(s)| and the source is
+    the lower end for NMOS, min(v(d), v(s)) = (v(d) + v(s) - |v(d) - v(s)|) / 2, the higher
+    for PMOS; the expressions hold at every time point of a transient.
+    """
+    vd, vg, vs = potential(d), potential(g), potential(s)
+    span = f"abs({vd}-{vs})"
+    if nmos:
+        return span, f"{vg}-({vd}+{vs}-{span})/2"
+    return span, f"({vd}+{vs}+{span})/2-{vg}"
 
 
 def margins(vds_min, vds_op, vdsat, vgs_op):

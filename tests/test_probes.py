@@ -1,5 +1,6 @@
 """Headroom probes of the signal devices, found in the simulated netlist (nf.probes)."""
 import os
+import re
 
 import pytest
 
@@ -10,20 +11,49 @@ CELLS = open(os.path.join(CASES, "probes_cells.spice")).read()
 TOP = open(os.path.join(CASES, "probes_top.spice")).read()
 
 
+# node voltages of the test case's nets (ground is 0): xbq1.dp 0.70 V, o1p 0.40 V, inp 0.85 V,
+# vdd 1.14 V, ib1 0.75 V, nb 0.55 V, outp 1.00 V
+VOLTS = {"xdut.xbq1.dp": 0.70, "xdut.o1p": 0.40, "inp": 0.85, "vdd": 1.14, "xdut.ib1": 0.75,
+         "xdut.xbq1.nb": 0.55, "outp": 1.00}
+
+
+def value(expr):
+    """An expression of nf.probes evaluated on VOLTS (v(name) and abs only); a name not in
+    VOLTS raises KeyError."""
+    return eval(re.sub(r"v\(([^)]+)\)", lambda m: repr(VOLTS[m.group(1)]), expr), {"abs": abs})
+
+
 def test_known_devices_nodes_and_signs():
     found = devices(CELLS, TOP, cells=("nf_bq1", "nf_buf"))
-    assert found == [
-        # NMOS: drain minus source; the source is a port wired to the top's O1P
-        ("xbq1.xm1p", "v(xdut.xbq1.dp)-v(xdut.o1p)", "@n.xdut.xbq1.xm1p.nsg13_lv_nmos[vdss]",
-         "v(inp)-v(xdut.o1p)"),
-        # PMOS: source minus drain (V_SD); VDD is the fixture's vdd
-        ("xbq1.xmtp", "v(vdd)-v(xdut.xbq1.dp)", "@n.xdut.xbq1.xmtp.nsg13_lv_pmos[vdss]",
-         "v(vdd)-v(xdut.ib1)"),       # IB is a port, wired to the top's IB1
-        # source on VSS: ground
-        ("xbq1.xmsp", "v(xdut.o1p)", "@n.xdut.xbq1.xmsp.nsg13_lv_nmos[vdss]", "v(xdut.xbq1.nb)"),
-        # PMOS with its drain on VSS and its source on the top's OUTP port
-        ("xbuf.xmfp", "v(outp)", "@n.xdut.xbuf.xmfp.nsg13_lv_pmos[vdss]", "v(outp)-v(xdut.o1p)"),
-    ]                                       # the nf_bank instance is not a device of the cell
+    assert [d[0] for d in found] == ["xbq1.xm1p", "xbq1.xmtp", "xbq1.xmsp", "xbuf.xmfp"]
+    assert [d[2] for d in found] == [
+        "@n.xdut.xbq1.xm1p.nsg13_lv_nmos[vdss]", "@n.xdut.xbq1.xmtp.nsg13_lv_pmos[vdss]",
+        "@n.xdut.xbq1.xmsp.nsg13_lv_nmos[vdss]", "@n.xdut.xbuf.xmfp.nsg13_lv_pmos[vdss]"]
+    got = [(round(value(d[1]), 9), round(value(d[3]), 9)) for d in found]
+    assert got == [
+        (0.30, 0.45),   # NMOS M1: drain DP 0.70, source O1P 0.40 (a port wired to the top's O1P), gate 0.85
+        (0.44, 0.39),   # PMOS MT: V_SD = VDD 1.14 - DP 0.70, V_SG = 1.14 - IB1 0.75 (IB is a port)
+        (0.40, 0.55),   # NMOS MS with its source on VSS: ground, written as the number 0
+        (1.00, 0.60),   # PMOS MF: drain on VSS, source on the top's OUTP (1.00), gate O1P 0.40
+    ]
+    assert all("v(0)" not in e for d in found for e in (d[1], d[3]))
+
+
+def test_drain_and_source_written_in_either_order_read_alike():
+    # an extractor may list a MOS's channel ends in either order (the drawn nf_bq3 lists its
+    # cascode MTC source first): the figures must not change, for NMOS and PMOS alike
+    swapped = (CELLS.replace("XM1P DP INP OUTP VSS", "XM1P OUTP INP DP VSS")
+               .replace("XMTP DP IB VDD VDD", "XMTP VDD IB DP VDD"))
+    assert swapped != CELLS
+    straight = devices(CELLS, TOP, cells=("nf_bq1",))
+    crossed = devices(swapped, TOP, cells=("nf_bq1",))
+    for a, b in zip(straight, crossed):
+        assert a[0] == b[0]
+        assert value(a[1]) == pytest.approx(value(b[1]), abs=1e-12)
+        assert value(a[3]) == pytest.approx(value(b[3]), abs=1e-12)
+    # and the values are the saturated device's, not the negative V_DS of drain minus source as written
+    assert value(crossed[0][1]) == pytest.approx(0.30) and value(crossed[1][1]) == pytest.approx(0.44)
+    assert value(crossed[0][3]) == pytest.approx(0.45) and value(crossed[1][3]) == pytest.approx(0.39)
 
 
 def test_a_dummy_with_drain_on_source_is_no_signal_device():

@@ -460,3 +460,18 @@ repository).
   mode) against 2.77 / 2.00 dB with 4.5 pF and 3.27 / 2.98 dB with 2 pF (trim bench on scratch
   worktrees). nf_bq1's neutraliser stays on S1 (on O the chain's ripple at tt was 1.15 / 1.46 dB
   against 0.98 / 1.27 dB).
+
+## 55. The headroom probes read a drawn MOS by the order the extractor wrote its ends
+- Seen (whole sign-off run of 87b802a, nf_bq3 extracted): edge_headroom -644 mV at ff_hot on
+  xbq3.x34, and the hd3 bench's least margin -475 to -543 mV on xbq3.x228 and x789, while the
+  cell's level table gives MTC and the other cascodes 80-190 mV of V_DS - V_dsat at DC.
+- Cause: the extracted netlist lists a finger's two channel ends in either order (x34 "txp vcp
+  fp", x120 "fp vcp txp": both fingers of MTC); nf.probes took drain minus source as written, so
+  a saturated PMOS read V_SD = F - TX = -0.27 V. ngspice itself takes the lower end as an NMOS's
+  source (the higher for PMOS), so the simulation was right and only the probe was wrong.
+- Fix: nf.probes takes V_DS = |v(d) - v(s)| and V_GS from the end that is the source at each
+  time point (tests: known values, and both orders of the ends alike for NMOS and PMOS).
+  `signoff sim signoff/newel_follower.toml edge --corner ff_hot` (this tree, nf_bq3 extracted):
+  edge_headroom -91.4 mV (10 MHz mode) and -86.3 mV (20 MHz mode) on xbq3.x17, a finger of
+  MSC, the cascode of D's sink: the band-edge window the cell's header says is not met at ff,
+  85 C. The row stays missed, now on a device that carries the signal.
