@@ -1,13 +1,15 @@
 """Command benches of newel-follower, run by signoff as `python3 -m nf.benches NAME`.
 
 Each bench reads $SIGNOFF_HEADER (the kit's models for the corner, `.temp` and `.param vdd` of the
-row's point) and $SIGNOFF_NETLIST (the leaf blocks as signoff simulates them), includes the top
-level cells/newel_follower.spice, works in $SIGNOFF_DIR, and prints its figures as `name = number`.
-A failed simulation, a dead bias (IREF below half its nominal 10 uA) or an unmeasurable response
-ends the bench with a non-zero exit and no figure.
+row's point) and $SIGNOFF_NETLIST (the leaf blocks as signoff simulates them), fills the decks of
+benches/ with them (nf.ngspice.deck: ac, search, noise, loop, chansel, tone, stages, bq3), runs
+them in $SIGNOFF_DIR, and prints its figures as `name = number`. A failed simulation, a dead bias
+(IREF below half its nominal 10 uA) or an unmeasurable response ends the bench with a non-zero
+exit and no figure.
 
-The fixture is the same in every bench: a 200 ohm differential source (100 ohm a leg) at the input
-common mode 0.80 V, 2 pF a side on the outputs, BW20 and TRIM<3:0> driven to VSS or VDD.
+The whole-filter decks include the top level cells/newel_follower.spice and the one fixture,
+benches/fixture.spice: a 200 ohm differential source (100 ohm a leg) at the input common mode
+0.80 V, 2 pF a side on the outputs, BW20 and TRIM<3:0> driven to VSS or VDD.
 
     trim     search the code at 1.2 V / 27 C (10 MHz mode), hold it at the row's supply and
              temperature: fc, ripple and attenuation in both modes, fc20/fc10, fc at codes 0 and
@@ -21,6 +23,9 @@ common mode 0.80 V, 2 pF a side on the outputs, BW20 and TRIM<3:0> driven to VSS
     edge     same search, then 200 mVppd at 0.95 fc in each mode: the large-signal gain against
              the small-signal one, and the least V_DS - V_dsat of the devices that carry the
              band-edge swing (nf_bq3's D node swings about Q f/f0 times its output)
+    hd3      same search, then HD3 of 200 mVppd at 1 MHz in the 10 MHz mode, the least
+             V_DS - V_dsat, and each stage's own third harmonic
+    bq3      nf_bq3 alone (the drawn cell's own row): its code searched, its fitted Q in both modes
 """
 import os
 import re
@@ -30,106 +35,13 @@ from pathlib import Path
 import numpy as np
 
 from nf import budget, fit, loop, measure, ngspice, noise, probes, spectrum, sweep, trim
+# the parts the model bench (nf.model) shares, from the one module both import
+from nf.ngspice import (CELL_F0, CELL_Q, FC_NOMINAL, IREF_NOMINAL, SEARCH_VDD, SEARCH_TEMP,  # noqa: F401
+                        BenchError, ac_run, check_bias, environment, r_nominal, say, searched_code,
+                        values, worst_signed)
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "newel_follower.spice"
-FIXTURE = ROOT / "benches" / "fixture.spice"
-BIAS = ROOT / "cells" / "nf_bias.spice"
-FC_NOMINAL = {0: 10e6, 1: 20e6}          # BW20 = 0: 10 MHz mode
-CELL_F0 = (0.381, 0.738, 0.972)          # relative to fc
-IREF_NOMINAL = 10e-6
-SEARCH_VDD, SEARCH_TEMP = 1.2, 27.0
-
-
-class BenchError(RuntimeError):
-    """A bench cannot give its figures: dead bias, failed run, or unmeasurable response."""
-
-
-def r_nominal():
-    """The beta multiplier's rppd value, from the line `* R_NOMINAL_OHM = N` of nf_bias."""
-    m = re.search(r"^\*\s*R_NOMINAL_OHM\s*=\s*([0-9.eE+-]+)", BIAS.read_text(), re.M)
-    if not m:
-        raise BenchError(f"{BIAS}: no '* R_NOMINAL_OHM = ' line")
-    return float(m.group(1))
-
-
-def environment():
-    """(header path, netlist path, work folder) from signoff's environment."""
-    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(k)]
-    if missing:
-        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
-    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
-
-
-def fixture(netlist, bw20, code, sig="vsig sig 0 dc 0 ac 1", bw=None, vdd="vdd vdd 0 {vdd}"):
-    """The filter in the shared fixture (benches/fixture.spice): source, load, mode and trim pins.
-
-    sig: the line of the differential input source on node sig; bw: the line that drives node bw
-    (default: DC at bw20 times the header's vdd); vdd: the supply line.
-    """
-    bw = bw or f"vbw bw 0 {{{bw20}*vdd}}"
-    return f"""
-.include "{netlist}"
-.include "{TOP}"
-.include "{FIXTURE}"
-.param code={code}
-{vdd}
-{sig}
-{bw}
-"""
-
-
-def values(log):
-    """{name: value} of the `name = number` lines of an ngspice log (last one wins)."""
-    out = {}
-    for line in log.splitlines():
-        m = re.match(r"\s*([\w().,@\[\]#-]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
-        if m:
-            out[m.group(1).lower()] = float(m.group(2))
-    return out
-
-
-def check_bias(vals, key="v(xdut.xbias.nr)"):
-    """IREF from the drop across the beta multiplier's rppd; BenchError below half its nominal."""
-    if key not in vals:
-        raise BenchError(f"no {key} in the log: the bias could not be read")
-    iref = vals[key] / r_nominal()
-    if not iref >= IREF_NOMINAL / 2:
-        raise BenchError(f"bias dead: IREF {iref * 1e6:.3g} uA, below half of 10 uA; run voided")
-    return iref
-
-
-def ac_run(header, netlist, folder, bw20, code, tag, sweep_card="dec 100 100k 200meg", bias=True):
-    """One .ac run of the whole filter: overall and per-cell responses, and IREF (None if not read).
-
-    With bias=True an operating point is run first and IREF is checked (check_bias); a search run
-    skips it (each operating point costs seconds), and a dead bias shows there as no cut-off.
-    """
-    first = "op\nprint v(xdut.xbias.nr)" if bias else ""
-    deck = f"""* newel_follower ac, BW20={bw20}, code={code}
-{header}
-{fixture(netlist, bw20, code)}
-.control
-set wr_singlescale
-set wr_vecnames
-{first}
-ac {sweep_card}
-let h = v(outp) - v(outn)
-let h1 = (v(xdut.o1p) - v(xdut.o1n)) / (v(inp) - v(inn))
-let h2 = (v(xdut.o2p) - v(xdut.o2n)) / (v(xdut.o1p) - v(xdut.o1n))
-let h3 = (v(xdut.o3p) - v(xdut.o3n)) / (v(xdut.o2p) - v(xdut.o2n))
-wrdata {tag}_h.txt h
-wrdata {tag}_h1.txt h1
-wrdata {tag}_h2.txt h2
-wrdata {tag}_h3.txt h3
-.endc
-.end
-"""
-    log = ngspice.run(deck, folder, tag)
-    iref = check_bias(values(log)) if bias else None
-    f, h = sweep.read_ac(os.path.join(folder, f"{tag}_h.txt"))
-    cells = [sweep.read_ac(os.path.join(folder, f"{tag}_h{k}.txt"))[1] for k in (1, 2, 3)]
-    return f, h, cells, iref
 
 
 def response(header, netlist, folder, bw20, code, tag):
@@ -142,25 +54,6 @@ def response(header, netlist, folder, bw20, code, tag):
         fits.append(fit.fit_biquad(f[sel], hc[sel])[:2])
     return {"fc": fc, "ripple": measure.ripple_db(f, h, fc), "atten": measure.atten_db(f, h, fc),
             "fits": fits, "iref": iref}
-
-
-def searched_code(header_path, netlist, folder):
-    """The trim code for the corner's process: cut-off nearest 10 MHz at 1.2 V / 27 C, 10 MHz mode."""
-    head = ngspice.header(header_path, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
-
-    def fc_of(code):
-        f, h, _, _ = ac_run(head, netlist, folder, 0, code, f"search{code}", "dec 40 100k 40meg", bias=False)
-        return measure.cutoff_hz(f, h)
-
-    code, fc, _ = trim.search_code(fc_of, FC_NOMINAL[0])
-    return code, fc
-
-
-def say(name, value):
-    print(f"{name} = {value:.6g}")
-
-
-CELL_Q = (0.684, 1.810, 6.51)
 
 
 def tracking(fits, ref_fits=None):
@@ -181,14 +74,6 @@ def tracking(fits, ref_fits=None):
         for k, ((f0, _), (f0r, _)) in enumerate(zip(fits, ref_fits), start=1):
             out[f"bq{k}_f0_supply_pct"] = 100 * (f0 / f0r - 1)
     return out
-
-
-def worst_signed(values):
-    """The value of largest magnitude, sign kept (the first of equal magnitudes)."""
-    values = list(values)
-    if not values:
-        raise BenchError("no value to pick a worst from")
-    return max(values, key=abs)
 
 
 def bench_trim():
@@ -238,22 +123,7 @@ def bench_noise():
     header_path, netlist, folder = environment()
     code, _ = searched_code(header_path, netlist, folder)
     head = ngspice.header(header_path)
-    deck = f"""* newel_follower noise, 10 MHz mode, code={code}
-{head}
-{fixture(netlist, 0, code)}
-.control
-set wr_singlescale
-set wr_vecnames
-op
-print v(xdut.xbias.nr)
-noise v(outp,outn) vsig dec 50 10k 10meg 1
-setplot noise1
-wrdata noise_in.txt inoise_spectrum
-setplot noise2
-print all
-.endc
-.end
-"""
+    deck = ngspice.deck("noise", header=head, netlist=netlist, code=code)
     log = ngspice.run(deck, folder, "noise")
     vals = values(log)
     check_bias(vals)
@@ -282,51 +152,13 @@ def block_shares(vals):
 
 # --- loop: Tian's return ratio at M2's gate of each biquad ------------------------------------
 
-# The line of M2 in each biquad and the net on its gate (the break point); the probe goes between.
-# The net on M2's gate in each biquad (the break point) and the net on its drain (the cell's
-# output O): the probe goes between that gate net and every MOS that has both, so a drawn cell
-# whose M2 is several devices is broken at each of them, and device names do not matter.
-M2_GATES = {"nf_bq1": ("DP", "DN"), "nf_bq2": ("DP", "DN"), "nf_bq3": ("DP", "DN")}
-M2_DRAINS = ("OUTP", "OUTN")
-
-
-def probed_netlist(text):
-    """The leaf netlist with a probe pair (voltage source, current source) at each M2 gate.
-
-    In each biquad, on every MOS whose drain is the side's output and whose gate is the side's
-    M2 gate net G, the gate is renamed GX; `vz G... ` joins GX (+) to G (-), `iz` injects into
-    GX. Both are zero unless altered. Raises BenchError if a cell or its M2 is not found.
-    """
-    out = re.sub(r"\n\+", " ", text)
-    for cell, gates in M2_GATES.items():
-        m = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b", out)
-        if not m:
-            raise BenchError(f"{cell} not found in the netlist")
-        lines = m.group(0).split("\n")
-        for side, gate, drain in zip("PN", gates, M2_DRAINS):
-            hits = 0
-            for n, line in enumerate(lines):
-                parts = line.split()
-                if (len(parts) > 5 and parts[0][:1] in "Xx" and re.fullmatch(r"sg13_lv_[np]mos", parts[5], re.I)
-                        and parts[1].upper() == drain and parts[2].upper() == gate.upper()):
-                    parts[2] = f"{gate}X"
-                    lines[n] = " ".join(parts)
-                    hits += 1
-            if not hits:
-                raise BenchError(f"{cell}: no MOS with drain {drain} and gate {gate}")
-            probe = f"vz{side} {gate}X {gate} dc 0 ac 0\niz{side} 0 {gate}X dc 0 ac 0"
-            lines.insert(len(lines) - 1, probe)
-        out = out[:m.start()] + "\n".join(lines) + out[m.end():]
-    return out
-
-
 def bench_loop():
     header_path, netlist, folder = environment()
     code, _ = searched_code(header_path, netlist, folder)
     head = ngspice.header(header_path)
     probed = os.path.join(folder, "cells_probed.spice")
     with open(probed, "w", encoding="utf-8") as fh:
-        fh.write(probed_netlist(Path(netlist).read_text()))
+        fh.write(loop.probed_netlist(Path(netlist).read_text()))
     say("trim_code", code)
     worst = {k: None for k in (1, 2, 3)}
     gm_worst, bound_any = None, False
@@ -346,43 +178,25 @@ def bench_loop():
 
 
 def loop_state(head, probed, folder, bw20, code):
-    """{cell: (least pm over DM and CM, least gm, gm is a bound)} at one mode and code."""
+    """{cell: (least pm over DM and CM, least gm, gm is a bound)} at one mode and code.
+
+    One run of benches/loop.sp on the probed netlist: for each biquad and mode, the voltage
+    injection's record (v(x), v(y), ...) and the current injection's (..., the current through the
+    P side's 0 V source), each in columns of real and imaginary parts after the frequency.
+    """
     tag = f"loop_bw{bw20}_c{code}"
-    runs = []
-    for k in (1, 2, 3):
-        for mode, phase in (("dm", 180), ("cm", 0)):
-            for kind in ("v", "i"):
-                name = f"{tag}_bq{k}_{mode}_{kind}"
-                src = "v.xdut.xbq{}.vz".format(k) if kind == "v" else "i.xdut.xbq{}.iz".format(k)
-                gate = M2_GATES[f"nf_bq{k}"][0]
-                runs.append(f"""alter @{src}p[acmag] = 1
-alter @{src}n[acmag] = 1
-alter @{src}n[acphase] = {phase}
-ac dec 20 10k 10g
-wrdata {name}.txt v(xdut.xbq{k}.{gate}X) v(xdut.xbq{k}.{gate}) i(v.xdut.xbq{k}.vzp)
-alter @{src}p[acmag] = 0
-alter @{src}n[acmag] = 0""")
-    deck = f"""* newel_follower local loops, BW20={bw20}, code={code}
-{head}
-{fixture(probed, bw20, code)}
-.control
-alter @vsig[acmag] = 0
-set wr_singlescale
-set wr_vecnames
-op
-print v(xdut.xbias.nr)
-{chr(10).join(runs)}
-.endc
-.end
-"""
-    log = ngspice.run(deck, folder, tag)
+    log = ngspice.run(ngspice.deck("loop", header=head, netlist=probed, code=code, mode=bw20, tag=tag),
+                      folder, tag)
     check_bias(values(log))
     out = {}
     for k in (1, 2, 3):
         pms, gms, bound = [], [], False
         for mode in ("dm", "cm"):
-            _, dv = sweep.read_table(os.path.join(folder, f"{tag}_bq{k}_{mode}_v.txt"))
-            _, di = sweep.read_table(os.path.join(folder, f"{tag}_bq{k}_{mode}_i.txt"))
+            stem = os.path.join(folder, f"{tag}_bq{k}_{mode}")
+            _, dv = sweep.read_table(f"{stem}_v.txt")
+            _, di = sweep.read_table(f"{stem}_i.txt")
+            if dv.shape[1] != 7 or di.shape[1] != 7:
+                raise BenchError(f"{stem}: {dv.shape[1]} and {di.shape[1]} columns, want 7")
             f = dv[:, 0]
             vx, vy = dv[:, 1] + 1j * dv[:, 2], dv[:, 3] + 1j * dv[:, 4]
             iv = di[:, 5] + 1j * di[:, 6]
@@ -398,43 +212,26 @@ print v(xdut.xbias.nr)
 
 # --- chansel: the whole filter selecting the channel in a transient ---------------------------
 
+# The stimulus of benches/chansel.sp: 200 mVppd (100 mV peak, 50 mV a leg) wanted tone at 0.3 fc
+# and blocker at 2 fc of each mode, BW20 switched at t_switch; the windows (start, length) hold
+# whole periods of both tones of their mode.
+CHANSEL = {"amp": 0.1, "tones": {"10": (3e6, 20e6), "20": (6e6, 40e6)}, "t_switch": 20e-6,
+           "t_end": 28e-6, "windows": {"10": (15e-6, 5e-6), "20": (23e-6, 5e-6)}}
+
+
 def bench_chansel():
     header_path, netlist, folder = environment()
     code, _ = searched_code(header_path, netlist, folder)
     head = ngspice.header(header_path)
-    amp = 0.1                       # 200 mVppd differential: 100 mV peak (50 mV a leg)
-    t_sw, t_end = 20e-6, 28e-6
-    w1, w2 = (15e-6, 5e-6), (23e-6, 5e-6)           # (start, length): whole periods of both tones
-    tones1, tones2 = (3e6, 20e6), (6e6, 40e6)
-    tw = 2 * np.pi
-
-    def pair(tones):
-        return "+".join(f"sin({tw:.12g}*{f:g}*time)" for f in tones)
-
-    src = f"{amp}*(({pair(tones1)})*(time<{t_sw:g})+({pair(tones2)})*(time>={t_sw:g}))"
-    # BW20 from a CMOS inverter (kit devices) whose input falls at t_sw with a 1 ns edge
-    bw_lines = "\n".join([
-        f"vbwin bwin 0 pwl(0 0 1u {{vdd}} {t_sw} {{vdd}} {t_sw + 1e-9} 0)",
-        "xinvn bw bwin 0 0 sg13_lv_nmos w=1u l=0.13u",
-        "xinvp bw bwin vdd vdd sg13_lv_pmos w=2u l=0.13u"])
-    deck = f"""* newel_follower channel selection, code={code}
-{head}
-{fixture(netlist, 0, code, sig=f"bsig sig 0 v={src}", bw=bw_lines, vdd="vdd vdd 0 pwl(0 0 1u {vdd})")}
-.options method=gear reltol=1e-4
-.control
-set wr_singlescale
-set wr_vecnames
-save v(outp) v(outn) v(xdut.xbias.nr) v(bw)
-tran 1n {t_end} 0 1n
-let vout = v(outp) - v(outn)
-wrdata chansel_out.txt vout v(xdut.xbias.nr) v(bw)
-.endc
-.end
-"""
+    amp, t_sw, t_end = CHANSEL["amp"], CHANSEL["t_switch"], CHANSEL["t_end"]
+    (fw10, fb10), (fw20, fb20) = CHANSEL["tones"]["10"], CHANSEL["tones"]["20"]
+    deck = ngspice.deck("chansel", header=head, netlist=netlist, code=code, amp=amp,
+                        f_want10=f"{fw10:g}", f_block10=f"{fb10:g}", f_want20=f"{fw20:g}",
+                        f_block20=f"{fb20:g}", t_switch=f"{t_sw:g}", t_edge=t_sw + 1e-9, t_end=t_end)
     ngspice.run(deck, folder, "chansel", timeout_s=3000)
     _, d = sweep.read_table(os.path.join(folder, "chansel_out.txt"))
     t, vout, vnr, bw = d[:, 0], d[:, 1], d[:, 2], d[:, 3]
-    after = t >= w1[0]
+    after = t >= CHANSEL["windows"]["10"][0]
     iref = np.min(vnr[after]) / r_nominal()
     if not iref >= IREF_NOMINAL / 2:
         raise BenchError(f"bias dead: IREF {iref * 1e6:.3g} uA after 15 us; run voided")
@@ -442,7 +239,8 @@ wrdata chansel_out.txt vout v(xdut.xbias.nr) v(bw)
     if not (np.min(bw[(t > t_sw + 50e-9)]) > 0.9 * vdd_now and np.max(bw[(t > 15e-6) & (t < t_sw)]) < 0.1 * vdd_now):
         raise BenchError("BW20 did not go from 0 to VDD at the switch")
     sel = []
-    for (start, length), (fw, fb), m in ((w1, tones1, "10"), (w2, tones2, "20")):
+    for m in ("10", "20"):
+        (start, length), (fw, fb) = CHANSEL["windows"][m], CHANSEL["tones"][m]
         periods_w, periods_b = round(length * fw), round(length * fb)
         aw = spectrum.tone_amplitude(t, vout, fw, start, periods_w)
         ab = spectrum.tone_amplitude(t, vout, fb, start, periods_b)
@@ -457,18 +255,21 @@ wrdata chansel_out.txt vout v(xdut.xbias.nr) v(bw)
 
 # --- edge: full-scale tone at the band edge (the Q = 6.51 cell's D node swings Q f/f0 times O) ----
 
-# The differential nodes of the chain, input to output, as the hd3 bench records them.
+# The differential nodes of the chain, input to output, as benches/tone.sp records them (its
+# _chain.txt) and benches/stages.sp takes each stage's transfer between them (t1..t4).
 CHAIN_NODES = ("v(inp)-v(inn)", "v(xdut.o1p)-v(xdut.o1n)", "v(xdut.o2p)-v(xdut.o2n)",
                "v(xdut.o3p)-v(xdut.o3n)", "v(outp)-v(outn)")
+STAGE_TRANSFERS = ("t1", "t2", "t3", "t4")
+TONE_PEAK = 0.1     # V: 200 mVppd differential
 
 
-def tone_run(head, netlist, folder, bw20, code, ftone, t_start, periods, tag, step=1e-9, chain=False):
+def tone_run(head, netlist, folder, bw20, code, ftone, t_start, periods, tag, step=1e-9):
     """A 200 mVppd differential tone through the whole filter, with the headroom of its devices.
 
     Runs the operating point (V_dsat and V_DS of every MOS of the signal cells, nf.probes), then a
     transient to t_start + periods / ftone. Returns (t, v_out differential, least margin over
     the window, the device that has it, the number of devices left out as switches). The run is
-    voided (BenchError) on a dead bias or a missing record. With chain=True the transient also
+    voided (BenchError) on a dead bias or a missing record. One run of benches/tone.sp; it also
     writes {tag}_chain.txt: time and the differential voltages of CHAIN_NODES (the filter's input
     pins, o1, o2, o3, the output).
     """
@@ -478,24 +279,9 @@ def tone_run(head, netlist, folder, bw20, code, ftone, t_start, periods, tag, st
     op_lines, op_files = probes.control_lines(vds + [g for _, _, _, g in found], f"{tag}_op")
     tr_lines, tr_files = probes.control_lines(vds, f"{tag}_vds")
     t_end = t_start + periods / ftone
-    nl = "\n"
-    chain_line = f"\nwrdata {tag}_chain.txt {' '.join(CHAIN_NODES)}" if chain else ""
-    deck = f"""* newel_follower tone, BW20={bw20}, code={code}, {ftone / 1e6:.4f} MHz, 200 mVppd
-{head}
-{fixture(netlist, bw20, code, sig=f"vsig sig 0 sin(0 0.1 {ftone:.8g})")}
-.control
-set wr_singlescale
-set wr_vecnames
-op
-print v(xdut.xbias.nr)
-{nl.join(sat_lines)}
-{nl.join(op_lines)}
-tran {step:g} {t_end + 20 * step:.8g} 0 {step:g}
-wrdata {tag}_out.txt v(outp)-v(outn) v(xdut.xbias.nr)
-{nl.join(tr_lines)}{chain_line}
-.endc
-.end
-"""
+    deck = ngspice.deck("tone", header=head, netlist=netlist, code=code, mode=bw20, amp=TONE_PEAK,
+                        freq=f"{ftone:.8g}", step=f"{step:g}", stop=f"{t_end + 20 * step:.8g}",
+                        probes_op="\n".join(sat_lines + op_lines), probes_tran="\n".join(tr_lines), tag=tag)
     log = ngspice.run(deck, folder, tag, timeout_s=3000)
     check_bias(values(log))
     _, d = sweep.read_table(os.path.join(folder, f"{tag}_out.txt"))
@@ -515,26 +301,13 @@ wrdata {tag}_out.txt v(outp)-v(outn) v(xdut.xbias.nr)
 def cell_transfers(head, netlist, folder, bw20, code, ftone, tag):
     """Each stage's small-signal transfer in the chain at ftone and 3 ftone, at the held code.
 
-    One .ac run of the fixture (its own operating point, bias checked), 21 points from ftone to
+    One run of benches/stages.sp (its own operating point, bias checked), 21 points from ftone to
     3 ftone. Returns (h at ftone, h at 3 ftone), each a complex array of the four stages (nf_bq1
     from the input pins, nf_bq2, nf_bq3, nf_buf: each its output over its input in the chain).
     """
-    names = [f"t{k}" for k in range(1, len(CHAIN_NODES))]
-    lets = "\n".join(f"let {n} = ({CHAIN_NODES[k + 1]}) / ({CHAIN_NODES[k]})" for k, n in enumerate(names))
-    deck = f"""* newel_follower stage transfers, BW20={bw20}, code={code}
-{head}
-{fixture(netlist, bw20, code)}
-.control
-set wr_singlescale
-set wr_vecnames
-op
-print v(xdut.xbias.nr)
-ac lin 21 {ftone:.10g} {3 * ftone:.10g}
-{lets}
-wrdata {tag}_t.txt {' '.join(names)}
-.endc
-.end
-"""
+    names = STAGE_TRANSFERS
+    deck = ngspice.deck("stages", header=head, netlist=netlist, code=code, mode=bw20,
+                        sweep=f"lin 21 {ftone:.10g} {3 * ftone:.10g}", tag=tag)
     log = ngspice.run(deck, folder, tag)
     check_bias(values(log))
     cols, d = sweep.read_table(os.path.join(folder, f"{tag}_t.txt"))
@@ -557,7 +330,7 @@ def bench_hd3():
     head = ngspice.header(header_path)
     f_tone, t_start, periods = 1e6, 15e-6, 5
     t, vout, margin, where, n_sw = tone_run(head, netlist, folder, 0, code, f_tone, t_start, periods,
-                                            "hd3", step=2e-9, chain=True)
+                                            "hd3", step=2e-9)
     say("trim_code", code)
     say("hd3_dbc", spectrum.hd3_dbc(t, vout, f_tone, t_start, periods))
     say("min_vds_margin_mv", 1000 * margin)
@@ -597,7 +370,7 @@ def bench_edge():
         t, vout, margin, where, n_sw = tone_run(head, netlist, folder, bw, code, ftone, 15e-6, periods,
                                                 f"edge{bw}")
         amp = spectrum.tone_amplitude(t, vout, ftone, 15e-6, periods)
-        say(f"edge_gain_err{m}_db", 20 * np.log10(amp / 0.1 / small))    # input 100 mV peak
+        say(f"edge_gain_err{m}_db", 20 * np.log10(amp / TONE_PEAK / small))
         say(f"edge_vds_margin{m}_mv", 1000 * margin)
         print(f"note: BW20={bw}: least margin on {where}; {n_sw} MOS left out as switches")
         worst_margin = margin if worst_margin is None else min(worst_margin, margin)
@@ -605,51 +378,6 @@ def bench_edge():
 
 
 # --- bq3: the Q = 6.51 cell alone (the drawn core's own row) --------------------------------
-
-BQ3_CM = 0.82       # V: nf_bq2's output level at tt, the input common mode nf_bq3 is designed for
-
-
-def bq3_deck(head, netlist, bw20, code, tag, sweep_card="dec 100 1meg 100meg"):
-    """nf_bq3 alone: fed by nf_bias and nf_mirror, driven at BQ3_CM, loaded by nf_buf and 2 pF a side.
-
-    The other mirror outputs are loaded by diodes as their blocks load them (a PMOS diode on IB1
-    and IBO, an NMOS diode on IB2). The input source is the bench's (nf_bq3's input is a gate).
-    """
-    bits = [(code >> k) & 1 for k in range(4)]
-    pins = "\n".join(f"vt{k} t{k} 0 {{{bits[k]}*vdd}}" for k in range(4))
-    return f"""* nf_bq3 alone, BW20={bw20}, code={code}
-{head}
-.include "{netlist}"
-vdd vdd 0 {{vdd}}
-vcm cm 0 {BQ3_CM}
-vsig sig 0 dc 0 ac 1
-eip inp cm sig 0 0.5
-ein inn cm sig 0 -0.5
-vbw bw 0 {{{bw20}*vdd}}
-{pins}
-xbias vdd 0 iref nf_bias
-xmirror vdd 0 iref ib1 ib2 ib3 ibo nf_mirror
-xl1 ib1 ib1 vdd vdd sg13_lv_pmos l=1u w=10u ng=1
-xlo ibo ibo vdd vdd sg13_lv_pmos l=1u w=10u ng=1
-xl2 ib2 ib2 0 0 sg13_lv_nmos l=1u w=5u ng=1
-xbq3 vdd 0 inp inn o3p o3n ib3 bw t0 t1 t2 t3 nf_bq3
-xbuf vdd 0 o3p o3n outp outn ibo2 nf_buf
-xlb ibo2 ibo2 vdd vdd sg13_lv_pmos l=1u w=10u ng=1
-ibuf ibo2 0 10u
-cl1 outp 0 2p
-cl2 outn 0 2p
-.control
-set wr_singlescale
-set wr_vecnames
-op
-print v(xbias.nr)
-ac {sweep_card}
-let h3 = (v(o3p) - v(o3n)) / (v(inp) - v(inn))
-wrdata {tag}_h3.txt h3
-.endc
-.end
-"""
-
 
 def bench_bq3():
     """nf_bq3 alone: the code whose 10 MHz f0 is nearest 0.972 x 10 MHz at 1.2 V / 27 C, held;
@@ -659,7 +387,8 @@ def bench_bq3():
     want = CELL_F0[2] * FC_NOMINAL[0]
 
     def fit_of(head, bw20, code, tag, card="dec 100 1meg 100meg"):
-        log = ngspice.run(bq3_deck(head, netlist, bw20, code, tag, card), folder, tag)
+        log = ngspice.run(ngspice.deck("bq3", header=head, netlist=netlist, code=code, mode=bw20,
+                                       sweep=card, tag=tag), folder, tag)
         check_bias(values(log), key="v(xbias.nr)")
         f, h = sweep.read_ac(os.path.join(folder, f"{tag}_h3.txt"))
         sel = f < 3 * CELL_F0[2] * FC_NOMINAL[bw20]

@@ -1,17 +1,66 @@
-"""Phase and gain margins of a return ratio T (closed loop 1/(1 + T), Tian's injection).
+"""Tian's return ratio at M2's gate of each biquad: the probe's placement, T, and its margins.
+
+The probe is the subcircuit nf_tian of benches/loop.sp (a 0 V source and a current source at one
+break point); probed_netlist places it in the leaf netlist. return_ratio gives T from the two
+injections (closed loop 1/(1 + T)); margins gives its phase and gain margins.
 
 The phase is unwrapped from the lowest frequency, whose angle is taken in (-270, +90] degrees: a
 loop with T(0) large and positive starts near 0 deg, one with two integrators near -180 deg, and a
 stable loop's phase stays above -180 deg at the unity crossing. Between points, |T| in dB and the
 phase are taken as linear in log10 f.
 """
+import re
+
 import numpy as np
 
 from nf.measure import checked_sweep, gain_db
 
 
 class LoopError(ValueError):
-    """A return ratio cannot give margins (bad sweep, or |T| never crosses 1 downward)."""
+    """A return ratio cannot give margins (bad sweep, or |T| never crosses 1 downward), or the
+    probe cannot be placed (a biquad or its M2 not found in the netlist)."""
+
+
+# The net on M2's gate in each biquad (the break point) and the net on its drain (the cell's output
+# O): the probe goes between that gate net and every MOS that has both, so a drawn cell whose M2 is
+# several devices is broken at each of them, and device names do not matter.
+M2_GATES = {"nf_bq1": ("DP", "DN"), "nf_bq2": ("DP", "DN"), "nf_bq3": ("DP", "DN")}
+M2_DRAINS = ("OUTP", "OUTN")
+PROBE = "nf_tian"       # the probe's subcircuit (ports x y), defined in benches/loop.sp
+
+
+def probed_netlist(text):
+    """The leaf netlist with the probe nf_tian placed at M2's gate, one a side in each biquad.
+
+    In each biquad, on every MOS whose drain is the side's output and whose gate is the side's M2
+    gate net G, the gate is renamed GX, and `xtianP GX G nf_tian` (xtianN on the N side) is placed
+    in the cell: x on the gate, y on the net that drives it.
+
+    Why the netlist is still rewritten: the loop broken is each biquad's own (D through M2 to O and
+    back to D), closed inside the cell, so no instance outside the cell can break it; only the gate
+    connection of M2 is renamed, and the probe itself is the deck's subcircuit. Raises LoopError if a
+    cell or its M2 is not found.
+    """
+    out = re.sub(r"\n\+", " ", text)
+    for cell, gates in M2_GATES.items():
+        m = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b", out)
+        if not m:
+            raise LoopError(f"{cell} not found in the netlist")
+        lines = m.group(0).split("\n")
+        for side, gate, drain in zip("PN", gates, M2_DRAINS):
+            hits = 0
+            for n, line in enumerate(lines):
+                parts = line.split()
+                if (len(parts) > 5 and parts[0][:1] in "Xx" and re.fullmatch(r"sg13_lv_[np]mos", parts[5], re.I)
+                        and parts[1].upper() == drain and parts[2].upper() == gate.upper()):
+                    parts[2] = f"{gate}X"
+                    lines[n] = " ".join(parts)
+                    hits += 1
+            if not hits:
+                raise LoopError(f"{cell}: no MOS with drain {drain} and gate {gate}")
+            lines.insert(len(lines) - 1, f"xtian{side} {gate}X {gate} {PROBE}")
+        out = out[:m.start()] + "\n".join(lines) + out[m.end():]
+    return out
 
 
 def unwrapped_phase_deg(t):

@@ -1,10 +1,11 @@
 """The model bench, run by signoff as `python3 -m nf.model`: the SystemVerilog model against the
 transistors at one corner.
 
-1. The trim code is searched at 1.2 V / 27 C for the corner's process (nf.benches.searched_code)
+1. The trim code is searched at 1.2 V / 27 C for the corner's process (nf.ngspice.searched_code)
    and held. At the row's supply and temperature, one .ac run of the whole filter in each mode
-   (nf.benches.ac_run) gives the transistors' response h and each cell's in-situ response h1, h2,
-   h3 (its output over its input in the chain); the transistors' fc is nf.measure.cutoff_hz of h.
+   (nf.ngspice.ac_run, the deck benches/ac.sp) gives the transistors' response h and each cell's
+   in-situ response h1, h2, h3 (its output over its input in the chain); the transistors' fc is
+   nf.measure.cutoff_hz of h.
 2. Each cell is fitted with nf.fit.fit_biquad over f < 3 f0 (f0 the design's), and its response
    must fall at -40 +- 2 dB/dec from 3 f0 to 10 f0 (nf.fit.check_all_pole, review DR-1): a zero
    below 10 f0 is a response that three all-pole sections cannot be.
@@ -32,7 +33,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nf import benches, fit, measure, multitone, ngspice
+from nf import fit, measure, multitone, ngspice
 
 ROOT = Path(__file__).resolve().parents[1]
 MODEL = ROOT / "model"
@@ -84,8 +85,8 @@ def fit_mode(f, h, cells, bw20):
     if len(cells) != 3:
         raise ModelError(f"{len(cells)} cell responses, need 3")
     sections, slopes, failures = [], [], []
-    for k, (rel, hc) in enumerate(zip(benches.CELL_F0, cells), start=1):
-        f0, q, g, slope = fit_cell(f, hc, rel * benches.FC_NOMINAL[bw20])
+    for k, (rel, hc) in enumerate(zip(ngspice.CELL_F0, cells), start=1):
+        f0, q, g, slope = fit_cell(f, hc, rel * ngspice.FC_NOMINAL[bw20])
         sections.append((f0, q, g))
         slopes.append(slope)
         if check_slope(f, hc, f0):
@@ -305,16 +306,16 @@ def say(name, value):
 
 
 def bench():
-    header_path, netlist, folder = benches.environment()
+    header_path, netlist, folder = ngspice.environment()
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     vdd = os.environ.get("SIGNOFF_VDD", "?")
     temp = os.environ.get("SIGNOFF_TEMP", "?")
-    code, _ = benches.searched_code(header_path, netlist, folder)
+    code, _ = ngspice.searched_code(header_path, netlist, folder)
     head = ngspice.header(header_path)
     say("trim_code", code)
     sets, gbuf, fc_tr, slope_fail = {}, {}, {}, []
     for bw, m in MODES:
-        f, h, cells, _ = benches.ac_run(head, netlist, folder, bw, code, f"model_ac{bw}", AC_SWEEP)
+        f, h, cells, _ = ngspice.ac_run(head, netlist, folder, bw, code, f"model_ac{bw}", AC_SWEEP)
         fc_tr[bw] = measure.cutoff_hz(f, h)
         say(f"fc{m}_transistors_mhz", fc_tr[bw] / 1e6)
         sets[bw], slopes, gbuf[bw], failed = fit_mode(f, h, cells, bw)
@@ -350,7 +351,7 @@ def bench():
     if slope_fail:
         raise ModelError("not all-pole to 10 f0 (review DR-1; slope from 3 f0 to 10 f0 in dB/dec, "
                          "-40 +- 2 wanted): " + ", ".join(slope_fail))
-    say("fc_err_pct", benches.worst_signed(errs))
+    say("fc_err_pct", ngspice.worst_signed(errs))
 
 
 def main(argv):
@@ -359,7 +360,7 @@ def main(argv):
         return 2
     try:
         bench()
-    except (ModelError, benches.BenchError, ngspice.NgspiceError, ngspice.HeaderError,
+    except (ModelError, ngspice.BenchError, ngspice.NgspiceError, ngspice.HeaderError,
             ValueError) as exc:         # FitError, MeasureError, MultitoneError, SweepError, TrimError
         print(f"bench model failed: {exc}", file=sys.stderr)
         return 1

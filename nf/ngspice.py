@@ -1,9 +1,26 @@
-"""Model headers and batch ngspice runs with their logs checked for ngspice's error forms."""
+"""Model headers, the bench decks of benches/ filled, and batch ngspice runs with their logs checked
+for ngspice's error forms; then the whole filter's runs that the command benches share (nf.benches
+and nf.model both import them from here, and neither imports the other).
+
+A bench deck is a plain ngspice file in benches/ with named fields, each written {{name}} (the
+corner's header, the netlist, the code, the mode, the sweep, ...): deck(name, **values) fills
+every field, and fails on a field without a value, a value without a field, a stray '{{' or '}}',
+or a line over MAX_LINE characters. A relative .include or .lib path in the file is taken from the
+project's root (as signoff runs the plain decks) and written absolute, since the filled deck runs
+in the bench's work folder.
+"""
 import os
 import re
 import subprocess
+from pathlib import Path
+
+from nf import measure, sweep, trim
 
 KIT = "ihp-sg13g2"
+ROOT = Path(__file__).resolve().parents[1]
+DECKS = ROOT / "benches"
+FIELD = re.compile(r"\{\{(\w+)\}\}")
+MAX_LINE = 200
 
 # Log lines that mean a run failed even when ngspice exits 0.
 ERROR_FORMS = [
@@ -28,6 +45,11 @@ class NgspiceError(RuntimeError):
 
 class HeaderError(ValueError):
     """A model header names another kit, or lacks a line that is to be replaced."""
+
+
+class DeckError(ValueError):
+    """A bench deck is missing, or cannot be filled: a field without a value, a value without a
+    field, a malformed field, or a line over MAX_LINE characters."""
 
 
 def header(path, vdd=None, temp=None):
@@ -62,6 +84,50 @@ def _replace_one(path, lines, pattern, repl, what):
     out = list(lines)
     out[hits[0]] = re.sub(pattern, repl, lines[hits[0]], count=1, flags=re.IGNORECASE)
     return out
+
+
+# --- bench decks ---------------------------------------------------------------------------------
+
+def fill(text, values, where="deck"):
+    """The deck text with each field {{name}} replaced by str(values[name]).
+
+    Relative .include and .lib paths (not fields) are made absolute from the project's root.
+    Raises DeckError if a '{{' or '}}' is there that is not a field, a field has no value, a value
+    has no field, or a line of the filled deck is over MAX_LINE characters (where: the deck's name
+    in the message).
+    """
+    bare = FIELD.sub("", text)
+    if "{{" in bare or "}}" in bare:
+        raise DeckError(f"{where}: a '{{{{' or '}}}}' that is not a field {{{{name}}}}")
+    named = set(FIELD.findall(text))
+    missing, unknown = sorted(named - set(values)), sorted(set(values) - named)
+    if missing:
+        raise DeckError(f"{where}: no value for the field(s) {', '.join(missing)}")
+    if unknown:
+        raise DeckError(f"{where}: no field named {', '.join(unknown)}")
+    text = "\n".join(_rooted(line) for line in text.split("\n"))
+    out = FIELD.sub(lambda m: str(values[m.group(1)]), text)
+    for n, line in enumerate(out.split("\n"), start=1):
+        if len(line) > MAX_LINE:
+            raise DeckError(f"{where}: line {n} of the filled deck is {len(line)} characters, "
+                            f"over {MAX_LINE}: {line[:60]}...")
+    return out
+
+
+def _rooted(line):
+    """A `.include PATH` or `.lib PATH [SECTION]` line with a relative PATH made absolute from ROOT."""
+    m = re.match(r"(\s*\.(?:include|lib)\s+)\"?([^\"\s]+)\"?(.*)$", line, re.IGNORECASE)
+    if not m or FIELD.search(m.group(2)) or os.path.isabs(m.group(2)):
+        return line
+    return f'{m.group(1)}"{ROOT / m.group(2)}"{m.group(3)}'
+
+
+def deck(name, **values):
+    """benches/NAME.sp filled with values (fill). Raises DeckError if the file is missing."""
+    path = DECKS / f"{name}.sp"
+    if not path.is_file():
+        raise DeckError(f"{path}: no such bench deck")
+    return fill(path.read_text(encoding="utf-8"), values, where=str(path.relative_to(ROOT)))
 
 
 def spiceinit_text(pdk_root=None):
@@ -116,3 +182,97 @@ def run(deck_text, folder, name, timeout_s=1800):
 def _write(path, text):
     with open(path, "w", encoding="utf-8") as fh:
         fh.write(text)
+
+
+# --- the whole filter in the bench fixture: what nf.benches and nf.model share -------------------
+
+BIAS = ROOT / "cells" / "nf_bias.spice"
+FC_NOMINAL = {0: 10e6, 1: 20e6}          # BW20 = 0: 10 MHz mode
+CELL_F0 = (0.381, 0.738, 0.972)          # each biquad's f0, relative to fc
+CELL_Q = (0.684, 1.810, 6.51)
+IREF_NOMINAL = 10e-6
+SEARCH_VDD, SEARCH_TEMP = 1.2, 27.0
+
+
+class BenchError(RuntimeError):
+    """A bench cannot give its figures: dead bias, failed run, or unmeasurable response."""
+
+
+def environment():
+    """(header path, netlist path, work folder) from signoff's environment."""
+    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR") if not os.environ.get(k)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+
+
+def values(log):
+    """{name: value} of the `name = number` lines of an ngspice log (last one wins)."""
+    out = {}
+    for line in log.splitlines():
+        m = re.match(r"\s*([\w().,@\[\]#-]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            out[m.group(1).lower()] = float(m.group(2))
+    return out
+
+
+def r_nominal():
+    """The beta multiplier's rppd value, from the line `* R_NOMINAL_OHM = N` of nf_bias."""
+    m = re.search(r"^\*\s*R_NOMINAL_OHM\s*=\s*([0-9.eE+-]+)", BIAS.read_text(), re.M)
+    if not m:
+        raise BenchError(f"{BIAS}: no '* R_NOMINAL_OHM = ' line")
+    return float(m.group(1))
+
+
+def check_bias(vals, key="v(xdut.xbias.nr)"):
+    """IREF from the drop across the beta multiplier's rppd; BenchError below half its nominal."""
+    if key not in vals:
+        raise BenchError(f"no {key} in the log: the bias could not be read")
+    iref = vals[key] / r_nominal()
+    if not iref >= IREF_NOMINAL / 2:
+        raise BenchError(f"bias dead: IREF {iref * 1e6:.3g} uA, below half of 10 uA; run voided")
+    return iref
+
+
+def ac_run(header_text, netlist, folder, bw20, code, tag, sweep_card="dec 100 100k 200meg"):
+    """One .ac run of the whole filter (benches/ac.sp): overall and per-cell responses, and IREF.
+
+    An operating point is run first and IREF is checked (check_bias). Returns (f, h, [h1, h2, h3],
+    IREF): h the filter's response, hk each biquad's output over its input in the chain.
+    """
+    text = deck("ac", header=header_text, netlist=netlist, code=code, mode=bw20, sweep=sweep_card, tag=tag)
+    iref = check_bias(values(run(text, folder, tag)))
+    f, h = sweep.read_ac(os.path.join(folder, f"{tag}_h.txt"))
+    cells = [sweep.read_ac(os.path.join(folder, f"{tag}_h{k}.txt"))[1] for k in (1, 2, 3)]
+    return f, h, cells, iref
+
+
+def searched_code(header_path, netlist, folder):
+    """The trim code for the corner's process: cut-off nearest 10 MHz at 1.2 V / 27 C, 10 MHz mode.
+
+    Each code tried is one run of benches/search.sp (no operating point: a dead bias shows there as
+    no cut-off). Returns (code, its cut-off in Hz).
+    """
+    head = header(header_path, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
+
+    def fc_of(code):
+        tag = f"search{code}"
+        run(deck("search", header=head, netlist=netlist, code=code, tag=tag), folder, tag)
+        f, h = sweep.read_ac(os.path.join(folder, f"{tag}_h.txt"))
+        return measure.cutoff_hz(f, h)
+
+    code, fc, _ = trim.search_code(fc_of, FC_NOMINAL[0])
+    return code, fc
+
+
+def worst_signed(vals):
+    """The value of largest magnitude, sign kept (the first of equal magnitudes)."""
+    vals = list(vals)
+    if not vals:
+        raise BenchError("no value to pick a worst from")
+    return max(vals, key=abs)
+
+
+def say(name, value):
+    """Print a figure as signoff reads it: `name = number`."""
+    print(f"{name} = {value:.6g}")

@@ -1,9 +1,10 @@
-"""The benches' own measurement helpers: log values, bias check, block shares, loop probes,
-Tian's return ratio, and the operating-point row reader."""
+"""The benches' own measurement helpers: log values, bias check, block shares, loop probes (the
+netlist's part and the deck's), Tian's return ratio, the chain decks, and the operating-point row
+reader."""
 import numpy as np
 import pytest
 
-from nf import benches, loop, sweep
+from nf import benches, loop, ngspice, sweep
 
 NETLIST = """* two cells
 .subckt nf_bq1 VDD VSS INP INN OUTP OUTN
@@ -55,18 +56,22 @@ def test_block_shares_known_answer_in_both_orders():
 
 
 def test_probed_netlist_breaks_each_m2_gate_once():
-    out = benches.probed_netlist(NETLIST)
+    out = loop.probed_netlist(NETLIST)
     assert out.count("XM2P OUTP DPX S2P VSS") == 2           # nf_bq1 and nf_bq3 (NMOS M2)
     assert "XM2N OUTN DNX S2N VSS" in out
     assert "XM2P OUTP DPX S2P VDD" in out and "XM2N OUTN DNX S2N VDD" in out   # nf_bq2 (PMOS)
     assert "XMSP DP NB VSS VSS" in out                       # the sink on D keeps its net
     assert "XMCP OUTP DPX OUTP VSS" in out                   # drain O, gate D: part of M2 too
-    assert out.count("vzP DPX DP dc 0 ac 0") == 3
-    assert "vzN DNX DN dc 0 ac 0" in out and "izP 0 DPX dc 0 ac 0" in out
-    with pytest.raises(benches.BenchError):
-        benches.probed_netlist(NETLIST.replace("XM2N OUTN DN S2N VDD", "XM2N OUTN DQ S2N VDD"))
-    with pytest.raises(benches.BenchError):
-        benches.probed_netlist(NETLIST.replace("nf_bq3", "nf_bqx"))
+    # the deck's probe, x on the gate and y on the driving net, one a side in each cell
+    assert out.count("xtianP DPX DP nf_tian") == 3 and out.count("xtianN DNX DN nf_tian") == 3
+    for cell in ("nf_bq1", "nf_bq2", "nf_bq3"):
+        body = out[out.index(f".subckt {cell}"):out.index(f".ends {cell}")]
+        assert "xtianP DPX DP nf_tian" in body and "xtianN DNX DN nf_tian" in body
+    assert "vzP" not in out and "izP" not in out              # the sources are the deck's, not here
+    with pytest.raises(loop.LoopError):
+        loop.probed_netlist(NETLIST.replace("XM2N OUTN DN S2N VDD", "XM2N OUTN DQ S2N VDD"))
+    with pytest.raises(loop.LoopError):
+        loop.probed_netlist(NETLIST.replace("nf_bq3", "nf_bqx"))
 
 
 def test_probed_netlist_breaks_a_drawn_m2_of_several_devices():
@@ -74,10 +79,34 @@ def test_probed_netlist_breaks_a_drawn_m2_of_several_devices():
                             "X7 OUTP dp S2P VSS sg13_lv_nmos w=1u l=1u\nX9 OUTP dp S2P VSS sg13_lv_nmos w=1u l=1u\n"
                             "X8 OUTN dn S2N VSS sg13_lv_nmos w=1u l=1u\nX4 OUTN dp VSS VSS sg13_lv_nmos w=1u l=1u\n.ends nf_bq3")
     assert drawn != NETLIST
-    out = benches.probed_netlist(drawn)
+    out = loop.probed_netlist(drawn)
     # Magic writes inner nets in lower case: matched whatever the case
     assert "X7 OUTP DPX S2P VSS" in out and "X9 OUTP DPX S2P VSS" in out and "X8 OUTN DNX S2N VSS" in out
     assert "X4 OUTN dp VSS VSS" in out               # gate on DP but drain on the other side: kept
+
+
+def test_loop_deck_defines_the_probe_that_the_netlist_places():
+    text = (ngspice.DECKS / "loop.sp").read_text()
+    assert f".subckt {loop.PROBE} x y" in text
+    assert "vz x y dc 0 ac 0" in text and "iz 0 x dc 0 ac 0" in text     # x: + side, injected into
+    for k in (1, 2, 3):
+        for mode, phase in (("dm", 180), ("cm", 0)):
+            for kind, src in (("v", "vz"), ("i", "iz")):
+                # both sides injected, the N side's phase the mode's; the P side's record written
+                assert f"alter @{kind}.xdut.xbq{k}.xtianp.{src}[acmag] = 1" in text
+                assert f"alter @{kind}.xdut.xbq{k}.xtiann.{src}[acphase] = {phase}" in text
+                assert (f"_bq{k}_{mode}_{kind}.txt v(xdut.xbq{k}.dpx) v(xdut.xbq{k}.dp) "
+                        f"i(v.xdut.xbq{k}.xtianp.vz)\n") in text
+    assert text.count("ac dec 20 10k 10g") == 12
+
+
+def test_chain_decks_follow_the_chain_nodes():
+    tone = (ngspice.DECKS / "tone.sp").read_text()
+    assert "_chain.txt " + " ".join(benches.CHAIN_NODES) + "\n" in tone
+    stages = (ngspice.DECKS / "stages.sp").read_text()
+    for k, name in enumerate(benches.STAGE_TRANSFERS):
+        assert f"let {name} = ({benches.CHAIN_NODES[k + 1]}) / ({benches.CHAIN_NODES[k]})" in stages
+    assert "_t.txt " + " ".join(benches.STAGE_TRANSFERS) + "\n" in stages
 
 
 def test_return_ratio_known_answer():

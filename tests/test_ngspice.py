@@ -3,7 +3,8 @@ import os
 
 import pytest
 
-from nf.ngspice import ERROR_FORMS, HeaderError, NgspiceError, header, run
+from nf import ngspice
+from nf.ngspice import ERROR_FORMS, DeckError, HeaderError, NgspiceError, deck, fill, header, run
 
 HEADER = os.path.join(os.path.dirname(__file__), "cases", "header_tt.spice")   # signoff's, tt
 RC = """* RC low-pass
@@ -107,3 +108,84 @@ def test_run_times_out(tmp_path):
         "meas ac gain_1k find vm(out) at=1k", "meas tran gain_1k find v(out) at=1")
     with pytest.raises(NgspiceError, match="timed out"):
         run(slow, str(tmp_path), "slow", timeout_s=1)
+
+
+# --- bench decks ----------------------------------------------------------------------------------
+
+DECK = """* a bench
+{{header}}
+.include "{{netlist}}"
+.include benches/fixture.spice
+.param code={{code}} bw20={{mode}}
+vbw bw 0 {bw20*vdd}
+.control
+ac {{sweep}}
+wrdata {{tag}}_h.txt h
+.endc
+"""
+FIELDS = {"header": ".lib /k/m.lib tt\n.temp 27", "netlist": "/w/cells.spice", "code": 6, "mode": 1,
+          "sweep": "dec 10 1k 1g", "tag": "row1"}
+
+
+def test_fill_known_answer():
+    out = fill(DECK, FIELDS)
+    lines = out.splitlines()
+    assert lines[1:3] == [".lib /k/m.lib tt", ".temp 27"]                 # a field of two lines
+    assert '.include "/w/cells.spice"' in lines and ".param code=6 bw20=1" in lines
+    assert "ac dec 10 1k 1g" in lines and "wrdata row1_h.txt h" in lines
+    assert "vbw bw 0 {bw20*vdd}" in lines                                  # ngspice's braces kept
+    assert f'.include "{ngspice.ROOT / "benches" / "fixture.spice"}"' in lines   # from the root
+    assert "{{" not in out and "}}" not in out
+
+
+def test_fill_fails_on_a_missing_or_unknown_field():
+    with pytest.raises(DeckError, match="no value for the field.*sweep"):
+        fill(DECK, {k: v for k, v in FIELDS.items() if k != "sweep"})
+    with pytest.raises(DeckError, match="no field named temp"):
+        fill(DECK, dict(FIELDS, temp=27))
+    with pytest.raises(DeckError, match="not a field"):
+        fill(DECK.replace("{{code}}", "{{ code }}"), FIELDS)                 # garbled: never left in
+    with pytest.raises(DeckError, match="not a field"):
+        fill(DECK.replace("{{mode}}", "{{mode}"), FIELDS)
+
+
+def test_fill_fails_on_a_line_over_200_characters():
+    assert fill(DECK, dict(FIELDS, sweep="x" * 197))                      # 'ac ' + 197: 200
+    with pytest.raises(DeckError, match="201 characters"):
+        fill(DECK, dict(FIELDS, sweep="x" * 198))
+
+
+def test_deck_reads_the_bench_files_and_fails_on_an_absent_one():
+    assert deck("search", header=FIELDS["header"], netlist="/w/n.spice", code=3, tag="search3").count(
+        ".param code=3 bw20=0") == 1
+    with pytest.raises(DeckError, match="no such bench deck"):
+        deck("nosuch", header="")
+    with pytest.raises(DeckError, match="no value"):
+        deck("search", header=FIELDS["header"], netlist="/w/n.spice", code=3)     # no tag
+
+
+# The fields each bench deck is filled with by nf/benches.py and nf/model.py.
+DECK_FIELDS = {
+    "ac": {"header", "netlist", "code", "mode", "sweep", "tag"},
+    "search": {"header", "netlist", "code", "tag"},
+    "noise": {"header", "netlist", "code"},
+    "loop": {"header", "netlist", "code", "mode", "tag"},
+    "chansel": {"header", "netlist", "code", "amp", "f_want10", "f_block10", "f_want20", "f_block20",
+                "t_switch", "t_edge", "t_end"},
+    "tone": {"header", "netlist", "code", "mode", "amp", "freq", "step", "stop", "probes_op",
+             "probes_tran", "tag"},
+    "stages": {"header", "netlist", "code", "mode", "sweep", "tag"},
+    "bq3": {"header", "netlist", "code", "mode", "sweep", "tag"},
+}
+
+
+@pytest.mark.parametrize("name", sorted(DECK_FIELDS))
+def test_bench_decks_are_plain_ngspice_with_their_fields(name):
+    text = (ngspice.DECKS / f"{name}.sp").read_text()
+    assert set(ngspice.FIELD.findall(text)) == DECK_FIELDS[name]
+    assert all(len(line) <= ngspice.MAX_LINE for line in text.splitlines())
+    assert text.rstrip().endswith(".end") and ".control" in text and ".endc" in text
+    filled = fill(text, {k: "1" for k in DECK_FIELDS[name]})
+    if name != "bq3":       # nf_bq3 alone has its own source and load
+        assert f'.include "{ngspice.ROOT / "benches" / "fixture.spice"}"' in filled
+        assert f'.include "{ngspice.ROOT / "cells" / "newel_follower.spice"}"' in filled
