@@ -8,6 +8,8 @@
 * renamed there (nf.loop.probed_netlist says why). For each biquad, differential (the N side's
 * probe in antiphase) and common mode: the voltage injection, then the current injection, each
 * recording v(x), v(y) and the current through the P side's source. The input source is off.
+* The twelve runs are written out: ngspice takes '.' into a variable's name, so a foreach over the
+* cells cannot build the probes' paths (v.xdut.xbq$k.xtianp.vz reads a variable 'k.xtianp.vz').
 {{header}}
 .include "{{netlist}}"
 .include cells/newel_follower.spice
