@@ -1,5 +1,5 @@
 * newel-follower bench fixture, the one source, load and pin set of every whole-filter bench
-* (the plain decks include it; nf/benches.py includes it in the decks it writes).
+* (every bench deck in benches/ includes it, the command benches' decks as nf.ngspice fills them).
 * The filter (cells/newel_follower.spice, included by the bench) is driven from a 200 ohm
 * differential source (100 ohm a leg) at the input common mode 0.80 V and loaded with 2 pF a side.
 * The bench itself supplies:

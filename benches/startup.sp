@@ -193,7 +193,8 @@ end
 if abs(rpick_2 - 0.97) gt 1e-3
   let kfail = kfail + 1
 end
-echo "startup: known-answer cases: st_ka $&st_ka (4.75), st_kb $&st_kb (14.6), ra_ka $&ra_ka (1), ra_kb $&ra_kb (0.97), dead_kd $&dead_kd (1), picks $&spick_1 $&spick_2 (14.6), $&rpick_1 $&rpick_2 (0.97)"
+echo "startup: known-answer cases: st_ka $&st_ka (4.75), st_kb $&st_kb (14.6), ra_ka $&ra_ka (1), ra_kb $&ra_kb (0.97)"
+echo "startup: known-answer cases: dead_kd $&dead_kd (1), picks $&spick_1 $&spick_2 (14.6), $&rpick_1 $&rpick_2 (0.97)"
 echo "startup: final IB1 (uA): fast ramp $&fin_a, slow ramp $&fin_b, forced $&fin_c"
 echo "startup: settling after 95% (us): fast ramp $&st_a, slow ramp $&st_b"
 if kfail gt 0

@@ -7,5 +7,6 @@ trim      successive-approximation search of the cap trim code
 spectrum  tone amplitudes and HD3 from a transient, over whole periods
 noise     integrated rms noise from a noise density sweep
 loop      phase and gain margins of a return ratio
-ngspice   model header editing and batch runs with log checks
+ngspice   model header editing, deck filling from benches/, batch runs with log checks, and the
+          parts the command benches (nf.benches) and the model bench (nf.model) share
 """

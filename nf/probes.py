@@ -14,7 +14,7 @@ xdut.<instance>.<net>, and VSS is ground.
 import re
 
 SIGNAL_CELLS = ("nf_bq1", "nf_bq2", "nf_bq3", "nf_buf")
-# the fixture's connection of the top cell's ports (nf.benches.fixture and benches/fixture.spice)
+# the fixture's connection of the top cell's ports (benches/fixture.spice, which the decks include)
 TOP_PORTS = {"vdd": "vdd", "vss": "0", "inp": "inp", "inn": "inn", "outp": "outp", "outn": "outn",
              "bw20": "bw", "trim0": "t0", "trim1": "t1", "trim2": "t2", "trim3": "t3"}
 SWITCH_VDS = 0.02     # V: a MOS with less than this across it at the operating point is a closed switch
