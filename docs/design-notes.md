@@ -460,3 +460,76 @@ repository).
   mode) against 2.77 / 2.00 dB with 4.5 pF and 3.27 / 2.98 dB with 2 pF (trim bench on scratch
   worktrees). nf_bq1's neutraliser stays on S1 (on O the chain's ripple at tt was 1.15 / 1.46 dB
   against 0.98 / 1.27 dB).
+
+## 40. nf_bq3: one neutraliser value could not serve both modes
+- Seen (scratch tuner on the extracted cell, build/scratch, not in the repository: nf_bq3 as the
+  bq3 bench drives it, tt, 1.2 V, 27 C, code 6; slope of |H| from 3 f0 to 10 f0 of the fitted
+  f0): with no neutraliser -31.3 / -57.5 dB/dec (20 / 10 MHz mode). A cap_cmim from the other
+  side's input to O, one value in both modes: 0.6 pF -39.8 / -48.1, 1.0 pF -32.7 / -39.7, 1.4 pF
+  -27.2 / -34.4. No value puts both modes inside -40 +- 2 (DR-1).
+- Cause: the feed-forward is mostly the fold's delay (note 36): M1's current that charges F
+  instead of reaching D is a current into D, and it reaches O through C_D, which differs between
+  the modes by 2.6 times; a neutraliser at O cancels it only at one ratio of C_D to C_O. On D
+  itself it would cancel in both modes, but a capacitance from D to a driven node damps as
+  Q^2 C/C_O (about 18 % of 1/Q already for 0.2 pF, the cell's header).
+- Fix: 0.6 pF always in, and 0.4 pF more behind a 4 um NMOS on O gated by BWB (in with bank B,
+  10 MHz mode); both drawn in the core's capacitor row (layout/nf_bq3.py places them by itself).
+  Extracted, tt, code 6: -39.7 / -39.9 dB/dec; at 1.14 V, 85 C, ff, code 14: -42.6 / -41.5; at
+  1.14 V, -20 C, ss, code 0: -35.4 / -38.1 (the neutraliser is MIM, the delay MOS: the window
+  is met at tt, not at the corners). The neutralisers add 0.6 pF (20 MHz mode) and 1.0 pF (10 MHz
+  mode) to O: uo refitted 738.9 -> 737.0 fF, ud 29.44 -> 28.87 fF; MIM of the drawn cell 163,700
+  um^2 (MIM.gR 174,800). They change no Q spread (0.6 pF alone: ss, -20 C, 1.14 V +6.7 % against
+  +5.2 % without, ff, 85 C, 1.14 V -8.1 % against -9.0 %, 20 MHz mode).
+
+## 41. nf_bq3: degenerating M1 made Q's spread worse (Q tracking, attempt 4)
+- Tried (scratch, from note 32's reading that M1's gm falls hot against the rppd-set Gm2): rppd
+  R1 of 330 ohm in M1's source (gm1 R1 about 1, as nf_bq1), C_D cut to hold f0 (ud 16 fF).
+  Schematic, 20 MHz mode, tt code 6 / ss 1.14 V -20 C code 1 / ff 1.14 V 85 C code 14: Q 8.81 /
+  9.99 / 7.45 (ratio ss to ff 1.34) against 8.18 / 9.03 / 7.06 (1.28) without R1. With M1 at L
+  0.5 um and R1 (O then lower, M1 not): 1.22 at 80 um with M1 out of saturation at ff, 85 C
+  (V_DS 136 mV, V_dsat 164 mV), 1.29 at 40 um. Extracted, with I_F tripled as well (ud, uo fitted
+  at tt): ss_cold +2.0 %, ff, 85 C, 1.14 V -15.9 % (20 MHz mode), codes 0 and 15 (the trim at its
+  ends), and uo had to grow 23 % (over MIM.gR).
+- Cause: the gm ratio is not most of the spread. From the .op (schematic, 1.14 V, input 0.82 V):
+  ss, -20 C to ff, 85 C, gm1 2.21 -> 2.77 mS (x1.26), Gm2 = gm2/(1 + gm2 R2) 0.76 -> 0.92 mS
+  (x1.20); with the fold's share g_mF/(g_mF + g_ds1) 0.79 -> 0.71 the loop's transconductance
+  moves x1.16 against Gm2's x1.20: about -2 % of Q. What degeneration does do is halve Gms1, which
+  doubles the weight of D's conductance in 1/Q (Q^2 g_D/Gms1). Not kept.
+
+## 42. nf_bq3: what moves Q over temperature and process is the fold's pole (cause of note 32)
+- Seen (scratch runs; schematic unless said): the spread is about twice as large in the 20 MHz
+  mode as in the 10 MHz mode (extracted, ff, code 14, -20 -> 85 C at 1.14 V: -9.6 % and -6.7 %),
+  so most of it is proportional to w0: an excess phase, not a ratio of transconductances. 100 fF
+  more on F raises Q at tt from 8.18 to 9.28 (20 MHz mode); -150 fF (an ideal negative
+  capacitor, a probe only) lowers it to 6.93 and the ss/ff ratio from 1.28 to 1.15; M1 alone held
+  at -20 C in the ff, 85 C run: Q 7.06 -> 8.16 and f0 +11 %, M2 alone 6.53, MF alone 7.29.
+- Cause: F's pole, (g_mF + g_ds1)/C_F with C_F about 0.3 pF (MTC's drain about 90 fF, MF's
+  source about 145 fF, M1's drain about 25 fF, .op capacitances at ss, -20 C, plus wiring),
+  delays M1's current on its way to D; in a loop of Q 6.5 (phase margin about 1/Q rad) that
+  delay adds Q. g_mF rises from 0.55 to 0.74 mS and M1's g_ds from 0.14 to 0.31 mS (its V_DS falls
+  from 0.34 to 0.20 V as O rises hot with M1's falling V_GS) from ss, -20 C to ff, 85 C, so the
+  delay and the Q it adds fall hot and fast. The 10 MHz mode's smaller spread is the same term at
+  half the w0.
+- Still open: see note 43 for what shortening the delay costs.
+
+## 43. nf_bq3: a shorter fold delay costs Q that only more C_O buys back (Q tracking, attempt 5)
+- Tried (scratch; extracted where said, each refitted at tt, code 6, 20 / 10 MHz mode):
+  I_F doubled or tripled (MS 8 or 12 copies, MT 23 or 27): schematic ss/ff ratio 1.18 / 1.15
+  against 1.28, but Q at tt falls 8.18 -> 6.94 / 6.20 at the same capacitors; MF 36 x 0.3 um and
+  MTC 90 x 0.3 um (C_F about 120 fF less, no power): extracted ss_cold +1.7 %, ff, 85 C, 1.14 V
+  -10.7 % (20 MHz mode), with uo refitted to 907 fF (+23 %); with I_F x1.5 too, uo 994 fF (+35 %);
+  keeping uo and raising R2 (6.51 -> 11.1 um) instead: Q at tt stuck at 5.4-5.7 (20 MHz mode)
+  whatever R2, as the damping terms grow with 1/Gm2.
+- Cause: the fold's delay pays part of Q today; without it Q = w0 C_O/Gm2 less the damping needs
+  a C_O 15-35 % larger, and the cell's MIM is 163,700 um^2 of the kit's recommended 174,800 a chip
+  (MIM.gR; notes 30, 31). Not kept.
+- What was kept: the trim at tt centred between the corners (fit at code 6 to Q 6.575 in the
+  20 MHz mode and 6.61 in the 10 MHz mode instead of 6.51), chosen from the scratch tuner's four
+  points a corner (20 MHz mode -8.4..+6.3 % at 6.51). In the chain (design/fit_caps.py, then the
+  trim bench at tt, ss_cold and ff_hot) track_q3 reads -7.5 % (ff, 85 C, 1.14 V) to +7.8 % (ss,
+  -20 C, 1.26 V), both 20 MHz mode, against -9.1 / +5.3 % before; the 10 MHz mode -3.7..+4.9 %.
+  The bq3 row reads -5.2 / +7.4 % (ff_hot / ss_cold) against -6.4 / +5.3 % (its ff_hot is at
+  1.26 V, where Q is higher). track_q3 and bq3_q stay missed.
+- Still open: Q within +-4 % needs the fold's delay made small and steady and the C_O that then
+  takes, which the MIM rule does not leave; or a Q-setting element that tracks w0 (rppd and MIM)
+  without loading D. The 20 MHz mode's codes at ss and ff (0-1 and 14) sit near the trim's ends.
