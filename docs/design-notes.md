@@ -460,3 +460,33 @@ repository).
   mode) against 2.77 / 2.00 dB with 4.5 pF and 3.27 / 2.98 dB with 2 pF (trim bench on scratch
   worktrees). nf_bq1's neutraliser stays on S1 (on O the chain's ripple at tt was 1.15 / 1.46 dB
   against 0.98 / 1.27 dB).
+
+## 45. nf_bq1's Q followed the trim code: O carries a load that no code scales
+- Seen (whole sign-off run of the third circuit, trim bench): track_q12 +6.2 % at ss_cold, -20 C,
+  1.26 V and -6.1 % at ff_hot, nf_bq1's Q in the 20 MHz mode the worst. Scratch probe (chain at
+  tt, 27 C, 1.2 V, nf_bq3 extracted, each cell's in-situ fit): nf_bq1's Q 0.714 at code 1, 0.685
+  at code 6, 0.658 at code 13 (20 MHz mode; 0.699 / 0.671 at codes 1 / 13 in the 10 MHz mode). The
+  corners' codes are 1 (ss_cold) and 12 (ff_hot), so the code alone gave about +4 % and -4 %.
+  Splitting the ss_cold point: ss process with typical rppd and MIM at code 6, +0.2 %; rppd wcs at
+  code 6, +0.3 %; code 1 at tt, +4.5 %.
+- Cause: O carries what the code does not scale. nf_bq2's input with its neutraliser loads O with
+  about 2 C_N (6 pF) at low frequency, and the fold's delay adds a fixed term to the s^2
+  coefficient as a fixed capacitance on O would (note 36). Without nf_bq2's neutraliser the code's
+  effect fell by about 40 %. With bank bases equal on D and O, C_O's effective trim step was the
+  smaller, so Q^2 = Gms1 C_O/(Gm2 C_D) rose as the code fell. A lead capacitor across R1 (4 and 8
+  pF) took only a part of it and made f0's trim range wider than nf_bq2's.
+- Fix: bank A's fixed unit set apart on the two nodes (nf_bq1: bfd = 0.962 on D, bfo = 0.518 on O;
+  bank B keeps 0.77), from a fit of (u + code * lsbf) to the runs at codes 1 and 13: D's and O's
+  effective capacitances then scale alike, by the amount that moves nf_bq1's f0 with the code as
+  nf_bq2's f0 moves, and design/fit_caps.py refitted cd, co, bd, bo. Probe, tt, 27 C: Q 0.684 /
+  0.685 at codes 1 / 13 (20 MHz mode), 0.684 / 0.684 (10 MHz mode); nf_bq2's ratio to nf_bq1
+  -0.2 / +0.3 % (was +0.7 / -0.5 %). nf_bq3's trim law is not the same: its f0 moves 1.38 times
+  from code 1 to 13 in the 10 MHz mode against 1.50 for nf_bq1 and nf_bq2 (1.41 against 1.45 in
+  the 20 MHz mode), which gives its ratio -4.0 / +4.7 % at codes 1 / 13 at tt.
+- Runs after the fix (`signoff sim signoff/newel_follower.toml trim --corner ss_cold` and
+  `--corner ff_hot`, schematic with nf_bq3 extracted): track_q12 -3.83..+1.59 % at ss_cold (was
+  -2.91..+6.16) and -2.67..+2.88 % at ff_hot (met there); ripple_20m 1.97 dB at ss_cold (was
+  2.22); ripple_codes 3.05 dB at ss_cold (was 3.82). `... loop --corner ff_hot`: loop_bq1 47.2 deg.
+- Still open: what is left of Q's spread is supply and temperature: at ss_cold nf_bq1's Q rises
+  2.3 % from 1.14 to 1.26 V (the C_D switches' on-resistance, note 46) and falls 3.1 % from -20 to
+  85 C; the worst point is ss_cold, 85 C, 1.14 V (-3.83 %).
