@@ -490,3 +490,19 @@ repository).
 - Still open: what is left of Q's spread is supply and temperature: at ss_cold nf_bq1's Q rises
   2.3 % from 1.14 to 1.26 V (the C_D switches' on-resistance, note 46) and falls 3.1 % from -20 to
   85 C; the worst point is ss_cold, 85 C, 1.14 V (-3.83 %).
+
+## 46. nf_bq1's Q followed the supply through its bank A base switches
+- Seen (trim bench at ss_cold after note 45): nf_bq1's Q -0.71 % at -20 C, 1.14 V and +1.59 % at
+  1.26 V, -3.83 % at 85 C, 1.14 V (20 MHz mode; the 10 MHz mode +0.08 / +1.56 / -2.70 %).
+- Cause: bank A's base (about 80 % of C_D and C_O in the 20 MHz mode) sat behind an NMOS switch
+  like the trim units (nf_bank). Its Ron in series with C_D damps as w0 Ron C (note 12, met in
+  nf_bq3), and Ron follows VDD - V_O and rises hot. Scratch probe, ss, -20 C, code 1, 20 MHz mode:
+  with nf_bq1's decoder and bank A enables on a fixed 1.2 V, Q moved +0.4 % over the supply
+  range instead of +2.3 %; with three times wider C_D switches, +1.15 %. That Ron had also hidden
+  the cell's f0 supply drift: with the enables fixed, f0 moved +1.24 % from 1.14 to 1.26 V (the
+  bias current's +1 %), against +0.01 % with them on VDD.
+- Fix: bank A's bases are plain MIMs (cap_cmim, always in), the trim units nf_trim4, as in
+  nf_bq3; bank B (mode-switched) keeps nf_bank. The trim law of note 45 was set again (bfd 0.995,
+  bfo 0.470) and design/fit_caps.py refitted the cell. Probe, ss, code 1, 20 MHz mode: Q +1.03 /
+  +1.65 % at -20 C, 1.14 / 1.26 V; -1.65 % at 85 C, 1.14 V (the law of note 45 then off by
+  +0.5 %, set again afterwards).
