@@ -646,3 +646,41 @@ repository).
   1.14-1.26 V (nf_bias + nf_mirror, design notes 26). A PMOS cascode on the core's MP3 (scratch:
   IB1 +0.75 % instead of +1.0 %) moved the three cells' f0 supply shift by only 0.05-0.1 % and
   was not kept.
+
+## 56. nf_bq3's trim law was narrower than nf_bq1's and nf_bq2's
+- Seen (scratch law deck in build/scratch, not in the repository: the chain at tt, 1.2 V, 27 C,
+  codes 1, 6 and 13, each cell's in-situ fit; nf_bq3 extracted with its neutralisers of note 40,
+  nf_bq1 after notes 45-46): f0(code 1)/f0(code 13) 1.508 / 1.493 / 1.379 for nf_bq1 / nf_bq2 /
+  nf_bq3 in the 10 MHz mode and 1.455 / 1.442 / 1.409 in the 20 MHz mode, so nf_bq3's ratio to
+  nf_bq1 read -4.1 / +4.9 % at codes 1 / 13 (10 MHz mode) even at tt. The corners search to the
+  trim's ends (ss_cold code 0-1, ff_hot 12-14), so this was a large part of track_f0, of
+  ripple_codes and of the corners' ripple (trim bench, ff_hot, before this change: ripple 3.14 /
+  2.73 dB at 85 C, 1.14 V, nf_bq3's ratio +3.6 %).
+- Cause: nf_bq3's D and O carry fixed capacitance that its trim does not scale (M2's gate and
+  the wiring on D; on O the neutralisers of note 40, 0.6 / 1.0 pF), and its bank B base is
+  larger against its trim units than in the other two cells; its law is set by the drawn arrays.
+- Fix: nf_bq1's and nf_bq2's LSBs set to nf_bq3's law, bank A's (lsba, the 20 MHz mode's law)
+  and bank B's (lsbb, which with bank A's sets the 10 MHz mode's) apart, each bank's base raised
+  by 6 LSBs' worth so the code-6 capacitance is unchanged; for nf_bq1 the same factor on D and
+  O keeps its Q flat over the code (note 45). design/fit_caps.py refitted cd, co, bd, bo. The law
+  deck after: 1.379 / 1.379 / 1.379 and 1.410 / 1.410 / 1.409, nf_bq3's ratio +0.3 % (10 MHz
+  mode) and +0.9 % (20 MHz mode) at both ends. Trim bench (`signoff sim
+  signoff/newel_follower.toml trim --corner ff_hot` and `--corner ss_cold`, this tree): ff_hot
+  ripple 1.75 / 2.19 dB (was 3.14 / 2.73), code 14; ss_cold 2.24 / 2.38 dB at 85 C, 1.14 V, code
+  0 (the searched code now at the trim's end at ss_cold; fc 9.88-10.25 and 20.37-21.09 MHz, met).
+  What is left at the corners is temperature: nf_bq2's and nf_bq3's ratios to nf_bq1 move -2.1
+  / -2.6 % at ff, -20 C and +1.7 / +3.4 % at ss, 85 C (notes 37, 47), and nf_bq2's own departure
+  from a second-order section near fc (-1.0 to -1.4 dB at 0.95 fc at tt, note 57).
+
+## 57. nf_bq2 departs from a second-order section near fc: the chain's ripple at tt
+- Seen (scratch dep deck in build/scratch: the chain at tt, code 6, each cell's in-situ response
+  over its fit below 3 f0): nf_bq1 and nf_bq3 within +0.3 dB of their sections to 0.95 fc, nf_bq2
+  -1.07 dB (10 MHz mode) and -1.39 dB (20 MHz mode) at 0.95 fc. The product of the three fits has
+  0.51-0.57 dB of ripple (the design's 0.5 dB), the chain 1.32 / 1.62 dB. nf_bq2's response
+  flattens to -35 dB above 60 MHz (10 MHz mode) with its phase turning back from -150 to -60 deg:
+  the input's feed-forward to O (note 36) is not cancelled by the 3 pF neutraliser.
+- Tried (same deck, no refit): the neutraliser at 4.5 pF: nf_bq2 -0.91 / -1.05 dB, but nf_bq1's
+  loop (note 39); M1 halved (400 um) with 2 pF: -0.99 / -1.30 dB; nf_bq2's Q raised 7 % and its
+  f0 3 % (a section that leans against the droop): the chain 1.20 / 1.33 dB, at the cost of the
+  track rows' meaning. None kept.
+- Still open: the ripple rows at tt and at the corners carry about 0.8-1.1 dB of this.
