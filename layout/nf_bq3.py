@@ -10,7 +10,7 @@ are wired is written here, by role:
   every net joining two blocks or leaving the cell, but D, G2 and F of each side, whose spines
   run beside their devices (local spines: their capacitance sets Q, layout/NOTES.md):
     decoder rows    the static-CMOS trim decoder (NMOS row, PMOS row)
-    core rows       what CORE_ROWS does not name (the bias resistors; the input neutralisers,
+    core rows       what CORE_ROWS does not name (the bias resistors; the input neutraliser,
                     a cap_cmim row, with their BWB switches in an NMOS row); then, by role:
                     matched pairs common-centroid
                     (ABBA along the row, one dummy at each end) with their own bias devices

@@ -472,14 +472,18 @@ repository).
   the modes by 2.6 times; a neutraliser at O cancels it only at one ratio of C_D to C_O. On D
   itself it would cancel in both modes, but a capacitance from D to a driven node damps as
   Q^2 C/C_O (about 18 % of 1/Q already for 0.2 pF, the cell's header).
-- Fix: 0.6 pF always in, and 0.4 pF more behind a 4 um NMOS on O gated by BWB (in with bank B,
-  10 MHz mode); both drawn in the core's capacitor row (layout/nf_bq3.py places them by itself).
-  Extracted, tt, code 6: -39.7 / -39.9 dB/dec; at 1.14 V, 85 C, ff, code 14: -42.6 / -41.5; at
-  1.14 V, -20 C, ss, code 0: -35.4 / -38.1 (the neutraliser is MIM, the delay MOS: the window
-  is met at tt, not at the corners). The neutralisers add 0.6 pF (20 MHz mode) and 1.0 pF (10 MHz
-  mode) to O: uo refitted 738.9 -> 737.0 fF, ud 29.44 -> 28.87 fF; MIM of the drawn cell 163,700
-  um^2 (MIM.gR 174,800). They change no Q spread (0.6 pF alone: ss, -20 C, 1.14 V +6.7 % against
+- Fix, first cut: 0.6 pF always in, and 0.4 pF more behind a 4 um NMOS on O gated by BWB (in
+  with bank B, 10 MHz mode): extracted, tt, code 6, -39.7 / -39.9 dB/dec; in the chain (model
+  bench, nf_bq3's in-situ fit) -39.7 / -39.8 at tt, -36.5 / -38.5 at ss_cold, -42.5 / -41.2 at
+  ff_hot (the neutraliser is MIM and the delay MOS). It took the common-mode loop margin of the
+  20 MHz mode below its row at ss_cold (note 44).
+- Fix kept: 1.0 pF behind the switch, the 10 MHz mode only; the 20 MHz mode keeps its
+  feed-forward. Extracted, tt, code 6: -31.9 / -41.4 dB/dec (20 / 10 MHz mode); drawn in the
+  core's capacitor row (layout/nf_bq3.py places it by itself); uo refitted 738.9 -> 754.3 fF, ud
+  29.44 -> 28.66 fF, bank B 77 and 49 units; MIM of the drawn cell 164,200 um^2 (MIM.gR
+  174,800). The neutraliser changes no Q spread (0.6 pF alone: ss, -20 C, 1.14 V +6.7 % against
   +5.2 % without, ff, 85 C, 1.14 V -8.1 % against -9.0 %, 20 MHz mode).
+- Still open: DR-1 in the 20 MHz mode for nf_bq3 (-32 dB/dec at tt).
 
 ## 41. nf_bq3: degenerating M1 made Q's spread worse (Q tracking, attempt 4)
 - Tried (scratch, from note 32's reading that M1's gm falls hot against the rppd-set Gm2): rppd
@@ -498,18 +502,20 @@ repository).
 
 ## 42. nf_bq3: what moves Q over temperature and process is the fold's pole (cause of note 32)
 - Seen (scratch runs; schematic unless said): the spread is about twice as large in the 20 MHz
-  mode as in the 10 MHz mode (extracted, ff, code 14, -20 -> 85 C at 1.14 V: -9.6 % and -6.7 %),
+  mode as in the 10 MHz mode (extracted, ff, code 14, -20 -> 85 C at 1.14 V: -9.5 % and -6.6 %),
   so most of it is proportional to w0: an excess phase, not a ratio of transconductances. 100 fF
   more on F raises Q at tt from 8.18 to 9.28 (20 MHz mode); -150 fF (an ideal negative
   capacitor, a probe only) lowers it to 6.93 and the ss/ff ratio from 1.28 to 1.15; M1 alone held
   at -20 C in the ff, 85 C run: Q 7.06 -> 8.16 and f0 +11 %, M2 alone 6.53, MF alone 7.29.
 - Cause: F's pole, (g_mF + g_ds1)/C_F with C_F about 0.3 pF (MTC's drain about 90 fF, MF's
-  source about 145 fF, M1's drain about 25 fF, .op capacitances at ss, -20 C, plus wiring),
+  source about 145 fF, M1's drain about 25 fF, .op capacitances at ff, 85 C, plus wiring),
   delays M1's current on its way to D; in a loop of Q 6.5 (phase margin about 1/Q rad) that
   delay adds Q. g_mF rises from 0.55 to 0.74 mS and M1's g_ds from 0.14 to 0.31 mS (its V_DS falls
   from 0.34 to 0.20 V as O rises hot with M1's falling V_GS) from ss, -20 C to ff, 85 C, so the
   delay and the Q it adds fall hot and fast. The 10 MHz mode's smaller spread is the same term at
   half the w0.
+- Tried against M1's g_ds: M1 at 40 x 0.3 um (schematic, as above): ratio 1.31 against 1.28, its
+  V_DS at ff, 85 C 0.18 V (V_dsat 0.17 V), since the longer M1 has the lower V_GS and O rises.
 - Still open: see note 43 for what shortening the delay costs.
 
 ## 43. nf_bq3: a shorter fold delay costs Q that only more C_O buys back (Q tracking, attempt 5)
@@ -524,12 +530,29 @@ repository).
   a C_O 15-35 % larger, and the cell's MIM is 163,700 um^2 of the kit's recommended 174,800 a chip
   (MIM.gR; notes 30, 31). Not kept.
 - What was kept: the trim at tt centred between the corners (fit at code 6 to Q 6.575 in the
-  20 MHz mode and 6.61 in the 10 MHz mode instead of 6.51), chosen from the scratch tuner's four
+  20 MHz mode and 6.57 in the 10 MHz mode instead of 6.51), chosen from the scratch tuner's four
   points a corner (20 MHz mode -8.4..+6.3 % at 6.51). In the chain (design/fit_caps.py, then the
-  trim bench at tt, ss_cold and ff_hot) track_q3 reads -7.5 % (ff, 85 C, 1.14 V) to +7.8 % (ss,
-  -20 C, 1.26 V), both 20 MHz mode, against -9.1 / +5.3 % before; the 10 MHz mode -3.7..+4.9 %.
-  The bq3 row reads -5.2 / +7.4 % (ff_hot / ss_cold) against -6.4 / +5.3 % (its ff_hot is at
-  1.26 V, where Q is higher). track_q3 and bq3_q stay missed.
+  trim bench at tt, ss_cold and ff_hot, this cut) track_q3 reads -7.7 % (ff, 85 C, 1.14 V) to
+  +7.1 % (ss, -20 C, 1.26 V), both 20 MHz mode, against -9.1 / +5.3 % before; the 10 MHz mode
+  -4.2..+4.7 %. The bq3 row reads -5.2 / +7.0 % (ff_hot / ss_cold) against -6.4 / +5.3 % (its
+  ff_hot is at 1.26 V, where Q is higher). track_q3 and bq3_q stay missed.
 - Still open: Q within +-4 % needs the fold's delay made small and steady and the C_O that then
   takes, which the MIM rule does not leave; or a Q-setting element that tracks w0 (rppd and MIM)
   without loading D. The 20 MHz mode's codes at ss and ff (0-1 and 14) sit near the trim's ends.
+
+## 44. nf_bq3: the cross-coupled neutraliser takes common-mode loop margin
+- Seen (`signoff sim signoff/newel_follower.toml loop --corner ss_cold`, with note 40's first cut,
+  0.6 pF always in): loop_bq3 5.03 deg (floor 6), nf_bq3's common-mode loop, 20 MHz mode, code 1;
+  the differential loop 16.9 deg. At ff_hot the same cut read 6.90 deg (7.24 at its 20 MHz
+  points).
+- Cause: a capacitor from one side's O to the other side's input is, in the common mode, a
+  capacitor from O back to the previous stage's output, which drives M1's gate: a positive loop
+  through the follower (in the differential mode the same path has the other sign and adds
+  margin). From the loop bench's own deck, nf_bq3's runs only (scratch lpt.py, ss_cold, 20 MHz
+  mode, code 1): common-mode margin 6.50 deg with no neutraliser, 6.01 with 0.2 pF, 5.76 with
+  0.3 pF, 5.03 with 0.6 pF; the differential margin 15.9, 16.3, 16.5, 16.9 deg. In the 10 MHz
+  mode (code 1) with 1.0 pF: 7.01 deg (common), 18.5 (differential).
+- Fix: the 20 MHz mode's neutraliser left out (note 40); the 10 MHz mode keeps 1.0 pF behind its
+  switch. Any capacitor from the inputs to O acts so; cancelling the feed-forward in the 20 MHz
+  mode needs common-mode margin found elsewhere first.
+

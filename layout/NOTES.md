@@ -126,16 +126,17 @@ it says schematic.
   dummies (MIM.gR: 174,800); D 45 fF (P) and 61 fF (N) to VSS, 102 fF to O. The N side's D still
   carries about 15 fF more than P's (its bus crosses the P half, 3): not changed in this cut.
 
-## 10. The input neutralisers (design notes 40)
-- What: per side a cap_cmim from the other side's input to O (0.6 pF, 20 um square) and one of
-  0.4 pF (16.33 um) behind a 4 um NMOS switch on O, gate BWB. The script needed no change to draw
-  them: a capacitor whose plates are not D or O over a switch is a core capacitor, so the four
-  land in the capacitor row above the named core rows and the two switches in the NMOS row of
-  unnamed devices, all on spines of the channel (INP, INN, OUTP, OUTN, BWB).
+## 10. The input neutraliser (design notes 40, 44)
+- What: per side a cap_cmim of 1.0 pF (25.82 um square) from the other side's input to a switch
+  node, and a 4 um NMOS from there to O, gate BWB (10 MHz mode only). The script needed no change
+  to draw them: a capacitor whose plates are not D or O over a switch is a core capacitor, so the
+  two land in the capacitor row above the named core rows and the two switches in the NMOS row of
+  unnamed devices, on spines of the channel (INP, INN, OUTP, OUTN, BWB).
 - Run (`make layout`, `signoff run signoff/nf_bq3.toml --only drc,lvs,pex` and `--only faults`,
-  this cut): DRC clean (MIM.gR included: 163,700 um^2 of MIM, merged), LVS 144 devices and 12
-  ports matched, the planted pair-gate fault caught by LVS (now on the devices, since INN keeps
-  its spine through the neutralisers).
-- Not done: the neutralisers sit far from M1 and the C_O array; their wiring is on O and the
+  this cut): DRC clean (MIM.gR included: 164,200 um^2 of MIM, merged), LVS matched, the planted
+  pair-gate fault caught by LVS (now on the devices, since INN keeps its spine through the
+  neutraliser). The first cut's four capacitors (0.6 pF always, 0.4 pF switched) drew and
+  matched the same way.
+- Not done: the neutraliser sits far from M1 and the C_O array; its wiring is on O and the
   inputs, which the extraction counts, but the placement was not chosen for matching with M1's
-  capacitance over process (the fit of note 40 is at tt).
+  capacitance over process (the fit of design notes 40 is at tt).
