@@ -641,7 +641,7 @@ repository).
   MHz mode +4.0 and +10.5 dB/dec, against +9.5 with no neutraliser and -16.3 with it. Not kept.
 - Still open, with nf_bq3's feed-forward (its neutralisers are not drawn).
 
-## 55. The headroom probes read a drawn MOS by the order the extractor wrote its ends
+## 49. The headroom probes read a drawn MOS by the order the extractor wrote its ends
 - Seen (whole sign-off run of 87b802a, nf_bq3 extracted): edge_headroom -644 mV at ff_hot on
   xbq3.x34, and the hd3 bench's least margin -475 to -543 mV on xbq3.x228 and x789, while the
   cell's level table gives MTC and the other cascodes 80-190 mV of V_DS - V_dsat at DC.
@@ -670,7 +670,7 @@ repository).
   IB1 +0.75 % instead of +1.0 %) moved the three cells' f0 supply shift by only 0.05-0.1 % and
   was not kept.
 
-## 56. nf_bq3's trim law was narrower than nf_bq1's and nf_bq2's
+## 50. nf_bq3's trim law was narrower than nf_bq1's and nf_bq2's
 - Seen (scratch law deck in build/scratch, not in the repository: the chain at tt, 1.2 V, 27 C,
   codes 1, 6 and 13, each cell's in-situ fit; nf_bq3 extracted with its neutralisers of note 40,
   nf_bq1 after notes 45-46): f0(code 1)/f0(code 13) 1.508 / 1.493 / 1.379 for nf_bq1 / nf_bq2 /
@@ -693,9 +693,9 @@ repository).
   0 (the searched code now at the trim's end at ss_cold; fc 9.88-10.25 and 20.37-21.09 MHz, met).
   What is left at the corners is temperature: nf_bq2's and nf_bq3's ratios to nf_bq1 move -2.1
   / -2.6 % at ff, -20 C and +1.7 / +3.4 % at ss, 85 C (notes 37, 47), and nf_bq2's own departure
-  from a second-order section near fc (-1.0 to -1.4 dB at 0.95 fc at tt, note 57).
+  from a second-order section near fc (-1.0 to -1.4 dB at 0.95 fc at tt, note 51).
 
-## 57. nf_bq2 departs from a second-order section near fc: the chain's ripple at tt
+## 51. nf_bq2 departs from a second-order section near fc: the chain's ripple at tt
 - Seen (scratch dep deck in build/scratch: the chain at tt, code 6, each cell's in-situ response
   over its fit below 3 f0): nf_bq1 and nf_bq3 within +0.3 dB of their sections to 0.95 fc, nf_bq2
   -1.07 dB (10 MHz mode) and -1.39 dB (20 MHz mode) at 0.95 fc. The product of the three fits has
