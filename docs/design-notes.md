@@ -686,8 +686,11 @@ repository).
   and bank B's (lsbb, which with bank A's sets the 10 MHz mode's) apart, each bank's base raised
   by 6 LSBs' worth so the code-6 capacitance is unchanged; for nf_bq1 the same factor on D and
   O keeps its Q flat over the code (note 45). design/fit_caps.py refitted cd, co, bd, bo. The law
-  deck after: 1.379 / 1.379 / 1.379 and 1.410 / 1.410 / 1.409, nf_bq3's ratio +0.3 % (10 MHz
-  mode) and +0.9 % (20 MHz mode) at both ends. Trim bench (`signoff sim
+  deck after (with nf_bq3's first neutraliser cut of note 40): 1.379 / 1.379 / 1.379 and 1.410 /
+  1.410 / 1.409; set again for nf_bq3's final cut (note 44: ud, uo, nbd, nbo refitted, the
+  neutraliser in the 10 MHz mode only): 1.383 / 1.382 / 1.383 and 1.413 / 1.413 / 1.413, nf_bq3's
+  ratio to nf_bq1 +0.3 % (10 MHz mode) and +0.9 % (20 MHz mode) at both ends. Trim bench, on the
+  first setting and nf_bq3's first cut (`signoff sim
   signoff/newel_follower.toml trim --corner ff_hot` and `--corner ss_cold`, this tree): ff_hot
   ripple 1.75 / 2.19 dB (was 3.14 / 2.73), code 14; ss_cold 2.24 / 2.38 dB at 85 C, 1.14 V, code
   0 (the searched code now at the trim's end at ss_cold; fc 9.88-10.25 and 20.37-21.09 MHz, met).
