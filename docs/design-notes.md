@@ -358,6 +358,9 @@ repository).
   +5.3 %, ff_hot -6.4 %.
 - Still open: Gms1 and Gm2 must follow each other over temperature and process (M1 and M2 at
   one inversion level, or Gm2 less rppd-set within the MIM limit), or the damping lowered.
+- Revised (notes 41-42): the runs of the next step put most of the spread on the fold's pole at
+  F, an excess phase that shortens hot and fast, not on the ratio of Gms1 to Gm2 (about 2 % of
+  Q from ss_cold to ff_hot); degenerating M1 made the spread worse.
 
 ## 33. nf_bq3 extracted: bank B's open C_D units load D through their bottom plates
 - Seen (scratch diag.py, extracted, tt, 20 MHz mode, code 6, wiring capacitors removed by kind):
