@@ -42,7 +42,9 @@ def subcircuits(text):
 def devices(netlist_text, top_text, cells=SIGNAL_CELLS, inst="xdut"):
     """[(label, vds expression, vdsat probe, vgs expression)] of every MOS placed directly in `cells`.
 
-    label: 'xbq3.xm1p' (instance in the top, device). Raises ProbeError if the top cell or one of
+    label: 'xbq3.xm1p' (instance in the top, device). Left out: a MOS with its drain on its source
+    (a dummy) and one with its gate on either channel end (a diode, which cannot leave saturation,
+    or a device held off). Raises ProbeError if the top cell or one of
     `cells` is not found, a cell is not placed in the top, or a MOS line has fewer than four nodes.
     """
     subs = subcircuits(netlist_text)
@@ -87,6 +89,10 @@ def devices(netlist_text, top_text, cells=SIGNAL_CELLS, inst="xdut"):
             d, g, s, _ = (node(n.lower()) for n in nodes)
             if d == s:
                 continue            # a dummy (drain on its source): it carries nothing
+            if g in (d, s):
+                continue            # gate on a channel end: a diode, saturated by construction
+                                    # (V_DS = V_GS), or a device held off; either end may be the
+                                    # one an extractor lists first
             nmos = model.lower().endswith("nmos")
             vds, vgs = oriented(d, g, s, nmos)
             probe = f"@n.{inst}.{xname}.{parts[0].lower()}.n{model.lower()}[vdss]"

@@ -76,6 +76,18 @@ def test_a_cell_defined_twice_keeps_its_first_definition_as_ngspice_does():
     assert labels == ["xbuf.xmfp"]
 
 
+def test_a_diode_is_no_headroom_device_whichever_end_is_listed_first():
+    # a diode (gate on drain) cannot leave saturation: PSP's vdss in weak inversion can exceed
+    # its V_DS = V_GS, which read as a negative margin on nf_bq1's bias diodes; it is left out
+    # with its drain listed first or second, and an ordinary device beside it stays
+    for line in ("XD1 NB NB VSS VSS sg13_lv_nmos w=1u l=2u", "XD1 VSS NB NB VSS sg13_lv_nmos w=1u l=2u"):
+        drawn = CELLS.replace("XMSP OUTP NB VSS VSS sg13_lv_nmos w=4u l=2u",
+                              "XMSP OUTP NB VSS VSS sg13_lv_nmos w=4u l=2u\n" + line)
+        assert drawn != CELLS
+        labels = [d[0] for d in devices(drawn, TOP, cells=("nf_bq1",))]
+        assert labels == ["xbq1.xm1p", "xbq1.xmtp", "xbq1.xmsp"]
+
+
 def test_missing_or_garbled_netlist_fails():
     with pytest.raises(ProbeError, match="no .subckt nf_bq3"):
         devices(CELLS, TOP, cells=("nf_bq1", "nf_bq3"))

@@ -713,3 +713,18 @@ repository).
   f0 3 % (a section that leans against the droop): the chain 1.20 / 1.33 dB, at the cost of the
   track rows' meaning. None kept.
 - Still open: the ripple rows at tt and at the corners carry about 0.8-1.1 dB of this.
+
+## 52. The headroom probes counted bias diodes
+- Seen (`.ci/run` on a clean clone of 920f509, hd3 bench, after note 49's fix): the least
+  V_DS - V_dsat -8.4 mV at tt on nf_bq1's MND and -40.3 mV at ss_cold on its MNC; 12.6 mV at
+  ff_hot on a finger of nf_bq3's MT.
+- Cause: MND is a diode (gate on drain). Its V_DS is its V_GS and it cannot leave saturation,
+  but the model's vdss in weak to moderate inversion (about 4-5 U_T plus what the inversion adds)
+  can exceed the V_GS of a diode at 0.125 uA/um; the probe read that as a negative margin.
+- Fix: nf.probes leaves out a MOS whose gate is on either channel end (a diode, or a device held
+  off), whichever end the netlist lists first (test). In the netlists signed off these are the
+  bias diodes only (a listing of every such device in nf_bq1, nf_bq2, nf_bq3 extracted and
+  nf_buf: MPB, MND, MPX1, MPX2, MPD, MNV1, MNV2, MB and nf_bq3's diode fingers). The edge rows'
+  least margins (MSC, MF and nf_bq1's M1N) are on signal devices and do not move. MNC (nf_bq1's
+  copy into its VPC diodes, not a diode) stays counted: its -40 mV at ss_cold is a bias copy
+  leaving saturation at the signal's peaks, a fault of that copy's current, listed.
