@@ -37,40 +37,45 @@ netlist.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 87b802a (2026-12-23, 20:10-20:55 UTC: `signoff
+Figures from `.ci/run` on a clean clone of commit 920f509 (2026-12-24, 01:15-01:58 UTC: `signoff
 run signoff/newel_follower.toml` and `signoff run signoff/nf_bq3.toml`; ngspice 45, the kit's corner
 models), nf_bq3 as its extracted layout and the other blocks as schematics with estimated wire
 loads. The full table, the error budget by cell and the curves are in the datasheet
-(docs/datasheet.md, generated from that run's reports by docs/make_datasheet.py). "Second
-circuit": the previous step's whole run. The model's figures are from the model bench of the same
-run (the model in Icarus and Verilator, parameters fitted to that run's transistors).
+(docs/datasheet.md, generated from that run's reports by docs/make_datasheet.py). "Third circuit":
+the whole run of the step before (commit 87b802a). The model's figures are from the model bench of
+the same run (the model in Icarus and Verilator, parameters fitted to that run's transistors).
+Commits after 920f509 change the headroom probes (bias diodes left out, design notes 52: the hd3
+bench's printed margin, which is no row) and the docs; a second clean-clone run of the last
+commit is recorded in the closing note, not here.
 
-| row (specification or project) | limit | this step: worst | where | second circuit | status |
+| row (specification or project) | limit | this step: worst | where | third circuit | status |
 |---|---|---|---|---|---|
-| cut-off, 10 MHz mode | 9.2 to 10.8 MHz | 9.76 to 10.29 MHz | every point | 9.79 to 10.24 MHz | met |
-| cut-off, 20 MHz mode | 18.4 to 21.6 MHz | 19.29 to 20.36 MHz | every point | 19.41 to 20.86 MHz | met |
-| ripple to 0.95 fc, 10 MHz | at most 1.5 dB | 3.01 dB (0.61 dB the least) | ff_hot, 85 C, 1.14 V | 3.03 dB | missed |
-| ripple to 0.95 fc, 20 MHz | at most 1.5 dB | 2.54 dB (0.98 dB the least) | ff_hot, 85 C, 1.14 V | 3.15 dB | missed |
-| attenuation at 2 fc, 10 / 20 MHz | at least 45 dB | 54.4 / 54.1 dB | ss_cold, 85 C | 52.7 / 47.0 dB | met |
-| input noise 10 kHz-10 MHz | at most 150 uVrms | 138.0 uVrms | ss_cold, 85 C | 121.9 uVrms | met (stretch 100 missed) |
-| HD3, 200 mVppd at 1 MHz | at most -40 dBc | -57.6 dBc | ss_cold | -46.5 dBc | met (stretch -50 met) |
-| output offset, abs(mean) + 3 sigma | at most 20 mV | 5.3 mV | ss_cold, 30 samples | 6.1 mV | met |
+| cut-off, 10 MHz mode | 9.2 to 10.8 MHz | 9.71 to 10.26 MHz | every point | 9.76 to 10.29 MHz | met |
+| cut-off, 20 MHz mode | 18.4 to 21.6 MHz | 18.75 to 21.09 MHz | every point | 19.29 to 20.36 MHz | met |
+| ripple to 0.95 fc, 10 MHz | at most 1.5 dB | 2.29 dB (1.12 dB the least) | ss_cold, 85 C, 1.14 V | 3.01 dB | missed |
+| ripple to 0.95 fc, 20 MHz | at most 1.5 dB | 2.23 dB (1.02 dB the least) | ss_cold, 85 C, 1.14 V | 2.54 dB | missed |
+| attenuation at 2 fc, 10 / 20 MHz | at least 45 dB | 53.4 / 53.7 dB | ss_cold, 85 C | 54.4 / 54.1 dB | met |
+| input noise 10 kHz-10 MHz | at most 150 uVrms | 138.1 uVrms | ss_cold, 85 C | 138.0 uVrms | met (stretch 100 missed) |
+| HD3, 200 mVppd at 1 MHz | at most -40 dBc | -57.5 dBc | ss_cold | -57.6 dBc | met (stretch -50 met) |
+| output offset, abs(mean) + 3 sigma | at most 20 mV | 6.6 mV | ff_hot, 30 samples | 5.3 mV | met |
 | supply power | at most 2.4 mW | 1.89 mW | tt | 1.89 mW | met |
-| channel selection, tt, BW20 changed mid-run | at least 45 dB | 60.4 dB | tt | 45.2 dB | met |
-| channel selection, every corner | at least 45 dB | 58.1 dB | ss_cold | 41.5 dB | met |
-| loop phase margin, Q 0.684 / 1.810 / 6.51 cells | 45 / 20 / 6 deg | 47.9 / 24.4 / 6.5 deg | ff_hot, ff_hot, ss_cold | 55.3 / 59.0 / 6.3 deg | met |
-| loop gain margin | at least 10 dB | 36.9 dB | ff_hot | 28.7 dB | met |
+| channel selection, tt, BW20 changed mid-run | at least 45 dB | 59.6 dB | tt | 60.4 dB | met |
+| channel selection, every corner | at least 45 dB | 56.5 dB | ss_cold | 58.1 dB | met |
+| loop phase margin, Q 0.684 / 1.810 / 6.51 cells | 45 / 20 / 6 deg | 46.4 / 23.5 / 6.5 deg | ff_hot, ff_hot, ss_cold | 47.9 / 24.4 / 6.5 deg | met |
+| loop gain margin | at least 10 dB | 36.6 dB | ff_hot | 36.9 dB | met |
 | bias start-up time / state | 10 us / 0.98-1.02 | 1.28 us / 1.00 | ss_cold / every corner | 1.28 us / 1.00 | met |
-| model cut-off against transistors | within 3 % | no figure: DR-1's slope check stops the bench; the model would read +0.61 to +2.92 % | every corner, both simulators | (no model) | missed (pending) |
-| nf_bq3 alone, extracted: Q error (bq3_q) | +-4 % | -6.6 % / +5.2 % | ff_hot / ss_cold, 20 MHz mode | -6.6 % | missed |
+| model cut-off against transistors | within 3 % | no figure: DR-1's slope check stops the bench; the model would read +0.30 to +2.08 % | every corner, both simulators | would read +0.61 to +2.92 % | missed (pending) |
+| nf_bq3 alone, extracted: Q error (bq3_q) | +-4 % | -5.2 % / +7.0 % | ff_hot / ss_cold, 20 MHz mode | -6.6 % / +5.2 % | missed |
 | nf_bq3 drawn: DRC, LVS, extraction, layout fault | zero errors, match | pass | signoff/nf_bq3.toml | pass | met |
-| project rows track_f0, track_q12, track_q3, f0_supply | +-1, +-3, +-4, +-0.5 % | +4.1, +6.2, -9.1, -0.60 % | see signoff/pending | -64, -86, -8.8, -5.6 % | missed |
-| project row ripple_codes | 1.5 dB | 3.82 dB | ss_cold, 85 C, 1.26 V | 3.28 dB | missed |
-| band edge (edge rows) | +-1.5 dB, 100 mV | -8.61 dB, -644 mV | ss_cold, ff_hot | -9.86 dB, -623 mV | missed |
+| project row track_q12 | +-3 % | -2.9 to +2.5 % | ss_cold, 85 C, 1.14 V | +6.2 % | met |
+| project rows track_f0, track_q3, f0_supply | +-1, +-4, +-0.5 % | +4.8, -7.5, +0.61 % | see signoff/pending | +4.1, -9.1, -0.60 % | missed |
+| project row ripple_codes | 1.5 dB | 2.46 dB | ff_hot, 85 C, 1.26 V | 3.82 dB | missed |
+| band edge (edge rows) | +-1.5 dB, 100 mV | -7.60 dB, -92.8 mV | ss_cold, ff_hot | -8.61 dB, -644 mV (the probe's, design notes 49) | missed |
 
 Outside CI (docs/crossings.md, docs/mismatch.md, docs/model.md): the crossings of the ranges and 10
-mismatch samples at tt, run on the circuit as committed; the long multitone records through the
-model in Icarus and Verilator.
+mismatch samples at tt, and the long multitone records through the model in Icarus and Verilator,
+were run on the circuit of 87b802a and not rerun on this step's circuit (listed in the pending
+list).
 
 What stays open, with its reason and attempts, is in `signoff/pending`; the review's findings
 DR-13 to DR-23 and their results are in docs/design-review.md.
