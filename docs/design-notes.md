@@ -694,7 +694,8 @@ repository).
   neutraliser in the 10 MHz mode only): 1.383 / 1.382 / 1.383 and 1.413 / 1.413 / 1.413, nf_bq3's
   ratio to nf_bq1 +0.3 % (10 MHz mode) and +0.9 % (20 MHz mode) at both ends. Trim bench, on the
   first setting and nf_bq3's first cut (`signoff sim
-  signoff/newel_follower.toml trim --corner ff_hot` and `--corner ss_cold`, this tree): ff_hot
+  signoff/newel_follower.toml trim --corner ff_hot` and `--corner ss_cold`, this tree; schematic,
+  nf_bq3 extracted): ff_hot
   ripple 1.75 / 2.19 dB (was 3.14 / 2.73), code 14; ss_cold 2.24 / 2.38 dB at 85 C, 1.14 V, code
   0 (the searched code now at the trim's end at ss_cold; fc 9.88-10.25 and 20.37-21.09 MHz, met).
   What is left at the corners is temperature: nf_bq2's and nf_bq3's ratios to nf_bq1 move -2.1
@@ -702,8 +703,8 @@ repository).
   from a second-order section near fc (-1.0 to -1.4 dB at 0.95 fc at tt, note 51).
 
 ## 51. nf_bq2 departs from a second-order section near fc: the chain's ripple at tt
-- Seen (scratch dep deck in build/scratch: the chain at tt, code 6, each cell's in-situ response
-  over its fit below 3 f0): nf_bq1 and nf_bq3 within +0.3 dB of their sections to 0.95 fc, nf_bq2
+- Seen (scratch dep deck in build/scratch, not in the repository: the chain at tt, code 6, each
+  cell's in-situ response over its fit below 3 f0; schematic, nf_bq3 extracted): nf_bq1 and nf_bq3 within +0.3 dB of their sections to 0.95 fc, nf_bq2
   -1.07 dB (10 MHz mode) and -1.39 dB (20 MHz mode) at 0.95 fc. The product of the three fits has
   0.51-0.57 dB of ripple (the design's 0.5 dB), the chain 1.32 / 1.62 dB. nf_bq2's response
   flattens to -35 dB above 60 MHz (10 MHz mode) with its phase turning back from -150 to -60 deg:
