@@ -4,7 +4,7 @@ PY     ?= python3
 B      ?= trim
 C      ?= tt
 
-.PHONY: test main bench signoff crossings mismatch devices clean model model-record
+.PHONY: test main bench signoff crossings mismatch devices clean model model-record bias
 
 # the measurement code's tests (the README's test command)
 test:
@@ -41,6 +41,12 @@ crossings:
 
 mismatch:
 	$(PY) design/outside_ci.py mismatch
+
+# outside CI: nf_bias and nf_mirror alone at one corner, each copy at 1.14, 1.2 and 1.26 V
+# (benches/bias.sp): make bias CORNER=ss_cold
+CORNER ?= tt
+bias:
+	$(PY) design/bias.py $(CORNER)
 
 # every MOS of the filter in fingers of at most 10 um (also a test)
 devices:

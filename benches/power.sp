@@ -1,6 +1,6 @@
 * newel_follower supply power from a transient, both modes: 10 MHz mode to 20 us, then BW20 rises;
 * the supply current is averaged over 15-20 us and 35-40 us (input at its common mode, code 6).
-* power_mw is printed for each mode. The run is voided when IREF (across nf_bias's rppd, 6955 ohm
+* power_mw is printed for each mode. The run is voided when IREF (across nf_bias's rppd, 6827 ohm
 * nominal) is below 5 uA at the end of either window.
 .include cells/newel_follower.spice
 .include benches/fixture.spice
@@ -15,8 +15,8 @@ meas tran i20 avg i(vdd) from=35u to=40u
 meas tran nr10 find v(xdut.xbias.nr) at=20u
 meas tran nr20 find v(xdut.xbias.nr) at=40u
 meas tran vsup find v(vdd) at=40u
-let iref10_ua = nr10 / 6955 * 1e6
-let iref20_ua = nr20 / 6955 * 1e6
+let iref10_ua = nr10 / 6827 * 1e6
+let iref20_ua = nr20 / 6827 * 1e6
 let power10_mw = -i10 * vsup * 1000
 let power20_mw = -i20 * vsup * 1000
 let power_mw = power10_mw

@@ -14,19 +14,21 @@
 *
 * Reading the current: node nr is the top of R1 (MN2's source). v(nr)/R reads MN2's current,
 * which is 1.6% below IREF at tt (IREF copies MN1, and the PMOS mirror holds MN1's branch a little
-* above MN2's: MP3 sees 0.97 V across it, MP4 0.49 V).
-* R_NOMINAL_OHM = 6955
-* NR_VOLTS_TT = 0.0685
+* above MN2's).
+* R_NOMINAL_OHM = 6827
+* NR_VOLTS_TT = 0.0682
 *
-* Runs (op; nf_bias driving nf_mirror, its four outputs on sources at their pin levels; scratch
-* decks, not in the repository):
-*   R1 alone: 6955 ohm at tt, 27 C (6910 at -20 C, 7029 at 85 C).
-*   tt, 27 C: IREF 9.97 / 10.01 / 10.04 uA at VDD 1.14 / 1.2 / 1.26 V (+-0.36%);
-*             v(nr) 68.5 mV; IREF 8.46 uA at -20 C and 11.99 uA at 85 C (1.2 V).
-*   ss, -20 C, rppd wcs: IREF 7.49 / 7.52 / 7.55 uA at 1.14 / 1.2 / 1.26 V (+-0.43%).
-*   ff, 85 C, rppd bcs: IREF 13.43 / 13.49 / 13.54 uA at 1.14 / 1.2 / 1.26 V (+-0.41%).
-*   Mismatch, 40 samples at tt (mos and rppd mismatch libraries, seeds 1-40): IREF sigma 1.7%.
-*
+* Runs: `make bias CORNER=tt|ss_cold|ff_hot` (design/bias.py, benches/bias.sp: nf_bias and
+* nf_mirror alone, each output on a diode as its block loads it, .op at 1.14, 1.2 and 1.26 V;
+* schematic), this cut:
+*   tt, 27 C:             IREF 10.04 uA at 1.2 V, -0.25 / +0.24 % at 1.14 / 1.26 V; v(nr) 68.2 mV
+*   ss, -20 C, rppd wcs:  IREF 7.54 uA, -0.28 / +0.26 %
+*   ff, 85 C, rppd bcs:   IREF 13.53 uA, -0.32 / +0.29 %
+*   nf_mirror's IB1 (and IB3, IBO) moves -0.35..-0.41 % / +0.33..+0.38 % over the same supplies.
+* R1 alone: 6827 ohm at tt, 27 C (.op of the rppd alone at 68 mV).
+* Not rerun on this cut (figures of the cut before MP3C, from decks not kept): IREF 8.46 uA at
+* -20 C and 11.99 uA at 85 C (tt, 1.2 V); mismatch, 40 samples at tt, IREF sigma 1.7 %.
+
 * Start-up leg: MS1A/MS1B (weak PMOS pull-up, gates on VSS) hold su near VDD while the loop is
 * dead; MS3 then conducts from pg to ng, pulling the PMOS gate line down and the NMOS gate line
 * up, and the loop's own gain (K > 1) takes over. Once ng carries current, MS2 (an MN1 copy at
@@ -54,14 +56,23 @@
 .subckt nf_bias VDD VSS IREF
 * PMOS mirror of the loop, 1:1, 10 uA each; V_SG about 0.49 V at tt
 XMP4 pg pg VDD VDD sg13_lv_pmos l=4u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-XMP3 ng pg VDD VDD sg13_lv_pmos l=4u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+XMP3 x3 pg VDD VDD sg13_lv_pmos l=4u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
+* MP3C cascodes MP3, so that MP3's V_SD (the drain x3 at about pg's level) no longer follows VDD:
+* with MP3 alone (V_SD 0.97 V against MP4's 0.49 V) the mirror ratio moved with the supply and
+* IB1 moved +-0.48 % over 1.14-1.26 V at tt (design notes 69)
+XMP3C ng vcpb x3 VDD sg13_lv_pmos l=1u w=40u ng=8
+* vcpb = VDD - V_SG(MP4's density) - V_SG(MP3C's density): two PMOS diodes fed a 1/8 copy of MN1
+XMPY1 y1 y1 VDD VDD sg13_lv_pmos l=4u w=5u ng=1
+XMPY2 vcpb vcpb y1 VDD sg13_lv_pmos l=1u w=5u ng=1
+XMNY vcpb ng VSS VSS sg13_lv_nmos l=2u w=5u ng=1
+
 * NMOS pair 1:K = 1:8, weak to moderate inversion, L = 2 um
 XMN1 ng ng VSS VSS sg13_lv_nmos l=2u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMN2 n2d ng nr VSS sg13_lv_nmos l=2u w=320u ng=64 as=62.3p ad=60.8p ps=354.92u pd=344.32u
 * cascode of MN2: fixes MN2's V_DS against VDD
 XMN2C pg vcb n2d VSS sg13_lv_nmos l=2u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
-* R = 6955 ohm at tt (260 ohm/sq, 26.8 squares plus heads); sets 10 uA at tt
-XR1 nr VSS VSS rppd w=1u l=26.8u b=0
+* R = 6827 ohm at tt (260 ohm/sq, 26.3 squares plus heads); sets 10 uA at tt
+XR1 nr VSS VSS rppd w=1u l=26.3u b=0
 * output copy of MN1, 1:1, and its cascode (matched V_DS through vcb)
 XMNO no ng VSS VSS sg13_lv_nmos l=2u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 XMNOC IREF vcb no VSS sg13_lv_nmos l=2u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
@@ -83,4 +94,7 @@ XCW5 vcb VSS cparasitic c=10f
 XCW6 no VSS cparasitic c=5f
 XCW7 nb VSS cparasitic c=2f
 XCW8 su VSS cparasitic c=2f
+XCW9 x3 VSS cparasitic c=5f
+XCW10 vcpb VSS cparasitic c=5f
+XCW11 y1 VSS cparasitic c=2f
 .ends nf_bias

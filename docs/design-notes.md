@@ -729,3 +729,23 @@ repository).
   least margins (MSC, MF and nf_bq1's M1N) are on signal devices and do not move. MNC (nf_bq1's
   copy into its VPC diodes, not a diode) stays counted: its -40 mV at ss_cold is a bias copy
   leaving saturation at the signal's peaks, a fault of that copy's current, listed.
+
+## 69. nf_bias: the loop's PMOS mirror followed the supply
+- Seen (`make bias CORNER=C`, benches/bias.sp, schematic, on the cut before this fix): IREF
+  -0.38 / +0.36 % at 1.14 / 1.26 V against 1.2 V at tt (-0.45 / +0.42 % at ss, -20 C; -0.42 /
+  +0.39 % at ff, 85 C), and nf_mirror's IB1 -0.48 / +0.45 % at tt (-0.57 / +0.53 % at ss, -20 C).
+  The project's row f0_supply (each cell's f0 within +-0.5 % of its 1.2 V value) read +0.61 %.
+- Cause: MP3, the loop mirror's output, had its drain on MN1's diode (V_SD 0.97 V at tt, moving
+  with VDD) while MP4, its diode, sits at its own V_SG (0.49 V): the mirror ratio M followed the
+  supply through MP3's output conductance, and the beta multiplier's current goes as ln(K M).
+- Fix: MP3C, a PMOS cascode under MP3, its gate on vcpb = VDD - V_SG(MP4's density) - V_SG(MP3C's
+  density) from two PMOS diodes fed by MNY, a 1/8 copy of MN1; MP3's drain now sits at pg's level.
+  The ratio M fell to about 1, and IREF with it (-1.9 %): R1 shortened from 26.8 to 26.3 um
+  (6955 to 6827 ohm) to bring IREF back to 10.0 uA at tt; R_NOMINAL_OHM and the power and offset
+  decks' IREF reading follow it.
+- Result (same command, this cut): IREF -0.25 / +0.24 % at tt, -0.28 / +0.26 % at ss, -0.32 /
+  +0.29 % at ff; IB1 -0.35 / +0.33 % at tt, -0.40 / +0.37 % at ss, -0.41 / +0.38 % at ff; IREF
+  10.04 uA at tt. Start-up (`signoff sim signoff/newel_follower.toml startup --corner ss_cold`,
+  `--corner ff_hot`): 1.19 us and 0.32 us, ratio 1.00 (met; measured with R1 at 26.8 um). The
+  planted start-up fault still voids the start-up bench at tt (run on a patched copy). A cascode
+  on MP5 (the vcb branch) as well moved IB1 by 0.01 % more: not kept.
