@@ -18,25 +18,23 @@
 * IB2: MPB2 = MPD, L = 4 um; PMOS r_o is high enough without a cascode (+1.2%..-0.4% over
 * 0.3..0.7 V in the runs).
 *
-* Runs (op; nf_bias driving IREF; the outputs on sources at the ends and middle of their pin
-* ranges: IB1/IB3/IBO at VDD - 0.35, 0.5, 0.7 V, IB2 at 0.3, 0.35, 0.5, 0.7 V; VDD 1.14, 1.2 and
-* 1.26 V at each corner's process and temperature; scratch decks, not in the repository).
-* Each copy over IREF, least..most over supply and pin level:
-*   tt (27 C):             IB1 = IB3 = IBO 0.9995..1.010   IB2 0.998..1.012   IREF 9.97..10.04 uA
-*   ss, -20 C, rppd wcs:   IB1 = IB3 = IBO 0.991..1.003    IB2 0.996..1.012   IREF 7.49..7.55 uA
-*   ff, 85 C, rppd bcs:    IB1 = IB3 = IBO 1.008..1.018    IB2 1.000..1.012   IREF 13.43..13.54 uA
-* (the three NMOS outputs are identical devices and read the same without mismatch).
-* Mismatch, 40 samples at tt, 1.2 V, pins at 0.5 V (mos and rppd mismatch libraries, seeds
-* 1-40): sigma of each copy over IREF 0.78% (IB1), 0.84% (IB3), 0.80% (IBO), 0.30% (IB2).
-* The figures above were taken before MPIC became a cascode and MPB2C was added (vcp branch, see
-* below); with them (nf_bias + nf_mirror alone, scratch deck, op, tt, IB1 pin at VDD - 0.5 V, IB2 at
-* 0.45 V): IB1 +1.02% and IB2 +0.84% from 1.14 to 1.26 V at -20 C (+0.95%, +0.77% at 85 C), against
-* +1.42% and +1.14% before; the core's MN1 moves +0.56%. The other figures were not rerun.
-* Supply current at this block's VDD pin: 26.4 uA at tt, 1.2 V (IREF 10, IB2 10, MND 5, vcn 1.25;
-* the vcp branch adds 1.25 uA);
+* Runs: `make bias CORNER=tt|ss_cold|ff_hot` (design/bias.py, benches/bias.sp: nf_bias driving
+* IREF, each output on a diode as its block loads it, .op at 1.14, 1.2 and 1.26 V; schematic),
+* with nf_bias's cascoded loop mirror (design notes 69). Each copy over IREF at 1.2 V, and its
+* shift over 1.14 / 1.26 V against 1.2 V:
+*   tt, 27 C:             IB1 = IB3 = IBO 1.0068, IB2 1.0001; IB1 -0.35 / +0.33 %, IB2 -0.27 / +0.25 %
+*   ss, -20 C, rppd wcs:  IB1 1.0034, IB2 0.9996; IB1 -0.40 / +0.37 %, IB2 -0.31 / +0.28 %
+*   ff, 85 C, rppd bcs:   IB1 1.0126, IB2 1.0006; IB1 -0.41 / +0.38 %, IB2 -0.34 / +0.31 %
+* (the three NMOS outputs are identical devices and read the same without mismatch). The pins sat
+* at IB1 0.76-0.89 V and IB2 0.16-0.28 V on those loads. The copies' spread over the pin ranges
+* (IB1/IB3/IBO at VDD - 0.35..0.7 V, IB2 at 0.3..0.7 V) and their mismatch (sigma 0.78-0.84 % for
+* the NMOS copies over 40 seeds at tt) were run on an earlier cut, from decks not kept, and not
+* rerun here.
+* Supply current at this block's VDD pin, by its branches' design currents: 27.5 uA (IREF 10, IB2
+* 10, MND 5, vcn 1.25, vcp 1.25);
 * the 30 uA of IB1, IB3 and IBO is drawn through the using blocks. With nf_bias and the four
-* outputs on diode loads, the whole draw from VDD was 77.9 uA at tt, 58.1 uA at ss_cold and
-* 105.7 uA at ff_hot.
+* outputs on diode loads (the bias bench above), the whole draw from VDD is 80.7 uA at tt,
+* 60.5 uA at ss_cold and 109.2 uA at ff_hot (at 1.2 V).
 * Junction areas by the kit's finger formula (z1 = 0.34 um end, z2 = 0.38 um shared strip).
 * Wire loads are estimates: IREF's and each output's route to its block, until drawn.
 

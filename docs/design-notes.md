@@ -746,6 +746,6 @@ repository).
 - Result (same command, this cut): IREF -0.25 / +0.24 % at tt, -0.28 / +0.26 % at ss, -0.32 /
   +0.29 % at ff; IB1 -0.35 / +0.33 % at tt, -0.40 / +0.37 % at ss, -0.41 / +0.38 % at ff; IREF
   10.04 uA at tt. Start-up (`signoff sim signoff/newel_follower.toml startup --corner ss_cold`,
-  `--corner ff_hot`): 1.19 us and 0.32 us, ratio 1.00 (met; measured with R1 at 26.8 um). The
+  `--corner ff_hot`): 1.19 us and 0.29 us, ratio 1.00 (met). The
   planted start-up fault still voids the start-up bench at tt (run on a patched copy). A cascode
   on MP5 (the vcb branch) as well moved IB1 by 0.01 % more: not kept.
