@@ -4,7 +4,7 @@ PY     ?= python3
 B      ?= trim
 C      ?= tt
 
-.PHONY: test main bench signoff crossings mismatch devices clean model model-record bias
+.PHONY: test main bench signoff crossings mismatch devices clean model model-record bias buf
 
 # the measurement code's tests (the README's test command)
 test:
@@ -47,6 +47,10 @@ mismatch:
 CORNER ?= tt
 bias:
 	$(PY) design/bias.py $(CORNER)
+
+# outside CI: nf_buf alone at one corner (benches/buf.sp): gain, droop, bandwidth, HD3, headroom
+buf:
+	$(PY) design/buf.py $(CORNER)
 
 # every MOS of the filter in fingers of at most 10 um (also a test)
 devices:

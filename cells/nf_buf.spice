@@ -6,28 +6,27 @@
 * IB: nf_mirror sinks 10 uA from this pin; MB is the diode (gate = drain = IB, source VDD), so IB
 * sits at VDD - 0.47 V at tt (0.60 V at ss_cold, 0.87 V at ff_hot).
 *
-* What was run (scratch ngspice decks, block alone: inputs driven through 100 ohm a leg from a
-* source at the input CM, IB fed by an ideal 10 uA sink, 2 pF a side; tt = 1.2 V 27 C, ss_cold =
-* ss 1.14 V -20 C, ff_hot = ff 1.26 V 85 C; input CM 0.30 / 0.25 / 0.40 V):
+* Runs: `make buf CORNER=tt|ss_cold|ff_hot` (design/buf.py, benches/buf.sp: this block alone,
+* fed by nf_bias and nf_mirror, inputs driven through 100 ohm a leg from a source at the input CM,
+* 2 pF a side; the corner's process, passives, temperature and supply; schematic). The worst over
+* the three input CMs of each corner (0.30/0.40/0.45 V tt, 0.25/0.30/0.40 V ss_cold, 0.35/0.45/
+* 0.50 V ff_hot: nf_bq3's output range there):
 *                          tt       ss_cold   ff_hot
-*   DC gain (dB)          -0.24    -0.25     -0.22
-*   droop at 20 MHz (dB)   0.033    0.026     0.042   (limit 0.05)
-*   -3 dB bandwidth (MHz)  230      258       204     (limit 150)
-*   HD3, 200 mVppd 1 MHz  -87.4    -83.4     -89.4    dBc (limit -64)
-*   least V_DS - V_dsat    249      180       215     mV, with signal (limit 100)
-*   offset sigma (mV)      0.65     0.65      0.86    differential, 20 seeds of the kit's
-*                                                    mismatch sections (limit 2)
-*   supply current (uA)    312      299       321
-* Also run at 85 C with ss, fs (1.14 V), sf (1.26 V) and ff at 1.14 V: droop at most 0.046 dB,
-* bandwidth at least 195 MHz, over input CM 0.22 to 0.45 V.
+*   DC gain (dB)          -0.24..-0.26  -0.24..-0.27  -0.24..-0.25
+*   droop at 20 MHz (dB)   0.034    0.042     0.026   (limit 0.05)
+*   -3 dB bandwidth (MHz)  227      202       259     (limit 150)
+*   HD3, 200 mVppd 1 MHz  -91.1    -86.0     -95.2    dBc (limit -64)
+*   least V_SD - V_dsat    152      101       208     mV, the current source, with the tone
+*                                                    (limit 100); the followers 472-568 mV
+*   supply current (uA)    315      227       441     (both sides and the diode)
+* Not rerun on this cut (an earlier cut's runs, from decks not kept): the offset sigma, 0.65-0.86
+* mV differential over 20 seeds of the kit's mismatch sections, and the crossings at 85 C.
 * Not met: the supply current is about twice the 0.15 mA aimed for. The 2 pF load sets it: a droop
 * under 0.05 dB at 20 MHz needs the output pole above about 190 MHz, so a follower gm of about
 * 2.7 mS on 2.3 pF where gm/Id is lowest (ff_hot, 18 /V at 155 uA). At 70 uA a side this cell
 * gives 108 MHz and 0.15 dB at 20 MHz at ff_hot.
-* Limited: input CM above about 0.33 V at ss_cold and 1.14 V leaves the current source less than
-* 100 mV above V_dsat at the signal peak; HD3 stays below -64 dBc up to about 0.42 V and reaches
-* -59 dBc at 0.45 V (ss at 85 C, 1.14 V: -66 dBc at 0.45 V). The required pairings (ss_cold with
-* 0.25 V, ff_hot with 0.40 V) keep at least 180 mV.
+* Limited: at ss_cold an input CM of 0.40 V leaves the current source 101 mV above V_dsat at the
+* tone's peak (the bench above); nf_bq3's output sits below 0.38 V there.
 *
 * Sizing:
 * - Follower L = 0.2 um: at 0.13 um the dL mismatch gave 3.1 mV sigma at ff_hot; 0.2 um gives
