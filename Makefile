@@ -4,7 +4,7 @@ PY     ?= python3
 B      ?= trim
 C      ?= tt
 
-.PHONY: test main bench signoff crossings mismatch devices clean model model-record bias buf
+.PHONY: test main bench signoff crossings mismatch devices clean model model-record bias buf mim
 
 # the measurement code's tests (the README's test command)
 test:
@@ -51,6 +51,10 @@ bias:
 # outside CI: nf_buf alone at one corner (benches/buf.sp): gain, droop, bandwidth, HD3, headroom
 buf:
 	$(PY) design/buf.py $(CORNER)
+
+# outside CI: the channel's MIM area by cell, and nf_bq3's as drawn (after make layout)
+mim:
+	$(PY) design/mim_area.py
 
 # every MOS of the filter in fingers of at most 10 um (also a test)
 devices:
