@@ -53,3 +53,11 @@ clean:
 .PHONY: layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/nf_bq3.py
+
+# outside CI: one biquad alone at one corner (benches/cell.sp, nf/cell.py): its level table at
+# 1.14 V, input CM -50/0/+50 mV; its code searched alone, f0, Q and slope in both modes; the
+# damping terms of rule 3 and the fold's delay. make cell C=nf_bq3 CORNER=ss_cold
+CORNER ?= tt
+.PHONY: cell
+cell:
+	$(PY) -m nf.cell $(C) $(CORNER)

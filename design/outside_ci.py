@@ -58,15 +58,7 @@ LIMITS = [
 
 def header(process, res, cap, temp, vdd, seed=None):
     """The model header as signoff writes it for a corner (and a mismatch sample with a seed)."""
-    m = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models"
-    end = "_mismatch" if seed is not None else ""
-    lines = [f".lib {m}/cornerMOSlv.lib mos_{process}{end}", f".lib {m}/cornerMOShv.lib mos_{process}{end}",
-             f".lib {m}/cornerRES.lib res_{res}{end}", f".lib {m}/cornerCAP.lib cap_{cap}{end}",
-             f".lib {m}/cornerHBT.lib hbt_typ{end}",
-             f".lib {m}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
-             f".include {m}/sg13g2_bondpad.lib",
-             f".option seed={seed or 1} reltol=1e-4 method=gear rshunt=1e10", f".temp {temp}", f".param vdd={vdd}"]
-    return "\n".join(lines) + "\n"
+    return ngspice.corner_header(process, res, cap, temp, vdd, seed=seed)
 
 
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "nf_bq3.spice")

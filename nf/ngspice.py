@@ -77,6 +77,31 @@ def header(path, vdd=None, temp=None):
     return "\n".join(lines) + "\n"
 
 
+# The sign-off's three corners (the locked limits' [[corner]] tables): process, rppd, cap_cmim,
+# temperature (C) and supply (V) of each.
+CORNERS = {"tt": ("tt", "typ", "typ", 27.0, 1.2), "ss_cold": ("ss", "wcs", "wcs", -20.0, 1.14),
+           "ff_hot": ("ff", "bcs", "bcs", 85.0, 1.26)}
+
+
+def corner_header(process, res, cap, temp, vdd, seed=None, pdk_root=None):
+    """The model header as signoff writes it for a corner's process and passives at temp (C) and
+    vdd (V), with the kit's mismatch sections when a seed is given (outside CI: the cell bench,
+    the crossings and the mismatch runs). Raises HeaderError if PDK_ROOT is not set."""
+    root = pdk_root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise HeaderError("PDK_ROOT is not set: no model header can be written")
+    m = f"{root}/{KIT}/libs.tech/ngspice/models"
+    end = "_mismatch" if seed is not None else ""
+    lines = [f".lib {m}/cornerMOSlv.lib mos_{process}{end}", f".lib {m}/cornerMOShv.lib mos_{process}{end}",
+             f".lib {m}/cornerRES.lib res_{res}{end}", f".lib {m}/cornerCAP.lib cap_{cap}{end}",
+             f".lib {m}/cornerHBT.lib hbt_typ{end}",
+             f".lib {m}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
+             f".include {m}/sg13g2_bondpad.lib",
+             f".option seed={seed or 1} reltol=1e-4 method=gear rshunt=1e10", f".temp {temp:g}",
+             f".param vdd={vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
 def _replace_one(path, lines, pattern, repl, what):
     hits = [n for n, ln in enumerate(lines) if re.match(pattern, ln, re.IGNORECASE)]
     if len(hits) != 1:
