@@ -56,8 +56,10 @@ layout:
 
 # outside CI: one biquad alone at one corner (benches/cell.sp, nf/cell.py): its level table at
 # 1.14 V, input CM -50/0/+50 mV; its code searched alone, f0, Q and slope in both modes; the
-# damping terms of rule 3 and the fold's delay. make cell C=nf_bq3 CORNER=ss_cold
+# damping terms of rule 3 and the fold's delay. make cell C=nf_bq3 CORNER=ss_cold; the drawn
+# nf_bq3 as its extracted netlist: make cell C=nf_bq3 CORNER=tt EXTRACTED=path/to/nf_bq3.spice
 CORNER ?= tt
+EXTRACTED ?=
 .PHONY: cell
 cell:
-	$(PY) -m nf.cell $(C) $(CORNER)
+	$(PY) -m nf.cell $(C) $(CORNER) $(EXTRACTED)

@@ -13,7 +13,10 @@ benches/fixture.spice: a 200 ohm differential source (100 ohm a leg) at the inpu
 
     trim     search the code at 1.2 V / 27 C (10 MHz mode), hold it at the row's supply and
              temperature: fc, ripple and attenuation in both modes, fc20/fc10, fc at codes 0 and
-             15, each cell's fitted f0 and Q
+             15, each cell's fitted f0 and Q; and at the trim point itself (1.2 V, 27 C, the
+             searched code): the ripple in both modes (ripple_trim_db the worse), fc20/fc10
+             (fc_ratio_err_pct against 2), each cell's departure from its fitted section at
+             0.95 fc (depart_bqK_db, the worst of the two modes by magnitude)
     noise    same search, then .noise in the 10 MHz mode: input-referred rms 10 kHz - 10 MHz and
              each block's share of the output noise power
     loop     same search, then each biquad's local loop by Tian's return ratio at M2's gate,
@@ -45,15 +48,48 @@ TOP = ROOT / "cells" / "newel_follower.spice"
 
 
 def response(header, netlist, folder, bw20, code, tag):
-    """fc, ripple, attenuation and per-cell (f0, Q) of one .ac run."""
+    """fc, ripple, attenuation, per-cell (f0, Q) and each cell's departure from its fitted
+    section at 0.95 fc (dB, nf.fit.departure_db) of one .ac run."""
     f, h, cells, iref = ac_run(header, netlist, folder, bw20, code, tag)
     fc = measure.cutoff_hz(f, h)
-    fits = []
+    fits, depart = [], []
     for rel, hc in zip(CELL_F0, cells):
         sel = f < 3 * rel * FC_NOMINAL[bw20]
-        fits.append(fit.fit_biquad(f[sel], hc[sel])[:2])
+        f0, q, k = fit.fit_biquad(f[sel], hc[sel])
+        fits.append((f0, q))
+        depart.append(fit.departure_db(f, hc, f0, q, k, 0.95 * fc))
     return {"fc": fc, "ripple": measure.ripple_db(f, h, fc), "atten": measure.atten_db(f, h, fc),
-            "fits": fits, "iref": iref}
+            "fits": fits, "depart": depart, "iref": iref}
+
+
+def mode_ratio_err_pct(fc10, fc20):
+    """fc20/fc10 against the design's 2, in % (review DR-29). Raises BenchError unless both
+    cut-offs are positive and finite."""
+    if not (np.isfinite(fc10) and np.isfinite(fc20) and fc10 > 0 and fc20 > 0):
+        raise BenchError(f"cut-offs {fc10} and {fc20} Hz: no mode ratio")
+    return 100 * (fc20 / fc10 / 2 - 1)
+
+
+def trim_point(header_path, netlist, folder, code, res=None):
+    """The figures at the trim point itself (1.2 V, 27 C, the searched code; reviews DR-24 and
+    DR-29), as {name: value}: each mode's ripple, the worse of the two, fc20/fc10 and its error
+    against 2, and each cell's departure from its fitted section at 0.95 fc in each mode and the
+    worst of the two by magnitude. res: the two modes' responses when the row's point is the trim
+    point (else two .ac runs there)."""
+    if res is None:
+        head = ngspice.header(header_path, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
+        res = {bw: response(head, netlist, folder, bw, code, f"trimpt{bw}") for bw in (0, 1)}
+    out = {}
+    for bw, m in ((0, "10"), (1, "20")):
+        out[f"ripple_trim{m}_db"] = res[bw]["ripple"]
+        for k, d in enumerate(res[bw]["depart"], start=1):
+            out[f"depart_bq{k}_{m}_db"] = d
+    out["ripple_trim_db"] = max(out["ripple_trim10_db"], out["ripple_trim20_db"])
+    out["fc_ratio_trim"] = res[1]["fc"] / res[0]["fc"]
+    out["fc_ratio_err_pct"] = mode_ratio_err_pct(res[0]["fc"], res[1]["fc"])
+    for k in (1, 2, 3):
+        out[f"depart_bq{k}_db"] = worst_signed([out[f"depart_bq{k}_10_db"], out[f"depart_bq{k}_20_db"]])
+    return out
 
 
 def tracking(fits, ref_fits=None):
@@ -117,6 +153,10 @@ def bench_trim():
     say("q3_err_pct", worst_signed(track["bq3_q_err_pct"]))
     if "bq1_f0_supply_pct" in track:
         say("f0_supply_pct", worst_signed(sum((track[f"bq{k}_f0_supply_pct"] for k in (1, 2, 3)), [])))
+    # the trim point itself (DR-24, DR-29): the same at every row's point of a corner
+    at_trim = abs(vdd_now - SEARCH_VDD) < 1e-6 and abs(temp_now - SEARCH_TEMP) < 1e-6
+    for name, value in trim_point(header_path, netlist, folder, code, res if at_trim else None).items():
+        say(name, value)
 
 
 def bench_noise():

@@ -79,6 +79,7 @@ CELLS = {
                                 f"xd1 ib1 ib1 vdd vdd {PDIODE}", f"xd2 ib2 ib2 0 0 {NDIODE}"]),
 }
 O_NET, D_NET, F_NET, IN_NET = "outp", "dp", "fp", "inp"
+DRAWN = ("nf_bq3",)                       # cells with a layout (`make layout`, then extraction)
 
 
 class CellError(ValueError):
@@ -89,10 +90,13 @@ class CellError(ValueError):
 # --- the cell's netlist: devices, resistors, wiring ----------------------------------------------
 
 class Mos:
-    """A MOS placed in the cell: name, nets (drain, gate, source, bulk as written), NMOS or not."""
+    """A MOS placed in the cell: name, nets (drain, gate, source, bulk as written), NMOS or not,
+    and its fingers: [(instance name, written with drain and source swapped)]; a schematic MOS
+    is its own one finger, an extracted cell's fingers on the same nets are one device."""
 
-    def __init__(self, name, d, g, s, b, nmos):
+    def __init__(self, name, d, g, s, b, nmos, fingers=None):
         self.name, self.d, self.g, self.s, self.b, self.nmos = name, d, g, s, b, nmos
+        self.fingers = fingers or [(name, False)]
 
     def channel(self):
         return (self.d, self.s)
@@ -112,8 +116,15 @@ def parse_cell(netlist_text, cell):
         raise CellError(f"no .subckt {cell} in the netlist")
     _, body = subs[cell]
     mos, res, wires = [], [], []
+    groups = {}
     for line in body:
-        parts = line.lower().split()
+        parts = [("vss" if p == "0" else p) for p in line.lower().split()]
+        if parts[0].startswith("c") and len(parts) == 4:          # an extracted wire capacitance
+            m = re.fullmatch(r"([0-9.eE+-]+)([a-z]*)", parts[3])
+            if not m:
+                raise CellError(f"{cell}: {parts[0]}: value {parts[3]!r} not understood")
+            wires.append((parts[0], parts[1], parts[2], float(m.group(1)) * _unit(m.group(2))))
+            continue
         if not parts[0].startswith("x"):
             continue
         model = next((p for p in parts[1:] if re.fullmatch(r"sg13_lv_[np]mos", p)), None)
@@ -121,7 +132,14 @@ def parse_cell(netlist_text, cell):
             nodes = parts[1:parts.index(model)]
             if len(nodes) != 4:
                 raise CellError(f"{cell}: {parts[0]} has {len(nodes)} nodes, not d g s b")
-            mos.append(Mos(parts[0], *nodes, nmos=model.endswith("nmos")))
+            d, g, s_, b = nodes
+            key = (model, frozenset((d, s_)), g, b)
+            if key in groups:
+                first = groups[key]
+                first.fingers.append((parts[0], d != first.d))
+            else:
+                groups[key] = Mos(parts[0], d, g, s_, b, nmos=model.endswith("nmos"))
+                mos.append(groups[key])
         elif "rppd" in parts[1:]:
             res.append((parts[0], parts[1], parts[2]))
         elif "cparasitic" in parts[1:]:
@@ -167,17 +185,23 @@ def bench_node(net):
     return PORTS.get(net, f"xdut.{net}")
 
 
-def op_vector(dev, param):
-    """The ngspice vector of a MOS op value in the deck (the kit's wrapper holds the PSP device)."""
-    kind = "nmos" if dev.nmos else "pmos"
-    return f"@n.xdut.{dev.name}.nsg13_lv_{kind}[{param}]"
+def op_vector(finger, nmos, param):
+    """The ngspice vector of a MOS finger's op value in the deck (the kit's wrapper holds the
+    PSP device)."""
+    return f"@n.xdut.{finger}.nsg13_lv_{'nmos' if nmos else 'pmos'}[{param}]"
+
+
+# a finger written with drain and source swapped: its values in the device's own terms
+SWAP = {"cdd": "css", "css": "cdd", "cjd": "cjs", "cjs": "cjd", "cgd": "cgs", "cgs": "cgd",
+        "cdg": "csg", "csg": "cdg", "cds": "csd", "csd": "cds"}
 
 
 def probe_lines(mos, res, tag):
     """print lines for every net's level and every MOS's op values, appended to TAG_op.txt."""
     nets = sorted({n for m in mos for n in (m.d, m.g, m.s, m.b)} | {n for _, a, b in res for n in (a, b)})
     lines = [f"print v({bench_node(n)}) >> {tag}_op.txt" for n in nets if bench_node(n) != "0"]
-    lines += [f"print {op_vector(m, p)} >> {tag}_op.txt" for m in mos for p in OP_PARAMS]
+    lines += [f"print {op_vector(f, m.nmos, p)} >> {tag}_op.txt" for m in mos for f, _ in m.fingers
+              for p in OP_PARAMS]
     return lines
 
 
@@ -197,12 +221,17 @@ def read_op(vals, mos, res, vdd):
         volts[n] = vals[key]
     op = {}
     for m in mos:
-        op[m.name] = {}
-        for p in OP_PARAMS:
-            key = op_vector(m, p).lower()
-            if key not in vals:
-                raise CellError(f"no {key} in the log")
-            op[m.name][p] = vals[key]
+        op[m.name] = dict.fromkeys(OP_PARAMS, 0.0)
+        for n, (finger, swapped) in enumerate(m.fingers):
+            for p in OP_PARAMS:
+                key = op_vector(finger, m.nmos, p).lower()
+                if key not in vals:
+                    raise CellError(f"no {key} in the log")
+                if p == "vdss":
+                    if n == 0:
+                        op[m.name][p] = vals[key]          # the fingers' own, alike
+                    continue
+                op[m.name][SWAP.get(p, p) if swapped else p] += abs(vals[key]) if p == "ids" else vals[key]
     return volts, op
 
 
@@ -403,7 +432,7 @@ def damping(roles, mos, res, wires, volts, op, f0_hz, q):
 class Bench:
     """One cell at one corner: the netlist, the deck's lines, and the runs."""
 
-    def __init__(self, cell, corner, work=None):
+    def __init__(self, cell, corner, extracted=None, work=None):
         if cell not in CELLS:
             raise CellError(f"unknown cell {cell!r}: one of {', '.join(CELLS)}")
         if corner not in ngspice.CORNERS:
@@ -414,7 +443,17 @@ class Bench:
         self.work = Path(work or ROOT / "build" / "cell" / f"{cell}_{corner}")
         self.work.mkdir(parents=True, exist_ok=True)
         self.netlist = self.work / "cells.spice"
-        self.netlist.write_text("\n".join((ROOT / "cells" / f"{c}.spice").read_text() for c in LEAVES) + "\n")
+        texts = [(ROOT / "cells" / f"{c}.spice").read_text() for c in LEAVES]
+        self.source = "schematic (cells/*.spice)"
+        if extracted:
+            # the drawn cell's extracted netlist first: ngspice keeps the first definition
+            if cell not in DRAWN:
+                raise CellError(f"{cell} is not drawn: only {', '.join(DRAWN)} has an extracted netlist")
+            if not Path(extracted).is_file():
+                raise CellError(f"{extracted}: no such extracted netlist")
+            texts.insert(0, Path(extracted).read_text())
+            self.source = f"extracted layout ({extracted}), the other blocks schematic"
+        self.netlist.write_text("\n".join(texts) + "\n")
         self.mos, self.res, self.wires = parse_cell(self.netlist.read_text(), cell)
         self.roles = find_roles(self.mos)
         self.runs = 0
@@ -476,8 +515,9 @@ class Bench:
 
 
 def main(argv):
-    if len(argv) != 2:
-        print("usage: python3 -m nf.cell nf_bq1|nf_bq2|nf_bq3 tt|ss_cold|ff_hot", file=sys.stderr)
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m nf.cell nf_bq1|nf_bq2|nf_bq3 tt|ss_cold|ff_hot [EXTRACTED_NETLIST]",
+              file=sys.stderr)
         return 2
     start = time.time()
     try:
@@ -524,7 +564,7 @@ def report(b):
     say = ngspice.say
     m1, m2, mf = (b.roles[r].name for r in ("m1", "m2", "mf"))
     print(f"# {b.cell} alone, corner {b.corner} ({b.process}, rppd {b.res_c}, cap_cmim {b.cap_c}): "
-          f"schematic (cells/*.spice), `make cell C={b.cell} CORNER={b.corner}`")
+          f"{b.source}; `make cell C={b.cell} CORNER={b.corner}`")
     print(f"# roles by nets (P side): M1 {m1}, M2 {m2}, MF {mf}; O outp, D dp, F fp")
     say("trim_code", code)
     # 1. level table

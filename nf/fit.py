@@ -72,6 +72,24 @@ def fit_error(f, h, f0_hz, q, k):
     return float(np.sqrt(np.mean(np.abs(biquad(f, f0_hz, q, k) - h) ** 2)) / abs(h[0]))
 
 
+def departure_db(f, h, f0_hz, q, k, f_at):
+    """The response's gain over its fitted section's at f_at, in dB (review DR-24: a cell's
+    departure from a second-order section, at 0.95 fc in the trim bench): 20 log10|h / H| with
+    H = biquad(f0_hz, q, k), interpolated in log f. Negative: the cell falls below its section.
+
+    Raises FitError if f_at lies outside the sweep, on a bad sweep, or on a section that is not
+    one (f0 or Q not positive, k zero or not finite).
+    """
+    f, h = _checked(f, h)
+    if not (np.all(np.isfinite([f0_hz, q, k])) and f0_hz > 0 and q > 0 and k != 0):
+        raise FitError(f"f0 {f0_hz}, Q {q}, k {k} is not a section")
+    ratio = gain_db(h) - gain_db(biquad(f, f0_hz, q, k))
+    try:
+        return interp_logf(f, ratio, f_at)
+    except MeasureError as exc:
+        raise FitError(str(exc)) from None
+
+
 def slope_db_per_dec(f, h, f1, f2):
     """(gain at f2 - gain at f1) / log10(f2/f1) in dB/decade, gains interpolated in log f.
 

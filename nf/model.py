@@ -16,12 +16,18 @@ transistors at one corner.
    Verilator on a multitone record in each mode; each tone's gain comes from the output record
    (nf.multitone), and the model's fc is nf.measure.cutoff_hz of those gains.
 
-Prints, as `name = number`: the code, each mode's transistor fc, each cell's fit and slope, the
-fc of the fitted sections' product on the .ac grid (the fit's own error, before any simulator),
-each simulator's model fc and error in each mode, and fc_err_pct, the worst of the four with its
-sign. A simulator that does not build or run, a record that is missing, short or garbled, a fit
+Prints, as `name = number`: the code, each mode's transistor fc and ripple, each cell's fit and
+slope, the fc of the fitted sections' product on the .ac grid (the fit's own error, before any
+simulator), each simulator's model fc and error in each mode, and fc_err_pct, the worst of the
+four with its sign. Also each simulator's pass-band ripple in each mode (to 0.95 of the model's
+own fc, from the record's tones) against the transistors' (to 0.95 of theirs), and
+model_ripple_err_db, the worst of the four differences by magnitude, sign kept (review DR-27:
+model minus transistors; positive, the model ripples more). A simulator that does not build or run, a record that is missing, short or garbled, a fit
 that fails, or a cell with a zero below 10 f0 ends the bench non-zero with no fc_err_pct; after a
-failed slope check the model is still run and what it would read is printed as a note only.
+failed slope check the model is still run and what its fc would read is printed as a note only;
+the ripple figures are printed then too (model_ripple_err_db measures how far the fitted
+sections are from the transistors' pass band, which is what a cell that is not all-pole moves),
+and the bench still ends non-zero.
 """
 import os
 import re
@@ -264,13 +270,17 @@ def read_record(path, n):
 # --- the model's fc from its own record ----------------------------------------------------------
 
 def tone_plan(fc_hz, grid_hz):
-    """Tone frequencies for the -3 dB point near fc: the lowest at 100 kHz (the reference, as the
-    .ac sweeps' lowest point), 24 a decade from 0.05 fc to 0.85 fc, every grid step from 0.85 to
-    1.15 fc, and 24 a decade from 1.15 to 3 fc; all on the grid."""
+    """Tone frequencies for the -3 dB point near fc and the pass band's ripple: the lowest at
+    100 kHz (the reference, as the .ac sweeps' lowest point), 24 a decade from 0.05 fc to 0.85 fc,
+    one every 0.01 fc (to the grid) from 0.30 to 0.85 fc, where the ripple's peaks and dips are
+    narrowest, every grid step from 0.85 to 1.15 fc, and 24 a decade from 1.15 to 3 fc; all on
+    the grid."""
     lo = np.geomspace(0.05 * fc_hz, 0.85 * fc_hz, 30)
+    band_step = max(1.0, np.rint(0.01 * fc_hz / grid_hz)) * grid_hz
+    band = np.arange(np.ceil(0.30 * fc_hz / band_step), np.floor(0.85 * fc_hz / band_step) + 1) * band_step
     mid = np.arange(np.ceil(0.85 * fc_hz / grid_hz), np.floor(1.15 * fc_hz / grid_hz) + 1) * grid_hz
     hi = np.geomspace(1.15 * fc_hz, 3.0 * fc_hz, 12)
-    return np.unique(np.rint(np.concatenate([[1e5], lo, mid, hi]) / grid_hz)) * grid_hz
+    return np.unique(np.rint(np.concatenate([[1e5], lo, band, mid, hi]) / grid_hz)) * grid_hz
 
 
 def fc_record(fc_hz, step=STEP_S):
@@ -290,6 +300,19 @@ def model_fc(tones, u, y, n_settle, n_window, step=STEP_S):
     """The model's -3 dB frequency from its record: nf.measure.cutoff_hz of the tones' gains."""
     g = multitone.gains(u, y, tones, step, n_settle, n_window)
     return measure.cutoff_hz(tones, g)
+
+
+def ripple_err_db(f, h, tones, g):
+    """(model ripple, transistors' ripple, model minus transistors) in dB (review DR-27).
+
+    Each ripple is nf.measure.ripple_db of its own response up to 0.95 of its own -3 dB point:
+    the transistors' .ac (f, h) and the model's tone gains (tones, g). Raises MeasureError on a
+    bad or short response, or one without a cut-off."""
+    fc_tr = measure.cutoff_hz(f, h)
+    fc_m = measure.cutoff_hz(tones, g)
+    r_tr = measure.ripple_db(f, h, fc_tr)
+    r_m = measure.ripple_db(tones, g, fc_m)
+    return r_m, r_tr, r_m - r_tr
 
 
 # --- the bench -----------------------------------------------------------------------------------
@@ -313,11 +336,13 @@ def bench():
     code, _ = ngspice.searched_code(header_path, netlist, folder)
     head = ngspice.header(header_path)
     say("trim_code", code)
-    sets, gbuf, fc_tr, slope_fail = {}, {}, {}, []
+    sets, gbuf, fc_tr, slope_fail, ac_resp = {}, {}, {}, [], {}
     for bw, m in MODES:
         f, h, cells, _ = ngspice.ac_run(head, netlist, folder, bw, code, f"model_ac{bw}", AC_SWEEP)
         fc_tr[bw] = measure.cutoff_hz(f, h)
+        ac_resp[bw] = (f, h)
         say(f"fc{m}_transistors_mhz", fc_tr[bw] / 1e6)
+        say(f"ripple{m}_transistors_db", measure.ripple_db(f, h, fc_tr[bw]))
         sets[bw], slopes, gbuf[bw], failed = fit_mode(f, h, cells, bw)
         slope_fail += failed
         for k, ((f0, q, g), slope) in enumerate(zip(sets[bw], slopes), start=1):
@@ -332,7 +357,7 @@ def bench():
     where = (f"corner {corner} ({vdd} V, {temp} C), trim code {code} searched at 1.2 V / 27 C and "
              f"held; transistors' .ac, {provenance(Path(netlist).read_text())}")
     Path(folder, PARAMS).write_text(params_text(sets, gbuf, code, where))
-    errs = []
+    errs, ripple_errs = [], []
     for sim in SIMULATORS:
         cmd = build(sim, folder, Path(folder) / sim)
         for bw, m in MODES:
@@ -341,6 +366,13 @@ def bench():
             fc_m = model_fc(tones, u, y, n_settle, n_window)
             err = 100 * (fc_m / fc_tr[bw] - 1)
             errs.append(err)
+            # the pass band's ripple, model against transistors (DR-27): printed whether or not
+            # the cells are all-pole, since that is what the figure judges
+            g = multitone.gains(u, y, tones, STEP_S, n_settle, n_window)
+            r_m, r_tr, r_err = ripple_err_db(ac_resp[bw][0], ac_resp[bw][1], tones, g)
+            ripple_errs.append(r_err)
+            say(f"ripple{m}_{sim}_db", r_m)
+            say(f"ripple{m}_{sim}_err_db", r_err)
             if slope_fail:
                 print(f"note: {sim}, {m} MHz mode: the model would read fc {fc_m / 1e6:.6g} MHz, "
                       f"{err:+.3f} % (no figure: a cell is not all-pole)")
@@ -348,6 +380,7 @@ def bench():
                 say(f"fc{m}_{sim}_mhz", fc_m / 1e6)
                 say(f"fc{m}_{sim}_err_pct", err)
                 print(f"note: {sim}, {m} MHz mode: {len(u)} samples in {seconds:.2f} s")
+    say("model_ripple_err_db", ngspice.worst_signed(ripple_errs))
     if slope_fail:
         raise ModelError("not all-pole to 10 f0 (review DR-1; slope from 3 f0 to 10 f0 in dB/dec, "
                          "-40 +- 2 wanted): " + ", ".join(slope_fail))

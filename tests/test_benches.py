@@ -149,3 +149,32 @@ def test_benches_refuse_to_run_outside_signoff(monkeypatch):
         monkeypatch.delenv(k, raising=False)
     assert benches.main(["trim"]) == 1
     assert benches.main(["nosuch"]) == 2
+
+
+def test_mode_ratio_error_known_answers_and_order():
+    assert benches.mode_ratio_err_pct(10e6, 20.2e6) == pytest.approx(1.0)
+    assert benches.mode_ratio_err_pct(10e6, 19.8e6) == pytest.approx(-1.0)
+    assert benches.mode_ratio_err_pct(20e6, 10e6) == pytest.approx(-75.0)      # modes swapped
+    with pytest.raises(benches.BenchError):
+        benches.mode_ratio_err_pct(float("nan"), 20e6)
+    with pytest.raises(benches.BenchError):
+        benches.mode_ratio_err_pct(10e6, 0.0)
+
+
+def fake_response(fc, ripple, depart):
+    return {"fc": fc, "ripple": ripple, "depart": depart, "fits": [], "atten": 50.0, "iref": 1e-5}
+
+
+def test_trim_point_figures_from_given_responses_in_both_orders():
+    a = {0: fake_response(10e6, 0.62, [0.1, -1.06, 0.2]), 1: fake_response(20.4e6, 0.81, [-0.3, -0.85, 0.05])}
+    out = benches.trim_point("unused", "unused", "unused", 6, a)
+    assert out["ripple_trim10_db"] == 0.62 and out["ripple_trim20_db"] == 0.81
+    assert out["ripple_trim_db"] == 0.81
+    assert out["fc_ratio_trim"] == pytest.approx(2.04)
+    assert out["fc_ratio_err_pct"] == pytest.approx(2.0)
+    assert (out["depart_bq1_db"], out["depart_bq2_db"], out["depart_bq3_db"]) == (-0.3, -1.06, 0.2)
+    b = {0: a[1], 1: a[0]}                        # the other order: each worst still found
+    out = benches.trim_point("unused", "unused", "unused", 6, b)
+    assert out["ripple_trim_db"] == 0.81
+    assert (out["depart_bq1_db"], out["depart_bq2_db"], out["depart_bq3_db"]) == (-0.3, -1.06, 0.2)
+    assert out["fc_ratio_err_pct"] == pytest.approx(100 * (10e6 / 20.4e6 / 2 - 1))

@@ -115,3 +115,43 @@ def test_bench_refuses_unknown_cell_or_corner(tmp_path):
 
 def test_cm_tags():
     assert [cell.cm_tag(x) for x in cell.CM_STEPS] == ["cmm50", "cm0", "cmp50"]
+
+
+EXTRACTED = """* tcell, extracted by Magic
+.subckt tcell VDD VSS INP INN OUTP OUTN IB BW20
+X1 fp INP OUTP VSS sg13_lv_nmos w=10u l=0.2u
+X2 OUTP INP fp VSS sg13_lv_nmos w=10u l=0.2u
+X3 dp vpf fp VDD sg13_lv_pmos w=10u l=0.5u
+X4 OUTP dp s2p VSS sg13_lv_nmos w=10u l=0.5u
+X5 s2p VSS VSS rppd l=6.51u w=2u b=0
+Cw1 fp VSS 3.5e-15
+Cw2 dp OUTP 1.0e-15
+Cw3 dp 0 2e-15
+Rfloat0 net_1 0 1e15
+.ends tcell
+"""
+
+
+def test_extracted_fingers_are_one_device_with_their_ends_in_order():
+    mos, res, wires = cell.parse_cell(EXTRACTED, "tcell")
+    assert [(m.name, m.fingers) for m in mos] == [("x1", [("x1", False), ("x2", True)]),
+                                                  ("x3", [("x3", False)]), ("x4", [("x4", False)])]
+    assert [(w[1], w[2], w[3]) for w in wires] == [("fp", "vss", pytest.approx(3.5e-15)),
+                                                   ("dp", "outp", pytest.approx(1e-15)),
+                                                   ("dp", "vss", pytest.approx(2e-15))]
+    assert {k: v.name for k, v in cell.find_roles(mos).items()} == {"m1": "x1", "m2": "x4", "mf": "x3"}
+    lines = ["v(xdut.fp) = 0.7", "v(op) = 0.4", "v(inp) = 0.8", "v(xdut.dp) = 0.45", "v(xdut.vpf) = 0.2",
+             "v(xdut.s2p) = 0.1", "v(vdc) = 1.2"]
+    for name, kind, vals in (("x1", "n", dict(ids=50e-6, gm=1e-3, cdd=10e-15, css=4e-15, vdss=0.12)),
+                             ("x2", "n", dict(ids=-50e-6, gm=1e-3, cdd=5e-15, css=9e-15, vdss=0.12)),
+                             ("x3", "p", dict(ids=-40e-6, gm=0.5e-3, vdss=-0.1)),
+                             ("x4", "n", dict(ids=90e-6, gm=2e-3, cgg=50e-15, cgd=5e-15, vdss=0.12))):
+        for p in cell.OP_PARAMS:
+            lines.append(f"@n.xdut.{name}.nsg13_lv_{kind}mos[{p}] = {vals.get(p, 0.0)}")
+    volts, op = cell.read_op(ngspice.values("\n".join(lines)), mos, res, 1.2)
+    assert op["x1"]["ids"] == pytest.approx(100e-6) and op["x1"]["gm"] == pytest.approx(2e-3)
+    # x2 is written source first: its cdd is the device's css
+    assert op["x1"]["cdd"] == pytest.approx(10e-15 + 9e-15) and op["x1"]["css"] == pytest.approx(4e-15 + 5e-15)
+    assert cell.node_capacitance("fp", mos, wires, op) == pytest.approx(19e-15 + 3.5e-15)
+    # C_Dg: M2's gate less its part to O, and the wire to VSS; not the wire to O
+    assert cell.node_capacitance("dp", mos, wires, op, but="outp") == pytest.approx(45e-15 + 2e-15)

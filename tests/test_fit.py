@@ -2,6 +2,7 @@
 import numpy as np
 import pytest
 
+from nf import fit
 from nf.fit import FitError, biquad, check_all_pole, fit_biquad, fit_error, slope_db_per_dec
 
 
@@ -75,3 +76,27 @@ def test_check_cannot_run_outside_the_sweep():
         check_all_pole(f, biquad(f, f0, 1.0, 1.0), f0)
     with pytest.raises(FitError):
         slope_db_per_dec(f, biquad(f, f0, 1.0, 1.0), 2e6, 1e6)
+
+
+def test_departure_known_answers_both_signs():
+    f = np.geomspace(1e5, 1e8, 301)
+    f0, q, k = 9.72e6, 6.51, 0.9
+    h = fit.biquad(f, f0, q, k)
+    assert fit.departure_db(f, h * 10 ** (-1.2 / 20), f0, q, k, 9.5e6) == pytest.approx(-1.2, abs=1e-9)
+    assert fit.departure_db(f, h * 10 ** (0.7 / 20), f0, q, k, 3e6) == pytest.approx(0.7, abs=1e-9)
+    # a real zero at 5 f0 lifts the response by 10 log10(1 + (f/fz)^2) (0.158 dB at 0.95 f0)
+    zero = h * (1 + 1j * f / (5 * f0))
+    want = 10 * np.log10(1 + (0.95 / 5) ** 2)
+    assert fit.departure_db(f, zero, f0, q, k, 0.95 * f0) == pytest.approx(want, abs=1e-3)
+    assert fit.departure_db(f, -h, f0, q, k, 5e6) == pytest.approx(0.0, abs=1e-9)   # sign of k: gain only
+
+
+def test_departure_fails_outside_the_sweep_or_on_no_section():
+    f = np.geomspace(1e6, 1e7, 101)
+    h = fit.biquad(f, 5e6, 1.0, 1.0)
+    with pytest.raises(fit.FitError):
+        fit.departure_db(f, h, 5e6, 1.0, 1.0, 2e7)
+    with pytest.raises(fit.FitError):
+        fit.departure_db(f, h, 5e6, -1.0, 1.0, 5e6)
+    with pytest.raises(fit.FitError):
+        fit.departure_db(f[:1], h[:1], 5e6, 1.0, 1.0, 1e6)

@@ -340,3 +340,66 @@ def test_simulators_agree_and_say_when_the_code_differs(built):
     for sim in model.SIMULATORS:
         log = (folder / sim / "code9_run.log").read_text()
         assert "TRIM = 9, but the parameters are those of code 6" in log
+
+
+# --- the pass band's ripple, model against transistors (review DR-27) --------------------------
+
+def test_ripple_err_known_answer_in_both_orders():
+    fc = 10e6
+    f = ac_grid()
+    tones, _, _, _ = model.fc_record(fc)
+    one_pole = lambda x: 1 / (1 + 1j * x / fc)                       # its -3 dB point is fc
+    butter = lambda x: 1 / (1 + 1j * np.sqrt(2) * x / fc - (x / fc) ** 2)   # and this one's
+    # ripple to 0.95 of the cut-off from 100 kHz: both fall monotonically, so it is the drop at
+    # 0.95 of the frequency where each is 3 dB (not half power) below DC: x fc, x^n = 10^0.3 - 1
+    x1, x2 = (10 ** 0.3 - 1) ** 0.5, (10 ** 0.3 - 1) ** 0.25
+    r1 = 10 * np.log10(1 + (0.95 * x1) ** 2) - 10 * np.log10(1 + (1e5 / fc) ** 2)     # 2.783 dB
+    r2 = 10 * np.log10(1 + (0.95 * x2) ** 4) - 10 * np.log10(1 + (1e5 / fc) ** 4)     # 2.578 dB
+    r_m, r_tr, err = model.ripple_err_db(f, one_pole(f), tones, butter(tones))
+    assert (r_m, r_tr) == (pytest.approx(r2, abs=0.005), pytest.approx(r1, abs=0.005))
+    assert err == pytest.approx(r2 - r1, abs=0.005)                     # -0.205 dB
+    assert model.ripple_err_db(f, butter(f), tones, one_pole(tones))[2] == pytest.approx(r1 - r2, abs=0.005)
+    assert model.ripple_err_db(f, -butter(f), tones, butter(tones))[2] == pytest.approx(0.0, abs=0.005)
+
+
+def test_ripple_err_fails_on_a_missing_or_garbled_response():
+    f = ac_grid()
+    tones, _, _, _ = model.fc_record(10e6)
+    h = 1 / (1 + 1j * f / 10e6)
+    g = 1 / (1 + 1j * tones / 10e6)
+    with pytest.raises(ValueError):
+        model.ripple_err_db(f[:1], h[:1], tones, g)                     # one point
+    bad = g.copy()
+    bad[3] = np.nan
+    with pytest.raises(ValueError):
+        model.ripple_err_db(f, h, tones, bad)
+    with pytest.raises(ValueError):
+        model.ripple_err_db(f, np.ones_like(h), tones, g)               # no cut-off
+
+
+def test_tone_plan_resolves_the_design_ripple():
+    """The tones read the design cascade's 0.5100 dB of ripple (tests/test_measure.py) to 0.01 dB,
+    in both modes."""
+    for fc in (10e6, 20e6):
+        tones, _, _, _ = model.fc_record(fc)
+        h = np.ones(len(tones), complex)
+        for r, q in DESIGN:
+            s = 1j * tones / (r * fc)
+            h = h / (1 + s / q + s * s)
+        from nf import measure
+        assert measure.ripple_db(tones, h, measure.cutoff_hz(tones, h)) == pytest.approx(0.5100, abs=0.01)
+
+
+@pytest.mark.parametrize("sim", model.SIMULATORS)
+def test_model_ripple_in_each_simulator(built, sim):
+    """The model's ripple from its own record in the 10 MHz mode: the design chain's, read on the
+    .ac grid of the same sections, within 0.02 dB."""
+    folder, cmds = built
+    tones, u, n_settle, n_window = model.fc_record(10e6)
+    y, _ = model.run(cmds[sim], folder / sim, u, 0, 6, "rip0")
+    g = multitone.gains(u, y, tones, model.STEP_S, n_settle, n_window)
+    f = ac_grid()
+    h = np.ones(len(f), complex)
+    for f0, q, k in sets_of_test()[0]:
+        h = h * fit.biquad(f, f0, q, k)
+    assert model.ripple_err_db(f, h, tones, g)[2] == pytest.approx(0.0, abs=0.02)
