@@ -51,7 +51,7 @@ from nf import fit, ngspice, probes, sweep, trim
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = ("nf_bias", "nf_mirror", "nf_bank", "nf_bq1", "nf_bq2", "nf_bq3", "nf_buf")
-WORKERS = 2                               # ngspice runs at a time, one thread each
+WORKERS = min(2, int(os.environ.get("WORKERS", "2")))   # ngspice runs at a time, one thread each
 LOW_VDD = 1.14                            # the plan's level table: the worst supply
 CM_STEPS = (-0.05, 0.0, 0.05)             # V about the design input common mode
 MODES = ((0, "10"), (1, "20"))
@@ -561,7 +561,10 @@ def report(b):
         lv = {k: v.result() for k, v in lv.items()}
         ac = {k: v.result() for k, v in ac.items()}
 
-    say = ngspice.say
+    figures = []
+
+    def say(name, value):              # the `name = value` lines, printed after the tables
+        figures.append((name, value))
     m1, m2, mf = (b.roles[r].name for r in ("m1", "m2", "mf"))
     print(f"# {b.cell} alone, corner {b.corner} ({b.process}, rppd {b.res_c}, cap_cmim {b.cap_c}): "
           f"{b.source}; `make cell C={b.cell} CORNER={b.corner}`")
@@ -593,7 +596,8 @@ def report(b):
             say(f"lvl_{t}_margin_{dev.name}_mv", margin * 1e3)
             if not mark:
                 least.setdefault(t, []).append((margin, dev.name))
-        label = dev.name.upper() + (f" ({mark})" if mark else "")
+        role = next((r.upper() for r, m in b.roles.items() if m is dev), "")
+        label = dev.name.upper() + "".join(f" ({x})" for x in (role, mark) if x)
         print(f"{label:22}" + "".join(f"{c:>18}" for c in cells_txt))
     for t, (_, vdd, _, _) in zip(tags, levels):
         supply = -lv[t]["i(vdut)"]
@@ -629,6 +633,9 @@ def report(b):
             print(f"note: {at}, {m} MHz mode: Gms1 {d['gms1'] * 1e3:.3f} mS, Gm2 {d['gm2'] * 1e3:.3f} mS, "
                   f"g_D {d['g_d'] * 1e6:.2f} uS, C_Dg {d['c_dg'] * 1e15:.1f} fF, g_O {d['g_o'] * 1e6:.2f} uS, "
                   f"C_F {d['c_f'] * 1e15:.1f} fF, g_mF {d['gmf'] * 1e3:.3f} mS, g_ds1 {d['gds1'] * 1e6:.1f} uS")
+    print()
+    for name, value in figures:
+        ngspice.say(name, value)
     print(f"note: {b.runs} ngspice runs in {b.work}")
 
 

@@ -729,3 +729,49 @@ repository).
   least margins (MSC, MF and nf_bq1's M1N) are on signal devices and do not move. MNC (nf_bq1's
   copy into its VPC diodes, not a diode) stays counted: its -40 mV at ss_cold is a bias copy
   leaving saturation at the signal's peaks, a fault of that copy's current, listed.
+
+## 65. The cell bench's operating point came back garbled from the log
+- Seen (first run of the cell bench, `make cell C=nf_bq3 CORNER=tt`, schematic): "no
+  @n.xdut.xsnbn.nsg13_lv_nmos[cdg] in the log", in an .ac run whose operating point needed
+  source stepping; the log held "@n.xdut.xsnbn.nsg13_lv_nmo" and the value's line apart, with
+  ngspice's "Starting dynamic gmin stepping" and "Source stepping completed" between them.
+- Cause: ngspice writes its solver's notes to stderr unbuffered and `print` to stdout buffered;
+  the bench's run (nf.ngspice.run) takes both into one log, so a note can land inside a value's
+  line, and a value that cannot be read is lost (the bench failed, as it must; no figure came
+  from it).
+- Fix: benches/cell.sp prints the operating point into a file of its own (`print ... >
+  TAG_op.txt`), which nf/cell.py reads; the log is still checked for ngspice's error forms.
+- Runs: `make cell C=nf_bq3 CORNER=tt` and `CORNER=ss_cold`, `make cell C=nf_bq1 CORNER=tt`,
+  `make cell C=nf_bq2 CORNER=tt` (schematic): every value read, at every point.
+
+## 66. nf_bq3's schematic alone is not the drawn cell: the cell bench reads its extraction
+- Seen (`make cell C=nf_bq3 CORNER=tt`, schematic): the code searched alone is 9, not 6, and
+  the fitted f0 / Q are 9.60 MHz / 7.15 (10 MHz mode) and 21.18 MHz / 8.19 (20 MHz mode): Q
+  +9.8 % and +26 % against 6.51. On the extracted netlist (`make cell C=nf_bq3 CORNER=tt
+  EXTRACTED=build/nf_bq3_extracted.spice`, the netlist signoff extracts from `make layout`'s
+  GDS, copied there) the same bench gives code 6, 9.739 MHz / 6.569 and 19.42 MHz / 6.545, the
+  bq3 row's own (code 6, 9.740 / 6.570, 19.427 / 6.557); at ss_cold code 1 and, at 1.14 V,
+  -20 C, 9.507 / 6.611 and 19.53 / 6.957 (the row: 9.508 / 6.611, 19.532 / 6.967).
+- Cause: nf_bq3 carries no estimated wire loads (it is drawn) and its units were fitted on the
+  extracted cell (notes 31-32, 43). The wiring is most of F's and D's capacitance: C_F 146 fF
+  (schematic) against 296 fF (extracted), C_Dg 238 against 434 fF, at tt, 1.2 V, 27 C.
+- Fix: the cell bench takes nf_bq3's extracted netlist as an argument (EXTRACTED=); the
+  extractor's fingers on the same nets are one device (their ends put in the first finger's
+  order), and its wire capacitances count in C_F and C_Dg. A schematic figure of nf_bq3 from
+  the cell bench is not the cell's; its header should quote the extracted run.
+
+## 67. Rule 3 measured on the drawn nf_bq3: the damping is 3.5 to 6 times its budget
+- Seen (cell bench, nf_bq3 extracted, `make cell C=nf_bq3 CORNER=tt|ss_cold|ff_hot
+  EXTRACTED=build/nf_bq3_extracted.spice`; terms as % of 1/Q at the searched code, 10 / 20 MHz
+  mode): at tt, 1.2 V, 27 C, g_ds2/g_m2 5.4, D's conductance 7.3, D's capacitance to ground
+  (Q w0 C_Dg / Gm2, C_Dg 434 fF) 22.9 / 45.6, O's conductance 0: 35.6 / 58.3 % against the
+  plan's 10 %. The fold's delay gives back w0 tau_F Q: tau_F = C_F / (g_mF + g_ds1) = 0.31 ns,
+  w0 tau_F 0.019 / 0.038 (budget 0.012 in the 20 MHz mode), 12.5 / 24.9 % of 1/Q. Over the
+  corners' own points (1.14 V): w0 tau_F in the 20 MHz mode 0.0456 at ss, -20 C and 0.0308 at
+  ff, 85 C (g_ds1 143 against 307 uS, g_mF 0.64 against 0.86 mS): the fold's share moves from
+  29.7 to 20.0 % of 1/Q, which is the cell's Q spread there (6.957 against 5.998, -7.9 % at ff).
+- Cause: C_Dg (0.24 pF from the devices on the schematic, M2's gate the most of it; 0.20 pF
+  more from the drawn D net) weighs Q w0 / Gm2 = 1.05 per pF in the 20 MHz mode; the delay that
+  cancels most of it moves with g_ds1 and g_mF over temperature and process (review DR-25).
+- Fix: none in this step (the cells are being redesigned); these are the cell bench's figures
+  for that work, from a committed deck anyone can rerun.
