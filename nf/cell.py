@@ -605,6 +605,8 @@ def report(b):
         power = vdd * (supply + max(ib_in, 0.0))
         say(f"lvl_{t}_supply_ua", supply * 1e6)
         say(f"lvl_{t}_power_mw", power * 1e3)
+        if not least.get(t):
+            raise CellError(f"{t}: every MOS is marked (switch, off, diode, dummy): no margin to take")
         margin, where = min(least[t])
         say(f"lvl_{t}_least_margin_mv", margin * 1e3)
         print(f"note: {t}: supply {supply * 1e6:.1f} uA at the cell's VDD pin, bias {abs(ib_in) * 1e6:.2f} uA "
