@@ -59,7 +59,7 @@ XMP4 pg pg VDD VDD sg13_lv_pmos l=4u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.
 XMP3 x3 pg VDD VDD sg13_lv_pmos l=4u w=40u ng=8 as=9.1p ad=7.6p ps=53.64u pd=43.04u
 * MP3C cascodes MP3, so that MP3's V_SD (the drain x3 at about pg's level) no longer follows VDD:
 * with MP3 alone (V_SD 0.97 V against MP4's 0.49 V) the mirror ratio moved with the supply and
-* IB1 moved +-0.48 % over 1.14-1.26 V at tt (design notes 69)
+* IB1 moved +-0.48 % over 1.14-1.26 V at tt (design notes 56)
 XMP3C ng vcpb x3 VDD sg13_lv_pmos l=1u w=40u ng=8
 * vcpb = VDD - V_SG(MP4's density) - V_SG(MP3C's density): two PMOS diodes fed a 1/8 copy of MN1
 XMPY1 y1 y1 VDD VDD sg13_lv_pmos l=4u w=5u ng=1

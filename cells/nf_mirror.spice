@@ -20,7 +20,7 @@
 *
 * Runs: `make bias CORNER=tt|ss_cold|ff_hot` (design/bias.py, benches/bias.sp: nf_bias driving
 * IREF, each output on a diode as its block loads it, .op at 1.14, 1.2 and 1.26 V; schematic),
-* with nf_bias's cascoded loop mirror (design notes 69). Each copy over IREF at 1.2 V, and its
+* with nf_bias's cascoded loop mirror (design notes 56). Each copy over IREF at 1.2 V, and its
 * shift over 1.14 / 1.26 V against 1.2 V:
 *   tt, 27 C:             IB1 = IB3 = IBO 1.0068, IB2 1.0001; IB1 -0.35 / +0.33 %, IB2 -0.27 / +0.25 %
 *   ss, -20 C, rppd wcs:  IB1 1.0034, IB2 0.9996; IB1 -0.40 / +0.37 %, IB2 -0.31 / +0.28 %
