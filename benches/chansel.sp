@@ -1,6 +1,7 @@
 * newel_follower channel selection: a transient of the whole filter with BW20 changed mid-run
 *
-* Run by nf/benches.py (the chansel bench), which fills the header, the leaf netlist, the code and
+* Run by nf/benches.py (the chansel bench), which fills the header, the leaf netlist, the codes
+* (each mode's, searched for it: TRIM<3:0> goes from the first to the second as BW20 changes) and
 * the stimulus' numbers (nf.benches.CHANSEL: the source, the switch time and the run's end).
 * Until the switch the wanted tone is at 0.3 fc and the blocker at 2 fc of the 10 MHz mode, after
 * it those of the 20 MHz mode; each is 200 mVppd (amp, the peak, in volts). 6.28318530718 is 2 pi.
@@ -10,7 +11,7 @@
 .include "{{netlist}}"
 .include cells/newel_follower.spice
 .include benches/fixture.spice
-.param code={{code}}
+.param code={{code}} code_after={{code_after}} t_code={{t_edge}}
 vdd vdd 0 pwl(0 0 1u {vdd})
 bsig sig 0 v={{amp}}*((sin(6.28318530718*{{f_want10}}*time)+sin(6.28318530718*{{f_block10}}*time))*(time<{{t_switch}})
 + +(sin(6.28318530718*{{f_want20}}*time)+sin(6.28318530718*{{f_block20}}*time))*(time>={{t_switch}}))

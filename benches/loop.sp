@@ -10,11 +10,14 @@
 * recording v(x), v(y) and the current through the P side's source. The input source is off.
 * The twelve runs are written out: ngspice takes '.' into a variable's name, so a foreach over the
 * cells cannot build the probes' paths (v.xdut.xbq$k.xtianp.vz reads a variable 'k.xtianp.vz').
+* A biquad with a fold booster (nets FP/FN into it, GFP/GFN out to MF's gate) also has the probe
+* xtianbp/xtianbn at MF's gate; its four runs, written the same way, are the field booster_runs
+* (nf.loop.booster_runs; a comment when no cell has a booster).
 {{header}}
 .include "{{netlist}}"
 .include cells/newel_follower.spice
 .include benches/fixture.spice
-.param code={{code}} bw20={{mode}}
+.param code={{code}} code_after={code} t_code=1 bw20={{mode}}
 vdd vdd 0 {vdd}
 vsig sig 0 dc 0 ac 1
 vbw bw 0 {bw20*vdd}
@@ -118,5 +121,6 @@ ac dec 20 10k 10g
 wrdata {{tag}}_bq3_cm_i.txt v(xdut.xbq3.dpx) v(xdut.xbq3.dp) i(v.xdut.xbq3.xtianp.vz)
 alter @i.xdut.xbq3.xtianp.iz[acmag] = 0
 alter @i.xdut.xbq3.xtiann.iz[acmag] = 0
+{{booster_runs}}
 .endc
 .end

@@ -7,7 +7,7 @@
 .include "{{netlist}}"
 .include cells/newel_follower.spice
 .include benches/fixture.spice
-.param code={{code}} bw20=0
+.param code={{code}} code_after={code} t_code=1 bw20=0
 vdd vdd 0 {vdd}
 vsig sig 0 dc 0 ac 1
 vbw bw 0 {bw20*vdd}

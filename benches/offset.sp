@@ -3,7 +3,7 @@
 * The run is voided (no figure) when IREF, read across nf_bias's rppd (6827 ohm nominal), is below 5 uA.
 .include cells/newel_follower.spice
 .include benches/fixture.spice
-.param code=6
+.param code=6 code_after=6 t_code=1
 vdd vdd 0 {vdd}
 vsig sig 0 0
 vbw bw 0 0

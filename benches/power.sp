@@ -4,7 +4,7 @@
 * nominal) is below 5 uA at the end of either window.
 .include cells/newel_follower.spice
 .include benches/fixture.spice
-.param code=6
+.param code=6 code_after=6 t_code=1
 vdd vdd 0 pwl(0 0 1u {vdd})
 vsig sig 0 0
 vbw bw 0 pwl(0 0 20u 0 20.001u {vdd})

@@ -10,7 +10,7 @@
 .include "{{netlist}}"
 .include cells/newel_follower.spice
 .include benches/fixture.spice
-.param code={{code}} bw20={{mode}}
+.param code={{code}} code_after={code} t_code=1 bw20={{mode}}
 vdd vdd 0 {vdd}
 vsig sig 0 sin(0 {{amp}} {{freq}})
 vbw bw 0 {bw20*vdd}

@@ -99,7 +99,7 @@ def main(argv):
     p = model.read_params(params)
     where = re.search(r'NF_FIT_WHERE = "([^"]*)"', params.read_text())
     where = where.group(1) if where else "(not stated)"
-    code = int(p["FIT_CODE"])
+    code = {0: int(p["FIT_CODE_10M"]), 1: int(p["FIT_CODE_20M"])}
     step = p["STEP_S"]
     work = ROOT / "build" / "model_record"
     work.mkdir(parents=True, exist_ok=True)
@@ -112,7 +112,7 @@ def main(argv):
         for bw in (0, 1):
             tones, amps, n_settle, n_window = plan(bw, step)
             u = multitone.record(tones, amps, step, n_settle, n_window)
-            y, seconds = model.run(cmd, work / sim, u, bw, code, f"long{bw}")
+            y, seconds = model.run(cmd, work / sim, u, bw, code[bw], f"long{bw}")
             np.save(work / sim / f"long{bw}_y.npy", y)
             g = multitone.gains(u, y, tones, step, n_settle, n_window)
             ripple, atten = figures(20 * np.log10(np.abs(g)), tones)

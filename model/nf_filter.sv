@@ -12,18 +12,18 @@
 // Parameters: f0, Q and g of each cell in each mode, G_BUF and the step come from
 // nf_filter_params.svh, which the model bench (nf/model.py) writes from the transistors' .ac runs
 // at one corner: each cell's in-situ response fitted by nf.fit.fit_biquad. None is typed in here.
-// The trim code is searched once and held (the specification's use case 1), so the parameter set
-// is that of the code NF_FIT_CODE: with any other TRIM<3:0> the model still uses that code's set,
-// drives code_ok low, and says so once.
+// The trim code is searched once for each mode and held (the specification's use case 1), so each
+// mode's parameter set is that of its code, NF_FIT_CODE_10M or NF_FIT_CODE_20M: with any other
+// TRIM<3:0> the model still uses that code's set, drives code_ok low, and says so once.
 `timescale 1ns / 1ps
 module nf_filter (
     input  logic       clk,
     input  logic       rst_n,           // low: all states to zero
     input  logic       bw20,            // BW20: 0 the 10 MHz mode, 1 the 20 MHz mode (static)
-    input  logic [3:0] trim,            // TRIM<3:0> (static): must be NF_FIT_CODE
+    input  logic [3:0] trim,            // TRIM<3:0> (static): must be the mode's NF_FIT_CODE_*
     input  real        vin,             // INP - INN (V)
     output real        vout,            // OUTP - OUTN (V)
-    output logic       code_ok          // trim == NF_FIT_CODE: the parameters are this code's
+    output logic       code_ok          // trim is the mode's fitted code: the parameters are its
 );
 `include "nf_filter_params.svh"
 
@@ -43,7 +43,7 @@ module nf_filter (
         bq3 (.clk(clk), .rst_n(rst_n), .bw20(bw20), .u(y2), .y(y3));
 
     assign vout = (bw20 ? NF_GBUF_20M : NF_GBUF_10M) * y3;
-    assign code_ok = (trim == 4'(NF_FIT_CODE));
+    assign code_ok = (trim == (bw20 ? 4'(NF_FIT_CODE_20M) : 4'(NF_FIT_CODE_10M)));
 
     // simulation only: say once that another code runs on the fitted code's parameters
     logic told;
@@ -52,7 +52,7 @@ module nf_filter (
             told <= 1'b0;
         end else if (!code_ok && !told) begin
             $display("nf_filter: TRIM = %0d, but the parameters are those of code %0d (%s)",
-                     trim, NF_FIT_CODE, NF_FIT_WHERE);
+                     trim, bw20 ? NF_FIT_CODE_20M : NF_FIT_CODE_10M, NF_FIT_WHERE);
             told <= 1'b1;
         end
     end

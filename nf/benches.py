@@ -11,24 +11,36 @@ The whole-filter decks include the top level cells/newel_follower.spice and the 
 benches/fixture.spice: a 200 ohm differential source (100 ohm a leg) at the input common mode
 0.80 V, 2 pF a side on the outputs, BW20 and TRIM<3:0> driven to VSS or VDD.
 
-    trim     search the code at 1.2 V / 27 C (10 MHz mode), hold it at the row's supply and
+The code is searched for each mode (review DR-29, as a receiver's calibration does; the
+specification, use case 1): at 1.2 V / 27 C for the corner's process, the 10 MHz mode's code by
+the successive-approximation search and the 20 MHz mode's by a walk from it
+(nf.ngspice.searched_codes); each bench holds, in each mode it measures, the code searched in that
+mode. `trim_code` is the 10 MHz mode's code, trim_code_20m the 20 MHz mode's.
+
+    trim     search both modes' codes at 1.2 V / 27 C, hold each at the row's supply and
              temperature: fc, ripple and attenuation in both modes, fc20/fc10, fc at codes 0 and
-             15, each cell's fitted f0 and Q; and at the trim point itself (1.2 V, 27 C, the
-             searched code): the ripple in both modes (ripple_trim_db the worse), fc20/fc10
-             (fc_ratio_err_pct against 2), each cell's departure from its fitted section at
-             0.95 fc (depart_bqK_db, the worst of the two modes by magnitude)
-    noise    same search, then .noise in the 10 MHz mode: input-referred rms 10 kHz - 10 MHz and
-             each block's share of the output noise power
-    loop     same search, then each biquad's local loop by Tian's return ratio at M2's gate,
-             differential and common mode, both modes, at the searched code and codes 0 and 15
-    chansel  same search, then a transient of the whole filter: wanted tone at 0.3 fc and blocker
-             at 2 fc, both 200 mVppd; BW20 changes mid-run by an inverter edge, the tones with it
-    edge     same search, then 200 mVppd at 0.95 fc in each mode: the large-signal gain against
+             15, each cell's fitted f0 and Q; the codes' least distance from the ends of 0..15
+             (trim_code_margin_lsb, 1 or more wanted); and at the trim point itself (1.2 V,
+             27 C): the ripple in both modes (ripple_trim_db the worse), fc20/fc10 with each
+             mode's code (fc_ratio_err_pct against 2) and with the 10 MHz code held in both
+             (fc_ratio_held_err_pct, from the searches' runs), each cell's departure from its
+             fitted section at 0.95 fc (depart_bqK_db, the worst of the two modes by magnitude)
+    noise    the 10 MHz mode's code, then .noise in the 10 MHz mode: input-referred rms
+             10 kHz - 10 MHz and each block's share of the output noise power
+    loop     both codes, then each biquad's local loop by Tian's return ratio at M2's gate,
+             differential and common mode, both modes, at the mode's code and codes 0 and 15;
+             and where a cell has a fold booster (nets FP/FN into it, GFP/GFN out to MF's gate),
+             the booster's loop broken at MF's gate the same way (its own figures)
+    chansel  both codes, then a transient of the whole filter: wanted tone at 0.3 fc and blocker
+             at 2 fc, both 200 mVppd; BW20 changes mid-run by an inverter edge, the tones and the
+             code (the 10 MHz mode's, then the 20 MHz mode's) with it
+    edge     both codes, then 200 mVppd at 0.95 fc in each mode: the large-signal gain against
              the small-signal one, and the least V_DS - V_dsat of the devices that carry the
              band-edge swing (nf_bq3's D node swings about Q f/f0 times its output)
-    hd3      same search, then HD3 of 200 mVppd at 1 MHz in the 10 MHz mode, the least
+    hd3      the 10 MHz mode's code, then HD3 of 200 mVppd at 1 MHz in the 10 MHz mode, the least
              V_DS - V_dsat, and each stage's own third harmonic
-    bq3      nf_bq3 alone (the drawn cell's own row): its code searched, its fitted Q in both modes
+    bq3      nf_bq3 alone (the drawn cell's own row): its code searched in each mode (its f0
+             nearest 0.972 fc of the mode), its fitted Q in both modes
 """
 import os
 import re
@@ -41,7 +53,7 @@ from nf import budget, fit, loop, measure, ngspice, noise, probes, spectrum, swe
 # the parts the model bench (nf.model) shares, from the one module both import
 from nf.ngspice import (CELL_F0, CELL_Q, FC_NOMINAL, IREF_NOMINAL, SEARCH_VDD, SEARCH_TEMP,  # noqa: F401
                         BenchError, ac_run, check_bias, environment, r_nominal, say, searched_code,
-                        values, worst_signed)
+                        searched_codes, values, worst_signed)
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "newel_follower.spice"
@@ -70,15 +82,15 @@ def mode_ratio_err_pct(fc10, fc20):
     return 100 * (fc20 / fc10 / 2 - 1)
 
 
-def trim_point(header_path, netlist, folder, code, res=None):
-    """The figures at the trim point itself (1.2 V, 27 C, the searched code; reviews DR-24 and
-    DR-29), as {name: value}: each mode's ripple, the worse of the two, fc20/fc10 and its error
-    against 2, and each cell's departure from its fitted section at 0.95 fc in each mode and the
-    worst of the two by magnitude. res: the two modes' responses when the row's point is the trim
-    point (else two .ac runs there)."""
+def trim_point(header_path, netlist, folder, codes, res=None):
+    """The figures at the trim point itself (1.2 V, 27 C, each mode at its searched code, codes
+    {bw20: code}; reviews DR-24 and DR-29), as {name: value}: each mode's ripple, the worse of the
+    two, fc20/fc10 and its error against 2, and each cell's departure from its fitted section at
+    0.95 fc in each mode and the worst of the two by magnitude. res: the two modes' responses when
+    the row's point is the trim point (else two .ac runs there)."""
     if res is None:
         head = ngspice.header(header_path, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
-        res = {bw: response(head, netlist, folder, bw, code, f"trimpt{bw}") for bw in (0, 1)}
+        res = {bw: response(head, netlist, folder, bw, codes[bw], f"trimpt{bw}") for bw in (0, 1)}
     out = {}
     for bw, m in ((0, "10"), (1, "20")):
         out[f"ripple_trim{m}_db"] = res[bw]["ripple"]
@@ -90,6 +102,22 @@ def trim_point(header_path, netlist, folder, code, res=None):
     for k in (1, 2, 3):
         out[f"depart_bq{k}_db"] = worst_signed([out[f"depart_bq{k}_10_db"], out[f"depart_bq{k}_20_db"]])
     return out
+
+
+def code_figures(codes):
+    """The searched codes' figures (review DR-29), from searched_codes' {bw20: (code, fc, tried)}:
+    each mode's code and searched cut-off, the codes' least distance from the ends of 0..15 in
+    LSB, and fc20/fc10 with the 10 MHz mode's code held in both modes (both cut-offs from the
+    searches' runs: the 20 MHz walk starts at that code) and its error against 2. Raises
+    BenchError if the 20 MHz search did not try the 10 MHz code."""
+    (c10, fc10, tried10), (c20, fc20, tried20) = codes[0], codes[1]
+    if c10 not in tried20 or c10 not in tried10:
+        raise BenchError(f"the 20 MHz mode's search did not try code {c10}: no held mode ratio")
+    return {"trim_code": c10, "trim_code_10m": c10, "trim_code_20m": c20,
+            "fc_search_mhz": fc10 / 1e6, "fc_search_20m_mhz": fc20 / 1e6,
+            "trim_code_margin_lsb": trim.code_margin_lsb([c10, c20]),
+            "fc_ratio_held_trim": tried20[c10] / tried10[c10],
+            "fc_ratio_held_err_pct": mode_ratio_err_pct(tried10[c10], tried20[c10])}
 
 
 def tracking(fits, ref_fits=None):
@@ -114,15 +142,16 @@ def tracking(fits, ref_fits=None):
 
 def bench_trim():
     header_path, netlist, folder = environment()
-    code, fc_search = searched_code(header_path, netlist, folder)
+    searched = searched_codes(header_path, netlist, folder)
+    codes = {bw: searched[bw][0] for bw in (0, 1)}
     head = ngspice.header(header_path)
     vdd_now = float(os.environ.get("SIGNOFF_VDD", "nan"))
     temp_now = float(os.environ.get("SIGNOFF_TEMP", "nan"))
     # the same temperature at 1.2 V, for the supply shift of each cell's f0
     head12 = ngspice.header(header_path, vdd=SEARCH_VDD, temp=temp_now) if np.isfinite(temp_now) else None
-    say("trim_code", code)
-    say("fc_search_mhz", fc_search / 1e6)
-    res = {bw: response(head, netlist, folder, bw, code, f"row{bw}") for bw in (0, 1)}
+    for name, value in code_figures(searched).items():
+        say(name, value)
+    res = {bw: response(head, netlist, folder, bw, codes[bw], f"row{bw}") for bw in (0, 1)}
     say("iref_ua", res[0]["iref"] * 1e6)
     track = {}
     for bw, m in ((0, "10"), (1, "20")):
@@ -134,7 +163,7 @@ def bench_trim():
             say(f"bq{k}_q_{m}", q)
         ref = None
         if head12 is not None and np.isfinite(vdd_now) and abs(vdd_now - SEARCH_VDD) > 1e-6:
-            ref = response(head12, netlist, folder, bw, code, f"ref12_{bw}")["fits"]
+            ref = response(head12, netlist, folder, bw, codes[bw], f"ref12_{bw}")["fits"]
         for name, value in tracking(res[bw]["fits"], ref).items():
             say(name.replace("_pct", f"_{m}_pct"), value)
             track.setdefault(name, []).append(value)
@@ -155,13 +184,13 @@ def bench_trim():
         say("f0_supply_pct", worst_signed(sum((track[f"bq{k}_f0_supply_pct"] for k in (1, 2, 3)), [])))
     # the trim point itself (DR-24, DR-29): the same at every row's point of a corner
     at_trim = abs(vdd_now - SEARCH_VDD) < 1e-6 and abs(temp_now - SEARCH_TEMP) < 1e-6
-    for name, value in trim_point(header_path, netlist, folder, code, res if at_trim else None).items():
+    for name, value in trim_point(header_path, netlist, folder, codes, res if at_trim else None).items():
         say(name, value)
 
 
 def bench_noise():
     header_path, netlist, folder = environment()
-    code, _ = searched_code(header_path, netlist, folder)
+    code = searched_code(header_path, netlist, folder, 0)[0]
     head = ngspice.header(header_path)
     deck = ngspice.deck("noise", header=head, netlist=netlist, code=code)
     log = ngspice.run(deck, folder, "noise")
@@ -194,39 +223,66 @@ def block_shares(vals):
 
 def bench_loop():
     header_path, netlist, folder = environment()
-    code, _ = searched_code(header_path, netlist, folder)
+    searched = searched_codes(header_path, netlist, folder)
     head = ngspice.header(header_path)
     probed = os.path.join(folder, "cells_probed.spice")
     with open(probed, "w", encoding="utf-8") as fh:
         fh.write(loop.probed_netlist(Path(netlist).read_text()))
-    say("trim_code", code)
+    boosted = [int(cell[-1]) for cell in loop.booster_cells(Path(netlist).read_text())]
+    say("trim_code", searched[0][0])
+    say("trim_code_20m", searched[1][0])
     worst = {k: None for k in (1, 2, 3)}
     gm_worst, bound_any = None, False
+    boost = {}
     for bw in (0, 1):
-        for c in sorted({code, 0, 15}):
-            res = loop_state(head, probed, folder, bw, c)
+        for c in sorted({searched[bw][0], 0, 15}):
+            res, res_b = loop_state(head, probed, folder, bw, c, boosted)
             for k, (pm, gm, bound) in res.items():
                 worst[k] = pm if worst[k] is None else min(worst[k], pm)
                 gm_worst = gm if gm_worst is None else min(gm_worst, gm)
                 bound_any |= bound
+            for key, m in res_b.items():
+                boost.setdefault(key, []).append(m)
     for k in (1, 2, 3):
         say(f"pm{k}_deg", worst[k])
     say("gm_db", gm_worst)
+    for name, value in booster_figures(boost).items():
+        say(name, value)
+    if not boosted:
+        print("note: no biquad has a fold booster (nets FP, FN, GFP, GFN): no booster loop")
     if bound_any:
         print("note: at least one gain margin is the bound -20 log|T(10 GHz)|: "
               "no -180 deg crossing below 10 GHz")
 
 
-def loop_state(head, probed, folder, bw20, code):
-    """{cell: (least pm over DM and CM, least gm, gm is a bound)} at one mode and code.
+def booster_figures(boost):
+    """The booster loops' figures from {(k, "dm" or "cm"): [margins of each mode and code]}: for
+    each, the least phase margin (boost{k}_pm_{dm,cm}_deg) and the least unity-gain frequency
+    (boost{k}_ugf_{dm,cm}_mhz) over the modes and codes run. Raises BenchError on a key with no
+    margins."""
+    out = {}
+    for (k, mode), ms in sorted(boost.items()):
+        if not ms:
+            raise BenchError(f"nf_bq{k}'s booster, {mode}: no margins")
+        out[f"boost{k}_pm_{mode}_deg"] = min(m["pm_deg"] for m in ms)
+        out[f"boost{k}_ugf_{mode}_mhz"] = min(m["f_unity"] for m in ms) / 1e6
+    return out
+
+
+def loop_state(head, probed, folder, bw20, code, boosted=()):
+    """At one mode and code: ({cell: (least pm over DM and CM, least gm, gm is a bound)},
+    {(cell, "dm" or "cm"): margins of its booster loop} for the cells in boosted).
 
     One run of benches/loop.sp on the probed netlist: for each biquad and mode, the voltage
     injection's record (v(x), v(y), ...) and the current injection's (..., the current through the
-    P side's 0 V source), each in columns of real and imaginary parts after the frequency.
+    P side's 0 V source), each in columns of real and imaginary parts after the frequency; and the
+    same for each booster loop at MF's gate (nf.loop.booster_runs).
     """
     tag = f"loop_bw{bw20}_c{code}"
-    log = ngspice.run(ngspice.deck("loop", header=head, netlist=probed, code=code, mode=bw20, tag=tag),
-                      folder, tag)
+    runs = sum((loop.booster_runs(f"xdut.xbq{k}", f"{tag}_boost{k}") for k in boosted), [])
+    runs = "\n".join(runs) or "* no biquad has a fold booster"
+    log = ngspice.run(ngspice.deck("loop", header=head, netlist=probed, code=code, mode=bw20, tag=tag,
+                                   booster_runs=runs), folder, tag)
     check_bias(values(log))
     out = {}
     for k in (1, 2, 3):
@@ -247,7 +303,15 @@ def loop_state(head, probed, folder, bw20, code):
             bound |= m["gm_bound"]
             say(f"{tag}_bq{k}_{mode}_pm_deg", m["pm_deg"])
         out[k] = (min(pms), min(gms), bound)
-    return out
+    out_b = {}
+    for k in boosted:
+        for mode in ("dm", "cm"):
+            stem = os.path.join(folder, f"{tag}_boost{k}_{mode}")
+            m = loop.margins_of_records(sweep.read_table(f"{stem}_v.txt")[1], sweep.read_table(f"{stem}_i.txt")[1])
+            say(f"{tag}_boost{k}_{mode}_pm_deg", m["pm_deg"])
+            say(f"{tag}_boost{k}_{mode}_ugf_mhz", m["f_unity"] / 1e6)
+            out_b[(k, mode)] = m
+    return out, out_b
 
 
 # --- chansel: the whole filter selecting the channel in a transient ---------------------------
@@ -261,11 +325,12 @@ CHANSEL = {"amp": 0.1, "tones": {"10": (3e6, 20e6), "20": (6e6, 40e6)}, "t_switc
 
 def bench_chansel():
     header_path, netlist, folder = environment()
-    code, _ = searched_code(header_path, netlist, folder)
+    searched = searched_codes(header_path, netlist, folder)
+    code, code20 = searched[0][0], searched[1][0]
     head = ngspice.header(header_path)
     amp, t_sw, t_end = CHANSEL["amp"], CHANSEL["t_switch"], CHANSEL["t_end"]
     (fw10, fb10), (fw20, fb20) = CHANSEL["tones"]["10"], CHANSEL["tones"]["20"]
-    deck = ngspice.deck("chansel", header=head, netlist=netlist, code=code, amp=amp,
+    deck = ngspice.deck("chansel", header=head, netlist=netlist, code=code, code_after=code20, amp=amp,
                         f_want10=f"{fw10:g}", f_block10=f"{fb10:g}", f_want20=f"{fw20:g}",
                         f_block20=f"{fb20:g}", t_switch=f"{t_sw:g}", t_edge=t_sw + 1e-9, t_end=t_end)
     ngspice.run(deck, folder, "chansel", timeout_s=3000)
@@ -289,6 +354,7 @@ def bench_chansel():
         say(f"wanted{m}_gain_db", 20 * np.log10(aw / amp))
         sel.append(s)
     say("trim_code", code)
+    say("trim_code_20m", code20)
     say("iref_ua", iref * 1e6)
     say("sel_db", min(sel))
 
@@ -366,7 +432,7 @@ def bench_hd3():
     """HD3 of 200 mVppd at 1 MHz, 10 MHz mode, the code searched and held; least V_DS margin;
     each stage's own HD3 in the chain (nf.budget.hd3_by_cell)."""
     header_path, netlist, folder = environment()
-    code, _ = searched_code(header_path, netlist, folder)
+    code = searched_code(header_path, netlist, folder, 0)[0]
     head = ngspice.header(header_path)
     f_tone, t_start, periods = 1e6, 15e-6, 5
     t, vout, margin, where, n_sw = tone_run(head, netlist, folder, 0, code, f_tone, t_start, periods,
@@ -397,11 +463,13 @@ def bench_hd3():
 def bench_edge():
     """200 mVppd at 0.95 fc in each mode: gain against the small-signal gain, and V_DS margins."""
     header_path, netlist, folder = environment()
-    code, _ = searched_code(header_path, netlist, folder)
+    searched = searched_codes(header_path, netlist, folder)
     head = ngspice.header(header_path)
-    say("trim_code", code)
+    say("trim_code", searched[0][0])
+    say("trim_code_20m", searched[1][0])
     worst_margin = None
     for bw, m in ((0, "10"), (1, "20")):
+        code = searched[bw][0]
         f, h, _, _ = ac_run(head, netlist, folder, bw, code, f"edge_ac{bw}")
         fc = measure.cutoff_hz(f, h)
         ftone = 0.95 * fc
@@ -420,11 +488,11 @@ def bench_edge():
 # --- bq3: the Q = 6.51 cell alone (the drawn core's own row) --------------------------------
 
 def bench_bq3():
-    """nf_bq3 alone: the code whose 10 MHz f0 is nearest 0.972 x 10 MHz at 1.2 V / 27 C, held;
-    each mode's fitted f0 and Q, and the worse Q error against 6.51."""
+    """nf_bq3 alone: in each mode the code whose f0 is nearest 0.972 fc of the mode at 1.2 V /
+    27 C (the 10 MHz mode's searched, the 20 MHz mode's walked from it), held; each mode's fitted
+    f0 and Q at its code, and the worse Q error against 6.51."""
     header_path, netlist, folder = environment()
     search = ngspice.header(header_path, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
-    want = CELL_F0[2] * FC_NOMINAL[0]
 
     def fit_of(head, bw20, code, tag, card="dec 100 1meg 100meg"):
         log = ngspice.run(ngspice.deck("bq3", header=head, netlist=netlist, code=code, mode=bw20,
@@ -434,12 +502,18 @@ def bench_bq3():
         sel = f < 3 * CELL_F0[2] * FC_NOMINAL[bw20]
         return fit.fit_biquad(f[sel], h[sel])[:2]
 
-    code, _, _ = trim.search_code(lambda c: fit_of(search, 0, c, f"search{c}", "dec 40 1meg 40meg")[0], want)
+    def f0_of(bw20):
+        stop = f"{4 * FC_NOMINAL[bw20]:.6g}"
+        return lambda c: fit_of(search, bw20, c, f"search{c}_bw{bw20}", f"dec 40 1meg {stop}")[0]
+
+    codes = {0: trim.search_code(f0_of(0), CELL_F0[2] * FC_NOMINAL[0])[0]}
+    codes[1] = trim.walk_code(f0_of(1), CELL_F0[2] * FC_NOMINAL[1], codes[0])[0]
     head = ngspice.header(header_path)
-    say("trim_code", code)
+    say("trim_code", codes[0])
+    say("trim_code_20m", codes[1])
     errs = []
     for bw, m in ((0, "10"), (1, "20")):
-        f0, q = fit_of(head, bw, code, f"bq3_{bw}")
+        f0, q = fit_of(head, bw, codes[bw], f"bq3_{bw}")
         say(f"bq3_f0_{m}_mhz", f0 / 1e6)
         say(f"bq3_q_{m}", q)
         errs.append(100 * (q / CELL_Q[2] - 1))

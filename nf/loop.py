@@ -1,8 +1,17 @@
-"""Tian's return ratio at M2's gate of each biquad: the probe's placement, T, and its margins.
+"""Tian's return ratio at M2's gate of each biquad, and at MF's gate of a fold booster: the probe's
+placement, the booster's runs, T, and its margins.
 
 The probe is the subcircuit nf_tian of benches/loop.sp (a 0 V source and a current source at one
 break point); probed_netlist places it in the leaf netlist. return_ratio gives T from the two
 injections (closed loop 1/(1 + T)); margins gives its phase and gain margins.
+
+A biquad whose fold node F is held by a booster (architecture, "The fold's delay and the input's
+feed-forward"; review DR-25) has nets FP/FN (F, the booster's input) and GFP/GFN (the booster's
+output, on the gate of MF, the fold's common gate). That loop (F through the booster to MF's gate,
+and through MF back to F) is broken at MF's gate the same way: probed_netlist places xtianbP/xtianbN
+there in every biquad that has the four nets, booster_runs writes its injections for the loop
+deck, and booster_margins reads them. A cell without the nets has no booster loop; a cell with
+them whose MF is not found fails.
 
 The phase is unwrapped from the lowest frequency, whose angle is taken in (-270, +90] degrees: a
 loop with T(0) large and positive starts near 0 deg, one with two integrators near -180 deg, and a
@@ -27,6 +36,9 @@ class LoopError(ValueError):
 M2_GATES = {"nf_bq1": ("DP", "DN"), "nf_bq2": ("DP", "DN"), "nf_bq3": ("DP", "DN")}
 M2_DRAINS = ("OUTP", "OUTN")
 PROBE = "nf_tian"       # the probe's subcircuit (ports x y), defined in benches/loop.sp
+BOOST_IN = ("FP", "FN")         # the fold node F of each side, the booster's input
+BOOST_OUT = ("GFP", "GFN")      # the booster's output, on MF's gate
+MOS = re.compile(r"sg13_lv_[np]mos", re.I)
 
 
 def probed_netlist(text):
@@ -42,6 +54,7 @@ def probed_netlist(text):
     cell or its M2 is not found.
     """
     out = re.sub(r"\n\+", " ", text)
+    out = place_booster_probes(out)[0]
     for cell, gates in M2_GATES.items():
         m = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b", out)
         if not m:
@@ -61,6 +74,95 @@ def probed_netlist(text):
             lines.insert(len(lines) - 1, f"xtian{side} {gate}X {gate} {PROBE}")
         out = out[:m.start()] + "\n".join(lines) + out[m.end():]
     return out
+
+
+def _nets(body):
+    """The upper-case nets of a subcircuit body: its ports and every instance's nodes."""
+    nets = set()
+    for line in body.split("\n"):
+        parts = line.split()
+        if not parts or parts[0].startswith("*"):
+            continue
+        if parts[0].lower() == ".subckt":
+            nets.update(p.upper() for p in parts[2:] if "=" not in p)
+        elif parts[0][:1] in "XxRrCcMmVvIiEeGgBbDd":
+            nets.update(p.upper() for p in parts[1:] if "=" not in p)
+    return nets
+
+
+def booster_cells(text):
+    """The biquads of the netlist that have a fold booster: all four nets FP, FN, GFP, GFN."""
+    text = re.sub(r"\n\+", " ", text)
+    found = []
+    for cell in M2_GATES:
+        m = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b", text)
+        if m and set(BOOST_IN + BOOST_OUT) <= _nets(m.group(0)):
+            found.append(cell)
+    return found
+
+
+def place_booster_probes(text):
+    """The netlist with the probe at MF's gate in each biquad that has a booster, and those cells.
+
+    In such a cell, on every MOS whose gate is the side's booster output (GFP, GFN) and whose drain
+    or source is the side's F (FP, FN), the gate is renamed GFPX (GFNX) and `xtianbP GFPX GFP
+    nf_tian` (xtianbN on the N side) is placed in the cell: x on MF's gate, y on the booster's
+    output. Returns (text, [cells]). Raises LoopError if a cell has the four nets but a side has
+    no such MOS: the booster is there and its loop cannot be broken.
+    """
+    out = re.sub(r"\n\+", " ", text)
+    cells = booster_cells(out)
+    for cell in cells:
+        m = re.search(rf"(?ims)^\.subckt\s+{cell}\b.*?^\.ends\b", out)
+        lines = m.group(0).split("\n")
+        for side, gate, fnode in zip("PN", BOOST_OUT, BOOST_IN):
+            hits = 0
+            for n, line in enumerate(lines):
+                parts = line.split()
+                if (len(parts) > 5 and parts[0][:1] in "Xx" and MOS.fullmatch(parts[5])
+                        and parts[2].upper() == gate and fnode in (parts[1].upper(), parts[3].upper())):
+                    parts[2] = f"{gate}X"
+                    lines[n] = " ".join(parts)
+                    hits += 1
+            if not hits:
+                raise LoopError(f"{cell}: booster nets {fnode} and {gate} found, but no MOS with gate "
+                                f"{gate} on {fnode} (MF): its loop cannot be broken")
+            lines.insert(len(lines) - 1, f"xtianb{side} {gate}X {gate} {PROBE}")
+        out = out[:m.start()] + "\n".join(lines) + out[m.end():]
+    return out, cells
+
+
+def booster_runs(inst, stem, sweep="dec 20 10k 10g"):
+    """The loop deck's control lines for one booster loop: inst is the biquad's instance path
+    (xdut.xbq3), stem the files' stem. Differential (the N side's probe in antiphase) and common
+    mode, each the voltage injection then the current injection, each writing v(x), v(y) and the
+    current through the P side's source to {stem}_{dm,cm}_{v,i}.txt, as the M2 loops are."""
+    rec = f"v({inst}.gfpx) v({inst}.gfp) i(v.{inst}.xtianbp.vz)"
+    lines = []
+    for mode, phase in (("dm", 180), ("cm", 0)):
+        lines.append(f"* {inst}: the booster's loop at MF's gate, {mode}")
+        for kind, src in (("v", "vz"), ("i", "iz")):
+            lines += [f"alter @{kind}.{inst}.xtianbp.{src}[acmag] = 1",
+                      f"alter @{kind}.{inst}.xtianbn.{src}[acmag] = 1",
+                      f"alter @{kind}.{inst}.xtianbn.{src}[acphase] = {phase}",
+                      f"ac {sweep}",
+                      f"wrdata {stem}_{mode}_{kind}.txt {rec}",
+                      f"alter @{kind}.{inst}.xtianbp.{src}[acmag] = 0",
+                      f"alter @{kind}.{inst}.xtianbn.{src}[acmag] = 0"]
+    return lines
+
+
+def margins_of_records(dv, di):
+    """The margins (as margins()) of one injection pair: dv and di the voltage and current runs'
+    tables (frequency, then v(x), v(y), i as real and imaginary columns: 7 columns). Raises
+    LoopError on another column count or frequencies that differ."""
+    dv, di = np.asarray(dv, dtype=float), np.asarray(di, dtype=float)
+    if dv.ndim != 2 or di.ndim != 2 or dv.shape[1] != 7 or di.shape[1] != 7:
+        raise LoopError(f"injection records of shape {dv.shape} and {di.shape}, want 7 columns")
+    if dv.shape != di.shape or not np.allclose(dv[:, 0], di[:, 0], rtol=1e-9, atol=0):
+        raise LoopError("the voltage and current injections are not on the same frequencies")
+    t = return_ratio(dv[:, 1] + 1j * dv[:, 2], dv[:, 3] + 1j * dv[:, 4], di[:, 5] + 1j * di[:, 6])
+    return margins(dv[:, 0], t)
 
 
 def unwrapped_phase_deg(t):

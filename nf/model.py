@@ -1,8 +1,9 @@
 """The model bench, run by signoff as `python3 -m nf.model`: the SystemVerilog model against the
 transistors at one corner.
 
-1. The trim code is searched at 1.2 V / 27 C for the corner's process (nf.ngspice.searched_code)
-   and held. At the row's supply and temperature, one .ac run of the whole filter in each mode
+1. The trim code is searched at 1.2 V / 27 C for the corner's process in each mode (review DR-29:
+   the 10 MHz mode's searched, the 20 MHz mode's walked from it, nf.ngspice.searched_codes) and
+   each held in its mode. At the row's supply and temperature, one .ac run of the whole filter in each mode
    (nf.ngspice.ac_run, the deck benches/ac.sp) gives the transistors' response h and each cell's
    in-situ response h1, h2, h3 (its output over its input in the chain); the transistors' fc is
    nf.measure.cutoff_hz of h.
@@ -111,25 +112,29 @@ def cascade_fc(f, sections, gbuf=1.0):
     return measure.cutoff_hz(f, h)
 
 
-def params_text(sets, gbuf, code, where, step=STEP_S):
+def params_text(sets, gbuf, codes, where, step=STEP_S):
     """The parameter file's text.
 
     sets: {bw20: [(f0, Q, g) of nf_bq1, nf_bq2, nf_bq3]} for bw20 0 and 1; gbuf: {bw20: gain};
-    code: the trim code fitted at; where: what the fits came from (one line, quoted in the
+    codes: {bw20: the trim code fitted at in that mode}; where: what the fits came from (one line, quoted in the
     model's message). Raises ModelError on a missing mode, a count other than three cells, a value
     not finite, f0 or Q not positive, f0 not below a quarter of the sample rate (the prewarp's tan
-    is steep beyond), a code outside 0..15 or a step not positive.
+    is steep beyond), a missing code or one outside 0..15, or a step not positive.
     """
     if not (step > 0 and np.isfinite(step)):
         raise ModelError(f"step {step} is not a positive time")
-    if not (int(code) == code and 0 <= code <= 15):
-        raise ModelError(f"trim code {code} is not 0..15")
+    if not isinstance(codes, dict) or set(codes) != {0, 1}:
+        raise ModelError(f"need the trim code of both modes (BW20 0 and 1), got {codes!r}")
+    for code in codes.values():
+        if not (int(code) == code and 0 <= code <= 15):
+            raise ModelError(f"trim code {code} is not 0..15")
     if set(sets) != {0, 1} or set(gbuf) != {0, 1}:
         raise ModelError("need the parameters of both modes (BW20 0 and 1)")
     lines = [
         "// nf_filter parameters, written by nf/model.py (the model bench); do not edit.",
         f"// From: {where}",
-        f"localparam int NF_FIT_CODE = {int(code)};",
+        f"localparam int NF_FIT_CODE_10M = {int(codes[0])};",
+        f"localparam int NF_FIT_CODE_20M = {int(codes[1])};",
         f'localparam string NF_FIT_WHERE = "{_quoted(where)}";',
         f"localparam real NF_STEP_S = {step!r};",
     ]
@@ -157,14 +162,14 @@ def _quoted(text):
 
 def read_params(path):
     """{name: value} of the numeric localparams of a parameter file (the names without NF_),
-    and the code. Raises ModelError if the file is missing or holds no parameter."""
+    the codes among them (FIT_CODE_10M, FIT_CODE_20M). Raises ModelError if the file is missing or holds no parameter."""
     if not os.path.isfile(path):
         raise ModelError(f"{path}: no parameter file")
     out = {}
     for m in re.finditer(r"localparam\s+(?:real|int)\s+NF_(\w+)\s*=\s*([-+0-9.eE]+)\s*;",
                          Path(path).read_text()):
         out[m.group(1)] = float(m.group(2))
-    if "FIT_CODE" not in out or "STEP_S" not in out:
+    if "FIT_CODE_10M" not in out or "FIT_CODE_20M" not in out or "STEP_S" not in out:
         raise ModelError(f"{path}: not a parameter file of nf_filter")
     return out
 
@@ -333,12 +338,14 @@ def bench():
     corner = os.environ.get("SIGNOFF_CORNER", "?")
     vdd = os.environ.get("SIGNOFF_VDD", "?")
     temp = os.environ.get("SIGNOFF_TEMP", "?")
-    code, _ = ngspice.searched_code(header_path, netlist, folder)
+    searched = ngspice.searched_codes(header_path, netlist, folder)
+    codes = {bw: searched[bw][0] for bw in (0, 1)}
     head = ngspice.header(header_path)
-    say("trim_code", code)
+    say("trim_code", codes[0])
+    say("trim_code_20m", codes[1])
     sets, gbuf, fc_tr, slope_fail, ac_resp = {}, {}, {}, [], {}
     for bw, m in MODES:
-        f, h, cells, _ = ngspice.ac_run(head, netlist, folder, bw, code, f"model_ac{bw}", AC_SWEEP)
+        f, h, cells, _ = ngspice.ac_run(head, netlist, folder, bw, codes[bw], f"model_ac{bw}", AC_SWEEP)
         fc_tr[bw] = measure.cutoff_hz(f, h)
         ac_resp[bw] = (f, h)
         say(f"fc{m}_transistors_mhz", fc_tr[bw] / 1e6)
@@ -354,15 +361,16 @@ def bench():
         fc_fit = cascade_fc(f, sets[bw], gbuf[bw])
         say(f"fc{m}_fits_mhz", fc_fit / 1e6)
         say(f"fc{m}_fits_err_pct", 100 * (fc_fit / fc_tr[bw] - 1))
-    where = (f"corner {corner} ({vdd} V, {temp} C), trim code {code} searched at 1.2 V / 27 C and "
+    where = (f"corner {corner} ({vdd} V, {temp} C), trim codes {codes[0]} (10 MHz mode) and "
+             f"{codes[1]} (20 MHz mode) searched at 1.2 V / 27 C and "
              f"held; transistors' .ac, {provenance(Path(netlist).read_text())}")
-    Path(folder, PARAMS).write_text(params_text(sets, gbuf, code, where))
+    Path(folder, PARAMS).write_text(params_text(sets, gbuf, codes, where))
     errs, ripple_errs = [], []
     for sim in SIMULATORS:
         cmd = build(sim, folder, Path(folder) / sim)
         for bw, m in MODES:
             tones, u, n_settle, n_window = fc_record(fc_tr[bw])
-            y, seconds = run(cmd, Path(folder) / sim, u, bw, code, f"fc{m}")
+            y, seconds = run(cmd, Path(folder) / sim, u, bw, codes[bw], f"fc{m}")
             fc_m = model_fc(tones, u, y, n_settle, n_window)
             err = 100 * (fc_m / fc_tr[bw] - 1)
             errs.append(err)

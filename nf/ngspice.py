@@ -272,22 +272,36 @@ def ac_run(header_text, netlist, folder, bw20, code, tag, sweep_card="dec 100 10
     return f, h, cells, iref
 
 
-def searched_code(header_path, netlist, folder):
-    """The trim code for the corner's process: cut-off nearest 10 MHz at 1.2 V / 27 C, 10 MHz mode.
+def searched_code(header_path, netlist, folder, bw20=0, start=None):
+    """The trim code for the corner's process in one mode: the cut-off nearest that mode's fc
+    (10 or 20 MHz) at 1.2 V / 27 C, as a receiver's calibration chooses it for each mode (review
+    DR-29; the specification, use case 1).
 
     Each code tried is one run of benches/search.sp (no operating point: a dead bias shows there as
-    no cut-off). Returns (code, its cut-off in Hz).
+    no cut-off). Without start the search is nf.trim.search_code's (up to 6 runs); with start (the
+    other mode's code) it is nf.trim.walk_code's from there (|step| + 2 runs). Returns (code, its
+    cut-off in Hz, {code tried: cut-off in Hz}).
     """
     head = header(header_path, vdd=SEARCH_VDD, temp=SEARCH_TEMP)
 
     def fc_of(code):
-        tag = f"search{code}"
-        run(deck("search", header=head, netlist=netlist, code=code, tag=tag), folder, tag)
+        tag = f"search{code}_bw{bw20}"
+        run(deck("search", header=head, netlist=netlist, code=code, mode=bw20,
+                 stop=f"{4 * FC_NOMINAL[bw20]:.6g}", tag=tag), folder, tag)
         f, h = sweep.read_ac(os.path.join(folder, f"{tag}_h.txt"))
         return measure.cutoff_hz(f, h)
 
-    code, fc, _ = trim.search_code(fc_of, FC_NOMINAL[0])
-    return code, fc
+    if start is None:
+        return trim.search_code(fc_of, FC_NOMINAL[bw20])
+    return trim.walk_code(fc_of, FC_NOMINAL[bw20], start)
+
+
+def searched_codes(header_path, netlist, folder):
+    """Both modes' codes: the 10 MHz mode's searched, the 20 MHz mode's walked from it.
+    Returns {bw20: (code, cut-off in Hz, {code tried: cut-off in Hz})} for bw20 0 and 1."""
+    out = {0: searched_code(header_path, netlist, folder, 0)}
+    out[1] = searched_code(header_path, netlist, folder, 1, start=out[0][0])
+    return out
 
 
 def worst_signed(vals):

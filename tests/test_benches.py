@@ -167,14 +167,38 @@ def fake_response(fc, ripple, depart):
 
 def test_trim_point_figures_from_given_responses_in_both_orders():
     a = {0: fake_response(10e6, 0.62, [0.1, -1.06, 0.2]), 1: fake_response(20.4e6, 0.81, [-0.3, -0.85, 0.05])}
-    out = benches.trim_point("unused", "unused", "unused", 6, a)
+    out = benches.trim_point("unused", "unused", "unused", {0: 6, 1: 7}, a)
     assert out["ripple_trim10_db"] == 0.62 and out["ripple_trim20_db"] == 0.81
     assert out["ripple_trim_db"] == 0.81
     assert out["fc_ratio_trim"] == pytest.approx(2.04)
     assert out["fc_ratio_err_pct"] == pytest.approx(2.0)
     assert (out["depart_bq1_db"], out["depart_bq2_db"], out["depart_bq3_db"]) == (-0.3, -1.06, 0.2)
     b = {0: a[1], 1: a[0]}                        # the other order: each worst still found
-    out = benches.trim_point("unused", "unused", "unused", 6, b)
+    out = benches.trim_point("unused", "unused", "unused", {0: 6, 1: 7}, b)
     assert out["ripple_trim_db"] == 0.81
     assert (out["depart_bq1_db"], out["depart_bq2_db"], out["depart_bq3_db"]) == (-0.3, -1.06, 0.2)
     assert out["fc_ratio_err_pct"] == pytest.approx(100 * (10e6 / 20.4e6 / 2 - 1))
+
+
+def test_code_figures_known_answers_and_both_orders():
+    # 10 MHz mode: code 6 searched; 20 MHz mode walked from 6 to 5 (ratio 1.94 at code 6, as at ff)
+    tried10 = {8: 9.6e6, 4: 10.4e6, 6: 10.0e6, 7: 9.8e6, 5: 10.2e6}
+    tried20 = {6: 19.4e6, 5: 19.8e6, 4: 20.2e6}
+    out = benches.code_figures({0: (6, 10.0e6, tried10), 1: (5, 19.8e6, tried20)})
+    assert (out["trim_code"], out["trim_code_10m"], out["trim_code_20m"]) == (6, 6, 5)
+    assert out["fc_search_mhz"] == pytest.approx(10.0) and out["fc_search_20m_mhz"] == pytest.approx(19.8)
+    assert out["fc_ratio_held_trim"] == pytest.approx(1.94)
+    assert out["fc_ratio_held_err_pct"] == pytest.approx(-3.0)
+    assert out["trim_code_margin_lsb"] == 5
+    # the codes at the range's ends: the margin is the nearer end's, whichever mode has it
+    out = benches.code_figures({0: (14, 10.0e6, {14: 10.0e6}), 1: (15, 19.9e6, {14: 20.6e6, 15: 19.9e6})})
+    assert out["trim_code_margin_lsb"] == 0 and out["fc_ratio_held_err_pct"] == pytest.approx(3.0)
+    out = benches.code_figures({0: (1, 10.0e6, {1: 10.0e6}), 1: (2, 20.1e6, {1: 20.5e6, 2: 20.1e6})})
+    assert out["trim_code_margin_lsb"] == 1
+
+
+def test_code_figures_fail_without_the_held_code():
+    with pytest.raises(benches.BenchError):
+        benches.code_figures({0: (6, 10e6, {6: 10e6}), 1: (5, 19.8e6, {5: 19.8e6})})
+    with pytest.raises(benches.BenchError):
+        benches.code_figures({0: (6, 10e6, {6: 10e6}), 1: (6, 19.8e6, {6: float("nan")})})

@@ -59,3 +59,86 @@ def test_no_unity_crossing_raises():
         margins(f, 1e6 * np.ones_like(f, dtype=complex))
     with pytest.raises(LoopError):
         margins(f[:1], np.ones(1))
+
+
+# --- the fold booster's loop at MF's gate (a toy cell, tests/cases/booster_toy.spice) ----------
+
+import re                                               # noqa: E402
+from pathlib import Path                                # noqa: E402
+
+from nf import loop, ngspice, sweep as sweeps           # noqa: E402
+
+TOY = Path(__file__).parent / "cases" / "booster_toy.spice"
+
+
+def toy_return_ratio(f, r_f):
+    """The toy's T at MF's gate: gmB Z_B gmF Z_F / (1 + gmF Z_F), R_F per side of the mode."""
+    s = 2j * np.pi * f
+    z_b = 100e3 / (1 + s * 100e3 * 0.52e-12)        # C_B and MF's gate
+    z_f = r_f / (1 + s * r_f * 1e-12)
+    return 1e-3 * z_b * 1e-3 * z_f / (1 + 1e-3 * z_f)
+
+
+def test_booster_probe_placed_only_where_the_nets_are():
+    text = TOY.read_text()
+    assert loop.booster_cells(text) == ["nf_bq3"]
+    out, cells = loop.place_booster_probes(text)
+    assert cells == ["nf_bq3"]
+    assert "XMFP DP GFPX FP VSS sg13_lv_nmos" in out and "XMFN DN GFNX FN VSS sg13_lv_nmos" in out
+    body = out[out.index(".subckt nf_bq3"):out.index(".ends nf_bq3")]
+    assert "xtianbP GFPX GFP nf_tian" in body and "xtianbN GFNX GFN nf_tian" in body
+    assert "gbp GFP VSS FP VSS 1m" in out                       # the booster's own output kept
+    # no booster nets: nothing placed (a cell without a booster has no booster loop)
+    plain = text.replace("GFP", "VPF").replace("GFN", "VPF")
+    assert loop.booster_cells(plain) == [] and loop.place_booster_probes(plain) == (plain, [])
+    # an extracted cell writes its inner nets in lower case: found all the same
+    lower = text.replace(" GFP", " gfp").replace(" FP", " fp")
+    assert loop.booster_cells(lower) == ["nf_bq3"]
+    assert "XMFP DP GFPX fp VSS" in loop.place_booster_probes(lower)[0]
+
+
+def test_booster_nets_without_mf_fail():
+    text = TOY.read_text().replace("XMFN DN GFN FN VSS", "XMFN DN VPF FN VSS")
+    text = text.replace("rbn GFN VSS 100k", "rbn GFN VSS 100k\nrq GFN FN 1")     # GFN still a net
+    with pytest.raises(LoopError, match="no MOS with gate GFN"):
+        loop.place_booster_probes(text)
+    with pytest.raises(LoopError):
+        loop.probed_netlist(text)
+
+
+def test_booster_runs_follow_the_probe_names():
+    lines = loop.booster_runs("xdut.xbq3", "t_boost3")
+    assert lines.count("ac dec 20 10k 10g") == 4
+    for mode, phase in (("dm", 180), ("cm", 0)):
+        for kind, src in (("v", "vz"), ("i", "iz")):
+            assert f"alter @{kind}.xdut.xbq3.xtianbn.{src}[acphase] = {phase}" in lines
+            assert (f"wrdata t_boost3_{mode}_{kind}.txt v(xdut.xbq3.gfpx) v(xdut.xbq3.gfp) "
+                    f"i(v.xdut.xbq3.xtianbp.vz)") in lines
+    assert all(len(line) <= ngspice.MAX_LINE for line in lines)
+
+
+def test_booster_loop_of_the_toy_in_ngspice(tmp_path):
+    """Known answer: the toy's margins from ngspice through the probe against its closed form, DM
+    (R_F 5 k) and CM (10 k), which differ; the records read back in both orders of the modes."""
+    probe = re.search(r"(?ms)^\.subckt nf_tian x y$.*?^\.ends nf_tian$",
+                      (ngspice.DECKS / "loop.sp").read_text()).group(0)
+    probed = tmp_path / "toy_probed.spice"
+    probed.write_text(loop.place_booster_probes(TOY.read_text())[0])
+    deck = "\n".join(["* toy booster loop", f'.include "{probed}"', probe, "vdd vdd 0 1.2",
+                      "xdut vdd 0 toy_top", ".control", "set wr_singlescale", "set wr_vecnames", "op"]
+                     + loop.booster_runs("xdut.xbq3", "toy") + [".endc", ".end", ""])
+    ngspice.run(deck, str(tmp_path), "toy")
+    got = {}
+    for mode, r_f in (("dm", 5e3), ("cm", 10e3)):
+        dv = sweeps.read_table(str(tmp_path / f"toy_{mode}_v.txt"))[1]
+        di = sweeps.read_table(str(tmp_path / f"toy_{mode}_i.txt"))[1]
+        m = loop.margins_of_records(dv, di)
+        want = margins(dv[:, 0], toy_return_ratio(dv[:, 0], r_f))
+        assert m["pm_deg"] == pytest.approx(want["pm_deg"], abs=0.2)
+        assert m["f_unity"] == pytest.approx(want["f_unity"], rel=0.005)
+        got[mode] = m
+    assert got["dm"]["pm_deg"] - got["cm"]["pm_deg"] > 2        # the modes told apart (47.1, 43.8)
+    with pytest.raises(LoopError):                                 # a garbled record fails
+        loop.margins_of_records(dv[:, :5], di)
+    with pytest.raises(LoopError):
+        loop.margins_of_records(dv, di[::2])

@@ -55,12 +55,15 @@ def ac_grid():
     return np.geomspace(1e5, 5e8, 1071)      # as the bench's sweep: 100 points a decade
 
 
-def params_file(folder, step=1e-9, code=6, sets=None, gbuf=None):
+CODES = {0: 6, 1: 7}        # each mode's fitted code (review DR-29), unequal so that a swap shows
+
+
+def params_file(folder, step=1e-9, codes=None, sets=None, gbuf=None):
     sets = sets or sets_of_test()
     gbuf = gbuf or {0: 0.97, 1: 0.95}
     path = os.path.join(folder, model.PARAMS)
     with open(path, "w", encoding="utf-8") as fh:
-        fh.write(model.params_text(sets, gbuf, code, 'test "chain", design values', step))
+        fh.write(model.params_text(sets, gbuf, codes or CODES, 'test "chain", design values', step))
     return path
 
 
@@ -70,7 +73,7 @@ def test_params_round_trip_keeps_each_mode(tmp_path):
     sets = {0: sections(10e6), 1: sections(20e6, [0.5, 2.0, -1.5])}
     path = params_file(str(tmp_path), sets=sets, gbuf={0: 0.97, 1: -0.5})
     p = model.read_params(path)
-    assert p["FIT_CODE"] == 6 and p["STEP_S"] == 1e-9
+    assert p["FIT_CODE_10M"] == 6 and p["FIT_CODE_20M"] == 7 and p["STEP_S"] == 1e-9
     for bw in (0, 1):
         secs, gb = model.sections_of(p, bw)
         assert secs == [tuple(map(float, s)) for s in sets[bw]]     # exact: written by repr
@@ -79,11 +82,12 @@ def test_params_round_trip_keeps_each_mode(tmp_path):
     assert 'NF_FIT_WHERE = "test \'chain\', design values"' in text     # quotes made safe
 
 
-@pytest.mark.parametrize("change", ["mode", "cells", "nan", "f0", "q", "nyquist", "code", "step", "gbuf"])
+@pytest.mark.parametrize("change", ["mode", "cells", "nan", "f0", "q", "nyquist", "code", "code_mode",
+                                    "code_int", "step", "gbuf"])
 def test_params_refuse_what_is_not_a_model(change):
     sets = {0: sections(10e6), 1: sections(20e6)}
     gbuf = {0: 1.0, 1: 1.0}
-    code, step = 6, 1e-9
+    codes, step = dict(CODES), 1e-9
     if change == "mode":
         del sets[1]
     elif change == "cells":
@@ -97,13 +101,17 @@ def test_params_refuse_what_is_not_a_model(change):
     elif change == "nyquist":
         sets[1][2] = (260e6, 6.51, 1.0)
     elif change == "code":
-        code = 16
+        codes[1] = 16
+    elif change == "code_mode":
+        del codes[1]
+    elif change == "code_int":
+        codes = 6                                   # one code for both modes is not accepted
     elif change == "step":
         step = 0.0
     elif change == "gbuf":
         gbuf[1] = 0.0
     with pytest.raises(model.ModelError):
-        model.params_text(sets, gbuf, code, "test", step)
+        model.params_text(sets, gbuf, codes, "test", step)
 
 
 def test_read_params_missing_or_garbled(tmp_path):
@@ -310,7 +318,7 @@ def test_provenance():
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
-    """The model built in each simulator on the design chain's parameters (code 6)."""
+    """The model built in each simulator on the design chain's parameters (codes 6 and 7)."""
     folder = tmp_path_factory.mktemp("model")
     params_file(str(folder))
     return folder, {sim: model.build(sim, folder, folder / sim) for sim in model.SIMULATORS}
@@ -321,7 +329,7 @@ def built(tmp_path_factory):
 def test_model_cutoff_in_each_simulator(built, sim, bw20, fc):
     folder, cmds = built
     tones, u, n_settle, n_window = model.fc_record(fc)
-    y, _ = model.run(cmds[sim], folder / sim, u, bw20, 6, f"t{bw20}")
+    y, _ = model.run(cmds[sim], folder / sim, u, bw20, CODES[bw20], f"t{bw20}")
     want = exact_fc(sets_of_test()[bw20])
     if bw20 == 0:
         assert want == pytest.approx(fc, rel=0.01)   # the design's rounded cells: fc +0.6 %
@@ -340,6 +348,14 @@ def test_simulators_agree_and_say_when_the_code_differs(built):
     for sim in model.SIMULATORS:
         log = (folder / sim / "code9_run.log").read_text()
         assert "TRIM = 9, but the parameters are those of code 6" in log
+    # each mode's own code: the 20 MHz mode's code is right there and wrong in the 10 MHz mode
+    for sim in model.SIMULATORS:
+        model.run(cmds[sim], folder / sim, u, 1, 7, "m20c7")
+        model.run(cmds[sim], folder / sim, u, 1, 6, "m20c6")
+        model.run(cmds[sim], folder / sim, u, 0, 7, "m10c7")
+        assert "parameters are those" not in (folder / sim / "m20c7_run.log").read_text()
+        assert "TRIM = 6, but the parameters are those of code 7" in (folder / sim / "m20c6_run.log").read_text()
+        assert "TRIM = 7, but the parameters are those of code 6" in (folder / sim / "m10c7_run.log").read_text()
 
 
 # --- the pass band's ripple, model against transistors (review DR-27) --------------------------

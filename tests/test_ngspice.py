@@ -156,21 +156,21 @@ def test_fill_fails_on_a_line_over_200_characters():
 
 
 def test_deck_reads_the_bench_files_and_fails_on_an_absent_one():
-    assert deck("search", header=FIELDS["header"], netlist="/w/n.spice", code=3, tag="search3").count(
-        ".param code=3 bw20=0") == 1
+    assert deck("search", header=FIELDS["header"], netlist="/w/n.spice", code=3, mode=1, stop="8e+07",
+                tag="search3").count(".param code=3 code_after={code} t_code=1 bw20=1") == 1
     with pytest.raises(DeckError, match="no such bench deck"):
         deck("nosuch", header="")
     with pytest.raises(DeckError, match="no value"):
-        deck("search", header=FIELDS["header"], netlist="/w/n.spice", code=3)     # no tag
+        deck("search", header=FIELDS["header"], netlist="/w/n.spice", code=3, mode=0, stop="4e+07")  # no tag
 
 
 # The fields each bench deck is filled with by nf/benches.py and nf/model.py.
 DECK_FIELDS = {
     "ac": {"header", "netlist", "code", "mode", "sweep", "tag"},
-    "search": {"header", "netlist", "code", "tag"},
+    "search": {"header", "netlist", "code", "mode", "stop", "tag"},
     "noise": {"header", "netlist", "code"},
-    "loop": {"header", "netlist", "code", "mode", "tag"},
-    "chansel": {"header", "netlist", "code", "amp", "f_want10", "f_block10", "f_want20", "f_block20",
+    "loop": {"header", "netlist", "code", "mode", "tag", "booster_runs"},
+    "chansel": {"header", "netlist", "code", "code_after", "amp", "f_want10", "f_block10", "f_want20", "f_block20",
                 "t_switch", "t_edge", "t_end"},
     "tone": {"header", "netlist", "code", "mode", "amp", "freq", "step", "stop", "probes_op",
              "probes_tran", "tag"},

@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from nf.trim import TrimError, search_code
+from nf.trim import TrimError, code_margin_lsb, search_code, walk_code
 
 
 def capacitance_law(code):
@@ -83,3 +83,66 @@ def test_failures():
         search_code(rising, 10.5e6)
     with pytest.raises(TrimError, match="does not fall"):
         search_code(lambda c: 10e6 if c < 12 else 9e6, 9.5e6)   # dead low bits: flat steps
+
+
+# --- the second mode's walk from the first mode's code, and the codes' margin (review DR-29) -----
+
+def twenty(code):
+    """A 20 MHz mode whose ratio to the 10 MHz mode is 1.94 (as at ff): its code lies lower."""
+    return 1.94 * capacitance_law(code)
+
+
+@pytest.mark.parametrize("law", [capacitance_law, uneven, twenty])
+def test_walk_gives_the_search_code_from_every_start(law):
+    lo, hi = law(15), law(0)
+    for target in np.linspace(lo * 0.9, hi * 1.1, 97):
+        want = search_code(law, target)[0]
+        for start in range(16):
+            fc = Counted(law)
+            code, got, tried = walk_code(fc, target, start)
+            assert code == want == nearest(law, target), (target, start)
+            assert got == law(code) and tried == {c: law(c) for c in fc.calls}
+            assert len(set(fc.calls)) == len(fc.calls)
+            assert len(fc.calls) <= abs(code - start) + 2
+
+
+def test_walk_near_its_start_is_short_in_both_directions():
+    f6, f7, f8 = capacitance_law(6), capacitance_law(7), capacitance_law(8)
+    fc = Counted(capacitance_law)
+    assert walk_code(fc, f7 - 0.3 * (f7 - f8), 6)[0] == 7        # one up: 6, 7, 8 tried
+    assert fc.calls == [6, 7, 8]
+    fc = Counted(capacitance_law)
+    assert walk_code(fc, f6 - 0.2 * (f6 - f7), 8)[0] == 6        # two down: 8, 7, 6 tried
+    assert fc.calls == [8, 7, 6]
+    fc = Counted(capacitance_law)
+    assert walk_code(fc, f6 - 0.8 * (f6 - f7), 8)[0] == 7        # nearer the lower neighbour
+    assert walk_code(capacitance_law, capacitance_law(0) * 1.1, 3)[0] == 0      # beyond the ends
+    assert walk_code(capacitance_law, capacitance_law(15) * 0.9, 12)[0] == 15
+
+
+def test_walk_failures():
+    with pytest.raises(TrimError, match="not within"):
+        walk_code(capacitance_law, 10e6, 16)
+    with pytest.raises(TrimError, match="not within"):
+        walk_code(capacitance_law, 10e6, -1)
+    with pytest.raises(TrimError, match="not finite"):
+        walk_code(lambda c: math.nan, 10e6, 5)
+    with pytest.raises(TrimError, match="does not fall"):
+        walk_code(lambda c: 10e6 + 1e5 * c, 10.25e6, 5)                  # rising: wrong direction
+    with pytest.raises(TrimError, match="does not fall"):
+        walk_code(lambda c: 10e6 if c < 9 else 9e6, 9.5e6, 6)            # a flat step met on the walk
+
+
+def test_code_margin_known_answers():
+    assert code_margin_lsb([6, 7]) == 6
+    assert code_margin_lsb([1, 14]) == 1
+    assert code_margin_lsb([14, 1]) == 1
+    assert code_margin_lsb([5, 15]) == 0 and code_margin_lsb([15, 5]) == 0
+    assert code_margin_lsb([0, 4]) == 0 and code_margin_lsb([4, 0]) == 0
+    assert code_margin_lsb([3], bits=3) == 3 and code_margin_lsb([6], bits=3) == 1
+
+
+@pytest.mark.parametrize("codes", [[], [16], [-1], [6.5], ["6"], [True]])
+def test_code_margin_refuses_what_is_not_a_code(codes):
+    with pytest.raises((TrimError, TypeError, ValueError)):
+        code_margin_lsb(codes)
