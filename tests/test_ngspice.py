@@ -189,3 +189,24 @@ def test_bench_decks_are_plain_ngspice_with_their_fields(name):
     if name != "bq3":       # nf_bq3 alone has its own source and load
         assert f'.include "{ngspice.ROOT / "benches" / "fixture.spice"}"' in filled
         assert f'.include "{ngspice.ROOT / "cells" / "newel_follower.spice"}"' in filled
+
+
+def test_fixture_trim_pins_take_code_after_at_t_code(tmp_path):
+    """The fixture's TRIM<3:0> in ngspice: code 6 (0110) until t_code, then code_after 9 (1001),
+    each pin at 0 or VDD; with code_after = code the pins hold. A stand-in top of resistors."""
+    from nf import sweep as sweeps
+    stub = ("* stand-in top\n.subckt newel_follower vdd vss inp inn outp outn bw t0 t1 t2 t3\n"
+            + "".join(f"r{k} t{k} vss 1k\n" for k in range(4)) + "rop outp vss 1k\nron outn vss 1k\n.ends\n")
+    for after, want in ((9, ([0, 1, 1, 0], [1, 0, 0, 1])), (6, ([0, 1, 1, 0], [0, 1, 1, 0]))):
+        (tmp_path / "stub.spice").write_text(stub)
+        deck = "\n".join(["* fixture", '.include "stub.spice"',
+                          f'.include "{ngspice.DECKS / "fixture.spice"}"', ".param vdd=1.2",
+                          f".param code=6 code_after={after} t_code=1u", "vdd vdd 0 {vdd}",
+                          "vsig sig 0 0", "vbw bw 0 0", ".control", "set wr_singlescale",
+                          "set wr_vecnames", "tran 10n 2u", f"wrdata pins{after}.txt v(t0) v(t1) v(t2) v(t3)",
+                          ".endc", ".end", ""])
+        ngspice.run(deck, str(tmp_path), f"pins{after}")
+        _, d = sweeps.read_table(str(tmp_path / f"pins{after}.txt"))
+        before, late = d[d[:, 0] < 0.9e-6][-1, 1:], d[d[:, 0] > 1.1e-6][-1, 1:]
+        assert before == pytest.approx([1.2 * b for b in want[0]], abs=1e-6)
+        assert late == pytest.approx([1.2 * b for b in want[1]], abs=1e-6)
