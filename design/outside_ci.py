@@ -2,20 +2,26 @@
 
     python3 design/outside_ci.py crossings   # -> docs/crossings.md
     python3 design/outside_ci.py mismatch    # -> docs/mismatch.md
+    python3 design/outside_ci.py crossings NAME ...   # only those crossings -> build/outside/
+    python3 design/outside_ci.py mismatch SEED ...    # only those seeds -> build/outside/
+
+A run of part of the list (to time it, or to look at one crossing) writes its table to
+build/outside/ and leaves docs/ as it is; each run prints its wall time.
 
 crossings: each block's shortest bench once at the crossings of process, passives, supply and
 temperature that the specification's ranges allow beyond the three sign-off corners (slow and
 cold with fast passives; fast and hot at low supply with slow passives; sf and fs at -20 C /
 1.14 V and 85 C / 1.26 V). The benches are the sign-off's own, run here with a header made the
 way signoff makes it: trim (the biquads and the buffer in the whole filter: the code searched at
-1.2 V / 27 C for the crossing's process and passives, then held; fc, ripple, attenuation, each
+1.2 V / 27 C for the crossing's process and passives in each mode, then each held in its mode;
+the searched codes and their least distance from the ends of 0..15; fc, ripple, attenuation, each
 cell's fitted f0 and Q), hd3 (every signal device's V_DS margin, HD3 at 1 MHz) and startup
 (nf_bias and nf_mirror from a supply ramp). Every figure is printed against the specification's
 limit or the project's row, failures included.
 
 mismatch: fc and ripple of the whole filter over 10 fixed-seed mismatch samples (seeds 1-10) at
-tt, 1.2 V, 27 C, both modes, each sample's code searched at 1.2 V / 27 C (the kit's mismatch
-sections of MOS, rppd and cap_cmim).
+tt, 1.2 V, 27 C, both modes, each sample's codes searched at 1.2 V / 27 C in each mode (the kit's
+mismatch sections of MOS, rppd and cap_cmim).
 
 Both run nf_bq3 as its extracted layout and the other blocks as schematics, as the sign-off's rows
 do; they use at most WORKERS ngspice processes at a
@@ -44,16 +50,20 @@ CROSSINGS = [
     ("fs_cold_low_supply", "fs", "typ", "typ", -20, 1.14),
     ("fs_hot_high_supply", "fs", "typ", "typ", 85, 1.26),
 ]
-# (figure, low, high, row): the specification's rows and the project's
+# (figure, low, high, row): the specification's rows and the project's (the tracking rows at the
+# split of review DR-26, as signoff/newel_follower.toml; the codes' margin, review DR-29)
 LIMITS = [
+    ("trim_code_margin_lsb", 1, None, "trim range (DR-29)"),
     ("fc10_mhz", 9.2, 10.8, "fc_10m"), ("fc20_mhz", 18.4, 21.6, "fc_20m"),
     ("ripple10_db", None, 1.5, "ripple_10m"), ("ripple20_db", None, 1.5, "ripple_20m"),
     ("atten10_db", 45, None, "atten_10m"), ("atten20_db", 45, None, "atten_20m"),
-    ("f0_ratio_err_pct", -1, 1, "track_f0"), ("q12_err_pct", -3, 3, "track_q12"),
-    ("q3_err_pct", -4, 4, "track_q3"), ("ripple_codes_db", None, 1.5, "ripple_codes"),
+    ("f0_ratio_err_pct", -0.5, 0.5, "track_f0"), ("q12_err_pct", -2, 2, "track_q12"),
+    ("q3_err_pct", -3, 3, "track_q3"), ("ripple_codes_db", None, 1.5, "ripple_codes"),
     ("hd3_dbc", None, -40, "hd3"), ("min_vds_margin_mv", 100, None, "plan rule 1 (headroom)"),
     ("startup_us", None, 10, "startup_time"), ("startup_ratio", 0.98, 1.02, "startup_state"),
 ]
+# figures shown without a limit: each mode's searched code
+SHOWN = ["trim_code_10m", "trim_code_20m"]
 
 
 def header(process, res, cap, temp, vdd, seed=None):
@@ -126,11 +136,16 @@ def verdict(fig, value):
     return None, None
 
 
-def crossings():
+def crossings(only=()):
+    unknown = sorted(set(only) - {c[0] for c in CROSSINGS})
+    if unknown:
+        raise SystemExit(f"no crossing {', '.join(unknown)}; the crossings: {', '.join(c[0] for c in CROSSINGS)}")
+    chosen = [c for c in CROSSINGS if not only or c[0] in only]
     netlist = cells_file()
     jobs = {}
+    start = time.time()
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        for name, proc_, res, cap, temp, vdd in CROSSINGS:
+        for name, proc_, res, cap, temp, vdd in chosen:
             head = header(proc_, res, cap, temp, vdd)
             for bench in ("trim", "hd3"):
                 jobs[(name, bench)] = pool.submit(command_bench, name, bench, head, netlist, temp, vdd)
@@ -141,13 +156,15 @@ def crossings():
              f"Run on {time.strftime('%Y-%m-%d')}: nf_bq3 as its extracted layout (build/extracted), the other",
              "blocks as schematics (cells/*.spice, estimated wire loads), ngspice 45, the kit's corner models.",
              "Each crossing runs the sign-off's trim, hd3 and startup benches once; the trim code is",
-             "searched at 1.2 V / 27 C for the crossing's process and passives, then held.",
+             "searched at 1.2 V / 27 C for the crossing's process and passives in each mode, then each",
+             "held in its mode (trim_code_10m, trim_code_20m; trim_code_margin_lsb their least distance",
+             "from the ends of 0..15).",
              "A row that misses stays in signoff/pending (corner_crossings) until mended.", ""]
-    figs = [f for f, *_ in LIMITS]
+    figs = SHOWN + [f for f, *_ in LIMITS]
     lines.append("| crossing | process | res/cap | temp | vdd | " + " | ".join(figs) + " |")
     lines.append("|---" * (5 + len(figs)) + "|")
     misses = []
-    for name, proc_, res, cap, temp, vdd in CROSSINGS:
+    for name, proc_, res, cap, temp, vdd in chosen:
         vals, errs = {}, []
         for bench in ("trim", "hd3", "startup"):
             v, e = results[(name, bench)]
@@ -161,6 +178,9 @@ def crossings():
                 misses.append(f"{name}: {f} not measured")
                 continue
             row, ok = verdict(f, vals[f])
+            if row is None:                 # shown without a limit
+                cells.append(f"{vals[f]:.4g}")
+                continue
             cells.append(f"{vals[f]:.4g}" + ("" if ok else " **miss**"))
             if not ok:
                 misses.append(f"{name}: {f} = {vals[f]:.4g} ({row})")
@@ -170,25 +190,32 @@ def crossings():
     lines += ["", "Limits: " + "; ".join(f"{f} {'' if lo is None else f'>= {lo} '}{'' if hi is None else f'<= {hi}'} ({row})"
                                       for f, lo, hi, row in LIMITS), ""]
     lines += ["## Misses and failed runs", ""] + ([f"- {m}" for m in misses] or ["- none"]) + [""]
-    out = os.path.join(ROOT, "docs", "crossings.md")
+    out = os.path.join(WORK, "crossings_part.md") if only else os.path.join(ROOT, "docs", "crossings.md")
     with open(out, "w", encoding="utf-8") as fh:
         fh.write("\n".join(lines))
     print("\n".join(lines))
+    print(f"wrote {out}; {len(chosen)} crossing(s) in {time.time() - start:.0f} s wall, "
+          f"{WORKERS} ngspice processes at most")
     return 0
 
 
-def mismatch():
+def mismatch(only=()):
+    try:
+        seeds = [int(s) for s in only] or list(range(1, 11))
+    except ValueError:
+        raise SystemExit(f"seeds are whole numbers, got {' '.join(only)}") from None
     netlist = cells_file()
-    seeds = range(1, 11)
+    start = time.time()
     with cf.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futs = {s: pool.submit(command_bench, f"mismatch_seed{s}", "trim",
                                header("tt", "typ", "typ", 27, 1.2, seed=s), netlist, 27, 1.2) for s in seeds}
         results = {s: f.result() for s, f in futs.items()}
-    figs = ["trim_code", "fc10_mhz", "fc20_mhz", "ripple10_db", "ripple20_db", "atten10_db", "atten20_db"]
+    figs = ["trim_code_10m", "trim_code_20m", "fc10_mhz", "fc20_mhz", "ripple10_db", "ripple20_db", "atten10_db", "atten20_db"]
     lines = ["# Mismatch at tt (outside CI)", "",
              "Generated by `design/outside_ci.py mismatch` (`make mismatch`); do not edit by hand.",
              f"Run on {time.strftime('%Y-%m-%d')}: the trim bench (nf_bq3 extracted, the rest schematic) at tt, 1.2 V, 27 C with",
-             "the kit's mismatch sections (MOS, rppd, cap_cmim), seeds 1 to 10; each sample's code searched.", "",
+             "the kit's mismatch sections (MOS, rppd, cap_cmim), seeds 1 to 10; each sample's codes searched",
+             "in each mode (trim_code_10m, trim_code_20m).", "",
              "| seed | " + " | ".join(figs) + " |", "|---" * (1 + len(figs)) + "|"]
     table = {f: [] for f in figs}
     for s in seeds:
@@ -203,14 +230,16 @@ def mismatch():
         lines.append(f"| {s} | " + " | ".join(row) + (f" failed: {err}" if err else "") + " |")
     lines += ["", "| figure | least | most | limit |", "|---|---|---|---|"]
     lim = {"fc10_mhz": "9.2-10.8", "fc20_mhz": "18.4-21.6", "ripple10_db": "<= 1.5", "ripple20_db": "<= 1.5",
-           "atten10_db": ">= 45", "atten20_db": ">= 45", "trim_code": ""}
+           "atten10_db": ">= 45", "atten20_db": ">= 45", "trim_code_10m": "", "trim_code_20m": ""}
     for f in figs:
         if table[f]:
             lines.append(f"| {f} | {min(table[f]):.4g} | {max(table[f]):.4g} | {lim[f]} |")
-    out = os.path.join(ROOT, "docs", "mismatch.md")
+    out = os.path.join(WORK, "mismatch_part.md") if only else os.path.join(ROOT, "docs", "mismatch.md")
     with open(out, "w", encoding="utf-8") as fh:
         fh.write("\n".join(lines) + "\n")
     print("\n".join(lines))
+    print(f"wrote {out}; {len(seeds)} sample(s) in {time.time() - start:.0f} s wall, "
+          f"{WORKERS} ngspice processes at most")
     return 0
 
 
@@ -218,6 +247,6 @@ if __name__ == "__main__":
     os.makedirs(WORK, exist_ok=True)
     what = sys.argv[1] if len(sys.argv) > 1 else ""
     if what not in ("crossings", "mismatch"):
-        print("usage: python3 design/outside_ci.py crossings|mismatch", file=sys.stderr)
+        print("usage: python3 design/outside_ci.py crossings|mismatch [NAME or SEED ...]", file=sys.stderr)
         sys.exit(2)
-    sys.exit(crossings() if what == "crossings" else mismatch())
+    sys.exit(crossings(sys.argv[2:]) if what == "crossings" else mismatch(sys.argv[2:]))
