@@ -392,17 +392,23 @@ def hd3_section(hd3, limit, extra=None, extra_name=None):
     return lines
 
 
+# the trim bench's cut-off at the trim point with each mode's searched code (the quantisation)
+FC_SEARCH = {"10": "fc_search_mhz", "20": "fc_search_20m_mhz"}
+
+
 def cutoff_budgets(trim):
-    """{mode: [(point, budget, measured ripple)]} from the trim bench's fits at every point."""
+    """{mode: [(point, budget, measured ripple)]} from the trim bench's figures at every point: its
+    fits, each cell's departure at fc, the rest of the chain's droop, fc, and fc at the trim point."""
     out = {}
     for m in ("10", "20"):
         rows = []
         for p, vals in trim.items():
             names = [x for k in (1, 2, 3) for x in (f"bq{k}_f0_{m}_mhz", f"bq{k}_q_{m}")]
-            v = need(vals, p, *names, f"fc{m}_mhz", f"ripple{m}_db")
+            deps = [f"bq{k}_depart_fc_{m}_db" for k in (1, 2, 3)]
+            v = need(vals, p, *names, f"fc{m}_mhz", f"ripple{m}_db", *deps, f"rest_droop_{m}_db", FC_SEARCH[m])
             fits = [(v[2 * k] * 1e6, v[2 * k + 1]) for k in range(3)]
             try:
-                b = budget.cutoff_budget(fits, FC_NOMINAL[m], v[6] * 1e6)
+                b = budget.cutoff_budget(fits, FC_NOMINAL[m], v[6] * 1e6, v[8:11], v[11], v[12] * 1e6)
             except budget.BudgetError as exc:
                 raise DatasheetError(f"trim point {p}, {m} MHz mode: {exc}") from None
             rows.append((p, b, v[7]))
@@ -417,19 +423,29 @@ def cutoff_section(budgets, fc_limit_pct, ripple_limit):
         i = budget.worst_index([b["measured_pct"] for b in bs])
         p, b, rip = rows[i]
         lines += [f"**{m} MHz mode.** At the point of the largest cut-off error ({where_text(p)}): the "
-                  f"measured fc is {b['measured_pct']:+.2f} % from {m} MHz, the budget's prediction "
-                  f"{b['predicted_pct']:+.2f} % (residual {b['residual_pct']:+.2f} %).", "",
+                  f"measured fc is {b['measured_pct']:+.2f} % from {m} MHz; the budget explains "
+                  f"{b['explained_pct']:+.2f} % (residual {b['residual_pct']:+.2f} %; the fits alone "
+                  f"{b['predicted_pct']:+.2f} %).", "",
                   "| term | f0 error (%) | Q error (%) | share of fc error (%) | of which f0 / Q | ripple (dB) |",
                   "|---|---|---|---|---|---|",
-                  f"| common scale (trim residual and common drift) | | | {b['scale_pct']:+.2f} | | |"]
+                  f"| quantisation (the whole filter's fc at the trim point, 1.2 V, 27 C) | | | "
+                  f"{b['quant_pct']:+.2f} | | |",
+                  f"| common scale less the quantisation (drift from the trim point; what the trim made "
+                  f"up there) | | | {b['scale_rest_pct']:+.2f} | | |"]
         for k, cell in enumerate(("nf_bq1", "nf_bq2", "nf_bq3")):
             lines.append(f"| {cell} | {b['f0_err_pct'][k]:+.2f} | {b['q_err_pct'][k]:+.2f} | "
                          f"{b['share_pct'][k]:+.2f} | {b['share_f0_pct'][k]:+.2f} / {b['share_q_pct'][k]:+.2f} | "
                          f"{b['ripple_db'][k]:.2f} |")
         lines += [f"| interaction of the cells (together less the sum) | | | {b['interaction_pct']:+.2f} | | |",
                   f"| the three cells together, as fitted | | | {b['cells_pct']:+.2f} | | {b['joint_ripple_db']:.2f} |",
-                  f"| predicted (the scale and the cells together) | | | {b['predicted_pct']:+.2f} | | |",
+                  f"| predicted by the fits (the scale and the cells together) | | | {b['predicted_pct']:+.2f} | | |"]
+        for k, cell in enumerate(("nf_bq1", "nf_bq2", "nf_bq3")):
+            lines.append(f"| {cell}'s departure from its fitted section at fc | | | {b['depart_pct'][k]:+.2f} | | |")
+        lines += [f"| the buffer and the source into the pins (droop at fc) | | | {b['buffer_pct']:+.2f} | | |",
+                  f"| explained (the fits' prediction, the departures and the droop) | | | "
+                  f"{b['explained_pct']:+.2f} | | |",
                   f"| measured (trim bench) | | | {b['measured_pct']:+.2f} | | {rip:.2f} (the filter's) |",
+                  f"| residual (measured over explained) | | | {b['residual_pct']:+.2f} | | |",
                   f"| limit | | | +-{fc_limit_pct:g} | | {ripple_limit:g} |", ""]
         worst = budget.worst_by_cell(bs)
         worst_r = [max(range(len(bs)), key=lambda j: bs[j]["ripple_db"][k]) for k in range(3)]
@@ -443,15 +459,41 @@ def cutoff_section(budgets, fc_limit_pct, ripple_limit):
         meas = [b["measured_pct"] for b in bs]
         pred = [b["predicted_pct"] for b in bs]
         res = [b["residual_pct"] for b in bs]
+        fres = [b["fits_residual_pct"] for b in bs]
         rips = [r for _, _, r in rows]
         lines += ["", f"Totals over every point, {m} MHz mode: measured fc error {min(meas):+.2f} to "
                   f"{max(meas):+.2f} % (limit +-{fc_limit_pct:g} %: "
-                  f"{'met' if max(abs(x) for x in meas) <= fc_limit_pct else 'missed'}); predicted "
-                  f"{min(pred):+.2f} to {max(pred):+.2f} %; residual (measured over predicted) "
-                  f"{min(res):+.2f} to {max(res):+.2f} %. The filter's ripple {min(rips):.2f} to "
+                  f"{'met' if max(abs(x) for x in meas) <= fc_limit_pct else 'missed'}); predicted by "
+                  f"the fits {min(pred):+.2f} to {max(pred):+.2f} % (measured over it {min(fres):+.2f} to "
+                  f"{max(fres):+.2f} %); residual (measured over explained) {min(res):+.2f} to "
+                  f"{max(res):+.2f} %. The filter's ripple {min(rips):.2f} to "
                   f"{max(rips):.2f} dB (limit {ripple_limit:g} dB: "
                   f"{'met' if max(rips) <= ripple_limit else 'missed'}); the ideal chain's "
                   f"{b['ideal_ripple_db']:.2f} dB on the same measure.", ""]
+    return lines
+
+
+TRIM_FIGS = ("trim_code_10m", "trim_code_20m", "trim_code_margin_lsb", "fc_ratio_trim",
+             "fc_ratio_err_pct", "fc_ratio_held_err_pct")
+
+
+def trim_codes_section(trim):
+    """Each corner's searched codes (review DR-29): the trim bench prints the same at each of a
+    corner's points (the search is at 1.2 V / 27 C); a corner whose points disagree fails."""
+    by_corner = {}
+    for p, vals in trim.items():
+        corner = re.match(r"(.+?)(?:_temp_|_vdd_|$)", p).group(1)
+        v = tuple(need(vals, p, *TRIM_FIGS))
+        if corner in by_corner and by_corner[corner][1] != v:
+            raise DatasheetError(f"trim bench, corner {corner}: points {by_corner[corner][0]} and {p} "
+                                 "give different codes or trim-point figures")
+        by_corner.setdefault(corner, (p, v))
+    lines = ["| corner | code, 10 MHz mode | code, 20 MHz mode | least distance from 0 or 15 (LSB) | "
+             "fc20/fc10 at the trim point | its error against 2 (%) | with the 10 MHz code held (%) |",
+             "|---|---|---|---|---|---|---|"]
+    for corner in sorted(by_corner, key=lambda c: CORNERS.index(c) if c in CORNERS else len(CORNERS)):
+        c10, c20, margin, ratio, err, held = by_corner[corner][1]
+        lines.append(f"| {corner} | {c10:.0f} | {c20:.0f} | {margin:.0f} | {ratio:.4f} | {err:+.2f} | {held:+.2f} |")
     return lines
 
 
@@ -571,9 +613,20 @@ def generate(run, bq3_run, plots_dir, root=ROOT, hd3_run=None):
          "",
          "The specification's: supply 1.14 to 1.26 V, -20 to 85 C; source 200 ohm differential, load "
          "2 pF a side; signal up to 200 mVppd differential; trim code chosen at 1.2 V and 27 C for the "
-         "process corner and held across supply and temperature. Corners run: tt (1.2 V, 27 C), "
+         "process corner in each mode (as a receiver's calibration does: the 10 MHz mode's code and the "
+         "20 MHz mode's, each loaded with BW20) and held across supply and temperature (the codes: "
+         "Trim, below). Corners run: tt (1.2 V, 27 C), "
          "ss_cold (ss, 1.14 V, -20 C, rppd and MIM wcs), ff_hot (ff, 1.26 V, 85 C, bcs); the frequency "
          "rows also at 1.14 and 1.26 V, -20 and 85 C of each corner, the noise row at -20 and 85 C.",
+         "",
+         "## Trim",
+         "",
+         "The codes the trim bench searched at 1.2 V and 27 C for each corner's process, one for each "
+         "mode (the 20 MHz mode's walked from the 10 MHz mode's), and the mode ratio at the trim point "
+         "with each mode's code and, for comparison, with the 10 MHz mode's code held in both (review "
+         "DR-29). Same run.",
+         "",
+         *trim_codes_section(trim),
          "",
          "## Results at every corner",
          "",
@@ -622,9 +675,14 @@ def generate(run, bq3_run, plots_dir, root=ROOT, hd3_run=None):
           "the trim, moves); each cell's f0 error is against that scale, its Q error against the design; "
           "its share is the cut-off shift of the ideal 0.5 dB chain with that cell alone moved to its "
           "fitted f0 ratio and Q, the others ideal (split into its f0 part and its Q part), and its "
-          "ripple is that chain's ripple to 0.95 of its own fc. The common scale's share is the trim "
-          "residual and common drift. The predicted fc leaves out the buffer and anything the "
-          "second-order fits miss; the residual says how far they hold.", ""]
+          "ripple is that chain's ripple to 0.95 of its own fc. The quantisation is the whole filter's "
+          "cut-off error at the trim point with the searched code; the rest of the common scale is its "
+          "drift from there and what the trim made up there for the cells. What the second-order fits "
+          "miss is each cell's departure from its fitted section at fc (the trim bench's "
+          "bqK_depart_fc_M_db), and the rest of the chain is the output over the three cells' product "
+          "(the buffer, and the 200 ohm source into the input pins: rest_droop_M_db); each moves the "
+          "fitted chain's -3 dB point as a gain step at the edge (nf.budget.offset_fc). The residual "
+          "is what the budget leaves unexplained.", ""]
     L += cutoff_section(cutoff_budgets(trim), fc_pct, lim["ripple_10m"]["max"])
     # the plots last, once every table has been made from the run: drawn into a scratch folder,
     # moved into plots_dir only when all of them are there

@@ -60,18 +60,28 @@ TOP = ROOT / "cells" / "newel_follower.spice"
 
 
 def response(header, netlist, folder, bw20, code, tag):
-    """fc, ripple, attenuation, per-cell (f0, Q) and each cell's departure from its fitted
-    section at 0.95 fc (dB, nf.fit.departure_db) of one .ac run."""
-    f, h, cells, iref = ac_run(header, netlist, folder, bw20, code, tag)
+    """response_of one .ac run of the whole filter (benches/ac.sp)."""
+    return response_of(*ac_run(header, netlist, folder, bw20, code, tag), bw20)
+
+
+def response_of(f, h, cells, iref, bw20):
+    """fc, ripple, attenuation, per-cell (f0, Q), each cell's departure from its fitted section
+    (dB, nf.fit.departure_db) at 0.95 fc ("depart") and at fc ("depart_fc", the cut-off budget's),
+    and rest_droop: the gain of the rest of the chain (the output over the three cells' product:
+    the buffer, and the 200 ohm source into the input pins) at fc against its lowest frequency, dB.
+    f, h: the filter's response; cells: each biquad's in the chain; bw20: the mode."""
     fc = measure.cutoff_hz(f, h)
-    fits, depart = [], []
+    fits, depart, depart_fc = [], [], []
     for rel, hc in zip(CELL_F0, cells):
         sel = f < 3 * rel * FC_NOMINAL[bw20]
         f0, q, k = fit.fit_biquad(f[sel], hc[sel])
         fits.append((f0, q))
         depart.append(fit.departure_db(f, hc, f0, q, k, 0.95 * fc))
+        depart_fc.append(fit.departure_db(f, hc, f0, q, k, fc))
+    rest = measure.gain_db(h / (cells[0] * cells[1] * cells[2]))
+    droop = measure.interp_logf(f, rest, fc) - rest[0]
     return {"fc": fc, "ripple": measure.ripple_db(f, h, fc), "atten": measure.atten_db(f, h, fc),
-            "fits": fits, "depart": depart, "iref": iref}
+            "fits": fits, "depart": depart, "depart_fc": depart_fc, "rest_droop": droop, "iref": iref}
 
 
 def mode_ratio_err_pct(fc10, fc20):
@@ -161,6 +171,10 @@ def bench_trim():
         for k, (f0, q) in enumerate(res[bw]["fits"], start=1):
             say(f"bq{k}_f0_{m}_mhz", f0 / 1e6)
             say(f"bq{k}_q_{m}", q)
+        # what the cut-off budget needs beyond the fits (nf.budget.cutoff_budget)
+        for k, d in enumerate(res[bw]["depart_fc"], start=1):
+            say(f"bq{k}_depart_fc_{m}_db", d)
+        say(f"rest_droop_{m}_db", res[bw]["rest_droop"])
         ref = None
         if head12 is not None and np.isfinite(vdd_now) and abs(vdd_now - SEARCH_VDD) > 1e-6:
             ref = response(head12, netlist, folder, bw, codes[bw], f"ref12_{bw}")["fits"]

@@ -19,8 +19,27 @@ and Q = 0.684, 1.810, 6.51, unity DC gain each. Definitions, for fitted (f0_k, Q
 
 The shares do not add exactly (the cut-off is not linear in the errors); `interaction_pct` is the
 cells' joint shift less the sum of their shares. The predicted fc leaves out the buffer and any
-pole the three second-order fits miss; its difference from the measured fc says how far the fits
-hold for the budget.
+pole the three second-order fits miss; its difference from the measured fc (`fits_residual_pct`)
+says how far the fits hold for the budget.
+
+What the fits miss, and the rest of the chain (with the trim bench's figures of the same point):
+
+    departure  d_k: cell k's gain over its fitted section at the measured fc (dB, the trim bench's
+               bqK_depart_fc_M_db); its share depart_pct_k is the shift of the fitted chain's
+               cut-off when its gain near fc is moved by d_k: the -3 dB point of |H_fit| + d_k.
+    droop      r: the rest of the chain (the output over the three cells' product: the buffer and
+               the 200 ohm source into the input pins) at fc against DC (dB, rest_droop_M_db); its
+               share buffer_pct likewise.
+    misses_pct the three departures and the droop together (|H_fit| + sum d_k + r).
+    explained  the predicted fc times (1 + misses_pct); residual_pct is the measured fc over it:
+               what the budget leaves unexplained.
+    quantisation  quant_pct: the whole filter's cut-off error at the trim point (1.2 V, 27 C) with
+               the searched code (the trim bench's fc_search_mhz, fc_search_20m_mhz): the code's
+               step. scale_rest_pct = scale_pct - quant_pct: the common scale's drift from the trim
+               point and what the trim made up there for the cells' own shift and departures.
+
+A departure taken as constant across the edge is the approximation (each is measured at fc); the
+residual shows what it leaves.
 
 HD3 by stage (from the hd3 bench's transient and one .ac at the held code). With the phasors V1 (at
 f) and V3 (at 3 f) of the differential voltage at the chain's nodes n_0 (the input pins), n_1 (o1),
@@ -95,16 +114,42 @@ def chain_ripple_db(f0s, qs):
     return measure.ripple_db(f, chain_h(f, f0s, qs), fc)
 
 
+def offset_fc(f0s, qs, offset_db):
+    """The -3 dB point of the chain with its gain near the cut-off moved by offset_db: the highest
+    f where 20 log10|H(f)| + offset_db = -3.0103 dB, in the unit of f0s (as chain_fc)."""
+    f0s, qs = _checked_cells(f0s, qs)
+    if not np.isfinite(offset_db):
+        raise BudgetError(f"offset {offset_db!r} dB is not a number")
+    level = 10 ** (-offset_db / 10) / 2.0          # |H|^2 at the crossing
+    f = _GRID * max(f0s)
+    g = np.abs(chain_h(f, f0s, qs)) ** 2 - level
+    down = np.nonzero((g[:-1] >= 0) & (g[1:] < 0))[0]
+    if down.size == 0 or g[-1] >= 0:
+        raise BudgetError(f"the modelled chain with {offset_db:+.3f} dB has no cut-off on its grid")
+    lo, hi = f[down[-1]], f[down[-1] + 1]
+    for _ in range(80):
+        mid = np.sqrt(lo * hi)
+        if abs(chain_h([mid], f0s, qs)[0]) ** 2 >= level:
+            lo = mid
+        else:
+            hi = mid
+        if hi / lo - 1 < 1e-12:
+            break
+    return float(np.sqrt(lo * hi))
+
+
 def ideal_fc():
     """Cut-off of the design chain with fc = 1 (the rounded design values give about 1)."""
     return chain_fc(CELL_R, CELL_Q)
 
 
-def cutoff_budget(fits, fc_nominal, fc_measured=None):
+def cutoff_budget(fits, fc_nominal, fc_measured=None, departs_db=None, droop_db=None, fc_trim=None):
     """Each cell's share of the cut-off error at one point and mode, as the module states.
 
     fits: [(f0_hz, Q)] of nf_bq1, nf_bq2, nf_bq3 in situ; fc_nominal: 10e6 or 20e6 (Hz);
-    fc_measured: the bench's fc there (Hz), optional. Returns a dict:
+    fc_measured: the bench's fc there (Hz), optional; departs_db: each cell's departure from its
+    fitted section at fc and droop_db: the rest of the chain's droop at fc (dB), both or neither;
+    fc_trim: the whole filter's fc at the trim point (Hz), optional. Returns a dict:
         scale_hz, scale_pct          the chain's own scale f_s and its share against nominal
         f0_err_pct, q_err_pct        per cell (lists of 3)
         share_pct, share_f0_pct, share_q_pct, ripple_db   per cell (lists of 3)
@@ -113,8 +158,14 @@ def cutoff_budget(fits, fc_nominal, fc_measured=None):
         interaction_pct              cells_pct less the sum of share_pct
         predicted_hz, predicted_pct  f_s times the fitted chain's cut-off; against nominal
         ideal_ripple_db              the design chain's ripple on the same grid
-        measured_pct, residual_pct   (with fc_measured) against nominal; measured over predicted
-    Raises BudgetError on missing, non-finite or non-positive fits or frequencies.
+        measured_pct, fits_residual_pct   (with fc_measured) against nominal; over predicted
+        depart_pct (3), buffer_pct, misses_pct, explained_hz, explained_pct   (with departs_db
+                                     and droop_db) each one's share, all together, the total
+        residual_pct                 (with fc_measured, departs_db and droop_db) measured over
+                                     explained
+        quant_pct, scale_rest_pct    (with fc_trim) the quantisation and the rest of the scale
+    Raises BudgetError on missing, non-finite or non-positive fits or frequencies, departures
+    without the droop (or the droop without them), or a departure that is not a number.
     """
     f0s, qs = _checked_cells([f for f, _ in _pairs(fits)], [q for _, q in _pairs(fits)])
     if not (np.isfinite(fc_nominal) and fc_nominal > 0):
@@ -144,11 +195,33 @@ def cutoff_budget(fits, fc_nominal, fc_measured=None):
     out["predicted_hz"] = scale * joint
     out["predicted_pct"] = 100 * (out["predicted_hz"] / fc_nominal - 1)
     out["ideal_ripple_db"] = chain_ripple_db(CELL_R, CELL_Q)
+    if (departs_db is None) != (droop_db is None):
+        raise BudgetError("the departures and the droop go together: give both or neither")
+    if departs_db is not None:
+        try:
+            deps = [float(d) for d in departs_db]
+            droop = float(droop_db)
+        except (TypeError, ValueError):
+            raise BudgetError(f"departures {departs_db!r} and droop {droop_db!r}: not numbers") from None
+        if len(deps) != 3 or not np.all(np.isfinite(deps + [droop])):
+            raise BudgetError(f"need three finite departures and a droop, got {departs_db!r}, {droop_db!r}")
+        out["depart_pct"] = [100 * (offset_fc(joint_r, qs, d) / joint - 1) for d in deps]
+        out["buffer_pct"] = 100 * (offset_fc(joint_r, qs, droop) / joint - 1)
+        out["misses_pct"] = 100 * (offset_fc(joint_r, qs, sum(deps) + droop) / joint - 1)
+        out["explained_hz"] = out["predicted_hz"] * (1 + out["misses_pct"] / 100)
+        out["explained_pct"] = 100 * (out["explained_hz"] / fc_nominal - 1)
     if fc_measured is not None:
         if not (np.isfinite(fc_measured) and fc_measured > 0):
             raise BudgetError(f"measured cut-off {fc_measured!r} is not a positive number")
         out["measured_pct"] = 100 * (fc_measured / fc_nominal - 1)
-        out["residual_pct"] = 100 * (fc_measured / out["predicted_hz"] - 1)
+        out["fits_residual_pct"] = 100 * (fc_measured / out["predicted_hz"] - 1)
+        if "explained_hz" in out:
+            out["residual_pct"] = 100 * (fc_measured / out["explained_hz"] - 1)
+    if fc_trim is not None:
+        if not (np.isfinite(fc_trim) and fc_trim > 0):
+            raise BudgetError(f"trim point's cut-off {fc_trim!r} is not a positive number")
+        out["quant_pct"] = 100 * (fc_trim / fc_nominal - 1)
+        out["scale_rest_pct"] = out["scale_pct"] - out["quant_pct"]
     return out
 
 

@@ -32,7 +32,7 @@ def test_ideal_fits_give_zero_shares():
         assert b[key] == pytest.approx([0, 0, 0], abs=1e-8)
     assert b["ripple_db"] == pytest.approx([b["ideal_ripple_db"]] * 3, abs=1e-9)
     assert b["joint_ripple_db"] == pytest.approx(b["ideal_ripple_db"], abs=1e-9)
-    assert b["residual_pct"] == pytest.approx(0.0, abs=1e-8)
+    assert b["fits_residual_pct"] == pytest.approx(0.0, abs=1e-8)
 
 
 def test_common_scale_is_the_scale_share_alone():
@@ -74,7 +74,7 @@ def test_share_sign_and_size_of_the_q3_error():
 def test_measured_and_residual():
     b = budget.cutoff_budget(design_fits(), FC, 0.95 * FC * budget.ideal_fc())
     assert b["measured_pct"] == pytest.approx(100 * (0.95 * budget.ideal_fc() - 1), rel=1e-9)
-    assert b["residual_pct"] == pytest.approx(-5.0, rel=1e-6)
+    assert b["fits_residual_pct"] == pytest.approx(-5.0, rel=1e-6)
 
 
 def test_interaction_is_joint_less_sum():
@@ -263,3 +263,64 @@ def test_datasheet_point_names():
     assert ds.where_text("ss_cold_temp_-20_vdd_1.26") == "ss_cold, -20 C, 1.26 V"
     assert ds.where_text("ff_hot_temp_85") == "ff_hot, 85 C"
     assert ds.csv_where_text("tt temp=85 vdd=1.14") == "tt, 85 C, 1.14 V"
+
+
+# --- what the fits miss, the rest of the chain and the quantisation -----------------------------
+
+def test_offset_fc_known_answer():
+    # a Butterworth pair: |H|^2 = 1 / (1 + x^4); with the gain raised by o dB the -3 dB point is
+    # where 1 / (1 + x^4) = 10^(-o/10) / 2, so x = (2 10^(o/10) - 1)^(1/4)
+    for o in (-1.0, -0.3, 0.0, 0.5):
+        want = (2 * 10 ** (o / 10) - 1) ** 0.25
+        assert budget.offset_fc([1.0], [1 / np.sqrt(2)], o) == pytest.approx(want, rel=1e-9)
+    assert budget.offset_fc(CELL_R, CELL_Q, 0.0) == pytest.approx(budget.ideal_fc(), rel=1e-12)
+    with pytest.raises(BudgetError):
+        budget.offset_fc(CELL_R, CELL_Q, float("nan"))
+
+
+def measured_with(fits, departs, droop):
+    """The cut-off the budget should explain exactly: the fitted chain with its gain near the edge
+    moved by the departures and the droop (Hz)."""
+    f0s = [f for f, _ in fits]
+    return budget.offset_fc(f0s, [q for _, q in fits], sum(departs) + droop)
+
+
+def test_departures_and_droop_explain_a_chain_exactly():
+    fits = design_fits(scale=1.004, f0=(0.998, 1.003, 0.999), q=(0.99, 1.01, 0.98))
+    departs, droop = [0.05, -0.9, 0.02], -0.03
+    fc = measured_with(fits, departs, droop)
+    b = budget.cutoff_budget(fits, FC, fc, departs, droop, fc_trim=1.003 * FC)
+    assert b["residual_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert b["fits_residual_pct"] < -0.5                      # the fits alone leave about -1 %
+    # each share alone: nf_bq2's -0.9 dB is most of it, lowers fc; the others small, signs kept
+    assert b["depart_pct"][1] < -0.5 and b["depart_pct"][0] > 0 and b["depart_pct"][2] > 0
+    assert abs(b["depart_pct"][1]) > 10 * abs(b["depart_pct"][0])
+    assert b["buffer_pct"] < 0 and abs(b["buffer_pct"]) < 0.1
+    # a 6th-order edge: near 0.9 dB per % of frequency, so 0.9 dB moves fc about 1 % (not 2, not 0.5)
+    assert -1.5 < b["depart_pct"][1] < -0.7
+    # the shares near additive, the total the product form
+    assert b["misses_pct"] == pytest.approx(sum(b["depart_pct"]) + b["buffer_pct"], abs=0.02)
+    assert b["explained_pct"] == pytest.approx(b["measured_pct"], abs=1e-6)
+    assert b["quant_pct"] == pytest.approx(0.3, rel=1e-9)
+    assert b["scale_rest_pct"] == pytest.approx(b["scale_pct"] - 0.3, rel=1e-9)
+
+
+def test_departures_in_both_orders():
+    fits = design_fits()
+    a = budget.cutoff_budget(fits, FC, None, [-0.9, 0.1, 0.0], 0.0)
+    b = budget.cutoff_budget(fits, FC, None, [0.0, 0.1, -0.9], 0.0)
+    assert a["depart_pct"][0] == pytest.approx(b["depart_pct"][2], rel=1e-12)
+    assert a["misses_pct"] == pytest.approx(b["misses_pct"], rel=1e-12)
+    assert "residual_pct" not in a and "quant_pct" not in a
+
+
+@pytest.mark.parametrize("departs, droop", [([0.1, 0.2, 0.3], None), (None, 0.1), ([0.1, 0.2], 0.0),
+                                            ([0.1, float("nan"), 0.0], 0.0), (["x", 0, 0], 0.0)])
+def test_departures_garbled_fail(departs, droop):
+    with pytest.raises(BudgetError):
+        budget.cutoff_budget(design_fits(), FC, FC, departs, droop)
+
+
+def test_trim_point_fc_garbled_fails():
+    with pytest.raises(BudgetError):
+        budget.cutoff_budget(design_fits(), FC, FC, fc_trim=0.0)

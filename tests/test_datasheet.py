@@ -1,0 +1,76 @@
+"""The datasheet generator's trim and cut-off budget tables, on one point's figures
+(tests/cases/trim_tt_point.txt) and on made-up ones."""
+import importlib.util
+import re
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+spec = importlib.util.spec_from_file_location("make_datasheet", ROOT / "docs" / "make_datasheet.py")
+ds = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(ds)
+
+CASE = Path(__file__).parent / "cases" / "trim_tt_point.txt"
+
+
+def figures(path):
+    out = {}
+    for line in path.read_text().splitlines():
+        m = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+)\s*$", line)
+        if m:
+            out[m.group(1)] = float(m.group(2))
+    return out
+
+
+def test_cutoff_budget_adds_up_on_one_point():
+    """The trim bench's figures at tt, 1.14 V, 27 C: the measured fc error (-0.49 % and -1.05 %)
+    is explained within 0.5 % by the quantisation, the scale, the cells' fits, their departures
+    at fc and the rest of the chain; the fits alone leave about 1 %."""
+    trim = {"tt_temp_27.0_vdd_1.14": figures(CASE)}
+    budgets = ds.cutoff_budgets(trim)
+    for m in ("10", "20"):
+        (_, b, rip), = budgets[m]
+        assert abs(b["residual_pct"]) <= 0.5, (m, b["residual_pct"])
+        assert abs(b["fits_residual_pct"]) > 0.9                  # what this step separates
+        assert b["depart_pct"][1] < -0.7                          # nf_bq2's departure, the most
+        assert abs(b["buffer_pct"]) < 0.1
+        assert b["measured_pct"] == pytest.approx(100 * (trim["tt_temp_27.0_vdd_1.14"][f"fc{m}_mhz"]
+                                                         / {"10": 10, "20": 20}[m] - 1), rel=1e-9)
+    lines = ds.cutoff_section(budgets, 8, 1.5)
+    assert any(line.startswith("| residual (measured over explained)") for line in lines)
+    assert any("quantisation" in line for line in lines)
+
+
+def test_cutoff_budget_fails_without_the_departures():
+    vals = figures(CASE)
+    del vals["bq2_depart_fc_20_db"]
+    with pytest.raises(ds.DatasheetError, match="bq2_depart_fc_20_db"):
+        ds.cutoff_budgets({"tt_temp_27.0_vdd_1.14": vals})
+
+
+def point(c10, c20, margin, ratio, err, held):
+    return dict(zip(ds.TRIM_FIGS, (c10, c20, margin, ratio, err, held)))
+
+
+def test_trim_codes_table_in_both_orders():
+    a = {"tt_temp_-20_vdd_1.14": point(6, 6, 6, 1.9821, -0.9, -0.85),
+         "tt_temp_85_vdd_1.26": point(6, 6, 6, 1.9821, -0.9, -0.85),
+         "ss_cold_temp_-20_vdd_1.14": point(9, 10, 5, 2.004, 0.2, 3.1),
+         "ff_hot": point(3, 2, 2, 1.99, -0.5, -3.0)}
+    for trim in (a, dict(reversed(list(a.items())))):
+        lines = ds.trim_codes_section(trim)
+        rows = [line for line in lines[2:]]
+        assert [r.split("|")[1].strip() for r in rows] == ["tt", "ss_cold", "ff_hot"]
+        assert "| ss_cold | 9 | 10 | 5 | 2.0040 | +0.20 | +3.10 |" in rows
+
+
+def test_trim_codes_disagreeing_or_missing_fail():
+    trim = {"tt_temp_-20_vdd_1.14": point(6, 6, 6, 1.98, -0.9, -0.85),
+            "tt_temp_85_vdd_1.26": point(6, 7, 6, 1.98, -0.9, -0.85)}
+    with pytest.raises(ds.DatasheetError, match="different codes"):
+        ds.trim_codes_section(trim)
+    bad = point(6, 6, 6, 1.98, -0.9, -0.85)
+    del bad["trim_code_20m"]
+    with pytest.raises(ds.DatasheetError, match="trim_code_20m"):
+        ds.trim_codes_section({"tt": bad})
