@@ -19,7 +19,9 @@ mode. `trim_code` is the 10 MHz mode's code, trim_code_20m the 20 MHz mode's.
 
     trim     search both modes' codes at 1.2 V / 27 C, hold each at the row's supply and
              temperature: fc, ripple and attenuation in both modes, fc20/fc10, fc at codes 0 and
-             15, each cell's fitted f0 and Q; the codes' least distance from the ends of 0..15
+             15, each cell's fitted f0 and Q, each cell's departure from its fitted section at fc
+             and the rest of the chain's droop at fc (the cut-off budget's, nf.budget); the
+             codes' least distance from the ends of 0..15
              (trim_code_margin_lsb, 1 or more wanted); and at the trim point itself (1.2 V,
              27 C): the ripple in both modes (ripple_trim_db the worse), fc20/fc10 with each
              mode's code (fc_ratio_err_pct against 2) and with the 10 MHz code held in both
