@@ -827,8 +827,9 @@ repository).
   Gm2 / C_Dg, about 126 MHz (8.5 f0 in the 20 MHz mode). Its phase lead near fc is what the fit
   below 3 f0 cannot follow.
 - Fix: M2 at L 0.5 um (C_Dg 1.3 pF; the zero twice as high), R2 100 to 194 ohm so that Gm2 stays
-  at main's 2.1 mS: C_O and the MIM do not grow (`make mim`: channel 541,237 um^2 against main's
-  543,415; nf_bq2 206,051, nf_bq1 175,147). The shorter M2 moves f0 with the supply a little
+  near main's 2.1 mS (1.92 mS, `make cell C=nf_bq2 CORNER=tt`): C_O and the MIM do not grow (`make mim` on this step's final cells, after note 63's
+  trim laws: channel 536,708 um^2 against main's 543,415; nf_bq1 172,955 against 168,766,
+  nf_bq2 203,714 against 214,610). The shorter M2 moves f0 with the supply a little
   more (its V_SD is VDD less O); the trim bench at tt reads f0_supply -0.49..+0.43 % (met).
 
 ## 63. nf_bq1's neutraliser in the new load, and nf_bq2's neutraliser as nf_bq1's load
@@ -869,3 +870,12 @@ repository).
   the input and loads nf_bq2's O. nf_bq1's part is note 63's dip.
 - Not fixed here: nf_bq3's input is being redesigned in parallel; nf_bq2's output impedance near
   fc could only fall by more Gm2 and C_O, against the MIM.
+- The cells of this step at the corners (`signoff sim signoff/newel_follower.toml trim --corner
+  tt|ss_cold|ff_hot`, schematic, today's extracted nf_bq3; the final cells of notes 61-63):
+  ripple_10m / ripple_20m worst 1.47 / 1.26 dB at tt, 2.16 / 1.93 dB at ss_cold (85 C, 1.14 V;
+  2.29 / 2.23 before), 1.23 / 1.22 dB at ff_hot; trim point 1.13 / 0.97 dB at tt. nf_bq2's f0
+  ratio to nf_bq1 rises 2.0-2.6 % from -20 to 85 C at every corner (tt -0.80..+1.46 %, ss
+  +0.04..+1.98 %, ff -2.23..+0.56 %; DR-25 read 1.4 %), and Q1 falls 3.7-4.7 % over the same
+  range (ss 85 C, 1.14 V -2.60 %, ff -20 C, 1.26 V +2.57 %): the track rows' share of nf_bq1 and
+  nf_bq2 (open). nf_bq3's ratio (-3.1..+4.7 %) and Q3 (-8.0..+6.7 %) are the larger part. f0
+  against the supply: nf_bq2 -0.53 % at ss, -20 C, 1.14 V (limit 0.5; -0.49..+0.43 % at tt).
