@@ -815,8 +815,21 @@ repository).
   80 uA (MSP 8 copies, MB 28), so g_mF about 1.6 mS; no capacitor on GF (MF's gate is the
   booster's compensation); MAL undegenerated (13 um at L 2 um, about 20 uA at tt), which with
   MF's lower V_GS gives MAL its room back. Neutraliser 1.18 pF (28 um square), set by the slope
-  in both modes at tt. The booster loop's margin is the loop bench's (`boost2_pm_*`).
-- Result: the cell header's runs (`make cell C=nf_bq2 CORNER=tt|ss_cold|ff_hot`).
+  in both modes at tt.
+- Result: slopes -39.1 / -40.1 dB/dec at tt, -36.5 / -35.9 at ss_cold (code 0), -41.5 / -44.6
+  at ff_hot (code 14), at the trim point (`make cell C=nf_bq2 CORNER=tt|ss_cold|ff_hot`): the
+  MIM neutraliser does not follow the MOS feed-forward over process (note 63 has nf_bq1's alike).
+  The booster's loop (`signoff sim signoff/newel_follower.toml loop --corner ff_hot`): 58.9 deg
+  DM, 63.7 deg CM at 314 MHz; the cells' loops there: nf_bq1 68.9 deg, nf_bq2 28.6 deg (46.4 /
+  23.5 deg in the last clean-clone run; the 3 pF neutraliser's excess over Cgg had loaded nf_bq1,
+  note 39). Power (`... power --corner tt`): 2.04 mW against 1.89 mW (MF's 40 uA and the booster's
+  20 uA more a side, 120 uA in all). Noise (`... noise --corner ss_cold`): 145.0 uVrms at
+  85 C against 138.1, nf_bq2's share 35 %: met (150), the plan's 130 not. The bench gives shares
+  by block only; the likely part is MSP, at twice the current on half the degeneration
+  resistance (about twice the noise current into D), and MB's 40 uA more (not separated).
+  HD3 (`... hd3 --corner ss_cold`): -58.0 dBc (-57.5 before); its least V_DS - V_dsat -40.8 mV,
+  on nf_bq1's MNC as before (note 52). Offset (`... offset --corner ff_hot`): 7.6 mV (6.6
+  before). Every figure of this note is schematic, nf_bq3 extracted.
 
 ## 62. nf_bq2's departure near fc came from M2's gate on D
 - Seen (the cell bench's fits on the cell of note 61, nf_bq3's load replaced by 0.3 pF a side in
