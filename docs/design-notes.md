@@ -873,9 +873,10 @@ repository).
 
 ## 64. The trim point after notes 61-63: what is left of the ripple (open)
 - Seen (`signoff sim signoff/newel_follower.toml trim --corner tt`, schematic, nf_bq3 extracted,
-  the cells refitted by design/fit_caps.py): ripple at the trim point 1.13 dB (10 MHz mode) and
-  0.98 dB (20 MHz mode) against 1.33 / 1.33 dB before; departures at 0.95 fc nf_bq1 -0.16 /
-  -0.08 dB, nf_bq2 -0.68 / -0.10 dB (-1.06 / -0.85 dB before), nf_bq3 +0.01 / +0.03 dB.
+  the final cells of notes 61-63, refitted by design/fit_caps.py): ripple at the trim point
+  1.13 dB (10 MHz mode) and 0.97 dB (20 MHz mode) against 1.33 / 1.33 dB before; departures at
+  0.95 fc nf_bq1 -0.16 / -0.08 dB, nf_bq2 -0.68 / -0.10 dB (-1.06 / -0.85 dB before), nf_bq3
+  +0.01 / +0.03 dB; nf_bq1 dips -0.3 / -0.4 dB under its section at 0.6-0.7 fc (note 63).
 - Cause: nf_bq2's 10 MHz-mode departure is its load. With nf_bq3's load replaced by 0.3 pF a
   side (scratch copy of the cell bench, not a run) nf_bq2 alone departs -0.15 / -0.19 dB; the
   rest appears only in the 10 MHz mode, where nf_bq3's neutraliser (1.0 pF a side, switched in by
