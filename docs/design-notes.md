@@ -893,3 +893,47 @@ repository).
   range (ss 85 C, 1.14 V -2.60 %, ff -20 C, 1.26 V +2.57 %): the track rows' share of nf_bq1 and
   nf_bq2 (open). nf_bq3's ratio (-3.1..+4.7 %) and Q3 (-8.0..+6.7 %) are the larger part. f0
   against the supply: nf_bq2 -0.53 % at ss, -20 C, 1.14 V (limit 0.5; -0.49..+0.43 % at tt).
+
+## 65. nf_bq2's f0 ratio to nf_bq1 rises hot because nf_bq1's f0 falls: its fold loses current (cause)
+- Seen (note 64's trim runs): nf_bq2's f0 ratio to nf_bq1 rises 2.0-2.6 % from -20 to 85 C at
+  every corner, and Q1 falls 3.7-4.7 % over the same range.
+- Split (scratch probe: the cell bench's own Bench class, each cell alone at tt, 1.2 V, code 6,
+  20 MHz mode, at -20 / 27 / 85 C; a record, not a run): nf_bq1 f0 7.677 / 7.612 / 7.494 MHz
+  (-2.4 % from -20 to 85 C), Q 0.692 / 0.684 / 0.674 (-2.7 %); nf_bq2 f0 14.800 / 14.759 /
+  14.731 MHz (-0.5 %), Q 1.806 / 1.804 / 1.800 (-0.3 %). The ratio's +1.9 % is nf_bq1's f0
+  falling, not nf_bq2's rising; in the chain the same (note 64's ss_cold run, 1.14 V, 10 MHz
+  mode: nf_bq1 -2.5 %, nf_bq2 -1.0 %, nf_bq3 +0.3 %). rppd's tc1 of 170 ppm/K (the kit's
+  resistor model) takes 1/R down 1.8 % over the range: nf_bq1 falls about as 1/R, nf_bq2 and
+  nf_bq3 do not (note 47 found the same over the rppd corners).
+- Cause, by the section's two products (f0 Q = Gms1/C_D, f0/Q = Gm2/C_O, the first divided and
+  the second multiplied by 1 + the rule-3 damping): in nf_bq1 f0 Q fell 5.0 % and f0/Q rose
+  0.3 %. The cell bench's transconductances and damping from the same operating points give
+  Gms1 -0.6 %, Gm2 -2.2 %, damping 5.2 to 6.2 % of 1/Q (most of it g_ds2/g_m2, 3.7 to 4.5 %):
+  f0 Q -1.6 % and f0/Q -1.2 % expected. The Gms1 side loses 3.4 % more than the transconductances
+  say: F keeps a share of M1's signal current, g_F/(g_mF + g_F), with g_F M1's drain
+  conductance seen through its degeneration, about g_ds1/(1 + g_ms1 R1), and MT's. M1 is in weak
+  inversion, where DIBL ties g_ds1 to g_m1: g_ds1 rose from 125 to 168 uS over the range while
+  g_mF (MF 20 um, 40 uA) stayed at 0.50-0.52 mS, so the share lost grew by about 2.5 % of Gms1
+  by this estimate. The Gm2 side gained 1.5 % over its estimate (not separated).
+- Ruled out with the same probe (f0 / Q change from -20 to 85 C): nf_bq1's neutraliser removed
+  -2.4 / -2.6 %; nf_bq2's neutraliser removed from the load, or the load replaced by 2.4 pF a
+  side, no change; M1 at L 1 um (400 um) -2.8 / -2.6 % (g_ds1 fell only 15 %: DIBL, not
+  length). nf_bq2's Gms1 moves +0.4 % over the range as drawn, +1.4 / -0.1 / -0.3 % with M1 at
+  200 um, 800 um (L 0.25 um) and 400 um at L 0.5 um: no size of its M1 follows 1/R's -1.8 %.
+- Fix: note 66.
+
+## 66. nf_bq1's fold made stronger; what is left of the tracking (open)
+- Tried (same probe): MF four times wider, 80 um (0.5 uA/um, g_mF 0.85 mS): f0 / Q -2.2 / -1.7 %
+  from -20 to 85 C (-2.4 / -2.7 % before). MF and M2 at 600 um (M2 toward weak inversion, Gm2 -0.6
+  % over the range): f0 -1.4 % but Q -2.6 %, and D 45 mV lower, which takes MS's room at ff, 85 C
+  (17-20 mV); M2 at 400 um with R2 doubled: -2.0 / -2.1 %; M2 at L 1 um, 400 / 800 um: -2.7 /
+  -1.3 % and -1.9 / -2.2 %. Gm2 alone trades f0's drift against Q's; only the Gms1 side moves
+  both the right way.
+- Kept: MF 80 um at L 0.5 um; MPX2 (VPC's diode at MF's density) 26 um so that F keeps its level
+  (at 20 um F fell 11 mV at ff, 85 C and M1 lost that much; at 14 um more); R1 542 ohm (54 mV)
+  against 500 ohm, so that the smaller loss does not grow C_D (Gms1 1.11 mS alone at tt against
+  1.16 mS; `make mim` 536742 um^2 against 536708); neutraliser 0.51 pF (18.5 um square) against
+  0.56 pF: the wider MF's capacitance on F had taken the slope to -38.1 / -36.6 dB/dec at tt.
+  Capacitors refitted (design/fit_caps.py: nf_bq1 7.612 / 3.812 MHz for 7.614 / 3.817, Q 0.684,
+  nf_bq2 unchanged; its ripple at tt, 1.2 V, 27 C, code 6 0.85 / 1.05 dB in the 20 / 10 MHz mode,
+  0.96 / 1.13 dB before).
