@@ -934,6 +934,36 @@ repository).
   against 500 ohm, so that the smaller loss does not grow C_D (Gms1 1.11 mS alone at tt against
   1.16 mS; `make mim` 536742 um^2 against 536708); neutraliser 0.51 pF (18.5 um square) against
   0.56 pF: the wider MF's capacitance on F had taken the slope to -38.1 / -36.6 dB/dec at tt.
-  Capacitors refitted (design/fit_caps.py: nf_bq1 7.612 / 3.812 MHz for 7.614 / 3.817, Q 0.684,
-  nf_bq2 unchanged; its ripple at tt, 1.2 V, 27 C, code 6 0.85 / 1.05 dB in the 20 / 10 MHz mode,
-  0.96 / 1.13 dB before).
+  Capacitors refitted (`python3 design/fit_caps.py`: nf_bq1 7.614 / 3.817 MHz and Q 0.684 in the
+  20 / 10 MHz mode, on design; nf_bq2 unchanged; the whole filter's ripple there, tt, 1.2 V,
+  27 C, code 6, 0.85 / 1.03 dB against 0.96 / 1.13 dB before). MPX2 is 26 um in three fingers:
+  in two (13 um) the kit's card is wrong (review DR-15; `make devices`).
+- Result, schematic (`make cell C=nf_bq1 CORNER=tt|ss_cold|ff_hot`): slope from 3 f0 to 10 f0
+  at the trim point -39.0 / -38.1 dB/dec at tt (10 / 20 MHz mode), -35.5 / -32.4 at ss_cold
+  (-37.1 / -34.5 before), -42.9 / -45.4 at ff_hot (-45.1 / -46.4); Q at 1.14 V, 85 C, ff 0.677
+  / 0.679 (0.669 / 0.672 before); MNC's room at ss, -20 C, 1.14 V 28 mV (-41 mV before, note
+  52: VPC rose with the wider MPX2); M1 25 mV at ff, 85 C, CM 0.85 V (23 before). The same
+  scratch probe as note 65 on the final cell: nf_bq1's f0 / Q -2.1 / -1.9 % from -20 to 85 C
+  (-2.4 / -2.7 % before), nf_bq2's ratio to nf_bq1 -0.43 / +1.22 % at -20 / 85 C about 27 C
+  (-0.57 / +1.39 % before).
+- Loop (`signoff sim signoff/newel_follower.toml loop --corner ff_hot`, schematic): nf_bq1 67.7
+  deg (68.9 before), nf_bq2 28.6 deg, gain margin 46.4 dB, nf_bq2's booster 58.9 deg DM and
+  63.7 deg CM. Noise (`... noise --corner ss_cold`): 143.3 uVrms at 85 C (145.0 before), shares
+  nf_bq1 26.9 %, nf_bq2 34.7 %, nf_bq3 33.4 %.
+- Chain (`signoff sim signoff/newel_follower.toml trim --corner ss_cold`, schematic, nf_bq3
+  extracted; 10 MHz mode at -20 C 1.14 / 1.26 V and 85 C 1.14 / 1.26 V): nf_bq2's f0 ratio error
+  +0.23 / +0.67 / +1.40 / +1.92 % (+0.09 / +0.36 / +1.62 / +1.98 % in note 64's run), Q1 error
+  -0.40 / +0.34 / -2.22 / -1.51 % (-2.57 % at 85 C, 1.14 V before); rows: track_q12 -2.29 % at
+  85 C, 1.14 V (-2.60 %), ripple 2.03 / 1.76 dB (10 / 20 MHz mode; 2.16 / 1.93 dB), track_f0's
+  worst nf_bq3's 4.5 %, f0_supply -0.56 % (nf_bq2 at -20 C, 1.14 V, as before).
+- Still open: nf_bq2's ratio still rises 1.7 % from -20 to 85 C at ss_cold (row +-0.5 %). What is
+  left of nf_bq1's fall: its Gms1 and Gm2 from the operating point (-0.7 / -2.2 %), the damping's
+  growth (g_ds2/g_m2, DIBL again) and what the wider MF leaves of the fold's loss (g_mF is near
+  I/(n U_T) at 40 uA: more width buys little). Not taken this round: a booster on nf_bq1's F as
+  nf_bq2 has (the lost share divides by its gain; a loop to check); more MF current (MS keeps 17
+  mV at ff, 85 C and its noise reaches the input as i/Gms1); nf_bq2 made to fall with nf_bq1 (its
+  M1 degenerated, note 47, at the noise row's cost), which would hold nf_bq2's row but not nf_bq3's
+  ratio to nf_bq1 (+0.3 % alone from -20 to 85 C). Which cell the three follow is the lead's
+  choice (architecture, "Tracking": each f0 follows 1/(R C)). Noise: the noise bench gives
+  shares by block only, so MSP's part in nf_bq2's 34.7 % is not separated; RSP cannot grow
+  without taking MSP's room at ff, 85 C (83 mV). f0_supply: not worked on this round.
