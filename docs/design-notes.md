@@ -894,7 +894,7 @@ repository).
   nf_bq2 (open). nf_bq3's ratio (-3.1..+4.7 %) and Q3 (-8.0..+6.7 %) are the larger part. f0
   against the supply: nf_bq2 -0.53 % at ss, -20 C, 1.14 V (limit 0.5; -0.49..+0.43 % at tt).
 
-## 65. nf_bq2's f0 ratio to nf_bq1 rises hot because nf_bq1's f0 falls: its fold loses current (cause)
+## 65. nf_bq2's f0 ratio to nf_bq1 rises hot: nf_bq1's fold loses M1's current hot (cause)
 - Seen (note 64's trim runs): nf_bq2's f0 ratio to nf_bq1 rises 2.0-2.6 % from -20 to 85 C at
   every corner, and Q1 falls 3.7-4.7 % over the same range.
 - Split (scratch probe: the cell bench's own Bench class, each cell alone at tt, 1.2 V, code 6,
@@ -949,7 +949,8 @@ repository).
 - Loop (`signoff sim signoff/newel_follower.toml loop --corner ff_hot`, schematic): nf_bq1 67.7
   deg (68.9 before), nf_bq2 28.6 deg, gain margin 46.4 dB, nf_bq2's booster 58.9 deg DM and
   63.7 deg CM. Noise (`... noise --corner ss_cold`): 143.3 uVrms at 85 C (145.0 before), shares
-  nf_bq1 26.9 %, nf_bq2 34.7 %, nf_bq3 33.4 %.
+  nf_bq1 26.9 %, nf_bq2 34.7 %, nf_bq3 33.4 %. Power (`... power --corner tt`): 2.040 mW (2.039
+  before). `make mim`: 536736 um^2 (536708 before). HD3 and offset were not rerun.
 - Chain (`signoff sim signoff/newel_follower.toml trim --corner ss_cold`, schematic, nf_bq3
   extracted; 10 MHz mode at -20 C 1.14 / 1.26 V and 85 C 1.14 / 1.26 V): nf_bq2's f0 ratio error
   +0.23 / +0.67 / +1.40 / +1.92 % (+0.09 / +0.36 / +1.62 / +1.98 % in note 64's run), Q1 error
