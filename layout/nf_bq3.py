@@ -53,16 +53,18 @@ CELL = "nf_bq3"
 SIDES = ("P", "N")
 D_NETS = ("DP", "DN")          # the loop node D of each side (C_D's top plate)
 O_NETS = ("OUTP", "OUTN")      # the output O of each side (C_O's top plate)
-PROBED = ("DP", "DN", "OUTP", "OUTN", "G2P", "G2N", "FP", "FN")  # labelled when they exist
+PROBED = ("DP", "DN", "OUTP", "OUTN", "G2P", "G2N", "FP", "FN", "GFP", "GFN")  # labelled when they exist
 # core rows, top to bottom: each a list of device stems (the schematic's name without the side
 # letter P/N for a pair); what the list does not name goes into rows by kind at the end
 CORE_ROWS = [
     # (stem of a P/N pair, the single devices set in the pair's middle), top to bottom; a name
     # the schematic lacks is skipped; devices that no row names are drawn in rows above these
     [("XMT", ["XMPC", "XMPB", "XMPR", "XMPNC", "XMPVS"])],  # top sources, interdigitated, with the IB diode and its copies
+    [("XMB", [])],                         # boosters (gate F, drain GF), beside the fold
     [("XMTC", ["XMPV", "XMPCD"])],         # top cascodes, with the PMOS bias diodes
     [("XM1", [])],                         # input followers (F, O)
     [("XMF", ["XMPV"])],                   # fold common gates (F, D), with the diode that sets VPF
+    [("XMNB", [])],                        # booster sinks (GF)
     [("XMS", ["XMND", "XMNV", "XMNC"])],   # sinks, interdigitated with the NB diode and its copies
     [("XMSC", ["XMNCD"])],                 # sink cascodes (D), with the VNC diode
     [("XM2", ["XM2R"])],                   # loop devices (G2 or D, O), with the replica that sets VBL
@@ -73,7 +75,7 @@ CORE_ROWS = [
 ]
 # nets whose two sides' coupling, or whose capacitance, moves Q (architecture, rule 3): their
 # tracks and spines keep the two sides apart
-SENSITIVE = [("DP", "DN"), ("G2P", "G2N"), ("FP", "FN")]
+SENSITIVE = [("DP", "DN"), ("G2P", "G2N"), ("FP", "FN"), ("GFP", "GFN")]
 RES_SEG = 25.0   # a longer rppd is drawn as an odd number of straight segments in series
 
 # --- geometry (um) ---

@@ -24,7 +24,11 @@ It prints, as a plain text table a cell header can quote and as `name = value` l
    parts of 1/Q: g_ds2/g_m2; the conductance at D, g_D Q^2/Gms1; the capacitance from D to
    ground, Q^2 C_Dg/C_O with C_O = Q Gm2/w0 (the design's relation); the conductance at O
    besides M1 and M2, g_O/Gm2; and the fold's delay tau_F = C_F/(g_mF + g_ds1) with w0 tau_F
-   (its excess phase takes w0 tau_F Q of 1/Q away).
+   (its excess phase takes w0 tau_F Q of 1/Q away). In a regulated fold (a booster MB, gate on
+   F, driving MF's gate) F sees g_mF (1 + A), A = g_mB/g_GF the booster's gain from the op
+   (g_GF: the conductance at MF's gate), and tau_F = C_F/(g_mF (1 + A) + g_ds1): the first-order
+   term in s of M1's current reaching D, exact while A >> 1 (the booster's pole at GF then adds
+   an s^2 term, no phase).
 
 Roles are found by nets, on the P side: O is OUTP, D the net DP, F the net FP; M1 the MOS with
 its gate on INP and a channel end on F; M2 the MOS with its gate on D and a channel end on O; MF
@@ -401,6 +405,19 @@ def transconductances(roles, mos, res, volts, op):
     return gms1, gm2
 
 
+def find_booster(mos, mf):
+    """The booster of a regulated fold, or None: the MOS whose gate is on F and whose channel has
+    an end on MF's gate (that gate then is no bias line but the booster's output). Raises
+    CellError if more than one is found."""
+    if mf.g in RAILS or mf.g in DRIVEN:
+        return None
+    hits = [m for m in mos if m.g == F_NET and mf.g in m.channel() and m.d != m.s]
+    if len(hits) > 1:
+        raise CellError(f"booster: {len(hits)} MOS with the gate on F and a channel end on MF's gate "
+                        f"({', '.join(m.name for m in hits)}), need at most one")
+    return hits[0] if hits else None
+
+
 def damping(roles, mos, res, wires, volts, op, f0_hz, q):
     """The rule-3 terms, as fractions of 1/Q (q: the design's Q, f0_hz: the fitted f0):
     {gds2_gm2, d_cond, d_cap, o_cond, total, tau_f_s, w0_tau_f, fold} and the values they come
@@ -417,12 +434,22 @@ def damping(roles, mos, res, wires, volts, op, f0_hz, q):
     _, sf = oriented(mf, volts)
     gmf = op[mf.name]["gm"] + gmb_eff(mf, op, sf)
     gds1 = op[m1.name]["gds"]
-    tau_f = c_f / (gmf + gds1)
+    # a regulated fold: the booster MB (gate on F) drives MF's gate GF, whose own conductance
+    # g_GF (MB's and its sink's g_ds) sets the booster's gain A = g_mB / g_GF; F then sees
+    # g_mF (1 + A), and the fold's delay, to first order in s, is C_F over that plus g_ds1
+    mb = find_booster(mos, mf)
+    a_b, g_gf = 0.0, 0.0
+    if mb is not None:
+        g_gf = node_conductance(mf.g, mos, res, volts, op)
+        if g_gf <= 0.0:
+            raise CellError(f"booster {mb.name}: no conductance at MF's gate {mf.g}")
+        a_b = op[mb.name]["gm"] / g_gf
+    tau_f = c_f / (gmf * (1.0 + a_b) + gds1)
     out = {"gds2_gm2": op[m2.name]["gds"] / op[m2.name]["gm"], "d_cond": g_d * q * q / gms1,
            "d_cap": q * c_dg * w0 / gm2, "o_cond": g_o / gm2, "tau_f_s": tau_f,
            "w0_tau_f": w0 * tau_f, "fold": w0 * tau_f * q,
            "gms1": gms1, "gm2": gm2, "g_d": g_d, "c_dg": c_dg, "g_o": g_o, "c_f": c_f, "gmf": gmf,
-           "gds1": gds1}
+           "gds1": gds1, "booster_gain": a_b, "g_gf": g_gf}
     out["total"] = out["gds2_gm2"] + out["d_cond"] + out["d_cap"] + out["o_cond"]
     return out
 
@@ -634,7 +661,10 @@ def report(b):
                 say(f"{at}_{name}_{m}", x)
             print(f"note: {at}, {m} MHz mode: Gms1 {d['gms1'] * 1e3:.3f} mS, Gm2 {d['gm2'] * 1e3:.3f} mS, "
                   f"g_D {d['g_d'] * 1e6:.2f} uS, C_Dg {d['c_dg'] * 1e15:.1f} fF, g_O {d['g_o'] * 1e6:.2f} uS, "
-                  f"C_F {d['c_f'] * 1e15:.1f} fF, g_mF {d['gmf'] * 1e3:.3f} mS, g_ds1 {d['gds1'] * 1e6:.1f} uS")
+                  f"C_F {d['c_f'] * 1e15:.1f} fF, g_mF {d['gmf'] * 1e3:.3f} mS, g_ds1 {d['gds1'] * 1e6:.1f} uS"
+                  + (f", booster gain {d['booster_gain']:.1f} (g_GF {d['g_gf'] * 1e6:.2f} uS)"
+                     if d["booster_gain"] else ""))
+            say(f"{at}_booster_gain_{m}", d["booster_gain"])
     print()
     for name, value in figures:
         ngspice.say(name, value)

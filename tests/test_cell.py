@@ -155,3 +155,48 @@ def test_extracted_fingers_are_one_device_with_their_ends_in_order():
     assert cell.node_capacitance("fp", mos, wires, op) == pytest.approx(19e-15 + 3.5e-15)
     # C_Dg: M2's gate less its part to O, and the wire to VSS; not the wire to O
     assert cell.node_capacitance("dp", mos, wires, op, but="outp") == pytest.approx(45e-15 + 2e-15)
+
+
+def _boosted():
+    """The test cell with its fold regulated: MF's gate on GFP, driven by the booster XMBP (gate on
+    F, g_m 0.5 mS, g_ds 10 uS, 10 fF of gate) and sunk by XMNBP (g_ds 5 uS)."""
+    netlist = NETLIST.replace("XMFP DP VPF FP", "XMFP DP GFP FP").replace(
+        ".ends tcell", "XMBP GFP FP VDD VDD sg13_lv_pmos w=10u l=0.3u ng=1\n"
+                       "XMNBP GFP NB VSS VSS sg13_lv_nmos w=10u l=2u ng=1\n.ends tcell")
+    extra = ["v(xdut.gfp) = 2.000000e-01"]
+    for name, kind, vals in (("xmbp", "pmos", {"ids": -3e-5, "gm": 5e-4, "gds": 1e-5, "vdss": -0.1,
+                                                "cgg": 10e-15}),
+                             ("xmnbp", "nmos", {"ids": 3e-5, "gm": 3e-4, "gds": 5e-6, "vdss": 0.1})):
+        for p in cell.OP_PARAMS:
+            extra.append(f"@n.xdut.{name}.nsg13_lv_{kind}[{p}] = {vals.get(p, 0.0):.6e}")
+    mos, res, wires = cell.parse_cell(netlist, "tcell")
+    volts, op = cell.read_op(ngspice.values(OP_TEXT + "\n".join(extra) + "\n"), mos, res, 1.2)
+    return mos, res, wires, volts, op
+
+
+def test_regulated_fold_divides_the_delay_by_the_booster_gain():
+    mos, res, wires, volts, op = _boosted()
+    roles = cell.find_roles(mos)
+    assert cell.find_booster(mos, roles["mf"]).name == "xmbp"
+    d = cell.damping(roles, mos, res, wires, volts, op, 10e6, 5.0)
+    a = 5e-4 / (1e-5 + 5e-6)                                 # g_mB over g_GF: 33.3
+    assert d["booster_gain"] == pytest.approx(a)
+    assert d["c_f"] == pytest.approx(90e-15)                 # MB's gate counts on F
+    assert d["tau_f_s"] == pytest.approx(90e-15 / (600e-6 * (1 + a) + 50e-6))
+    # a plain fold (MF's gate a bias line) has no booster and no gain
+    mos0, res0, wires0, volts0, op0 = loaded()
+    roles0 = cell.find_roles(mos0)
+    assert cell.find_booster(mos0, roles0["mf"]) is None
+    assert cell.damping(roles0, mos0, res0, wires0, volts0, op0, 10e6, 5.0)["booster_gain"] == 0.0
+
+
+def test_two_boosters_or_a_dead_gate_node_fail():
+    mos, res, wires, volts, op = _boosted()
+    roles = cell.find_roles(mos)
+    twin = cell.Mos("xmbq", "gfp", "fp", "vdd", "vdd", False)
+    with pytest.raises(cell.CellError, match="booster"):
+        cell.find_booster(mos + [twin], roles["mf"])
+    for name in ("xmbp", "xmnbp"):
+        op[name]["gds"] = 0.0
+    with pytest.raises(cell.CellError, match="booster"):
+        cell.damping(roles, mos, res, wires, volts, op, 10e6, 5.0)
