@@ -20,11 +20,19 @@ and nf_bq2 in place; the values in those cells were written by it. Run from the 
 
     python3 design/fit_caps.py [passes] [modes, e.g. 1,0]
 
+nf_bq3's part (`python3 design/fit_caps.py bq3 [passes]`) sets nf_bq3's own units on the same
+in-situ fit, against the design's f0 (0.972 of the mode's nominal cut-off at code 6) and Q 6.51:
+the 20 MHz mode (bank A alone) scales ud and uo, the 10 MHz mode sets bank B's base counts nbd
+and nbo (whole units), both in each pass (bank B's open switches load D and O in the 20 MHz mode).
+Bank B's trim LSB (cl, BQ3_LSB_D and BQ3_LSB_O) is kept near 1/21 of the mode's base by hand. Each pass redraws the cell and extracts it first
+(`make layout`, `signoff extract signoff/nf_bq3.toml nf_bq3`): the chain holds the drawn cell.
+
 It builds its own model header for the tt corner from $PDK_ROOT (the sign-off's header is not
 available outside signoff) and runs ngspice in build/fit_caps/.
 """
 import os
 import re
+import subprocess
 import sys
 
 
@@ -118,8 +126,77 @@ def tune(bw20, passes, tol=0.002):
           + "; ".join(f"f0 {f0 / 1e6:.3f} Q {q:.3f}" for f0, q in fits), flush=True)
 
 
+BQ3_CODE_UNITS = 12      # code 6 switches in 2 x 6 trim units of bank A (LSB 2 units)
+# nf_bq3's Q follows C_O/C_D at about its 0.3 power, not 0.5: the damping sets most of 1/Q (the
+# cell bench's rule-3 terms), and C_D only the rest. The ratio's step is raised to the power 2
+# so that a pass takes most of the Q error away (with the plain step a pass took a fifth of it).
+BQ3_Q_GAIN = 2.0
+# bank B's trim LSB in units (its cl in cells/nf_bq3.spice), about 1/21 of the mode's whole base,
+# so that a code moves C_D and C_O by one fraction in the 10 MHz mode as in the 20 MHz mode
+BQ3_LSB_D, BQ3_LSB_O = 13, 1
+
+
+def get3(k):
+    """One of nf_bq3's subcircuit parameters ud, uo (F) or nbd, nbo (counts)."""
+    m = re.search(rf"^\+ [^\n]*\b{k}=([0-9.eE+-]+)(f?)", open(cell_file("nf_bq3")).read(), re.M)
+    if not m:
+        raise SystemExit(f"nf_bq3: no parameter {k} on the subcircuit's continuation line")
+    return float(m.group(1)) * (1e-15 if m.group(2) else 1)
+
+
+def set3(k, v):
+    s = open(cell_file("nf_bq3")).read()
+    text = f"{v * 1e15:.5g}f" if k in ("ud", "uo") else str(int(v))
+    s, n = re.subn(rf"^(\+ [^\n]*\b{k}=)(\S+)", lambda m: m.group(1) + text, s, count=1, flags=re.M)
+    if n != 1:
+        raise SystemExit(f"nf_bq3: no parameter {k} to set")
+    open(cell_file("nf_bq3"), "w").write(s)
+
+
+def redraw():
+    """Draw and extract nf_bq3 from its schematic (the chain holds the extracted cell)."""
+    for cmd in (["make", "-s", "layout"], ["signoff", "extract", "signoff/nf_bq3.toml", "nf_bq3"]):
+        r = subprocess.run(cmd, cwd=ROOT, capture_output=True, text=True)
+        if r.returncode:
+            raise SystemExit(f"{' '.join(cmd)} failed:\n{r.stdout[-2000:]}{r.stderr[-2000:]}")
+
+
+def tune_bq3(passes, tol=0.002):
+    """nf_bq3's units ud, uo (set on the 20 MHz mode: bank A alone) and bank B's base counts nbd,
+    nbo (the 10 MHz mode; whole units) until its in-situ f0 and Q at code 6 are within tol of the
+    design's in both modes. Both modes are fitted in each pass and set together: bank B's open
+    switches hang its units on D and O in the 20 MHz mode, so the modes do not part."""
+    for it in range(passes):
+        redraw()
+        step, worst = {}, 0.0
+        for bw20 in (1, 0):
+            f0t, qt = RQ[2][0] * benches.FC_NOMINAL[bw20], RQ[2][1]
+            fits, (fc, rip, att) = cell_fits(bw20)
+            f0, q = fits[2]
+            worst = max(worst, abs(f0 / f0t - 1), abs(q / qt - 1))
+            step[bw20] = ((f0 / f0t) * (q / qt) ** BQ3_Q_GAIN, (f0 / f0t) * (qt / q) ** BQ3_Q_GAIN)
+            print(f"nf_bq3 BW20={bw20} pass {it}: f0 {f0 / 1e6:.4f} MHz (want {f0t / 1e6:.4f}), Q {q:.4f} "
+                  f"(want {qt}); ud {get3('ud') * 1e15:.4g} fF, uo {get3('uo') * 1e15:.4g} fF, nbd "
+                  f"{get3('nbd'):.0f}, nbo {get3('nbo'):.0f}; chain fc {fc / 1e6:.3f} MHz, ripple {rip:.2f} dB",
+                  flush=True)
+        if worst < tol or it == passes - 1:
+            return
+        kd, ko = step[1]
+        set3("ud", get3("ud") * kd)
+        set3("uo", get3("uo") * ko)
+        # the 10 MHz mode at code 6: C_D(10) = (42 + 12 + nbd + 6 x BQ3_LSB_D) ud and C_O(10) =
+        # (42 + 12 + nbo + 6 x BQ3_LSB_O) uo, with ud and uo as just set
+        kd, ko = step[0][0] / step[1][0], step[0][1] / step[1][1]
+        fd, fo = 42 + BQ3_CODE_UNITS + 6 * BQ3_LSB_D, 42 + BQ3_CODE_UNITS + 6 * BQ3_LSB_O
+        set3("nbd", round((fd + get3("nbd")) * kd - fd))
+        set3("nbo", round((fo + get3("nbo")) * ko - fo))
+
+
 if __name__ == "__main__":
     os.makedirs(WORK, exist_ok=True)
+    if len(sys.argv) > 1 and sys.argv[1] == "bq3":
+        tune_bq3(int(sys.argv[2]) if len(sys.argv) > 2 else 4)
+        sys.exit(0)
     n = int(sys.argv[1]) if len(sys.argv) > 1 else 6
     for bw in (sys.argv[2].split(",") if len(sys.argv) > 2 else ["1", "0"]):
         tune(int(bw), n)
