@@ -60,11 +60,11 @@ CORE_ROWS = [
     # (stem of a P/N pair, the single devices set in the pair's middle), top to bottom; a name
     # the schematic lacks is skipped; devices that no row names are drawn in rows above these
     [("XMT", ["XMPC", "XMPB", "XMPR", "XMPNC", "XMPVS"])],  # top sources, interdigitated, with the IB diode and its copies
-    [("XMB", [])],                         # boosters (gate F, drain GF), beside the fold
     [("XMTC", ["XMPV", "XMPCD"])],         # top cascodes, with the PMOS bias diodes
     [("XM1", [])],                         # input followers (F, O)
-    [("XMF", ["XMPV"])],                   # fold common gates (F, D), with the diode that sets VPF
-    [("XMNB", [])],                        # booster sinks (GF)
+    [("XMB", [])],                         # boosters (gate F, drain GF), common-centroid, beside the fold
+    [("XMF", ["XMPV"])],                   # fold common gates (F, D; gate GF), with the diode that sets VPF
+    [("XMNB", [])],                        # booster sinks (GF), under the fold
     [("XMS", ["XMND", "XMNV", "XMNC"])],   # sinks, interdigitated with the NB diode and its copies
     [("XMSC", ["XMNCD"])],                 # sink cascodes (D), with the VNC diode
     [("XM2", ["XM2R"])],                   # loop devices (G2 or D, O), with the replica that sets VBL
@@ -609,7 +609,9 @@ class Array:
             h = y_top_mim - y_dum_bot
             place(cm(dh, h), xd, y_dum_bot)
             box("Metal5", xd - 0.6, y_ring, xd + dh + 0.6, y_top_mim + 0.6)
-            box("TopMetal1", xd - 0.04, y_dum_bot - 2.9, xd + dh + 0.04, y_top_mim + 0.04)
+            # the strip runs 0.6 um past the MIM's top: the PCell's plate, rounded to its grid,
+            # can end 5-10 nm above y_top_mim and leave a sliver under TopMetal1's width (TM1.a)
+            box("TopMetal1", xd - 0.04, y_dum_bot - 2.9, xd + dh + 0.04, y_top_mim + 0.6)
             via("Metal5", "TopMetal1", xd + dh / 2, y_dum_bot - 1.9)
         box("Metal5", channel.x["VSS"] - 0.5, y_ring - 0.5, dummy_r + dh + 0.6, y_ring + 0.5)
         channel.join("VSS", y_ring, "Metal5")
