@@ -28,7 +28,7 @@ It prints, as a plain text table a cell header can quote and as `name = value` l
    F, driving MF's gate) F sees g_mF (1 + A), A = g_mB/g_GF the booster's gain from the op
    (g_GF: the conductance at MF's gate), and tau_F = C_F/(g_mF (1 + A) + g_ds1): the first-order
    term in s of M1's current reaching D, exact while A >> 1 (the booster's pole at GF then adds
-   an s^2 term, no phase).
+   an s^2 term, no phase); MF's output conductance seen from D is divided by the same 1 + A.
 
 Roles are found by nets, on the P side: O is OUTP, D the net DP, F the net FP; M1 the MOS with
 its gate on INP and a channel end on F; M2 the MOS with its gate on D and a channel end on O; MF
@@ -330,11 +330,12 @@ def node_conductance(net, mos, res, volts, op, exclude=()):
     return g
 
 
-def seen_conductance(dev, net, mos, res, volts, op):
+def seen_conductance(dev, net, mos, res, volts, op, boost=0.0):
     """The conductance looking into a MOS's channel from net (one of its ends): g_ds g_S /
-    (g_m + g_mb + g_ds + g_S), g_S the other end's conductance without this device (g_ds when
-    that end is a rail); g_m + g_mb + g_ds when net is its source (a follower); a closed switch
-    (V_DS under SWITCH_VDS) g_ds in series with g_S."""
+    (g_m (1 + boost) + g_mb + g_ds + g_S), g_S the other end's conductance without this device
+    (g_ds when that end is a rail); boost the gain of an amplifier that drives its gate against
+    its source (a regulated cascode: 0 for a plain one); g_m + g_mb + g_ds when net is its source
+    (a follower); a closed switch (V_DS under SWITCH_VDS) g_ds in series with g_S."""
     if net not in dev.channel():
         raise CellError(f"{dev.name} has no channel end on {net}")
     d, s = oriented(dev, volts)
@@ -347,7 +348,7 @@ def seen_conductance(dev, net, mos, res, volts, op):
         return o["gm"] + gmb_eff(dev, op, s) + o["gds"]
     if math.isinf(gs):
         return o["gds"]
-    return o["gds"] * gs / (o["gm"] + gmb_eff(dev, op, other) + o["gds"] + gs)
+    return o["gds"] * gs / (o["gm"] * (1.0 + boost) + gmb_eff(dev, op, other) + o["gds"] + gs)
 
 
 TERM_CAP = {"g": ("cgg", None), "d": ("cdd", "cjd"), "s": ("css", "cjs")}
@@ -425,7 +426,18 @@ def damping(roles, mos, res, wires, volts, op, f0_hz, q):
     m1, m2, mf = roles["m1"], roles["m2"], roles["mf"]
     gms1, gm2 = transconductances(roles, mos, res, volts, op)
     w0 = 2 * math.pi * f0_hz
-    g_d = sum(seen_conductance(m, D_NET, mos, res, volts, op) for m in mos
+    # a regulated fold: the booster MB (gate on F) drives MF's gate GF, whose own conductance
+    # g_GF (MB's and its sink's g_ds) sets the booster's gain A = g_mB / g_GF; F then sees
+    # g_mF (1 + A), MF's output at D is cascoded by the same 1 + A, and the fold's delay, to
+    # first order in s, is C_F over g_mF (1 + A) plus g_ds1
+    mb = find_booster(mos, mf)
+    a_b, g_gf = 0.0, 0.0
+    if mb is not None:
+        g_gf = node_conductance(mf.g, mos, res, volts, op)
+        if g_gf <= 0.0:
+            raise CellError(f"booster {mb.name}: no conductance at MF's gate {mf.g}")
+        a_b = op[mb.name]["gm"] / g_gf
+    g_d = sum(seen_conductance(m, D_NET, mos, res, volts, op, a_b if m.name == mf.name else 0.0) for m in mos
               if D_NET in m.channel() and m.d != m.s)
     c_dg = node_capacitance(D_NET, mos, wires, op, but=O_NET)
     g_o = sum(seen_conductance(m, O_NET, mos, res, volts, op) for m in mos
@@ -434,16 +446,6 @@ def damping(roles, mos, res, wires, volts, op, f0_hz, q):
     _, sf = oriented(mf, volts)
     gmf = op[mf.name]["gm"] + gmb_eff(mf, op, sf)
     gds1 = op[m1.name]["gds"]
-    # a regulated fold: the booster MB (gate on F) drives MF's gate GF, whose own conductance
-    # g_GF (MB's and its sink's g_ds) sets the booster's gain A = g_mB / g_GF; F then sees
-    # g_mF (1 + A), and the fold's delay, to first order in s, is C_F over that plus g_ds1
-    mb = find_booster(mos, mf)
-    a_b, g_gf = 0.0, 0.0
-    if mb is not None:
-        g_gf = node_conductance(mf.g, mos, res, volts, op)
-        if g_gf <= 0.0:
-            raise CellError(f"booster {mb.name}: no conductance at MF's gate {mf.g}")
-        a_b = op[mb.name]["gm"] / g_gf
     tau_f = c_f / (gmf * (1.0 + a_b) + gds1)
     out = {"gds2_gm2": op[m2.name]["gds"] / op[m2.name]["gm"], "d_cond": g_d * q * q / gms1,
            "d_cap": q * c_dg * w0 / gm2, "o_cond": g_o / gm2, "tau_f_s": tau_f,

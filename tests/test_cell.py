@@ -183,6 +183,12 @@ def test_regulated_fold_divides_the_delay_by_the_booster_gain():
     assert d["booster_gain"] == pytest.approx(a)
     assert d["c_f"] == pytest.approx(90e-15)                 # MB's gate counts on F
     assert d["tau_f_s"] == pytest.approx(90e-15 / (600e-6 * (1 + a) + 50e-6))
+    # MF seen from D: its g_m multiplied by 1 + A in the cascode's divider (F held by MT and M1's
+    # g_ds, 60 uS); MS's term as in the plain cell. Without the booster MF's term is 35 times this
+    g_mf = 5e-6 * 60e-6 / (0.5e-3 * (1 + a) + 1e-4 + 5e-6 + 60e-6)
+    g_ms = 2e-6 * 1e-3 / (0.45e-3 + 2e-6 + 1e-3)
+    assert d["g_d"] == pytest.approx(g_mf + g_ms)
+    assert g_mf < 5e-6 * 60e-6 / (0.6e-3 + 5e-6 + 60e-6) / 20
     # a plain fold (MF's gate a bias line) has no booster and no gain
     mos0, res0, wires0, volts0, op0 = loaded()
     roles0 = cell.find_roles(mos0)
