@@ -133,7 +133,7 @@ BQ3_CODE_UNITS = 12      # code 6 switches in 2 x 6 trim units of bank A (LSB 2 
 BQ3_Q_GAIN = 2.0
 # bank B's trim LSB in units (its cl in cells/nf_bq3.spice), about 1/21 of the mode's whole base,
 # so that a code moves C_D and C_O by one fraction in the 10 MHz mode as in the 20 MHz mode
-BQ3_LSB_D, BQ3_LSB_O = 5, 2
+BQ3_LSB_D, BQ3_LSB_O = 4, 2
 
 
 def get3(k):
