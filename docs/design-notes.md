@@ -794,3 +794,73 @@ repository).
   `--corner ff_hot`): 1.19 us and 0.29 us, ratio 1.00 (met). The
   planted start-up fault still voids the start-up bench at tt (run on a patched copy). A cascode
   on MP5 (the vcb branch) as well moved IB1 by 0.01 % more: not kept.
+
+## 57. nf_bq3's regulated fold, first cut: the booster's sink in triode at ss, -20 C
+- Seen (`make cell C=nf_bq3 CORNER=ss_cold`, schematic, the first cut: MB 40 um x 0.3 um, MF
+  20 um x 0.13 um with its body on F, MNB 120 um x 2 um at 3 x NB): F 0.669 V, GF 0.108 V, MNB
+  108 mV of V_DS against 100 mV of V_dsat (+8 mV), MF +49 mV; at ff, 85 C, 1.14 V, F 0.776 V. The
+  first layout (MF in the pair's shared n-well) failed LVS: MF's body on F in the schematic, on
+  VDD in the layout.
+- Cause: F = VDD - V_SG(MB) and GF = F - V_SG(MF) both lose a threshold at ss, -20 C; a narrow
+  MB and a narrow MF each took 40-50 mV more than they need at 30-40 uA.
+- Fix: MB 160 um x 0.3 um (F 0.716 V at ss, -20 C, 1.14 V; 0.853 V at ff, 85 C), MF 80 um x
+  0.13 um with its body on VDD (one well with the pair; g_mb adds to g_m). Result (same command,
+  this cut): GF 0.158 V, MNB +58 mV, MF +130 mV at ss, -20 C; the booster's gain g_mB/g_GF 29-35.
+
+## 58. nf_bq3's units fitted on the drawn cell ran away: the array's wiring on D
+- Seen (`python3 design/fit_caps.py bq3`, the chain at tt with nf_bq3 extracted, on the cut with
+  M2 120-240 um and R2 13 um, Gm2 about 0.43 mS): the fit took ud from 24.3 fF down to 6.2 fF and
+  bank B's C_D base from 83 to 342 units, and f0 in the 20 MHz mode fell as bank B grew (18.80
+  MHz, Q 6.44 at the last pass). The extracted cell bench (`make cell C=nf_bq3 CORNER=tt
+  EXTRACTED=build/extracted/nf_bq3.spice` on that cut) read C_Dg 621 fF against 321 fF on the
+  schematic, and rule 3's terms 78 % / 132 % of 1/Q (10 / 20 MHz mode): C_D set only the rest.
+- Cause: with Gm2 halved (R2 13 um) C_O came down with it and D's capacitance to ground weighed
+  Q w0 / Gm2 twice as much; the fit then cut C_D, which multiplied the units, whose wiring and
+  open bank-B switches load D in the 20 MHz mode: the modes do not part, and each pass made C_Dg
+  larger.
+- Fix: R2 back to 6.51 um (Gm2 0.59-0.71 mS on the schematic), M2 40 um x 0.5 um (C_Dg 112 fF
+  on the schematic against 320 fF with 240 um), and both modes fitted in each pass (design/
+  fit_caps.py bq3): ud 23.9 fF, uo 739 fF, nbd 86, nbo 36, 233 C_D and 138 C_O units a side,
+  150,013 um^2 of MIM drawn (`make mim`). Bank B's trim LSB set to about 1/21 of each mode's
+  base (5 units of C_D, 2 of C_O).
+
+## 59. nf_bq3's sink cascode in triode at ff, 85 C, 1.14 V: Q fell 11 % hot
+- Seen (`make cell C=nf_bq3 CORNER=ff_hot`, schematic, the cut with M2 120 um and R2 6.51 um):
+  D 0.316 V, SX 0.217 V, MSC 99 mV of V_DS against 154 mV of V_dsat (-55 mV); g_D rose from 2.3
+  to 6.4 uS and Q (10 MHz mode) from 7.27 at 1.2 V, 27 C to 6.44 at 1.14 V, 85 C (-11 %).
+- Cause: D = V_GS2 + I2 R2 falls with M2's threshold hot and fast while SX = I RN rises with the
+  bias current (7.5 uA at ss, -20 C; 13.6 uA at ff, 85 C): the two ends of MSC move apart in
+  opposite directions over the corners.
+- Fix: M2 40 um (V_GS2 higher: D 0.391 V at ff, 85 C; 0.478 V at ss, -20 C), RN 55 um (SX 0.180
+  and 0.124 V). Result (same command): MSC +58..63 mV at ff, 85 C, MS +23 mV at ss, -20 C and
+  +33 mV at ff, 85 C; Q (10 MHz mode) 7.215 -> 7.062 from the trim point to 1.14 V, 85 C (-2.1 %).
+  Not met: DR-3's 100 mV on MS and MSC at both ends; a VNC that follows D (a replica of M2's
+  V_GS) would be the next step.
+
+## 60. nf_bq3 with the regulated fold: Q3 met at tt, but f0 no longer follows nf_bq1 over process
+- Seen (nf_bq3 extracted; `signoff sim signoff/newel_follower.toml trim --corner C`, track_q3 and
+  bq3_f0_ratio_err at the four points). With bank B's C_D trim LSB 5 units (C_D 5 on 86, C_O 2
+  on 36): tt -3.20..+1.16 %, ff_hot -3.62..+1.95 % (both least at 1.14 V, 85 C, 20 MHz mode); f3/f1
+  against the design -6.99..-0.93 % at ff_hot. At ss_cold the bench stopped: its code fell to 0,
+  where the whole filter's passband dipped more than 3 dB (fc(code 0) 8.44 MHz against 9.55 MHz
+  at code 1). The cut before (M2 120 um) read there codes 0 / 1, f3/f1 +5.7..+8.0 % (10 MHz
+  mode) and track_q3 -5.9..+2.4 %.
+- Cause: (a) the 10 MHz mode's trim law: with LSBs of 5 and 2 units on bases of 128 and 78 units
+  a code moved C_D and C_O by 4.1 and 3.9 % of their code-6 values against bank A's 3.7 %, so
+  f0 ran about 0.3 % a code against nf_bq1's law, 2 % at the range's ends (code 0 at ss, 13 at
+  ff). (b) Gms1 follows
+  the bias current less than the beta multiplier's devices: the cell bench (`make cell
+  C=nf_bq3 CORNER=ss_cold` and `ff_hot`, schematic) reads Gms1 x1.147 and Gm2 x1.198 from ss to
+  ff at 1.2 V, 27 C against 1.222 for 1/R (M1 at gm/Id about 20); MT at 19 copies or M1 at 16 um
+  (the same bench on copies) left it at x1.154 and x1.150. (c) The 20 MHz mode's hot Q loss
+  (schematic, ff: 8.58 at 1.2 V, 27 C, to 8.08 at 1.14 V, 85 C, -5.8 %) is more than the rule-3
+  terms' change (+2 points of 1/Q): not the neutraliser (sn 4 um on a copy: the same loss), not
+  bank B's open switches (wso 4e6 on a copy: -6.2 %).
+- Fix of (a): C_D's bank-B LSB 4 units (4/82 and 2/38 of the bases, the mode's law within 3 % of
+  bank A's), units refitted (`python3 design/fit_caps.py bq3 3`). Result (same runs): track_q3
+  tt -2.06..+0.87 % and -2.81..+1.47 % (10 / 20 MHz mode, met); ff_hot +0.70..+3.30 % and
+  -3.53..+2.03 %; f3/f1 -1.54..+1.28 % at tt and -5.98..-1.21 % at ff_hot (1.0 point back);
+  ss_cold still stops in its search (fc(code 0) 8.69 MHz, code 1 9.91 MHz: a 3.4 dB dip at 9.5
+  MHz at -20 C, 1.14 V), and the loop and noise benches with it. bq3 row at tt +0.20 %.
+- Open: (b) and (c). M1's gm made to follow 1/R (M1 at the beta multiplier's L and density, or
+  Gms1 set by a resistor as Gm2 is) is the next step; then the ss_cold benches can be read.
