@@ -126,6 +126,7 @@ def tune(bw20, passes, tol=0.002):
           + "; ".join(f"f0 {f0 / 1e6:.3f} Q {q:.3f}" for f0, q in fits), flush=True)
 
 
+BQ3_BASE_A = 54         # bank A's always-in base in units (cells/nf_bq3.spice's 54*ud and 54*uo)
 BQ3_CODE_UNITS = 12      # code 6 switches in 2 x 6 trim units of bank A (LSB 2 units)
 # nf_bq3's Q follows C_O/C_D at about its 0.3 power, not 0.5: the damping sets most of 1/Q (the
 # cell bench's rule-3 terms), and C_D only the rest. The ratio's step is raised to the power 2
@@ -184,10 +185,11 @@ def tune_bq3(passes, tol=0.002):
         kd, ko = step[1]
         set3("ud", get3("ud") * kd)
         set3("uo", get3("uo") * ko)
-        # the 10 MHz mode at code 6: C_D(10) = (42 + 12 + nbd + 6 x BQ3_LSB_D) ud and C_O(10) =
-        # (42 + 12 + nbo + 6 x BQ3_LSB_O) uo, with ud and uo as just set
+        # the 10 MHz mode at code 6: C_D(10) = (BQ3_BASE_A + 12 + nbd + 6 x BQ3_LSB_D) ud and C_O(10) =
+        # (BQ3_BASE_A + 12 + nbo + 6 x BQ3_LSB_O) uo, with ud and uo as just set
         kd, ko = step[0][0] / step[1][0], step[0][1] / step[1][1]
-        fd, fo = 42 + BQ3_CODE_UNITS + 6 * BQ3_LSB_D, 42 + BQ3_CODE_UNITS + 6 * BQ3_LSB_O
+        fd = BQ3_BASE_A + BQ3_CODE_UNITS + 6 * BQ3_LSB_D
+        fo = BQ3_BASE_A + BQ3_CODE_UNITS + 6 * BQ3_LSB_O
         set3("nbd", round((fd + get3("nbd")) * kd - fd))
         set3("nbo", round((fo + get3("nbo")) * ko - fo))
 
