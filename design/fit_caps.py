@@ -24,7 +24,9 @@ nf_bq3's part (`python3 design/fit_caps.py bq3 [passes]`) sets nf_bq3's own unit
 in-situ fit, against the design's f0 (0.972 of the mode's nominal cut-off at code 6) and Q 6.51:
 the 20 MHz mode (bank A alone) scales ud and uo, the 10 MHz mode sets bank B's base counts nbd
 and nbo (whole units), both in each pass (bank B's open switches load D and O in the 20 MHz mode).
-Bank B's trim LSB (cl, BQ3_LSB_D and BQ3_LSB_O) is kept near 1/21 of the mode's base by hand. Each pass redraws the cell and extracts it first
+Bank A's base (BQ3_BASE_A, which sets how far a code moves f0) and bank B's trim LSB (cl,
+BQ3_LSB_D and BQ3_LSB_O) are set by hand, on the trim law (design notes 50, 69). Each pass
+redraws the cell and extracts it first
 (`make layout`, `signoff extract signoff/nf_bq3.toml nf_bq3`): the chain holds the drawn cell.
 
 It builds its own model header for the tt corner from $PDK_ROOT (the sign-off's header is not
@@ -132,7 +134,7 @@ BQ3_CODE_UNITS = 12      # code 6 switches in 2 x 6 trim units of bank A (LSB 2 
 # cell bench's rule-3 terms), and C_D only the rest. The ratio's step is raised to the power 2
 # so that a pass takes most of the Q error away (with the plain step a pass took a fifth of it).
 BQ3_Q_GAIN = 2.0
-# bank B's trim LSB in units (its cl in cells/nf_bq3.spice), about 1/21 of the mode's whole base,
+# bank B's trim LSB in units (its cl in cells/nf_bq3.spice), one fraction of its base on D and O,
 # so that a code moves C_D and C_O by one fraction in the 10 MHz mode as in the 20 MHz mode
 BQ3_LSB_D, BQ3_LSB_O = 4, 2
 

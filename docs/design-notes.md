@@ -864,3 +864,31 @@ repository).
   MHz at -20 C, 1.14 V), and the loop and noise benches with it. bq3 row at tt +0.20 %.
 - Open: (b) and (c). M1's gm made to follow 1/R (M1 at the beta multiplier's L and density, or
   Gms1 set by a resistor as Gm2 is) is the next step; then the ss_cold benches can be read.
+
+## 69. nf_bq3's trim law steeper than nf_bq1's: ss_cold's code search stopped at code 0
+- Seen (nf_bq3 extracted, the cut of note 60: bank A's base 42 units, LSB 2; `signoff sim
+  signoff/newel_follower.toml trim --corner C`, bq3_f0_ratio_err at the four points): f3/f1
+  against the design averaged -0.3 % (10 MHz mode) and 0.0 % (20 MHz mode) at tt (code 6),
+  -4.8 % and -2.5 % at ff_hot (codes 13 / 12); at ss_cold the search fell to code 0, where the
+  chain's passband dipped 3.4 dB at 9.5 MHz (fc(code 0) 8.69 MHz, fc(code 1) 9.91 MHz) and the
+  bench stopped. The cell bench (`make cell C=nf_bq3 CORNER=ss_cold`, `ff_hot`) reads Gms1
+  x1.147 and Gm2 x1.198 from ss to ff at 1.2 V, 27 C, and `make cell C=nf_bq1 CORNER=ff_hot`
+  nf_bq1's Gms1 1.292 mS, Gm2 1.736 mS there.
+- Cause: the trim law, not the transconductances. nf_bq1's LSBs were set on the drawn nf_bq3 of
+  note 50 (f0(code 1)/f0(code 13) 1.383 in the 10 MHz mode, 1.413 in the 20 MHz mode: a base of
+  about 30 and 28 LSBs). The regulated fold's cut (notes 57-60) refitted its units on a base of
+  42 units = 21 LSBs; with D's and O's fixed capacitance that is about 23 LSBs, so a code moved
+  nf_bq3's f0 by about 3.4 % against nf_bq1's 2.9 %: from those two bases the shift over 6 codes
+  (tt to ff_hot, 20 MHz mode) is -2.5 %, and over 7 (10 MHz mode, base about 22 LSBs) -4.5 %, as
+  seen, which leaves no process term of that size. At code 0 the same law put f3 4 % high: Q3's
+  peak moved out of the passband and the dip in.
+- Fix: bank A's base 54 units (the 20 MHz mode's base about 28 LSBs with the fixed capacitance),
+  bank B's LSBs kept at 4 and 2 units (one fraction on D and O, so Q holds over the code); units
+  refitted from the cut before's scaled by 54/66 (`python3 design/fit_caps.py bq3 3`, nf_bq3
+  extracted; BQ3_BASE_A): ud 21.22 fF, uo 591.2 fF, nbd 103, nbo 50; last pass 19.448 MHz / Q
+  6.512 and 9.742 MHz / 6.508. MIM drawn 142,732 um^2 (`make mim`). DRC 0, LVS matched
+  (`make layout`, `signoff run signoff/nf_bq3.toml --only drc,lvs,pex`).
+- Result (same trim runs, this cut): ss_cold runs, code 1 in both modes (one LSB of margin),
+  fc 9.725-10.003 and 19.486-20.001 MHz (met); f3/f1 +1.82..+3.95 % (10 MHz mode) and
+  -0.50..+1.75 % (20 MHz mode), track_q3 -1.95..+1.47 % and -1.24..+3.66 % (missed at -20 C,
+  1.14 V, 20 MHz mode), ripple 1.17-1.96 dB (10 MHz mode; missed at 85 C) and 1.13-1.40 dB.
