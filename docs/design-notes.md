@@ -892,3 +892,17 @@ repository).
   fc 9.725-10.003 and 19.486-20.001 MHz (met); f3/f1 +1.82..+3.95 % (10 MHz mode) and
   -0.50..+1.75 % (20 MHz mode), track_q3 -1.95..+1.47 % and -1.24..+3.66 % (missed at -20 C,
   1.14 V, 20 MHz mode), ripple 1.17-1.96 dB (10 MHz mode; missed at 85 C) and 1.13-1.40 dB.
+  ff_hot: codes 14 / 12, f3/f1 -2.61..-0.05 % and -1.44..+1.16 % (was -5.98..-3.51 and
+  -3.75..-1.21), ripple 0.97-1.37 dB (10 MHz mode, met; was 0.77-2.14) but 2.39-2.82 dB (20 MHz
+  mode; was 1.88-2.05: f3 no longer low at ff offsets nf_bq2's own ratio, track_f0's worst
+  -3.37 %), track_q3 +0.47..+2.92 % and -4.17..+1.07 % (was -3.53 at 85 C, 1.14 V). tt: f3/f1
+  -1.63..+0.88 % and -1.53..+1.02 %, track_q3 -2.08..+0.74 % and -2.73..+1.27 % (met), ripple
+  0.80-1.20 and 1.61-1.83 dB (was 0.83-1.24 and 1.65-1.93); bq3 row +0.09 % (`signoff sim
+  signoff/nf_bq3.toml bq3 --corner tt`).
+- Open: the 10 MHz mode's law is still steeper toward code 0 (f3/f1's mean +2.9 % at ss_cold,
+  code 1, against +0.6 % in the 20 MHz mode): bank B's LSBs would have to shrink by about a
+  fifth on both nodes, which C_O's 2 units cannot do in whole units without halving the array's
+  unit. The 20 MHz mode's Q falls about 4.5 % from -20 C to 85 C at every corner (note 60's
+  (c)), and f0's temperature term (about 2 %) remains, as in nf_bq2 (note 50); the brief's first
+  suspect (M2 at 40 um, gm2 R2 about 1.0 at ss_cold: Gm2 half set by the MOS) is a part of that
+  term, not of the process shift, which the trim law explained.
