@@ -903,6 +903,8 @@ repository).
   code 1, against +0.6 % in the 20 MHz mode): bank B's LSBs would have to shrink by about a
   fifth on both nodes, which C_O's 2 units cannot do in whole units without halving the array's
   unit. The 20 MHz mode's Q falls about 4.5 % from -20 C to 85 C at every corner (note 60's
-  (c)), and f0's temperature term (about 2 %) remains, as in nf_bq2 (note 50); the brief's first
-  suspect (M2 at 40 um, gm2 R2 about 1.0 at ss_cold: Gm2 half set by the MOS) is a part of that
-  term, not of the process shift, which the trim law explained.
+  (c)), and f0's temperature term (about 2 %) remains, as in nf_bq2 (note 50). M2 at 40 um
+  leaves gm2 R2 about 1.2 at ss_cold and at ff_hot (1/Gm2 = 1/gm2 + R2, with Gm2 0.591 / 0.708
+  mS from the cell bench's trim point and R2 from the kit's rppd sheet, 286 / 234 ohm/sq): Gm2
+  is half set by the MOS. The process shift was the trim law's, as the runs above show; whether
+  Gm2's MOS half is the temperature term was not run.
