@@ -899,6 +899,9 @@ repository).
   -1.63..+0.88 % and -1.53..+1.02 %, track_q3 -2.08..+0.74 % and -2.73..+1.27 % (met), ripple
   0.80-1.20 and 1.61-1.83 dB (was 0.83-1.24 and 1.65-1.93); bq3 row +0.09 % (`signoff sim
   signoff/nf_bq3.toml bq3 --corner tt`).
+  ss_cold's other benches run again: noise 111.7 / 148.4 uVrms at -20 / 85 C (limit 150, met;
+  `... noise --corner ss_cold`), loops nf_bq3 14.6 deg, nf_bq1 48.0, nf_bq2 24.5, gain margin
+  38.9 dB (`... loop --corner ss_cold`, met).
 - Open: the 10 MHz mode's law is still steeper toward code 0 (f3/f1's mean +2.9 % at ss_cold,
   code 1, against +0.6 % in the 20 MHz mode): bank B's LSBs would have to shrink by about a
   fifth on both nodes, which C_O's 2 units cannot do in whole units without halving the array's
