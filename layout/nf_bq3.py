@@ -53,7 +53,7 @@ CELL = "nf_bq3"
 SIDES = ("P", "N")
 D_NETS = ("DP", "DN")          # the loop node D of each side (C_D's top plate)
 O_NETS = ("OUTP", "OUTN")      # the output O of each side (C_O's top plate)
-PROBED = ("DP", "DN", "OUTP", "OUTN", "G2P", "G2N", "FP", "FN")  # labelled when they exist
+PROBED = ("DP", "DN", "OUTP", "OUTN", "G2P", "G2N", "FP", "FN", "GFP", "GFN")  # labelled when they exist
 # core rows, top to bottom: each a list of device stems (the schematic's name without the side
 # letter P/N for a pair); what the list does not name goes into rows by kind at the end
 CORE_ROWS = [
@@ -62,7 +62,9 @@ CORE_ROWS = [
     [("XMT", ["XMPC", "XMPB", "XMPR", "XMPNC", "XMPVS"])],  # top sources, interdigitated, with the IB diode and its copies
     [("XMTC", ["XMPV", "XMPCD"])],         # top cascodes, with the PMOS bias diodes
     [("XM1", [])],                         # input followers (F, O)
-    [("XMF", ["XMPV"])],                   # fold common gates (F, D), with the diode that sets VPF
+    [("XMB", [])],                         # boosters (gate F, drain GF), common-centroid, beside the fold
+    [("XMF", ["XMPV"])],                   # fold common gates (F, D; gate GF), with the diode that sets VPF
+    [("XMNB", [])],                        # booster sinks (GF), under the fold
     [("XMS", ["XMND", "XMNV", "XMNC"])],   # sinks, interdigitated with the NB diode and its copies
     [("XMSC", ["XMNCD"])],                 # sink cascodes (D), with the VNC diode
     [("XM2", ["XM2R"])],                   # loop devices (G2 or D, O), with the replica that sets VBL
@@ -73,7 +75,7 @@ CORE_ROWS = [
 ]
 # nets whose two sides' coupling, or whose capacitance, moves Q (architecture, rule 3): their
 # tracks and spines keep the two sides apart
-SENSITIVE = [("DP", "DN"), ("G2P", "G2N"), ("FP", "FN")]
+SENSITIVE = [("DP", "DN"), ("G2P", "G2N"), ("FP", "FN"), ("GFP", "GFN")]
 RES_SEG = 25.0   # a longer rppd is drawn as an odd number of straight segments in series
 
 # --- geometry (um) ---
@@ -607,7 +609,9 @@ class Array:
             h = y_top_mim - y_dum_bot
             place(cm(dh, h), xd, y_dum_bot)
             box("Metal5", xd - 0.6, y_ring, xd + dh + 0.6, y_top_mim + 0.6)
-            box("TopMetal1", xd - 0.04, y_dum_bot - 2.9, xd + dh + 0.04, y_top_mim + 0.04)
+            # the strip runs 0.6 um past the MIM's top: the PCell's plate, rounded to its grid,
+            # can end 5-10 nm above y_top_mim and leave a sliver under TopMetal1's width (TM1.a)
+            box("TopMetal1", xd - 0.04, y_dum_bot - 2.9, xd + dh + 0.04, y_top_mim + 0.6)
             via("Metal5", "TopMetal1", xd + dh / 2, y_dum_bot - 1.9)
         box("Metal5", channel.x["VSS"] - 0.5, y_ring - 0.5, dummy_r + dh + 0.6, y_ring + 0.5)
         channel.join("VSS", y_ring, "Metal5")

@@ -795,6 +795,76 @@ repository).
   planted start-up fault still voids the start-up bench at tt (run on a patched copy). A cascode
   on MP5 (the vcb branch) as well moved IB1 by 0.01 % more: not kept.
 
+## 57. nf_bq3's regulated fold, first cut: the booster's sink in triode at ss, -20 C
+- Seen (`make cell C=nf_bq3 CORNER=ss_cold`, schematic, the first cut: MB 40 um x 0.3 um, MF
+  20 um x 0.13 um with its body on F, MNB 120 um x 2 um at 3 x NB): F 0.669 V, GF 0.108 V, MNB
+  108 mV of V_DS against 100 mV of V_dsat (+8 mV), MF +49 mV; at ff, 85 C, 1.14 V, F 0.776 V. The
+  first layout (MF in the pair's shared n-well) failed LVS: MF's body on F in the schematic, on
+  VDD in the layout.
+- Cause: F = VDD - V_SG(MB) and GF = F - V_SG(MF) both lose a threshold at ss, -20 C; a narrow
+  MB and a narrow MF each took 40-50 mV more than they need at 30-40 uA.
+- Fix: MB 160 um x 0.3 um (F 0.716 V at ss, -20 C, 1.14 V; 0.853 V at ff, 85 C), MF 80 um x
+  0.13 um with its body on VDD (one well with the pair; g_mb adds to g_m). Result (same command,
+  this cut): GF 0.158 V, MNB +58 mV, MF +130 mV at ss, -20 C; the booster's gain g_mB/g_GF 29-35.
+
+## 58. nf_bq3's units fitted on the drawn cell ran away: the array's wiring on D
+- Seen (`python3 design/fit_caps.py bq3`, the chain at tt with nf_bq3 extracted, on the cut with
+  M2 120-240 um and R2 13 um, Gm2 about 0.43 mS): the fit took ud from 24.3 fF down to 6.2 fF and
+  bank B's C_D base from 83 to 342 units, and f0 in the 20 MHz mode fell as bank B grew (18.80
+  MHz, Q 6.44 at the last pass). The extracted cell bench (`make cell C=nf_bq3 CORNER=tt
+  EXTRACTED=build/extracted/nf_bq3.spice` on that cut) read C_Dg 621 fF against 321 fF on the
+  schematic, and rule 3's terms 78 % / 132 % of 1/Q (10 / 20 MHz mode): C_D set only the rest.
+- Cause: with Gm2 halved (R2 13 um) C_O came down with it and D's capacitance to ground weighed
+  Q w0 / Gm2 twice as much; the fit then cut C_D, which multiplied the units, whose wiring and
+  open bank-B switches load D in the 20 MHz mode: the modes do not part, and each pass made C_Dg
+  larger.
+- Fix: R2 back to 6.51 um (Gm2 0.59-0.71 mS on the schematic), M2 40 um x 0.5 um (C_Dg 112 fF
+  on the schematic against 320 fF with 240 um), and both modes fitted in each pass (design/
+  fit_caps.py bq3): ud 23.9 fF, uo 739 fF, nbd 86, nbo 36, 233 C_D and 138 C_O units a side,
+  150,013 um^2 of MIM drawn (`make mim`). Bank B's trim LSB set to about 1/21 of each mode's
+  base (5 units of C_D, 2 of C_O).
+
+## 59. nf_bq3's sink cascode in triode at ff, 85 C, 1.14 V: Q fell 11 % hot
+- Seen (`make cell C=nf_bq3 CORNER=ff_hot`, schematic, the cut with M2 120 um and R2 6.51 um):
+  D 0.316 V, SX 0.217 V, MSC 99 mV of V_DS against 154 mV of V_dsat (-55 mV); g_D rose from 2.3
+  to 6.4 uS and Q (10 MHz mode) from 7.27 at 1.2 V, 27 C to 6.44 at 1.14 V, 85 C (-11 %).
+- Cause: D = V_GS2 + I2 R2 falls with M2's threshold hot and fast while SX = I RN rises with the
+  bias current (7.5 uA at ss, -20 C; 13.6 uA at ff, 85 C): the two ends of MSC move apart in
+  opposite directions over the corners.
+- Fix: M2 40 um (V_GS2 higher: D 0.391 V at ff, 85 C; 0.478 V at ss, -20 C), RN 55 um (SX 0.180
+  and 0.124 V). Result (same command): MSC +58..63 mV at ff, 85 C, MS +23 mV at ss, -20 C and
+  +33 mV at ff, 85 C; Q (10 MHz mode) 7.215 -> 7.062 from the trim point to 1.14 V, 85 C (-2.1 %).
+  Not met: DR-3's 100 mV on MS and MSC at both ends; a VNC that follows D (a replica of M2's
+  V_GS) would be the next step.
+
+## 60. nf_bq3 with the regulated fold: Q3 met at tt, but f0 no longer follows nf_bq1 over process
+- Seen (nf_bq3 extracted; `signoff sim signoff/newel_follower.toml trim --corner C`, track_q3 and
+  bq3_f0_ratio_err at the four points). With bank B's C_D trim LSB 5 units (C_D 5 on 86, C_O 2
+  on 36): tt -3.20..+1.16 %, ff_hot -3.62..+1.95 % (both least at 1.14 V, 85 C, 20 MHz mode); f3/f1
+  against the design -6.99..-0.93 % at ff_hot. At ss_cold the bench stopped: its code fell to 0,
+  where the whole filter's passband dipped more than 3 dB (fc(code 0) 8.44 MHz against 9.55 MHz
+  at code 1). The cut before (M2 120 um) read there codes 0 / 1, f3/f1 +5.7..+8.0 % (10 MHz
+  mode) and track_q3 -5.9..+2.4 %.
+- Cause: (a) the 10 MHz mode's trim law: with LSBs of 5 and 2 units on bases of 128 and 78 units
+  a code moved C_D and C_O by 4.1 and 3.9 % of their code-6 values against bank A's 3.7 %, so
+  f0 ran about 0.3 % a code against nf_bq1's law, 2 % at the range's ends (code 0 at ss, 13 at
+  ff). (b) Gms1 follows
+  the bias current less than the beta multiplier's devices: the cell bench (`make cell
+  C=nf_bq3 CORNER=ss_cold` and `ff_hot`, schematic) reads Gms1 x1.147 and Gm2 x1.198 from ss to
+  ff at 1.2 V, 27 C against 1.222 for 1/R (M1 at gm/Id about 20); MT at 19 copies or M1 at 16 um
+  (the same bench on copies) left it at x1.154 and x1.150. (c) The 20 MHz mode's hot Q loss
+  (schematic, ff: 8.58 at 1.2 V, 27 C, to 8.08 at 1.14 V, 85 C, -5.8 %) is more than the rule-3
+  terms' change (+2 points of 1/Q): not the neutraliser (sn 4 um on a copy: the same loss), not
+  bank B's open switches (wso 4e6 on a copy: -6.2 %).
+- Fix of (a): C_D's bank-B LSB 4 units (4/82 and 2/38 of the bases, the mode's law within 3 % of
+  bank A's), units refitted (`python3 design/fit_caps.py bq3 3`). Result (same runs): track_q3
+  tt -2.06..+0.87 % and -2.81..+1.47 % (10 / 20 MHz mode, met); ff_hot +0.70..+3.30 % and
+  -3.53..+2.03 %; f3/f1 -1.54..+1.28 % at tt and -5.98..-1.21 % at ff_hot (1.0 point back);
+  ss_cold still stops in its search (fc(code 0) 8.69 MHz, code 1 9.91 MHz: a 3.4 dB dip at 9.5
+  MHz at -20 C, 1.14 V), and the loop and noise benches with it. bq3 row at tt +0.20 %.
+- Open: (b) and (c). M1's gm made to follow 1/R (M1 at the beta multiplier's L and density, or
+  Gms1 set by a resistor as Gm2 is) is the next step; then the ss_cold benches can be read.
+
 ## 61. nf_bq2's feed-forward: M1's gate and a fold held only to its booster's bandwidth
 - Seen (`make cell C=nf_bq2 CORNER=tt`, schematic, trim point, code 6; slope of |H| from 3 f0 to
   10 f0, 10 / 20 MHz mode): on main at 7d2df82 (M1 800 um at L 0.5 um, Cgg 1.8 pF, plain fold,
@@ -968,3 +1038,50 @@ repository).
   choice (architecture, "Tracking": each f0 follows 1/(R C)). Noise: the noise bench gives
   shares by block only, so MSP's part in nf_bq2's 34.7 % is not separated; RSP cannot grow
   without taking MSP's room at ff, 85 C (83 mV). f0_supply: not worked on this round.
+
+## 69. nf_bq3's trim law steeper than nf_bq1's: ss_cold's code search stopped at code 0
+- Seen (nf_bq3 extracted, the cut of note 60: bank A's base 42 units, LSB 2; `signoff sim
+  signoff/newel_follower.toml trim --corner C`, bq3_f0_ratio_err at the four points): f3/f1
+  against the design averaged -0.3 % (10 MHz mode) and 0.0 % (20 MHz mode) at tt (code 6),
+  -4.8 % and -2.5 % at ff_hot (codes 13 / 12); at ss_cold the search fell to code 0, where the
+  chain's passband dipped 3.4 dB at 9.5 MHz (fc(code 0) 8.69 MHz, fc(code 1) 9.91 MHz) and the
+  bench stopped. The cell bench (`make cell C=nf_bq3 CORNER=ss_cold`, `ff_hot`) reads Gms1
+  x1.147 and Gm2 x1.198 from ss to ff at 1.2 V, 27 C, and `make cell C=nf_bq1 CORNER=ff_hot`
+  nf_bq1's Gms1 1.292 mS, Gm2 1.736 mS there.
+- Cause: the trim law, not the transconductances. nf_bq1's LSBs were set on the drawn nf_bq3 of
+  note 50 (f0(code 1)/f0(code 13) 1.383 in the 10 MHz mode, 1.413 in the 20 MHz mode: a base of
+  about 30 and 28 LSBs). The regulated fold's cut (notes 57-60) refitted its units on a base of
+  42 units = 21 LSBs; with D's and O's fixed capacitance that is about 23 LSBs, so a code moved
+  nf_bq3's f0 by about 3.4 % against nf_bq1's 2.9 %: from those two bases the shift over 6 codes
+  (tt to ff_hot, 20 MHz mode) is -2.5 %, and over 7 (10 MHz mode, base about 22 LSBs) -4.5 %, as
+  seen, which leaves no process term of that size. At code 0 the same law put f3 4 % high: Q3's
+  peak moved out of the passband and the dip in.
+- Fix: bank A's base 54 units (the 20 MHz mode's base about 28 LSBs with the fixed capacitance),
+  bank B's LSBs kept at 4 and 2 units (one fraction on D and O, so Q holds over the code); units
+  refitted from the cut before's scaled by 54/66 (`python3 design/fit_caps.py bq3 3`, nf_bq3
+  extracted; BQ3_BASE_A): ud 21.22 fF, uo 591.2 fF, nbd 103, nbo 50; last pass 19.448 MHz / Q
+  6.512 and 9.742 MHz / 6.508. MIM drawn 142,732 um^2 (`make mim`). DRC 0, LVS matched
+  (`make layout`, `signoff run signoff/nf_bq3.toml --only drc,lvs,pex`).
+- Result (same trim runs, this cut): ss_cold runs, code 1 in both modes (one LSB of margin),
+  fc 9.725-10.003 and 19.486-20.001 MHz (met); f3/f1 +1.82..+3.95 % (10 MHz mode) and
+  -0.50..+1.75 % (20 MHz mode), track_q3 -1.95..+1.47 % and -1.24..+3.66 % (missed at -20 C,
+  1.14 V, 20 MHz mode), ripple 1.17-1.96 dB (10 MHz mode; missed at 85 C) and 1.13-1.40 dB.
+  ff_hot: codes 14 / 12, f3/f1 -2.61..-0.05 % and -1.44..+1.16 % (was -5.98..-3.51 and
+  -3.75..-1.21), ripple 0.97-1.37 dB (10 MHz mode, met; was 0.77-2.14) but 2.39-2.82 dB (20 MHz
+  mode; was 1.88-2.05: f3 no longer low at ff offsets nf_bq2's own ratio, track_f0's worst
+  -3.37 %), track_q3 +0.47..+2.92 % and -4.17..+1.07 % (was -3.53 at 85 C, 1.14 V). tt: f3/f1
+  -1.63..+0.88 % and -1.53..+1.02 %, track_q3 -2.08..+0.74 % and -2.73..+1.27 % (met), ripple
+  0.80-1.20 and 1.61-1.83 dB (was 0.83-1.24 and 1.65-1.93); bq3 row +0.09 % (`signoff sim
+  signoff/nf_bq3.toml bq3 --corner tt`).
+  ss_cold's other benches run again: noise 111.7 / 148.4 uVrms at -20 / 85 C (limit 150, met;
+  `... noise --corner ss_cold`), loops nf_bq3 14.6 deg, nf_bq1 48.0, nf_bq2 24.5, gain margin
+  38.9 dB (`... loop --corner ss_cold`, met).
+- Open: the 10 MHz mode's law is still steeper toward code 0 (f3/f1's mean +2.9 % at ss_cold,
+  code 1, against +0.6 % in the 20 MHz mode): bank B's LSBs would have to shrink by about a
+  fifth on both nodes, which C_O's 2 units cannot do in whole units without halving the array's
+  unit. The 20 MHz mode's Q falls about 4.5 % from -20 C to 85 C at every corner (note 60's
+  (c)), and f0's temperature term (about 2 %) remains, as in nf_bq2 (note 50). M2 at 40 um
+  leaves gm2 R2 about 1.2 at ss_cold and at ff_hot (1/Gm2 = 1/gm2 + R2, with Gm2 0.591 / 0.708
+  mS from the cell bench's trim point and R2 from the kit's rppd sheet, 286 / 234 ohm/sq): Gm2
+  is half set by the MOS. The process shift was the trim law's, as the runs above show; whether
+  Gm2's MOS half is the temperature term was not run.
