@@ -968,3 +968,54 @@ repository).
   choice (architecture, "Tracking": each f0 follows 1/(R C)). Noise: the noise bench gives
   shares by block only, so MSP's part in nf_bq2's 34.7 % is not separated; RSP cannot grow
   without taking MSP's room at ff, 85 C (83 mV). f0_supply: not worked on this round.
+
+## 67. A booster on nf_bq1's fold (issue 12): better tracking and ripple, the noise row missed (not kept)
+- Why (notes 65, 66): F keeps a share of M1's signal current that grows hot (g_ds1 by DIBL), and
+  a wider MF buys little more. A booster multiplies g_mF by its gain, so the share divides by it.
+- Cut: MA (PMOS 40 um, L 0.5 um, 10 uA, 0.25 uA/um; gate on F, RA 3.5 kohm to VDD) drives MF's
+  gate GF; MAL, an NMOS copy of MND (80 um, L 2 um, 20 mV of rppd), is its load. F = VDD - I_A RA
+  - V_SG(MA) stays at 0.67 V (ss -20 C) to 0.77 V (ff 85 C) at 1.14 V, as the VPC diodes had it;
+  the VPC line (MNC, MPX1, MPX2, its bypass) is gone, and with it MNC's 28 mV (note 52).
+  Neutraliser 0.46 pF (17.5 um square) against 0.51 pF; capacitors refitted (`python3
+  design/fit_caps.py`: nf_bq1 7.609 / 3.816 MHz, Q 0.685 / 0.684 in the 20 / 10 MHz mode; cd
+  53.35 pF against 49.37 pF, since more of M1's current now reaches D; `make mim` 543330 um^2
+  against 536736).
+- Cell bench (`make cell C=nf_bq1 CORNER=tt|ss_cold|ff_hot`, schematic): f0 / Q at the corner
+  point against the trim point, 10 MHz mode: ss (1.14 V, -20 C against 1.2 V, 27 C) +0.45 / +0.15
+  % (+0.60 / +0.46 % before), ff (1.14 V, 85 C) -1.43 / -0.32 % (-1.77 / -1.80 % before). Q at
+  ff, 1.14 V, 85 C 0.689 / 0.692 (10 / 20 MHz mode). Room: MAL keeps 13 mV at ss, -20 C, 1.14 V
+  (GF 0.124 V: GF is one MF V_SG under F); MF at L 0.3 um raised it only to 19 mV and took the
+  slope down (below). Power at the cell's VDD pin 236.8 / 432.1 uA at ss / ff (229.8 / 417.0).
+- Slope from 3 f0 to 10 f0 at tt (trim point): -36.1 dB/dec in the 10 MHz mode (-39.0 before),
+  -30.5 in the 20 MHz mode (-38.1). The 20 MHz mode no longer follows the neutraliser: -28.2,
+  -30.5, -29.9 at 0.36, 0.46, 0.57 pF (the 10 MHz mode -40.5, -36.1, -32.2), and a booster at
+  twice the current (MA 80 um and MAL 160 um at 20 uA, RA halved) gave -29.8: the band from 3 to
+  10 f0 (23-76 MHz) lies at the booster's unity gain (about 70 MHz, below), where the held fold
+  gives way. A faster booster needs F's own pole (g_mF/C_F, about 400 MHz at tt) further up.
+- Loop (`signoff sim signoff/newel_follower.toml loop --corner tt`, schematic): nf_bq1 62.2 deg
+  (row), nf_bq2 28.1 deg, nf_bq3 6.58 deg, gain margin 47.6 dB; nf_bq1's booster 66.5 deg DM and
+  71.4 deg CM at 70-72 MHz in the 10 MHz mode at codes 0 and 6 (the bench's log prints the first
+  values only; its folder was emptied by the next run, so the 20 MHz mode's booster margins were
+  not read). At ff_hot (`... loop --corner ff_hot`): nf_bq1 62.4 deg, nf_bq2 28.5 deg, nf_bq3
+  6.98 deg, gain margin 46.4 dB; nf_bq1's booster 65.6 deg DM and 71.1 deg CM at 76-78 MHz in
+  the 10 MHz mode at codes 0 and 14 (20 MHz mode not printed, as at tt).
+- Noise (`signoff sim signoff/newel_follower.toml noise --corner ss_cold`, schematic): 150.34
+  uVrms at 85 C, over the 150 uVrms row (143.33 before), 117.98 at -20 C (110.94); the searched
+  code is 1 (0 before: at ss the code sits at the end of its range, note 64); shares nf_bq1 24.9
+  %, nf_bq2 34.0 %, nf_bq3 36.7 % (26.9 / 34.7 / 33.4 %): nf_bq1's own noise power rose about 2
+  %, nf_bq3's 21 %.
+- Chain (`signoff sim signoff/newel_follower.toml trim --corner ss_cold`, schematic, nf_bq3
+  extracted; 10 MHz mode at -20 C 1.14 / 1.26 V and 85 C 1.14 / 1.26 V; searched code 1, 0
+  before): nf_bq2's f0 ratio error +0.42 / +1.13 / +1.04 / +1.84 % (+0.23 / +0.67 / +1.40 /
+  +1.92 % in note 66's run): its rise from -20 to 85 C at 1.14 V 0.62 % against 1.17 %; nf_bq1's
+  Q error -0.89 / -0.65 / -1.39 / -1.24 % (-0.40 / +0.34 / -2.22 / -1.51 %); nf_bq1's f0 -1.57 %
+  from -20 to 85 C at 1.14 V (-2.11 %); nf_bq1's departure at fc 0.41-0.48 dB (0.08-0.18 dB: the
+  slope above). Rows: ripple_10m 1.62 dB (2.03), ripple_20m 1.33 dB, met (1.76), ripple_codes
+  1.70 dB (2.03), track_f0 4.44 % (4.51 %, nf_bq3's), track_q12 +2.08 % at -20 C, 1.26 V (-2.29 %
+  at 85 C, 1.14 V), f0_supply -0.563 % (-0.564 %); fc and attenuation rows met.
+- Not kept: the noise row, met before, is missed, and the 20 MHz mode's slope and MAL's room are
+  worse; the cells stay as in note 66. The cut's netlist change is not committed. Next, in this
+  order: find whether the noise rise is the searched code (0 to 1) or the cut (the noise bench at
+  a fixed code, both cuts); a faster fold (MF shorter or at more current, C_F smaller) so that
+  the booster's unity gain can sit above 76 MHz and the 20 MHz mode's slope returns; GF's room at
+  ss, -20 C (MAL undegenerated at a matched density, or MF's V_SG lower).
