@@ -1136,3 +1136,20 @@ repository).
   mS from the cell bench's trim point and R2 from the kit's rppd sheet, 286 / 234 ohm/sq): Gm2
   is half set by the MOS. The process shift was the trim law's, as the runs above show; whether
   Gm2's MOS half is the temperature term was not run.
+
+## 70. nf_bq3 impedance-scaled by 1.22 for the noise row: noise met, trim and loop not run in time
+
+Cause: with main's new nf_bq1 and nf_bq2, `signoff sim -j 2 signoff/newel_follower.toml noise
+--corner ss_cold` read 155.16 uVrms at 85 C (limit 150), nf_bq3 37.4 % of the noise power; its C_O
+had fallen (uo 754 fF x 49 to 591 fF x 50) when the damping was cut, so its impedance level rose.
+Tried: every capacitor of nf_bq3 (ud, uo, the neutraliser's area) and every current and width that
+sets Gms1, Gm2, the fold and the booster times 1.22, R2 divided by 1.22; units refitted with
+`python3 design/fit_caps.py bq3 2` then `bq3 1` (nf_bq3 extracted; last pass 19.595 MHz / Q 6.465
+in the 20 MHz mode, 9.743 MHz / 6.478 in the 10 MHz mode: +0.8 % / -0.7 % off, the fit stopped
+after its passes), giving ud 27.58 fF, uo 705.6 fF, nbd 97, nbo 52. `make layout` and `signoff run
+signoff/nf_bq3.toml --only drc,lvs,pex`: DRC 0, LVS matched; `make mim`: 172,054 um^2 drawn (kit
+174,800). Noise (same command, extracted nf_bq3, the other blocks schematic): 114.86 uVrms at
+-20 C and 149.41 at 85 C (met, 0.6 under; the 147 aimed at is missed), nf_bq3's share 32.8 %.
+Open: the trim row at ss_cold was still running at this step's deadline, and the loop row and
+power were not run, so this cut is not in the cell (cells/nf_bq3.spice is unchanged); k = 1.22
+is the MIM's ceiling, so what is left for noise is in nf_bq1 and nf_bq2 or in a tighter f0 fit.
