@@ -1150,6 +1150,9 @@ after its passes), giving ud 27.58 fF, uo 705.6 fF, nbd 97, nbo 52. `make layout
 signoff/nf_bq3.toml --only drc,lvs,pex`: DRC 0, LVS matched; `make mim`: 172,054 um^2 drawn (kit
 174,800). Noise (same command, extracted nf_bq3, the other blocks schematic): 114.86 uVrms at
 -20 C and 149.41 at 85 C (met, 0.6 under; the 147 aimed at is missed), nf_bq3's share 32.8 %.
-Open: the trim row at ss_cold was still running at this step's deadline, and the loop row and
-power were not run, so this cut is not in the cell (cells/nf_bq3.spice is unchanged); k = 1.22
+Trim (`signoff sim -j 3 signoff/newel_follower.toml trim --corner ss_cold`, same netlists): ripple
+1.73 / 1.55 dB (10 / 20 MHz mode; main 1.65 / 1.18: worse), track_q3 -2.27..+3.17 % (main
+-2.20..+3.67), track_f0 +2.40..+3.99 %: the ripple is worse, likely the fit left 0.8 % / -0.7 % on
+f0 / Q. The loop row and power were not run. So this cut is not in the cell (cells/nf_bq3.spice
+is unchanged); a full fit (more passes) is the next step before the trim row is rerun; k = 1.22
 is the MIM's ceiling, so what is left for noise is in nf_bq1 and nf_bq2 or in a tighter f0 fit.
