@@ -1137,7 +1137,7 @@ repository).
   is half set by the MOS. The process shift was the trim law's, as the runs above show; whether
   Gm2's MOS half is the temperature term was not run.
 
-## 70. nf_bq3 impedance-scaled by 1.22 for the noise row: noise met, trim and loop not run in time
+## 70. nf_bq3 impedance-scaled by 1.22 for the noise row: noise met, ripple worse at ss_cold (not kept)
 
 Cause: with main's new nf_bq1 and nf_bq2, `signoff sim -j 2 signoff/newel_follower.toml noise
 --corner ss_cold` read 155.16 uVrms at 85 C (limit 150), nf_bq3 37.4 % of the noise power; its C_O
