@@ -1156,3 +1156,37 @@ Trim (`signoff sim -j 3 signoff/newel_follower.toml trim --corner ss_cold`, same
 f0 / Q. The loop row and power were not run. So this cut is not in the cell (cells/nf_bq3.spice
 is unchanged); a full fit (more passes) is the next step before the trim row is rerun; k = 1.22
 is the MIM's ceiling, so what is left for noise is in nf_bq1 and nf_bq2 or in a tighter f0 fit.
+
+## 72. nf_bq2 off its f0 ratio at the trim point after nf_bq3's cut was merged (refitted)
+
+Cause: `signoff run signoff/newel_follower.toml` on main (5658945, nf_bq3 extracted, the other
+blocks schematic) read at the trim point (tt, 1.2 V, 27 C, code 6) nf_bq2's f0 ratio -1.38 % in the
+20 MHz mode and +0.92 % in the 10 MHz mode (trim bench, bq2_f0_ratio_err_20_pct and _10_pct), and
+the whole filter's ripple there 1.23 dB in the 20 MHz mode (0.66 dB in the 10 MHz mode); ripple_20m
+read 2.12 dB at ff_hot, 85 C, 1.14 V. nf_bq1 and nf_bq2 had been fitted around an earlier extract of
+nf_bq3; the merged nf_bq3 (neutraliser in both modes, M2 40 um) loads nf_bq2's O differently, and
+the fit's targets are ratios to nf_bq3's in-situ f0. Fix: `python3 design/fit_caps.py 6` (on design,
+no target moved): first pass nf_bq2 14.545 MHz against 14.774 (20 MHz mode) and 7.583 against 7.401
+(10 MHz mode, after bank A's change), within 0.2 % after one more pass; nf_bq2 cd 46.255 -> 45.399
+pF, co 72.522 -> 71.471 pF, bd 1.009 -> 1.066, bo 1.059 -> 1.106; nf_bq1 within 0.2 % (cd -0.2 %).
+The fit's chain then reads ripple 0.89 dB (20 MHz mode) and 0.77 dB (10 MHz mode) at the trim
+point: nf_bq2's departure from its section (-0.39 / -0.64 dB at 0.95 fc, trim bench) is what is
+left, and in the 10 MHz mode the ratio's +0.9 % had been hiding part of it. `signoff sim -j 3
+signoff/newel_follower.toml trim --corner ff_hot` (schematic, nf_bq3 extracted): ripple_20m 1.74 dB
+at 85 C, 1.14 V (2.12 before), ripple_10m 0.92 dB (0.76), track_f0 -2.34..+1.26 % (-3.08..+1.43),
+ripple_codes 2.09 dB (2.49), track_q12 +2.36 % (+2.35), track_q3 -3.56 % (unchanged).
+
+## 73. nf_bq2 dead after a supply ramp: the PB/VNC pair's zero-current state (start-up device added)
+
+Cause: the same run read the channel-selection transient's wanted tone (3 MHz, 200 mVppd) 20.7 dB
+down at ss_cold and 9.7 dB down at tt in the 10 MHz mode (chansel bench, wanted10_gain_db; 3.9 dB at
+ff_hot), and the band-edge gain -29.9 dB in the 20 MHz mode at ss_cold (edge bench); sel_db and hd3
+held because they are ratios. A scratch transient of the chansel deck with nf_bq2's nodes saved
+showed nf_bq2's PMOS line PB at 1.10 V and VNC at 0.07 V 4 us after the supply ramp (the operating
+point: 0.505 V and 0.760 V): PB's NMOS copy MNP is cascoded by MNPC, whose gate VNC is made from PB
+through MPV (note 61's booster cut), so the pair has a second state at zero current, and a supply
+ramp lands in it; the AC benches start from the operating point and never see it. Fix: MSU, a
+PMOS diode from VDD to VNC (0.3 um / 10 um), lifts VNC when it is low; live it moves VNC by 15 uV
+at ss_cold (scratch operating point). The same scratch transient with MSU: PB 0.504 V and VNC 0.761
+V by 3 us. The benches' dead-bias guard reads IREF only (DR-8), so a block's own dead line voids no
+bench; the chansel bench prints the wanted tone's gain but no row holds it.
