@@ -1156,3 +1156,45 @@ Trim (`signoff sim -j 3 signoff/newel_follower.toml trim --corner ss_cold`, same
 f0 / Q. The loop row and power were not run. So this cut is not in the cell (cells/nf_bq3.spice
 is unchanged); a full fit (more passes) is the next step before the trim row is rerun; k = 1.22
 is the MIM's ceiling, so what is left for noise is in nf_bq1 and nf_bq2 or in a tighter f0 fit.
+
+## 71. nf_bq3 impedance-scaled by 1.22, fitted in full: noise met, ripple_20m and Q3 worse at ss_cold (not kept)
+
+Cause: note 70's cut met the noise row, but its fit stopped +0.8 % / -0.7 % off in f0 / Q, and the
+trim row at ss_cold read worse ripple; whether the fit's residue was the cause was open. Cut (note
+70's, rebuilt): ud, uo and the neutraliser's area (sn 16.5 to 18.22 um) times 1.22; MT 183 um
+(19 fingers), M1 48.8 um (5), MF 97.6 um (10), MB 195.2 um (20), MNB 146.4 um (15), MS 195.2 um
+(20), MSC 48.8 um (5), M2 48.8 um (5), R2 2.44 um wide (R2 / 1.22); bias lines unchanged. From
+note 70's last units, `python3 design/fit_caps.py bq3 4` (nf_bq3 extracted, tt, code 6; its first
+pass read 19.595 MHz / Q 6.465 and 9.743 MHz / 6.478, note 70's figures): last pass 19.423 MHz /
+Q 6.529 (20 MHz mode, -0.09 % / +0.29 %) and 9.713 MHz / 6.526 (10 MHz mode, -0.08 % / +0.25 %),
+ud 27.65 fF, uo 719.2 fF, nbd 96, nbo 51; `make mim`: 174,124 um^2 drawn (kit 174,800). In the same
+chain nf_bq1 sits +0.01 / +0.26 % off its f0 ratio (20 / 10 MHz mode; -0.17 / -0.10 % with main's
+nf_bq3, drawn and extracted the same way) and nf_bq2 -1.66 / +1.03 % (-1.55 / +0.82 % on main): the
+cut moved neither by more than 0.36 points, so nf_bq1 and nf_bq2 were not refitted (nf_bq2's
+offset is main's). Runs (nf_bq3 extracted, the other blocks schematic):
+- `signoff sim -j 2 signoff/newel_follower.toml noise --corner ss_cold`: 114.83 uVrms at -20 C,
+  149.37 at 85 C (limit 150: met, 0.63 under; 147 aimed at: missed); shares nf_bq1 25.4 %, nf_bq2
+  37.2 %, nf_bq3 32.9 % at 85 C.
+- `... trim --corner ss_cold` (codes 1 / 1): ripple_10m 1.62 dB (main 1.65), ripple_20m 1.26 dB
+  (main 1.18: worse), both worst at 85 C, 1.14 V; track_q3 -1.47..+4.22 % (main -2.20..+3.67),
+  worst +4.22 % at -20 C, 1.14 V in the 20 MHz mode; track_f0 +2.15..+3.74 % (nf_bq3's, 10 MHz
+  mode, 85 C, 1.14 V); track_q12 -2.32..+2.04 %; ripple_codes 2.99-3.56 dB; fc and attenuation
+  met.
+- `... loop --corner ss_cold`: nf_bq3 11.60 deg (main 14.2; floor 6, met: CM loop, 20 MHz mode,
+  code 0), nf_bq1 66.3 deg, nf_bq2 28.1 deg, gain margin 49.0 dB (main 49.0).
+- `... power --corner ss_cold`: 0.973 mW (853 uA at 1.14 V, -20 C; limit 2.4, met); `... power
+  --corner ff_hot`: 3.046 mW (2418 uA at 1.26 V; limit 2.4: missed). Main's power at these two
+  corners was not rerun, so whether ff_hot's miss is the cut's was not settled.
+- `signoff run signoff/nf_bq3.toml --only drc,lvs,pex`: DRC 0 errors, LVS matched (circuits match
+  uniquely), pex passed.
+Not kept: the noise row is met, but ripple_20m at ss_cold is worse than main's (1.26 against 1.18
+dB), and so is Q3's worst (+4.22 against +3.67 %, over the row's 3 %) and nf_bq3's loop margin (11.6
+against 14.2 deg), and the power row is missed at ff_hot (3.046 mW). The full fit took the f0 / Q residue from +0.8 / -0.7 % to under 0.3 % and
+ripple_10m moved back (1.73 to 1.62 dB), but ripple_20m only from 1.55 to 1.26 dB: the residue was
+not the whole cause. Part of Q3's rise is the fit's: the cut sits at Q +0.29 % at tt (main's
+-0.03 %), which leaves about 0.2 points of the +0.55 at -20 C, 1.14 V to the cut itself (which
+device moves it was not run).
+cells/nf_bq3.spice is unchanged. The noise row stays lost on main (155.16 uVrms at 85 C, note 70);
+k = 1.22 is the MIM's ceiling, so the next noise step is in nf_bq1 and nf_bq2 (37.2 % of the power
+is nf_bq2's), or a smaller k on nf_bq3 with the trim row run at each step. Trim at ff_hot and tt
+was not run on this cut.
