@@ -1189,10 +1189,11 @@ offset is main's). Runs (nf_bq3 extracted, the other blocks schematic):
   uniquely), pex passed.
 Not kept: the noise row is met, but ripple_20m at ss_cold is worse than main's (1.26 against 1.18
 dB), and so is Q3's worst (+4.22 against +3.67 %, over the row's 3 %) and nf_bq3's loop margin (11.6
-against 14.2 deg), and the power row is missed at ff_hot (3.046 mW). The full fit took the f0 / Q residue from +0.8 / -0.7 % to under 0.3 % and
-ripple_10m moved back (1.73 to 1.62 dB), but ripple_20m only from 1.55 to 1.26 dB: the residue was
-not the whole cause. Part of Q3's rise is the fit's: the cut sits at Q +0.29 % at tt (main's
--0.03 %), which leaves about 0.2 points of the +0.55 at -20 C, 1.14 V to the cut itself (which
+against 14.2 deg), and the power row is missed at ff_hot (3.046 mW). The full fit took the f0 /
+Q residue from +0.8 / -0.7 % to under 0.3 % and ripple_10m moved back (1.73 to 1.62 dB), but
+ripple_20m only from 1.55 to 1.26 dB: the residue was not the whole cause. Part of Q3's rise is
+the fit's: the cut sits at Q +0.29 % at tt in the 20 MHz mode (main's nf_bq3 -0.03 % in the same
+fit bench), which leaves about 0.2 points of the +0.55 at -20 C, 1.14 V to the cut itself (which
 device moves it was not run).
 cells/nf_bq3.spice is unchanged. The noise row stays lost on main (155.16 uVrms at 85 C, note 70);
 k = 1.22 is the MIM's ceiling, so the next noise step is in nf_bq1 and nf_bq2 (37.2 % of the power
