@@ -1230,5 +1230,8 @@ through MPV (note 61's booster cut), so the pair has a second state at zero curr
 ramp lands in it; the AC benches start from the operating point and never see it. Fix: MSU, a
 PMOS diode from VDD to VNC (0.3 um / 10 um), lifts VNC when it is low; live it moves VNC by 15 uV
 at ss_cold (scratch operating point). The same scratch transient with MSU: PB 0.504 V and VNC 0.761
-V by 3 us. The benches' dead-bias guard reads IREF only (DR-8), so a block's own dead line voids no
+V by 3 us (the scratch deck's readings are a diagnosis, not a run). The run with MSU, `signoff sim -j 3
+signoff/newel_follower.toml chansel edge hd3 --corner ss_cold` (nf_bq3 extracted, the rest schematic):
+wanted tone -5.75 / -5.53 dB (10 / 20 MHz mode; -20.7 / -21.1 before), sel_db 60.6 dB, hd3 -58.5 dBc
+(least V_DS margin 21.9 mV on nf_bq2's MALN), band edge -6.30 / -25.2 dB. The benches' dead-bias guard reads IREF only (DR-8), so a block's own dead line voids no
 bench; the chansel bench prints the wanted tone's gain but no row holds it.
