@@ -1034,12 +1034,12 @@ repository).
   nf_bq2 has (the lost share divides by its gain; a loop to check); more MF current (MS keeps 17
   mV at ff, 85 C and its noise reaches the input as i/Gms1); nf_bq2 made to fall with nf_bq1 (its
   M1 degenerated, note 47, at the noise row's cost), which would hold nf_bq2's row but not nf_bq3's
-  ratio to nf_bq1 (+0.3 % alone from -20 to 85 C). Which cell the three follow is the lead's
-  choice (architecture, "Tracking": each f0 follows 1/(R C)). Noise: the noise bench gives
+  ratio to nf_bq1 (+0.3 % alone from -20 to 85 C). Which cell the three follow is a choice
+  of the plan's (architecture, "Tracking": each f0 follows 1/(R C)). Noise: the noise bench gives
   shares by block only, so MSP's part in nf_bq2's 34.7 % is not separated; RSP cannot grow
   without taking MSP's room at ff, 85 C (83 mV). f0_supply: not worked on this round.
 
-## 67. A booster on nf_bq1's fold (issue 12): better tracking and ripple, the noise row missed (not kept)
+## 67. A booster on nf_bq1's fold (review DR-25): better tracking and ripple, the noise row missed (not kept)
 - Why (notes 65, 66): F keeps a share of M1's signal current that grows hot (g_ds1 by DIBL), and
   a wider MF buys little more. A booster multiplies g_mF by its gain, so the share divides by it.
 - Cut: MA (PMOS 40 um, L 0.5 um, 10 uA, 0.25 uA/um; gate on F, RA 3.5 kohm to VDD) drives MF's
