@@ -1235,3 +1235,18 @@ signoff/newel_follower.toml chansel edge hd3 --corner ss_cold` (nf_bq3 extracted
 wanted tone -5.75 / -5.53 dB (10 / 20 MHz mode; -20.7 / -21.1 before), sel_db 60.6 dB, hd3 -58.5 dBc
 (least V_DS margin 21.9 mV on nf_bq2's MALN), band edge -6.30 / -25.2 dB. The benches' dead-bias guard reads IREF only (DR-8), so a block's own dead line voids no
 bench; the chansel bench prints the wanted tone's gain but no row holds it.
+
+## 74. nf_bq2's first start-up device left one operating point without convergence
+
+Cause: the project's CI on a clean clone of 36f509c failed: the trim bench exited at tt, -20 C,
+1.26 V, where the 20 MHz mode's operating point at the searched code 6 came from ngspice's
+transient fallback (gmin stepping and source stepping both failed), which the benches refuse
+(DR-17). Reproduced with `signoff sim signoff/newel_follower.toml trim --corner tt --at temp=-20
+--at vdd=1.26`. The same deck with note 73's MSU (a PMOS diode from VDD to VNC, always on) taken
+out converged by source stepping: the diode's current into VNC at every step of the supply ramp
+is what source stepping could not follow. Fix: a start-up that is off when the pair is live.
+MSU3, a weak PMOS with its gate on VSS, pulls SU up; MSU2 (gate VNC) holds SU at VSS once VNC is
+up; MSU1 (gate SU) pulls PB down only while VNC is low. A scratch sweep of the operating point
+(a diagnosis, not a run: the trim bench's small-signal deck reduced to `op`, the 15 sign-off
+points, both modes, codes 0, 6 and 15) converged at all 90 points with it and at 89 with the
+diode; live, SU sat at 1-2 mV at ss_cold and ff_hot, 1.14 V, so MSU1 carries no current.
