@@ -1250,3 +1250,7 @@ up; MSU1 (gate SU) pulls PB down only while VNC is low. A scratch sweep of the o
 (a diagnosis, not a run: the trim bench's small-signal deck reduced to `op`, the 15 sign-off
 points, both modes, codes 0, 6 and 15) converged at all 90 points with it and at 89 with the
 diode; live, SU sat at 1-2 mV at ss_cold and ff_hot, 1.14 V, so MSU1 carries no current.
+With it, `signoff sim -j 3 signoff/newel_follower.toml chansel --corner ss_cold` and `--corner tt`
+(nf_bq3 extracted, the rest schematic) read the wanted tone at -5.75 / -5.53 dB (ss_cold, 10 / 20
+MHz mode; the same as with the diode) and -4.66 / -4.54 dB (tt; -9.7 dB with no start-up device),
+sel_db 60.6 and 59.4 dB.
