@@ -51,7 +51,7 @@ WORK = os.path.join(ROOT, "build", "fit_caps")
 def header():
     m = f"{os.environ['PDK_ROOT']}/ihp-sg13g2/libs.tech/ngspice/models"
     return (f".lib {m}/cornerMOSlv.lib mos_tt\n.lib {m}/cornerRES.lib res_typ\n"
-            f".lib {m}/cornerCAP.lib cap_typ\n.option reltol=1e-4 method=gear rshunt=1e10\n.temp 27\n.param vdd=1.2\n")
+            f".lib {m}/cornerCAP.lib cap_typ\n.option reltol=1e-4 method=gear rshunt=1e10 gminsteps=0\n.temp 27\n.param vdd=1.2\n")
 
 
 EXTRACTED = os.path.join(ROOT, "build", "extracted", "nf_bq3.spice")

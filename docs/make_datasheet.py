@@ -534,7 +534,37 @@ def plot_block(drawn, run_name):
     return lines
 
 
-def generate(run, bq3_run, plots_dir, root=ROOT, hd3_run=None):
+def mim_section(areas, drawn_um2=None, kit_um2=174800.0):
+    """The channel's MIM: areas {cell: um^2} of nf_bq1, nf_bq2, nf_bq3 from their schematics
+    (design/mim_area.py), nf_bq3's merged MIM layer as drawn (um^2, or None: not measured), against
+    the kit's recommended MIM on a chip (MIM.gR). Raises DatasheetError on a missing cell or an area
+    that is not a positive number."""
+    cells = ("nf_bq1", "nf_bq2", "nf_bq3")
+    for c in cells:
+        a = areas.get(c)
+        if not (isinstance(a, (int, float)) and a == a and 0 < a < float("inf")):
+            raise DatasheetError(f"MIM area of {c}: {a!r} is not a positive number")
+    total = sum(areas[c] for c in cells)
+    lines = ["| cell | MIM (um^2), schematic | share of the channel |", "|---|---|---|"]
+    for c in cells:
+        lines.append(f"| {c} | {areas[c]:,.0f} | {100 * areas[c] / total:.1f} % |")
+    lines.append(f"| channel (I or Q) | {total:,.0f} | 100 % |")
+    lines += ["", f"The channel's MIM is {total / kit_um2:.2f} times the kit's recommended "
+              f"{kit_um2:,.0f} um^2 of MIM on a whole chip (MIM.gR); a receiver's two channels "
+              f"{2 * total / kit_um2:.2f} times. Not met: listed in signoff/pending (mim_area)."]
+    if drawn_um2 is None:
+        lines.append("nf_bq3 as drawn: not measured (no layout given to the generator).")
+    else:
+        if not (drawn_um2 == drawn_um2 and drawn_um2 > 0):
+            raise DatasheetError(f"nf_bq3's drawn MIM {drawn_um2!r} is not a positive number")
+        lines.append(f"nf_bq3 as drawn (its MIM layer merged, the arrays' dummy units included): "
+                     f"{drawn_um2:,.0f} um^2, within the kit's {kit_um2:,.0f} for the cell (review "
+                     f"DR-30)" if drawn_um2 <= kit_um2 else
+                     f"nf_bq3 as drawn: {drawn_um2:,.0f} um^2, over the kit's {kit_um2:,.0f} (review DR-30)")
+    return lines
+
+
+def generate(run, bq3_run, plots_dir, root=ROOT, hd3_run=None, gds=None):
     rep = read_report(run)
     values = read_values(run)
     specs = read_limits(root)
@@ -598,15 +628,17 @@ def generate(run, bq3_run, plots_dir, root=ROOT, hd3_run=None):
          "",
          "## Levels",
          "",
-         "From the cells' headers (their scratch operating-point tables, schematic), not from this run:",
+         "From the cells' headers, whose tables come from the cell bench (`make cell C=nf_bqN "
+         "CORNER=ss_cold` and `CORNER=ff_hot`, schematic; 1.14 V, each cell at its input's CM and "
+         "+-50 mV about it), and nf_buf's header; not from this run:",
          "",
-         "| node | level |",
+         "| node | level at 1.14 V: ss, -20 C / ff, 85 C |",
          "|---|---|",
-         "| INP/INN (nf_bq1's input, N) | 0.80 V common mode |",
-         "| nf_bq1 out (O1) | 0.452 V at tt, 1.2 V, 27 C; 0.395 V (ss, -20 C, 1.14 V) to 0.505 V (ff, 85 C, 1.14 V) |",
-         "| nf_bq2 out (O2, P cell) | about 0.80 to 0.85 V |",
-         "| nf_bq3 out (O3, N cell) | 0.349 V at tt for a 0.775 V input; 0.29 to 0.49 V over ss -20 C and ff 85 C at 1.14 V |",
-         "| OUTP/OUTN (nf_buf, P follower) | about 0.70 V at tt for a 0.30 V input common mode |",
+         "| INP/INN (nf_bq1's input, N) | 0.80 V common mode (0.75 to 0.85 V in the cell bench) |",
+         "| nf_bq1 out (O1) | 0.347 to 0.434 V / 0.457 to 0.542 V |",
+         "| nf_bq2 out (O2, P cell) | 0.806 to 0.905 V / 0.770 to 0.869 V |",
+         "| nf_bq3 out (O3, N cell) | 0.300 to 0.386 V / 0.434 to 0.519 V |",
+         "| OUTP/OUTN (nf_buf, P follower) | 0.78 V at ss_cold, 0.70 V at tt, 0.61 V at ff_hot (the sign-off corners) for a 0.30 V input common mode (nf_buf's header, `make buf`, schematic) |",
          "| IREF | 10 uA from the beta multiplier, one 10 uA copy into each block's diode |",
          "",
          "## Operating range",
@@ -654,6 +686,16 @@ def generate(run, bq3_run, plots_dir, root=ROOT, hd3_run=None):
               "generator (`--without-bq3`); no figure of it stands here."]
     else:
         L += bq3_section(bq3, bq3_values)
+    sys.path.insert(0, os.path.join(root, "design"))
+    import mim_area
+    areas = {c: mim_area.schematic_um2(c) for c in ("nf_bq1", "nf_bq2", "nf_bq3")}
+    drawn_mim = mim_area.drawn_um2(gds) if gds and os.path.isfile(gds) else None
+    L += ["", "## Area: MIM", "",
+          "Every cap_cmim of the three biquads' schematics (cells/*.spice with nf_bank's units; "
+          "design/mim_area.py, `make mim`), and nf_bq3's MIM layer as drawn (" +
+          (f"{os.path.relpath(gds, root) if gds.startswith(root) else gds}, written by `make layout`)"
+           if drawn_mim is not None else "no layout given)") + ". Not from the run.", ""]
+    L += mim_section(areas, drawn_mim)
     L += ["", "## Error budget by cell", "",
           "### Noise", "",
           "Each block's share of the output noise power, 10 kHz to 10 MHz, 10 MHz mode (the noise "
@@ -712,11 +754,13 @@ def main(argv=None):
     ap.add_argument("--hd3-run", default=None,
                     help="a run folder (signoff sim ... hd3) whose hd3 bench printed the per-stage "
                          "figures, shown beside a sign-off run whose hd3 bench did not")
+    ap.add_argument("--gds", default=os.path.join(ROOT, "build/gds/nf_bq3.gds"),
+                    help="the drawn nf_bq3 (make layout), for its MIM as drawn")
     ap.add_argument("--out", default=os.path.join(ROOT, "docs/datasheet.md"))
     ap.add_argument("--plots", default=os.path.join(ROOT, "docs/plots"))
     a = ap.parse_args(argv)
     try:
-        text = generate(a.run, None if a.without_bq3 else a.bq3, a.plots, hd3_run=a.hd3_run)
+        text = generate(a.run, None if a.without_bq3 else a.bq3, a.plots, hd3_run=a.hd3_run, gds=a.gds)
     except DatasheetError as exc:
         print(f"make_datasheet: {exc}", file=sys.stderr)
         return 1

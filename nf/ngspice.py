@@ -97,7 +97,7 @@ def corner_header(process, res, cap, temp, vdd, seed=None, pdk_root=None):
              f".lib {m}/cornerHBT.lib hbt_typ{end}",
              f".lib {m}/cornerDIO.lib dio_{process if process in ('ss', 'ff') else 'tt'}",
              f".include {m}/sg13g2_bondpad.lib",
-             f".option seed={seed or 1} reltol=1e-4 method=gear rshunt=1e10", f".temp {temp:g}",
+             f".option seed={seed or 1} reltol=1e-4 method=gear rshunt=1e10 gminsteps=0", f".temp {temp:g}",
              f".param vdd={vdd:g}"]
     return "\n".join(lines) + "\n"
 

@@ -74,3 +74,27 @@ def test_trim_codes_disagreeing_or_missing_fail():
     del bad["trim_code_20m"]
     with pytest.raises(ds.DatasheetError, match="trim_code_20m"):
         ds.trim_codes_section({"tt": bad})
+
+
+def test_mim_section_known_areas():
+    areas = {"nf_bq1": 100000.0, "nf_bq2": 100000.0, "nf_bq3": 74800.0}
+    text = "\n".join(ds.mim_section(areas, drawn_um2=70000.0))
+    assert "| channel (I or Q) | 274,800 | 100 % |" in text
+    assert "1.57 times the kit's recommended 174,800" in text      # 274800 / 174800
+    assert "two channels 3.14 times" in text
+    assert "| nf_bq3 | 74,800 | 27.2 % |" in text
+    assert "70,000 um^2, within the kit's" in text
+    over = "\n".join(ds.mim_section(areas, drawn_um2=180000.0))
+    assert "180,000 um^2, over the kit's" in over
+    assert "not measured" in "\n".join(ds.mim_section(areas))
+
+
+@pytest.mark.parametrize("bad", [{"nf_bq1": 1.0, "nf_bq2": 1.0},
+                                 {"nf_bq1": 1.0, "nf_bq2": -5.0, "nf_bq3": 1.0},
+                                 {"nf_bq1": float("nan"), "nf_bq2": 1.0, "nf_bq3": 1.0},
+                                 {"nf_bq1": "big", "nf_bq2": 1.0, "nf_bq3": 1.0}])
+def test_mim_section_missing_or_garbled_fails(bad):
+    with pytest.raises(ds.DatasheetError):
+        ds.mim_section(bad)
+    with pytest.raises(ds.DatasheetError):
+        ds.mim_section({"nf_bq1": 1.0, "nf_bq2": 1.0, "nf_bq3": 1.0}, drawn_um2=float("nan"))

@@ -1254,3 +1254,49 @@ With it, `signoff sim -j 3 signoff/newel_follower.toml chansel --corner ss_cold`
 (nf_bq3 extracted, the rest schematic) read the wanted tone at -5.75 / -5.53 dB (ss_cold, 10 / 20
 MHz mode; the same as with the diode) and -4.66 / -4.54 dB (tt; -9.7 dB with no start-up device),
 sel_db 60.6 and 59.4 dB.
+
+## 75. What is left of the f0 ratios at ss and ff: a process term and the 20 MHz mode's trim law (open)
+
+Seen (the project's CI on a clean clone of 36ba1b5, trim bench, nf_bq3 extracted, the rest
+schematic): ripple_10m 1.84 dB at ss_cold, 85 C, 1.14 V (1.65 dB on 5658945, before note 72's
+refit), where nf_bq3's f0 ratio to nf_bq1 is +3.85 % (10 MHz mode, code 1) and +2.67 % at -20 C;
+at ff_hot (code 14) -1.78..-0.25 %; at tt (code 6) -0.84..+0.92 %. In the 20 MHz mode the same
+ratio reads +0.96..+1.56 % at ss_cold (code 1) and -0.29..+1.26 % at ff_hot (code 13).
+Diagnosis (a scratch run, not a run: the trim bench's small-signal deck at tt, 1.2 V, 27 C with
+the code set by hand to 1 and 14, the cells fitted by nf.benches.response_of): at tt the ratio
+f3/f1 against the design reads +0.69 % at code 1 and +1.24 % at code 14 in the 10 MHz mode, but
+-2.32 % and +3.89 % in the 20 MHz mode. So two terms:
+- the 20 MHz mode's trim law: from code 1 to code 14 nf_bq3's f0 falls by 1.366 and nf_bq1's by
+  1.452 (nf_bq2's 1.439); nf_bq1's and nf_bq2's bank A LSBs were set on the law of note 50's
+  nf_bq3 (1.413 from code 1 to 13), and note 69's base of 54 units made nf_bq3's law flatter.
+  In the 10 MHz mode the laws agree within 0.5 % (1.409 against 1.417).
+- a process term of about +2.5 % at ss and -2.5 % at ff in nf_bq3's ratio, seen alone in the
+  10 MHz mode: nf_bq3's transconductances move more from ss to ff than nf_bq1's (note 69: Gms1
+  x1.147 and Gm2 x1.198 on the cell bench); in the 20 MHz mode the law's error has the opposite
+  sign at each end of the range (ss lands at low codes, ff at high codes) and hides most of it.
+Matching the 20 MHz mode's law alone (lsba of nf_bq1 and nf_bq2) would therefore make ripple_20m
+worse at ss and ff, and moving the law on purpose to cancel the process term is centring on the
+signing points (review DR-24), which the plan rules out. The cure is in the cells' process
+tracking: nf_bq3's Gms1 and Gm2 as much set by rppd (1/R, as the bias core's gm) as nf_bq1's, or
+nf_bq1's as little; it is a redesign of the drawn cell's M1/M2 degeneration and was not started.
+
+## 76. The loop bench timed out at ss_cold: gmin stepping before every operating point
+
+Cause: the project's CI on a clean clone of 36ba1b5 voided the loop rows at ss_cold: the loop bench
+had not finished after its 40 minutes (every other bench ran). Each of its six decks (both modes,
+codes 0, 15 and the searched one) runs 21 .ac analyses (Tian's two injections, DM and CM, at each
+biquad and each booster), and ngspice computes the operating point again before each. On the whole
+filter Newton fails from the initial guess, then dynamic and true gmin stepping fail (an rppd
+passes its vmax, tool notes), and source stepping converges: about 20 s an operating point at
+ss_cold (scratch timing of the bench's own deck reduced to its first `op`: 22 s against 5 s
+without gmin stepping, the same IREF to 7 digits), so a deck took 5 to 10 minutes on the loaded
+machine. Fix: `gminsteps=0` in both configurations' [spice] options and in the design scripts'
+headers (nf/ngspice.py, design/fit_caps.py): source stepping straight after Newton. A scratch sweep
+of the operating point (the trim bench's small-signal deck reduced to `op` at the 15 sign-off
+points, both modes, codes 0, 6 and 15) converged at all 90 points without gmin stepping (with it,
+40 converged by gmin stepping and 50 by source stepping), in a quarter of the time.
+With it, `signoff sim signoff/newel_follower.toml loop --corner ss_cold` (d717fbc's cells) ran in
+6 minutes: margins 66.5 / 28.1 / 14.1 deg and gain margin 48.9 dB (66.3 / 28.1 / 14.2 and 46.5 on
+5658945's run). `signoff run signoff/newel_follower.toml --only faults` (stopped by hand once the
+two start-up faults had run, before the clean circuit's full rerun): with the start-up leg reversed
+the start-up state row and the power row get no value at tt, as without the option.

@@ -47,3 +47,26 @@ own decks, not in the repository; each is named in the cell header or design not
 | DR-21 | rules 2 and 3 together cost more than the power budget | power; edge rows; nf_bq3's Q spread | confirmed: M2 would need 272-308 uA a side and MF 140 uA against 143 and 40 (nf_bq3's header); the band-edge rows yield to power and stay pending |
 | DR-22 | noise at 85 C over budget | noise at 85 C, every corner, each block's share | nf_bq1 and nf_bq2 impedance-scaled: 96-126 uVrms for the two alone (scratch chain bench); the whole filter: the noise row in the README |
 | DR-23 | cut-off budget: half an LSB at code 0 is +-2.4% | trim at codes 0 and 15 | restated in the plan's budget: quantisation +-2.4%, supply and temperature +-2.5%, mode ratio +-0.5%: +-5.4% of the +-8% |
+
+## Review of the drawn core (DR-24 to DR-32)
+
+The findings of the review of the drawn core ("Review of the drawn core" in the plan's design
+review), each with the run that shows it and its result on this step's circuit: nf_bq3 with a
+regulated fold, redrawn and extracted; nf_bq2 with a regulated fold; nf_bq1 refitted (design notes
+57-74). "CI run" is the project's `.ci/run` on a clean clone of commit 36ba1b5 (2026-12-24,
+15:52 UTC onward: `signoff run signoff/newel_follower.toml` and `signoff run signoff/nf_bq3.toml`;
+nf_bq3 as its extracted layout, the other blocks schematic, ngspice 45, the kit's corner models).
+"Cell bench" is `make cell C=nf_bqN CORNER=...` (nf/cell.py, benches/cell.sp). Where a result
+misses, the row stands in `signoff/pending` with its attempts.
+
+| # | finding (short) | run that shows it | result now |
+|---|---|---|---|
+| DR-24 | at the trim point the filter read 1.33 dB: nf_bq2 departs -1.06 dB from its section at 0.95 fc | trim: ripple at the trim point (ripple_trim) and each cell's departure at 0.95 fc, both modes, every corner | nf_bq2's M1 at a quarter of its gate (400 um at L 0.25 um), its fold regulated and made fast, C_Dg halved (notes 61, 62); cells refitted on design, no target moved (note 72). CI run: at tt 0.80 dB (10 MHz mode) and 0.88 dB (20 MHz mode) against 0.6; nf_bq2 departs -0.39 / -0.65 dB at tt (-0.44 / -0.64 at ss_cold, -0.33 / -0.62 at ff_hot), nf_bq1 and nf_bq3 within 0.08 dB at tt. Missed: ripple_trim, pending |
+| DR-25 | the fold's delay τ_F feeds forward (slopes), lifts Q (1/Q = 1/Q0 - ω0 τ_F) and spreads it over temperature | model bench: each cell's slope from 3 f0 to 10 f0, both modes; trim's track_q3; the bq3 row; the booster's return ratio in the loop bench | nf_bq3's fold held by a booster per side (MB, 30 uA at tt), MTC gone (notes 57-60); ω0 τ_F at most 0.0017 in the 20 MHz mode on the extracted cell (cell bench, nf_bq3's header; budget 0.012). CI run: slopes at tt -39.0 / -38.1 (nf_bq1), -39.0 / -40.2 (nf_bq2), -40.7 / -42.7 (nf_bq3; 10 / 20 MHz mode), so only nf_bq3's 20 MHz mode misses at tt; at ss_cold nf_bq1 -36.0 / -33.2, nf_bq2 -37.1 / -37.4, nf_bq3 -46.5 (20 MHz mode); at ff_hot nf_bq1 -42.8 / -44.9, nf_bq2 -44.6 (20 MHz mode): the MIM neutralisers do not follow the MOS capacitance they cancel. track_q3 -3.56 % (ff_hot, 85 C, 1.14 V) to +3.67 % (ss_cold, -20 C, 1.14 V) against +-3 (it was -7.5..+6.6 %); bq3 row -2.30..+3.58 %. Booster loops (the least over modes and codes, DM / CM): nf_bq3 53.9 / 58.6 deg at tt, 52.2 / 56.6 at ff_hot, 56.4 / 61.4 at ss_cold; nf_bq2 58.8 / 63.6, 58.9 / 63.7, 61.8 / 66.9 deg, unity gain 240-309 MHz. Missed: model_fc, track_q3, bq3_q, pending |
+| DR-26 | the plan's ripple split stacked to 1.66 dB | trim's tracking rows at the split's limits | the project's rows follow the split: track_f0 +-0.5 %, track_q12 +-2 %, track_q3 +-3 %, in signoff/newel_follower.toml and nf_bq3's own row (+-3 %). CI run: track_f0 -2.34..+3.85 %, track_q12 -2.28..+2.36 %, track_q3 -3.56..+3.67 %: missed, pending; the f0 ratios' process term and the 20 MHz mode's trim law are analysed in design notes 75 |
+| DR-27 | the model's ripple was 0.5-1.0 dB flatter than the transistors' | model bench: model_ripple_err_db at every corner and mode | printed. CI run: -0.39 dB (tt), -0.23 (ss_cold), -0.62 (ff_hot) against +-0.2 (the 20 MHz mode the worse): nf_bq2's departure, which the model's second-order sections do not hold. Missed, pending (model_ripple_err) |
+| DR-28 | level tables and damping figures came from scratch decks | the cell bench at ss_cold and ff_hot reproduces each header's table | the cell bench (`make cell C=nf_bqN CORNER=ss_cold`, `ff_hot`; `EXTRACTED=` for the drawn nf_bq3) prints each cell's level table at 1.14 V, input CM +-50 mV, V_DS - V_dsat of every device, its code searched alone, f0, Q and slope in both modes, rule 3's damping terms and τ_F; every cell header's table and alone figures name it, and figures of earlier cuts moved to the design notes. Rerun on this step's final cells: see the cell headers (each names its commands) |
+| DR-29 | the code searched in the 10 MHz mode and held: the mode ratio off by up to 3 %; ss landed on code 0 | trim: fc20/fc10 at the trim point and the searched codes; crossings print the codes | the code is searched per mode, as a receiver's calibration does, and stated in the datasheet ("Trim"). CI run: codes 6 / 6 (tt), 1 / 1 (ss_cold), 14 / 13 (ff_hot), at least one LSB inside 0..15 at every corner (trim_code_margin, met); fc20/fc10 at the trim point with each mode's code -0.17 % (tt), +0.81 % (ss_cold), +0.80 % (ff_hot); with the 10 MHz mode's code held in both, -0.15, +1.16, -1.99 % |
+| DR-30 | buying Q back with C_O takes nf_bq3 over the kit's MIM recommendation | the drawn cell's DRC; the damping terms in nf_bq3's header | Q0 from the damping and the regulated fold, not from C_O: nf_bq3's MIM as drawn 142,732 um^2 (`make mim` after `make layout`) against the kit's 174,800 for the cell; DRC zero errors, LVS matched (CI run, signoff/nf_bq3.toml). The channel's MIM (about 0.52 mm^2) stays over the kit's whole-chip figure: pending (mim_area), stated in the datasheet |
+| DR-31 | shared gate lines held only by a resistor: a CM pole near 20 MHz | loop: nf_bq3's CM margin in both modes, every corner | nf_bq3's IB, NB and VNC each bypassed by 1 pF of cap_cmim; nf_bq2's IB, PB and VNC by MOS gates (100 um^2 each); the neutraliser in both modes. nf_bq3's least margin over codes 0, 15 and the searched code, DM / CM, 10 MHz mode | 20 MHz mode: tt 17.2 / 16.4 | 17.5 / 15.3 deg, ff_hot 17.8 / 17.0 | 18.7 / 16.8 deg (CI run); ss_cold 17.1 / 16.2 | 17.0 / 14.1 deg (`signoff sim signoff/newel_follower.toml loop --corner ss_cold` on d717fbc's cells with gminsteps=0, since the CI run's loop bench timed out there, design notes 76); floor 6 deg, met; the CM margin is 1-3 deg under the DM margin (6.5 against 15.9 deg before, review DR-31) |
+| DR-32 | nf_bq3's M1 in triode at ff, 85 C, 1.14 V, input CM +50 mV | the cell bench's level table at that point; hd3's min_vds_margin_mv | MTC gone with the held fold; F at 0.853 V there. Cell bench (nf_bq3's header, schematic): M1 +180 mV, MT +109 mV at ff, 85 C, 1.14 V, CM +50 mV (met); below 100 mV: MS +23..+33 mV, MSC +58..63 mV, MNB +58 mV (D's window). CI run: hd3's least V_DS margin 10.5 mV (ff_hot), 21.9 mV (ss_cold), 29.0 mV (tt) over every signal device at the 1 MHz tone's peaks (no row holds it; rule 1 of the plan, 100 mV, not met) |
