@@ -2,7 +2,8 @@
 
 The findings DR-1 to DR-12 come from the review of the first plan ("Design review of the plan",
 its table of findings). For each: the run that shows it and its result now. All results are
-schematic ngspice runs on the kit's models; a run named `trim`, `noise`, `loop`, `hd3`, ... is
+ngspice runs on the kit's models (nf_bq3 as its extracted layout in the sign-off's benches, the
+other blocks schematic); a run named `trim`, `noise`, `loop`, `hd3`, ... is
 the sign-off bench of that name, started by `signoff run signoff/newel_follower.toml` (all
 corners) or `make bench B=NAME C=CORNER` (one corner). Where a result says "not yet run" or
 "missed", it stands in `signoff/pending`.
@@ -12,18 +13,18 @@ the plan".
 
 | # | finding (short) | run that shows it | result now |
 |---|---|---|---|
-| DR-1 | C_D must join D to the same side's O, or a zero at Q w0 spoils ripple and attenuation | per-cell .ac slope -40 dB/dec from 3 f0 to 10 f0; the model bench's zero check | C_D joins D to the same side's O in all three cells. The model bench (clean-clone CI run of 920f509, tt): nf_bq3 -41.5 dB/dec in the 10 MHz mode with its drawn neutraliser (met), -32.0 in the 20 MHz mode (no neutraliser there: common-mode loop margin, design notes 44); nf_bq1 -31.5 / -26.6, nf_bq2 -31.3 / -16.2: the input's feed-forward to O (notes 36, 48, 51), not C_D's placement. Missed (pending: model_fc, bq3_neutraliser). The planted fault with C_D to ground (tests/faults/cd_bank_to_ground.patch, rewritten for nf_bq1's bank A of notes 46) moves the slope as DR-1 says |
-| DR-2 | open banks must float (no low-impedance hold); switches need overdrive at ss_cold | trim: fc20/fc10 and fc at codes 0 and 15, both modes, every corner | open C_D units float on the off switch's leakage; C_D switches sit on the low side (O in N cells, PMOS on O in the P cell), C_O switches at the bottom plate. trim: fc20/fc10 = 1.95-2.02 at tt, 1.86-1.97 at ss_cold, 2.06-2.11 at ff_hot (2.00 +- 1% met only at tt, -20 C, 1.26 V); fc(code 0)/fc(code 15) = 1.66-1.80 (planned about 1.7) |
-| DR-3 | headroom: every device V_DS - V_dsat >= 100 mV at ss_cold and ff_hot | hd3 prints min_vds_margin_mv; edge prints the band-edge margin | the probes were wrong twice and are mended: a drawn MOS's ends read in the extractor's order (notes 49) and bias diodes counted (notes 52). CI run of 920f509 (before note 52's fix): the hd3 bench's least margin -8.4 mV at tt and -40.3 mV at ss_cold on nf_bq1's bias (MND, a diode, and MNC, a copy: listed as bq1_vpc_copy), 12.6 mV at ff_hot; at the band edge (edge_headroom) -92.8 mV at ff_hot on nf_bq3's MSC: missed, listed |
-| DR-4 | nf_bq3's Q rests on output conductances; cascode M1 and the source at D | trim prints nf_bq3's fitted Q in both modes at every point | the fold and the cascodes on MT and MS (notes 13, 15); CI run of 920f509: track_q3 -7.5 % at ff_hot, 85 C, 1.14 V and +6.6 % at ss_cold, the spread from the fold's pole at F rather than the output conductances (notes 42, 43): missed, listed |
-| DR-5 | the mid-run BW20 change needs tones that follow the mode, a settling gap, whole-period FFTs | chansel at tt prints both windows | done as planned: 3 + 20 MHz, then 6 + 40 MHz after an inverter edge, 3 us discarded; sel10_db and sel20_db printed, sel_db the smaller: 60.8 dB at tt, at least 59.7 dB at every corner (met) |
-| DR-6 | the loop bench must cover both modes and codes 0, 15 and the searched code | loop at every corner | done: DM and CM, both modes, codes 0, 15 and the searched code; least phase margins 58.2, 26.9 and 8.4 deg (floors 45, 20, 6), least gain margin 47.2 dB (met at every corner) |
+| DR-1 | C_D must join D to the same side's O, or a zero at Q w0 spoils ripple and attenuation | per-cell .ac slope -40 dB/dec from 3 f0 to 10 f0; the model bench's zero check | C_D joins D to the same side's O in all three cells. The model bench (CI run of 36ba1b5, the review table below): at tt -39.0 / -38.1 (nf_bq1), -39.0 / -40.2 (nf_bq2), -40.7 / -42.7 dB/dec (nf_bq3), 10 / 20 MHz mode: only nf_bq3's 20 MHz mode misses at tt; at ss_cold and ff_hot the neutralisers' MIM does not follow the feed-forward (DR-25). Missed (pending: model_fc). The planted fault with C_D to ground (tests/faults/cd_bank_to_ground.patch, nf_bq1's bank A) moves the slope as DR-1 says, but cannot be counted while the clean circuit misses (pending) |
+| DR-2 | open banks must float (no low-impedance hold); switches need overdrive at ss_cold | trim: fc20/fc10 and fc at codes 0 and 15, both modes, every corner | open C_D units float on the off switch's leakage; C_D switches sit on the low side (O in N cells, PMOS on O in the P cell), C_O switches at the bottom plate. CI run of 36ba1b5: fc20/fc10 with each mode's searched code 1.993-1.999 at tt, 2.010-2.018 at ss_cold, 2.007-2.021 at ff_hot over the supply and temperature points; fc(code 0)/fc(code 15) 1.47-1.49 (10 MHz mode) and 1.46-1.50 (20 MHz mode) |
+| DR-3 | headroom: every device V_DS - V_dsat >= 100 mV at ss_cold and ff_hot | hd3 prints min_vds_margin_mv; edge prints the band-edge margin | the probes were wrong twice and are mended (notes 49, 52). CI run of 36ba1b5: the hd3 bench's least margin over the signal devices at the 1 MHz tone's peaks 29.0 mV (tt, a device of the extracted nf_bq3), 21.9 mV (ss_cold, nf_bq2's MALN), 10.5 mV (ff_hot, nf_bq1's MSN): under the plan's 100 mV, no row holds it; at the band edge (edge_headroom) -128.6 mV at ff_hot on nf_bq3: missed, listed |
+| DR-4 | nf_bq3's Q rests on output conductances; cascode M1 and the source at D | trim prints nf_bq3's fitted Q in both modes at every point | the fold, then the regulated fold (notes 13, 15, 57-60); CI run of 36ba1b5: track_q3 -3.56 % at ff_hot, 85 C, 1.14 V and +3.67 % at ss_cold, -20 C, 1.14 V against +-3 (review DR-26): missed, listed |
+| DR-5 | the mid-run BW20 change needs tones that follow the mode, a settling gap, whole-period FFTs | chansel at tt prints both windows | done as planned: 3 + 20 MHz, then 6 + 40 MHz after an inverter edge, 3 us discarded; sel10_db and sel20_db printed, sel_db the smaller: 59.4 dB at tt, at least 59.4 dB at every corner (CI run of 36ba1b5, met) |
+| DR-6 | the loop bench must cover both modes and codes 0, 15 and the searched code | loop at every corner | done: DM and CM, both modes, codes 0, 15 and the searched code, and each booster's loop; least phase margins 66.7 / 28.0 / 15.3 deg at tt and 67.9 / 28.3 / 16.8 at ff_hot (CI run of 36ba1b5), 66.5 / 28.1 / 14.1 at ss_cold (`signoff sim ... loop --corner ss_cold`, the CI run's loop timed out there, notes 76); floors 45, 20, 6; least gain margin 46.4 dB (met) |
 | DR-7 | the cut-off rows must run at the supply and temperature extremes | trim rows at 4 points per corner | done by the locked `at`; the code is searched at 1.2 V / 27 C and held |
-| DR-8 | a dead bias must void every bench | the planted start-up fault fails startup_state (and power) | every bench reads IREF across the beta multiplier's rppd and prints no figure below 5 uA; the planted fault (start-up leg reversed) is caught at every corner by the start-up state row and at tt by the power row (signoff's faults check). Cutting the leg did not show at tt, so the slip is a reversal (design notes, 8) |
-| DR-9 | the noise split: later cells are boosted by 1/abs(H)^2 of those before | noise prints each block's share at every corner and both temperatures | printed (output noise power): nf_bq1 41-50%, nf_bq2 26-31%, nf_bq3 17-31%, nf_buf 2-5%; the band edge (6-10 MHz) holds most of the integral; 116-125 uVrms at -20 C, 184-193 at 85 C (missed hot) |
-| DR-10 | f0 ratios within +-0.5%, Q3 +-4%; nf_bq2's PMOS gm must track | trim prints each cell's f0, Q and f0 ratio error | the three cells' trim laws matched (notes 50): at tt the ratios hold within +0.3 / +0.9 % from code 1 to 13; over the corners (CI run of 920f509) track_f0 -3.2..+4.8 %, from temperature and the rppd corner (notes 42, 47); track_q12 met (-2.9..+2.5 %); missed, listed |
+| DR-8 | a dead bias must void every bench | the planted start-up fault fails startup_state (and power) | every bench reads IREF across the beta multiplier's rppd and prints no figure below 5 uA (a block's own dead bias line voids none: nf_bq2's was, notes 73, 74; pending bench_block_dead_state); the planted fault (start-up leg reversed) is caught at every corner by the start-up state row and at tt by the power row (signoff's faults check). Cutting the leg did not show at tt, so the slip is a reversal (design notes, 8) |
+| DR-9 | the noise split: later cells are boosted by 1/abs(H)^2 of those before | noise prints each block's share at every corner and both temperatures | printed (output noise power), CI run of 36ba1b5: nf_bq1 23-26 %, nf_bq2 34-35 %, nf_bq3 35-38 %, nf_buf about 4 %; 102-120 uVrms at -20 C, 132-156 at 85 C (156.4 at ss_cold: missed, listed) |
+| DR-10 | f0 ratios within +-0.5%, Q3 +-4%; nf_bq2's PMOS gm must track | trim prints each cell's f0, Q and f0 ratio error | the three cells' trim laws matched (notes 50, 69); over the corners (CI run of 36ba1b5) track_f0 -2.34..+3.85 %, a process term in nf_bq3's ratio and the 20 MHz mode's law (notes 75); track_q12 -2.28..+2.36 % (limit +-2 since DR-26): missed, listed |
 | DR-11 | bank B must stand for each node's fixed capacitance | trim prints fc20/fc10 and per-cell f0 and Q in both modes | bank B is bank A scaled by its own factor for C_D and for C_O in each cell (bd, bo), set in the chain at tt |
-| DR-12 | arithmetic of the budgets | the datasheet's error budget, from the runs | the datasheet's budget by cell is generated (docs/make_datasheet.py, nf/budget.py) from the clean-clone CI run of commit 87b802a: noise 138.0 uVrms worst (ss_cold, 85 C; limit 150), HD3 -57.6 dBc worst (nf_bq1 sets it; limit -40), cut-off error +2.85 % (10 MHz mode, ff_hot, -20 C, 1.26 V; predicted +4.16 %) and -3.53 % (20 MHz mode, ff_hot, 85 C, 1.14 V; predicted 0.00 %) against +-8 %: the prediction from the cells' fits does not yet hold to 1 % (pending: datasheet_budget) |
+| DR-12 | arithmetic of the budgets | the datasheet's error budget, from the runs | the datasheet's budget by cell is generated (docs/make_datasheet.py, nf/budget.py) from a sign-off run. On the CI run of 36ba1b5 the cut-off budget (the cells' fits, their departures at fc and the rest of the chain's droop) explains the measured fc error to -0.10..+0.02 % at every point and mode; noise 156.4 uVrms worst (ss_cold, 85 C; limit 150, missed), HD3 -58.5 dBc worst (limit -40) |
 
 ## Review of the first whole circuit (DR-13 to DR-23)
 
