@@ -1300,3 +1300,87 @@ With it, `signoff sim signoff/newel_follower.toml loop --corner ss_cold` (d717fb
 5658945's run). `signoff run signoff/newel_follower.toml --only faults` (stopped by hand once the
 two start-up faults had run, before the clean circuit's full rerun): with the start-up leg reversed
 the start-up state row and the power row get no value at tt, as without the option.
+
+## 77. nf_bq2 impedance-scaled by 1.5 for the noise row: noise met again, track_f0 worse at ss_cold and ff_hot (kept)
+
+Cause (the row lost since note 70): `signoff sim -j 3 signoff/newel_follower.toml noise --corner
+ss_cold` on d717fbc (nf_bq3 extracted, the other blocks schematic; "main" below) read 156.43 uVrms at
+85 C and 120.05 at -20 C (limit 150); shares nf_bq1 23.3, nf_bq2 34.3, nf_bq3 38.1 % at 85 C.
+nf_bq2's devices, from the per-device terms `onoise_total_*.xdut.xbq2.*` of that run's noise.log
+(each device's components added: channel, induced gate and flicker terms; a resistor's body and end
+terms), in % of nf_bq2's output noise power at 85 C, both sides: M1 35.3 (of it channel 62, induced
+gate 22, flicker 17 %), RB 16.3, M2 13.8, MB 12.7, R2 10.1, MSP 6.3, RSP 2.7, MAL 1.2, RA 0.5, MA
+0.4; the same order at -20 C. The D-node terms (M1, MB and RB, MSP and RSP, the booster: each a
+current into D, referred to the input as i/Gms1 and boosted by 1/|H1|^2) are three quarters of it,
+the O-node pair M2 and R2 a quarter. (The log's device totals of the PSP and rppd devices are larger
+than their components add to: their squares add to 166 uV against onoise_total's 91 uV, the
+components to 81 uV. The bench's block shares weigh each block by those totals; the ranking here uses
+the components. The order is the same either way: M1, RB, M2, MB, R2, MSP.)
+Why not a bias-device cure: the bias devices (MB, RB, MSP, RSP, MAL, RA) make about 39 % of nf_bq2's
+noise power, 12 % of the whole output's at ss_cold, 85 C, and the row needs 8.1 % of the whole
+(156.43 to 150). Within the header's room (MB 62 mV and MSP 83 mV at ff, 85 C, 1.14 V; MAL 29 mV at
+ss, -20 C, which pins F, since GF = F + V_GS(MF)), a degenerated source's noise at a fixed voltage
+budget V falls at most from about 1.33 to 1.0 times 4kT I/V (strong inversion to all of V in the
+resistor): about a quarter of the bias devices' part, 3 % of the whole. M1 is in weak inversion
+(0.5 uA/um), where only more current lowers its noise. That estimate is the design's, not a run.
+Cut: nf_bq2 impedance-scaled by 1.5: M1 and M2 600 um (60 fingers), MB 420 um (42 copies, 420 uA),
+MSP 120 um (12 copies), MF 120 um (12 fingers), MA 15 um (2 fingers), MAL 19.5 um; RB, RSP, RA and R2
+1.5 times wider (same drops); the neutraliser 34.29 um square (1.5 times the area); the bias lines
+unchanged. `python3 design/fit_caps.py 6` (nf_bq3 extracted after `make layout` and `signoff extract
+signoff/nf_bq3.toml nf_bq3`): its first pass read nf_bq1 at 7.423 MHz / Q 0.701 against 7.627 /
+0.684 in the 20 MHz mode (nf_bq2's wider gate and neutraliser on nf_bq1's O), the last passes all
+cells within 0.2 %: nf_bq2 cd 68.462 pF, co 108.08 pF, bd 1.06288, bo 1.09677 (45.399, 71.471,
+1.06567, 1.10577); nf_bq1 cd 49.144 pF, co 40.976 pF, bd 1.21437, bo 1.17773 (49.283, 43.696,
+1.21102, 1.10495). `make mim`: the channel 618,485 um^2 (516,920), nf_bq2 309,153 (205,297).
+Runs, the cut against main (same commands, each at `-j 1` to `-j 3`; nf_bq3 extracted, the rest
+schematic):
+- `signoff sim signoff/newel_follower.toml noise --corner ss_cold`: 147.79 / 113.34 uVrms at 85 /
+  -20 C (main 156.43 / 120.05): met; nf_bq2's share 25.8 % (34.3), nf_bq2's own noise power down by
+  1/1.49, nf_bq3's up 1.4 %. `--corner tt`: 130.79 / 101.56 (main 138.74 / 107.74); `--corner
+  ff_hot`: 124.00 / 95.87 (main 131.82 / 101.90).
+- `... power --corner tt`: 2.369 mW (main 2.013; limit 2.4, met).
+- `... trim --corner ss_cold` (codes 1 / 1, as main): ripple_10m 1.808 dB (main 1.836), ripple_20m
+  1.073 (0.848), track_f0 +4.158 % (+3.846), track_q12 +2.063 % (-2.280), track_q3 +3.669 %
+  (+3.668), f0_supply -0.572 % (-0.558), ripple_codes 3.133 dB (3.358), ripple_trim figure at ss's
+  trim point 1.653 dB (1.697); fc and attenuation met.
+- `... trim --corner ff_hot` (codes 14 / 14): ripple_10m 0.902 dB, ripple_20m 1.618, track_f0
+  -2.672 %, track_q12 -1.947 % (met), track_q3 -3.332 %, f0_supply -0.464 % (met), ripple_codes
+  2.238 dB, ripple_trim figure at ff's trim point 1.417 dB. Main's ff_hot was not rerun here; the
+  pending list's figures from note 72's run (the same small-signal circuit): ripple_20m 1.74 dB,
+  ripple_10m 0.92, track_f0 -2.34..+1.26 %, track_q12 +2.36 %, track_q3 -3.56 %, ripple_codes 2.09
+  dB, ripple_trim 1.53 dB.
+- `... loop --corner ff_hot`: nf_bq1 63.08 deg (main 67.95), nf_bq2 27.14 (28.28), nf_bq3 17.09
+  (16.78), gain margin 46.38 dB (46.38); nf_bq2's booster 58.9 deg DM, 64.1 CM at 323 MHz (58.9 /
+  63.7 at 314 MHz). `--corner ss_cold`: nf_bq1 61.84 deg (main 66.52), nf_bq2 26.90 (28.07),
+  nf_bq3 14.53 (14.09), gain margin 48.92 dB (48.89); nf_bq2's booster 62.7 DM, 68.3 CM (61.8, 66.9).
+- `... hd3 --corner ss_cold`: -58.51 dBc (main -58.53), least V_DS margin 15.5 mV on nf_bq2's MALN
+  (main 21.9 mV on the same device).
+What it costs: the noise row is met at all three corners and power holds, but track_f0 is worse at both
+ends (+4.16 % at ss_cold, 85 C, 1.14 V against main's +3.85 % and the pending list's +3.95 %;
+-2.67 % at ff_hot, -20 C, 1.26 V against -2.34 %), and so are f0_supply at ss_cold (-0.572 against
+-0.558 and -0.556 %), ripple_codes at ff_hot (2.24 against 2.09 dB), ripple_20m at ss_cold against
+main (1.07 against 0.85 dB; the pending list's 1.18), the least V_DS margin in the hd3 bench (15.5
+against 21.9 mV, nf_bq2's MALN) and nf_bq1's loop margin (63.1 against 67.9 deg at ff_hot, 61.8
+against 66.5 at ss_cold). Where track_f0 moved: at every ss_cold point nf_bq1's fitted f0 fell
+0.65-0.70 % (20 MHz mode) and 0.28-0.32 % (10 MHz mode) against main's, nf_bq3's did not move,
+so both ratios to nf_bq1 rose by that much (trim bench, bq1_f0_20_mhz and bq1_f0_10_mhz). At tt the fit left
+nf_bq1 -0.10 / +0.08 % off (20 / 10 MHz mode), and main sits at 0.00 % on the same extract (a
+scratch call of the fit script's chain fit on main's cells: a diagnosis, not a run), so most of the
+shift is process spread. The likely cause, not separated by a run: nf_bq1's O carries nf_bq2's
+input, M1's gate and the neutraliser's excess over it, now 1.5 times as large; M1's gate is MOS and
+does not follow nf_bq1's MIM over process, and nf_bq1's own C_O fell 6 % in the refit.
+Decision: kept. The specification's rows judge the filter: noise is met again (a row met before
+this step's cells), ripple_10m's worst point improves (1.81 against 1.84 dB at ss_cold) and so
+does ripple_20m's (1.62 against 1.74 dB at ff_hot), power stays inside 2.4 mW; what gets worse
+are project rows already missed (track_f0, f0_supply, ripple_codes at ff_hot) and margins no
+row holds (hd3's least V_DS, nf_bq1's loop, still 16 deg over its floor), and the MIM, already
+over the kit's recommendation (pending mim_area). The whole sign-off on it is the CI run named in
+the pending list. What would win the tracking back, in this order: find which part of
+nf_bq2's input moves nf_bq1 (the trim bench at ss_cold with M1 kept at 400 um and the rest scaled;
+Gms1 then grows less than 1.5 times, about 150 uVrms estimated, so the row needs more); a smaller
+scale (k = 1.4 read 150.76 uVrms at 85 C before any refit, same noise command) with nf_bq2's
+MB and MSP degenerated further on top; the power left is 31 uW at tt.
+Headers: nf_bq2's and nf_bq1's tables and alone figures rerun on the kept cut (`make cell
+C=nf_bq2 CORNER=tt`, `ss_cold`, `ff_hot` and the same for nf_bq1, schematic): nf_bq2's Gms1 6.40
+mS, Gm2 2.89 mS at tt; supply current 682 / 1218 uA at ss, -20 C / ff, 85 C, 1.14 V; MAL's margin
+23 mV at ss, -20 C; nf_bq1 alone now searches code 15 at ff_hot (its load, nf_bq2's input, grew).
