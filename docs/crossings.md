@@ -11,38 +11,36 @@ A row that misses stays in signoff/pending (corner_crossings) until mended.
 
 | crossing | process | res/cap | temp | vdd | trim_code_10m | trim_code_20m | trim_code_margin_lsb | fc10_mhz | fc20_mhz | ripple10_db | ripple20_db | atten10_db | atten20_db | f0_ratio_err_pct | q12_err_pct | q3_err_pct | ripple_codes_db | hd3_dbc | min_vds_margin_mv | startup_us | startup_ratio |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_fast_passives | ss | bcs | -20 C | 1.14 V | 14 | 14 | 1 | 10.07 | 19.86 | 1.36 | 2.103 **miss** | 56.23 | 56.44 | 1.835 **miss** | 1.818 | 2.748 | 2.403 **miss** | -60.65 | -11.29 **miss** | 1.067 | 1 |
-| ff_hot_low_supply_slow_passives | ff | wcs | 85 C | 1.14 V | 0 | 1 | 0 **miss** | 9.997 | 19.41 | 1.566 **miss** | 0.7523 | 54.56 | 53.6 | 2.378 **miss** | -2.968 **miss** | -4.779 **miss** | 2.888 **miss** | -70.03 | 0.2747 **miss** | 0.4099 | 1 |
-| sf_cold_low_supply | sf | typ | -20 C | 1.14 V | 6 | 6 | 6 | 10.05 | 20.09 | 0.8221 | 0.8378 | 55.42 | 55.12 | -1.112 **miss** | -0.6229 | 2.028 | 2.456 **miss** | -60.21 | 25.48 **miss** | 0.8704 | 1 |
-| sf_hot_high_supply | sf | typ | 85 C | 1.26 V | 6 | 6 | 6 | 9.991 | 19.91 | 0.7134 | 0.7669 | 55.25 | 54.63 | 1.425 **miss** | -0.9584 | -1.777 | 2.167 **miss** | -67.22 | 36.46 **miss** | 0.4284 | 1 |
-| fs_cold_low_supply | fs | typ | -20 C | 1.14 V | 6 | 6 | 6 | 10.05 | 20.1 | 0.8578 | 0.9194 | 55.38 | 55.15 | -0.6472 **miss** | 0.6095 | -1.938 | 2.493 **miss** | -60.41 | 23.43 **miss** | 0.819 | 1 |
-| fs_hot_high_supply | fs | typ | 85 C | 1.26 V | 6 | 6 | 6 | 9.969 | 19.86 | 0.7556 | 0.9898 | 55.27 | 54.68 | 1.099 **miss** | -0.7416 | -3.033 **miss** | 2.397 **miss** | -67.37 | 29.21 **miss** | 0.4082 | 1 |
+| ss_cold_fast_passives | ss | bcs | -20 C | 1.14 V | 14 | 14 | 1 | 10.08 | 19.93 | 1.285 | 1.926 **miss** | 56.22 | 56.51 | -1.967 **miss** | -1.822 | 2.744 | 2.213 **miss** | -60.73 | -17.51 **miss** | 1.067 | 1 |
+| ff_hot_low_supply_slow_passives | ff | wcs | 85 C | 1.14 V | 1 | 1 | 1 | 9.663 | 19.44 | 1.315 | 0.8649 | 54.64 | 53.66 | 2.096 **miss** | -2.392 **miss** | -4.249 **miss** | 2.663 **miss** | -68.46 | -0.07081 **miss** | 0.4099 | 1 |
+| sf_cold_low_supply | sf | typ | -20 C | 1.14 V | 6 | 6 | 6 | 10.06 | 20.13 | 0.7801 | 0.7454 | 55.42 | 55.12 | -1.11 **miss** | -0.6504 | 2.028 | 2.255 **miss** | -60.23 | 25.48 **miss** | 0.8704 | 1 |
+| sf_hot_high_supply | sf | typ | 85 C | 1.26 V | 6 | 6 | 6 | 9.999 | 19.95 | 0.7487 | 0.8221 | 55.26 | 54.66 | 1.411 **miss** | -0.9118 | -1.775 | 1.965 **miss** | -67.24 | 36.46 **miss** | 0.4284 | 1 |
+| fs_cold_low_supply | fs | typ | -20 C | 1.14 V | 6 | 6 | 6 | 10.06 | 20.14 | 0.7745 | 0.748 | 55.38 | 55.16 | -0.6411 **miss** | 0.6337 | -1.943 | 2.266 **miss** | -60.43 | 23.43 **miss** | 0.819 | 1 |
+| fs_hot_high_supply | fs | typ | 85 C | 1.26 V | 6 | 6 | 6 | 9.978 | 19.91 | 0.7242 | 0.8083 | 55.28 | 54.71 | 1.091 **miss** | -0.7083 | -3.032 **miss** | 2.192 **miss** | -67.39 | 29.2 **miss** | 0.4082 | 1 |
 
 Limits: trim_code_margin_lsb >= 1  (trim range (DR-29)); fc10_mhz >= 9.2 <= 10.8 (fc_10m); fc20_mhz >= 18.4 <= 21.6 (fc_20m); ripple10_db <= 1.5 (ripple_10m); ripple20_db <= 1.5 (ripple_20m); atten10_db >= 45  (atten_10m); atten20_db >= 45  (atten_20m); f0_ratio_err_pct >= -0.5 <= 0.5 (track_f0); q12_err_pct >= -2 <= 2 (track_q12); q3_err_pct >= -3 <= 3 (track_q3); ripple_codes_db <= 1.5 (ripple_codes); hd3_dbc <= -40 (hd3); min_vds_margin_mv >= 100  (plan rule 1 (headroom)); startup_us <= 10 (startup_time); startup_ratio >= 0.98 <= 1.02 (startup_state)
 
 ## Misses and failed runs
 
-- ss_cold_fast_passives: ripple20_db = 2.103 (ripple_20m)
-- ss_cold_fast_passives: f0_ratio_err_pct = 1.835 (track_f0)
-- ss_cold_fast_passives: ripple_codes_db = 2.403 (ripple_codes)
-- ss_cold_fast_passives: min_vds_margin_mv = -11.29 (plan rule 1 (headroom))
-- ff_hot_low_supply_slow_passives: trim_code_margin_lsb = 0 (trim range (DR-29))
-- ff_hot_low_supply_slow_passives: ripple10_db = 1.566 (ripple_10m)
-- ff_hot_low_supply_slow_passives: f0_ratio_err_pct = 2.378 (track_f0)
-- ff_hot_low_supply_slow_passives: q12_err_pct = -2.968 (track_q12)
-- ff_hot_low_supply_slow_passives: q3_err_pct = -4.779 (track_q3)
-- ff_hot_low_supply_slow_passives: ripple_codes_db = 2.888 (ripple_codes)
-- ff_hot_low_supply_slow_passives: min_vds_margin_mv = 0.2747 (plan rule 1 (headroom))
-- sf_cold_low_supply: f0_ratio_err_pct = -1.112 (track_f0)
-- sf_cold_low_supply: ripple_codes_db = 2.456 (ripple_codes)
+- ss_cold_fast_passives: ripple20_db = 1.926 (ripple_20m)
+- ss_cold_fast_passives: f0_ratio_err_pct = -1.967 (track_f0)
+- ss_cold_fast_passives: ripple_codes_db = 2.213 (ripple_codes)
+- ss_cold_fast_passives: min_vds_margin_mv = -17.51 (plan rule 1 (headroom))
+- ff_hot_low_supply_slow_passives: f0_ratio_err_pct = 2.096 (track_f0)
+- ff_hot_low_supply_slow_passives: q12_err_pct = -2.392 (track_q12)
+- ff_hot_low_supply_slow_passives: q3_err_pct = -4.249 (track_q3)
+- ff_hot_low_supply_slow_passives: ripple_codes_db = 2.663 (ripple_codes)
+- ff_hot_low_supply_slow_passives: min_vds_margin_mv = -0.07081 (plan rule 1 (headroom))
+- sf_cold_low_supply: f0_ratio_err_pct = -1.11 (track_f0)
+- sf_cold_low_supply: ripple_codes_db = 2.255 (ripple_codes)
 - sf_cold_low_supply: min_vds_margin_mv = 25.48 (plan rule 1 (headroom))
-- sf_hot_high_supply: f0_ratio_err_pct = 1.425 (track_f0)
-- sf_hot_high_supply: ripple_codes_db = 2.167 (ripple_codes)
+- sf_hot_high_supply: f0_ratio_err_pct = 1.411 (track_f0)
+- sf_hot_high_supply: ripple_codes_db = 1.965 (ripple_codes)
 - sf_hot_high_supply: min_vds_margin_mv = 36.46 (plan rule 1 (headroom))
-- fs_cold_low_supply: f0_ratio_err_pct = -0.6472 (track_f0)
-- fs_cold_low_supply: ripple_codes_db = 2.493 (ripple_codes)
+- fs_cold_low_supply: f0_ratio_err_pct = -0.6411 (track_f0)
+- fs_cold_low_supply: ripple_codes_db = 2.266 (ripple_codes)
 - fs_cold_low_supply: min_vds_margin_mv = 23.43 (plan rule 1 (headroom))
-- fs_hot_high_supply: f0_ratio_err_pct = 1.099 (track_f0)
-- fs_hot_high_supply: q3_err_pct = -3.033 (track_q3)
-- fs_hot_high_supply: ripple_codes_db = 2.397 (ripple_codes)
-- fs_hot_high_supply: min_vds_margin_mv = 29.21 (plan rule 1 (headroom))
+- fs_hot_high_supply: f0_ratio_err_pct = 1.091 (track_f0)
+- fs_hot_high_supply: q3_err_pct = -3.032 (track_q3)
+- fs_hot_high_supply: ripple_codes_db = 2.192 (ripple_codes)
+- fs_hot_high_supply: min_vds_margin_mv = 29.2 (plan rule 1 (headroom))

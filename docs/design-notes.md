@@ -1384,3 +1384,20 @@ Headers: nf_bq2's and nf_bq1's tables and alone figures rerun on the kept cut (`
 C=nf_bq2 CORNER=tt`, `ss_cold`, `ff_hot` and the same for nf_bq1, schematic): nf_bq2's Gms1 6.40
 mS, Gm2 2.89 mS at tt; supply current 682 / 1218 uA at ss, -20 C / ff, 85 C, 1.14 V; MAL's margin
 23 mV at ss, -20 C; nf_bq1 alone now searches code 15 at ff_hot (its load, nf_bq2's input, grew).
+
+## 78. nf_bq3 in a common-mode limit cycle under the band-edge tone, 20 MHz mode, ss_cold (open)
+
+Seen: the project's CI on a clean clone of ddadb67 read edge_gain_20m -47.5 dB at ss_cold (-25.1 dB
+on 36ba1b5, -29.9 on 5658945; -7.5 at tt, -2.7 at ff_hot). The edge bench's own record of the
+chain (edge1_chain.txt of that run, the 200 mVppd tone at 19.04 MHz): nf_bq2's output follows the
+tone (about 20 mVpp) while nf_bq3's output is dominated by 12.1 MHz, from the first microsecond to
+the end; at tt its output is at the tone (19.05 MHz, 80 mVpp). Diagnosis (scratch runs of the same
+deck, 6 us, a diagnosis, not a run): with no tone nf_bq3 rests; with a 20 mVppd tone its output
+follows the tone linearly (14.9 mVpp at 19 MHz); with the 200 mVppd tone its output common mode
+swings 45 mVpp at about 15.6 MHz and its differential output sits at 12 MHz: a large-signal limit
+cycle of the cell's common-mode loop, whose small-signal margin in this mode is the least of the
+cell's (14.1 deg at ss_cold, loop bench; DM 17.0 deg). The tone's peaks take nf_bq3's devices out of
+saturation (edge_headroom -105 mV at ss_cold), which moves the CM loop's gain and poles; the loop
+bench, at the operating point, cannot see it. Not mended: the CM loop of the drawn cell (its CM
+margin, and D's window at the band edge, DR-19, DR-21) needs a redesign and a redraw; listed
+under edge_gain_20m.
