@@ -43,48 +43,56 @@ extracted netlist.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 920f509 (2026-12-24, 01:15-01:58 UTC: `signoff
-run signoff/newel_follower.toml` and `signoff run signoff/nf_bq3.toml`; ngspice 45, the kit's corner
-models), nf_bq3 as its extracted layout and the other blocks as schematics with estimated wire
-loads. The full table, the error budget by cell and the curves are in the datasheet
-(docs/datasheet.md, generated from that run's reports by docs/make_datasheet.py). "Third circuit":
-the whole run of the step before (commit 87b802a). The model's figures are from the model bench of
-the same run (the model in Icarus and Verilator, parameters fitted to that run's transistors).
-Commits after 920f509 change the headroom probes (bias diodes left out, design notes 52: the hd3
-bench's printed margin, which is no row) and the docs; a second clean-clone run of the last
-commit is recorded in the closing note, not here.
+Figures from `.ci/run` on a clean clone of commit ddadb67 (2026-12-24, 17:37-18:05 UTC, exit 0:
+`signoff run signoff/newel_follower.toml` and `signoff run signoff/nf_bq3.toml`, both SIGNOFF
+OPEN; ngspice 45, the kit's corner models), nf_bq3 as its extracted layout and the other blocks as
+schematics with estimated wire loads. The full table, the error budget by cell (the cut-off
+budget explains the measured fc error to within 0.1 % at every point and mode), the channel's MIM
+and the curves are in the datasheet (docs/datasheet.md, generated from that run's reports by
+docs/make_datasheet.py). "Before": the CI run of 920f509, the circuit before the regulated folds
+(design notes 57-78 since). Commits after ddadb67 change docs, the pending list and the outside-CI
+tables only.
 
-| row (specification or project) | limit | this step: worst | where | third circuit | status |
+| row (specification or project) | limit | this circuit: worst | where | before | status |
 |---|---|---|---|---|---|
-| cut-off, 10 MHz mode | 9.2 to 10.8 MHz | 9.71 to 10.26 MHz | every point | 9.76 to 10.29 MHz | met |
-| cut-off, 20 MHz mode | 18.4 to 21.6 MHz | 18.75 to 21.09 MHz | every point | 19.29 to 20.36 MHz | met |
-| ripple to 0.95 fc, 10 MHz | at most 1.5 dB | 2.29 dB (1.12 dB the least) | ss_cold, 85 C, 1.14 V | 3.01 dB | missed |
-| ripple to 0.95 fc, 20 MHz | at most 1.5 dB | 2.23 dB (1.02 dB the least) | ss_cold, 85 C, 1.14 V | 2.54 dB | missed |
-| attenuation at 2 fc, 10 / 20 MHz | at least 45 dB | 53.4 / 53.7 dB | ss_cold, 85 C | 54.4 / 54.1 dB | met |
-| input noise 10 kHz-10 MHz | at most 150 uVrms | 138.1 uVrms | ss_cold, 85 C | 138.0 uVrms | met (stretch 100 missed) |
-| HD3, 200 mVppd at 1 MHz | at most -40 dBc | -57.5 dBc | ss_cold | -57.6 dBc | met (stretch -50 met) |
-| output offset, abs(mean) + 3 sigma | at most 20 mV | 6.6 mV | ff_hot, 30 samples | 5.3 mV | met |
-| supply power | at most 2.4 mW | 1.89 mW | tt | 1.89 mW | met |
-| channel selection, tt, BW20 changed mid-run | at least 45 dB | 59.6 dB | tt | 60.4 dB | met |
-| channel selection, every corner | at least 45 dB | 56.5 dB | ss_cold | 58.1 dB | met |
-| loop phase margin, Q 0.684 / 1.810 / 6.51 cells | 45 / 20 / 6 deg | 46.4 / 23.5 / 6.5 deg | ff_hot, ff_hot, ss_cold | 47.9 / 24.4 / 6.5 deg | met |
-| loop gain margin | at least 10 dB | 36.6 dB | ff_hot | 36.9 dB | met |
-| bias start-up time / state | 10 us / 0.98-1.02 | 1.28 us / 1.00 | ss_cold / every corner | 1.28 us / 1.00 | met |
-| model cut-off against transistors | within 3 % | no figure: DR-1's slope check stops the bench; the model would read +0.30 to +2.08 % | every corner, both simulators | would read +0.61 to +2.92 % | missed (pending) |
-| nf_bq3 alone, extracted: Q error (bq3_q) | +-4 % | -5.2 % / +7.0 % | ff_hot / ss_cold, 20 MHz mode | -6.6 % / +5.2 % | missed |
+| cut-off, 10 MHz mode | 9.2 to 10.8 MHz | 9.77 to 10.09 MHz | every point | 9.71 to 10.26 MHz | met |
+| cut-off, 20 MHz mode | 18.4 to 21.6 MHz | 19.48 to 20.18 MHz | every point | 18.75 to 21.09 MHz | met |
+| ripple to 0.95 fc, 10 MHz | at most 1.5 dB | 1.81 dB (0.65 dB the least) | ss_cold, 85 C, 1.14 V | 2.29 dB | missed |
+| ripple to 0.95 fc, 20 MHz | at most 1.5 dB | 1.62 dB (0.66 dB the least) | ff_hot, 85 C, 1.14 V | 2.23 dB | missed |
+| attenuation at 2 fc, 10 / 20 MHz | at least 45 dB | 54.7 / 53.4 dB | ss_cold, 85 C, 1.26 V | 53.4 / 53.7 dB | met |
+| input noise 10 kHz-10 MHz | at most 150 uVrms | 147.8 uVrms | ss_cold, 85 C | 138.1 uVrms | met (stretch 100 missed) |
+| HD3, 200 mVppd at 1 MHz | at most -40 dBc | -58.5 dBc | ss_cold | -57.5 dBc | met (stretch -50 met) |
+| output offset, abs(mean) + 3 sigma | at most 20 mV | 7.2 mV | ff_hot, 30 samples | 6.6 mV | met |
+| supply power | at most 2.4 mW | 2.37 mW | tt | 1.89 mW | met |
+| channel selection, tt, BW20 changed mid-run | at least 45 dB | 59.4 dB | tt | 59.6 dB | met |
+| channel selection, every corner | at least 45 dB | 59.4 dB | tt | 56.5 dB | met |
+| loop phase margin, Q 0.684 / 1.810 / 6.51 cells | 45 / 20 / 6 deg | 61.8 / 26.8 / 14.5 deg | tt, tt, ss_cold | 46.4 / 23.5 / 6.5 deg | met |
+| loop gain margin | at least 10 dB | 46.4 dB | ff_hot | 36.6 dB | met |
+| bias start-up time / state | 10 us / 0.98-1.02 | 1.19 us / 1.00 | ss_cold / every corner | 1.28 us / 1.00 | met |
+| model cut-off against transistors | within 3 % | no figure: DR-1's slope check stops the bench (only nf_bq3's 20 MHz mode at tt, -42.7 dB/dec) | every corner | no figure | missed (pending) |
+| nf_bq3 alone, extracted: Q error (bq3_q) | +-3 % | -2.30 / +3.58 % | ff_hot / ss_cold, 20 MHz mode | -5.2 / +7.0 % (+-4) | missed |
 | nf_bq3 drawn: DRC, LVS, extraction, layout fault | zero errors, match | pass | signoff/nf_bq3.toml | pass | met |
-| project row track_q12 | +-3 % | -2.9 to +2.5 % | ss_cold, 85 C, 1.14 V | +6.2 % | met |
-| project rows track_f0, track_q3, f0_supply | +-1, +-4, +-0.5 % | +4.8, -7.5, +0.61 % | see signoff/pending | +4.1, -9.1, -0.60 % | missed |
-| project row ripple_codes | 1.5 dB | 2.46 dB | ff_hot, 85 C, 1.26 V | 3.82 dB | missed |
-| band edge (edge rows) | +-1.5 dB, 100 mV | -7.60 dB, -92.8 mV | ss_cold, ff_hot | -8.61 dB, -644 mV (the probe's, design notes 49) | missed |
+| project rows track_f0 / track_q12 / track_q3 | +-0.5 / +-2 / +-3 % | +4.16 / +2.06 / +3.67 % | ss_cold | +4.8 / -2.9 / -7.5 % (+-1 / +-3 / +-4) | missed |
+| project row f0_supply | +-0.5 % | -0.57 % | ss_cold, -20 C, 1.14 V | +0.61 % | missed |
+| project row ripple_trim (the trim point, DR-24) | 0.6 dB | 0.76 dB | tt | 1.33 dB (review's deck) | missed |
+| project row ripple_codes | 1.5 dB | 3.13 dB | ss_cold, 85 C, 1.14 V | 2.46 dB | missed |
+| project row trim_code_margin (DR-29) | 1 LSB | 1 LSB | ss_cold, ff_hot | code 0 at ss | met |
+| project row model_ripple_err (DR-27) | +-0.2 dB | no figure (the bench prints -0.25 / -0.22 / -0.48 dB) | tt / ss_cold / ff_hot | - | missed (pending) |
+| band edge (edge rows) | +-1.5 dB, 100 mV | -6.4 dB, -47.5 dB (a CM limit cycle in nf_bq3, design notes 78), -128 mV | ss_cold, ss_cold, ff_hot | -7.60 dB, -92.8 mV | missed |
 
-Outside CI (docs/crossings.md, docs/mismatch.md, docs/model.md): the crossings of the ranges and 10
-mismatch samples at tt, and the long multitone records through the model in Icarus and Verilator,
-were run on the circuit of 87b802a and not rerun on this step's circuit (listed in the pending
-list).
+Outside CI, on ddadb67's circuit: `make crossings` (docs/crossings.md: fc, attenuation, HD3,
+start-up and ripple_10m hold at all six crossings, each at least one LSB inside the code range;
+ripple_20m 1.93 dB at ss with fast passives) and `make mismatch` (docs/mismatch.md: 10 fixed
+seeds at tt, fc 9.93-10.14 and 19.84-20.26 MHz, ripple at most 1.45 / 1.39 dB). The long
+multitone records through the model (docs/model.md) were run on the circuit of 87b802a and not
+since.
+
+The channel's MIM is 618,485 um^2 on the schematics (`make mim`), 3.54 times the kit's
+recommended 174,800 um^2 for a whole chip (MIM.gR); nf_bq3 as drawn holds 142,732 um^2, within
+that figure for the cell (review DR-30). Open, in `signoff/pending`.
 
 What stays open, with its reason and attempts, is in `signoff/pending`; the review's findings
-DR-13 to DR-23 and their results are in docs/design-review.md.
+DR-1 to DR-32 and their results are in docs/design-review.md.
 
 ## Set-up
 

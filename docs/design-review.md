@@ -13,18 +13,18 @@ the plan".
 
 | # | finding (short) | run that shows it | result now |
 |---|---|---|---|
-| DR-1 | C_D must join D to the same side's O, or a zero at Q w0 spoils ripple and attenuation | per-cell .ac slope -40 dB/dec from 3 f0 to 10 f0; the model bench's zero check | C_D joins D to the same side's O in all three cells. The model bench (CI run of 36ba1b5, the review table below): at tt -39.0 / -38.1 (nf_bq1), -39.0 / -40.2 (nf_bq2), -40.7 / -42.7 dB/dec (nf_bq3), 10 / 20 MHz mode: only nf_bq3's 20 MHz mode misses at tt; at ss_cold and ff_hot the neutralisers' MIM does not follow the feed-forward (DR-25). Missed (pending: model_fc). The planted fault with C_D to ground (tests/faults/cd_bank_to_ground.patch, nf_bq1's bank A) moves the slope as DR-1 says, but cannot be counted while the clean circuit misses (pending) |
-| DR-2 | open banks must float (no low-impedance hold); switches need overdrive at ss_cold | trim: fc20/fc10 and fc at codes 0 and 15, both modes, every corner | open C_D units float on the off switch's leakage; C_D switches sit on the low side (O in N cells, PMOS on O in the P cell), C_O switches at the bottom plate. CI run of 36ba1b5: fc20/fc10 with each mode's searched code 1.993-1.999 at tt, 2.010-2.018 at ss_cold, 2.007-2.021 at ff_hot over the supply and temperature points; fc(code 0)/fc(code 15) 1.47-1.49 (10 MHz mode) and 1.46-1.50 (20 MHz mode) |
-| DR-3 | headroom: every device V_DS - V_dsat >= 100 mV at ss_cold and ff_hot | hd3 prints min_vds_margin_mv; edge prints the band-edge margin | the probes were wrong twice and are mended (notes 49, 52). CI run of 36ba1b5: the hd3 bench's least margin over the signal devices at the 1 MHz tone's peaks 29.0 mV (tt, a device of the extracted nf_bq3), 21.9 mV (ss_cold, nf_bq2's MALN), 10.5 mV (ff_hot, nf_bq1's MSN): under the plan's 100 mV, no row holds it; at the band edge (edge_headroom) -128.6 mV at ff_hot on nf_bq3: missed, listed |
-| DR-4 | nf_bq3's Q rests on output conductances; cascode M1 and the source at D | trim prints nf_bq3's fitted Q in both modes at every point | the fold, then the regulated fold (notes 13, 15, 57-60); CI run of 36ba1b5: track_q3 -3.56 % at ff_hot, 85 C, 1.14 V and +3.67 % at ss_cold, -20 C, 1.14 V against +-3 (review DR-26): missed, listed |
-| DR-5 | the mid-run BW20 change needs tones that follow the mode, a settling gap, whole-period FFTs | chansel at tt prints both windows | done as planned: 3 + 20 MHz, then 6 + 40 MHz after an inverter edge, 3 us discarded; sel10_db and sel20_db printed, sel_db the smaller: 59.4 dB at tt, at least 59.4 dB at every corner (CI run of 36ba1b5, met) |
-| DR-6 | the loop bench must cover both modes and codes 0, 15 and the searched code | loop at every corner | done: DM and CM, both modes, codes 0, 15 and the searched code, and each booster's loop; least phase margins 66.7 / 28.0 / 15.3 deg at tt and 67.9 / 28.3 / 16.8 at ff_hot (CI run of 36ba1b5), 66.5 / 28.1 / 14.1 at ss_cold (`signoff sim ... loop --corner ss_cold`, the CI run's loop timed out there, notes 76); floors 45, 20, 6; least gain margin 46.4 dB (met) |
+| DR-1 | C_D must join D to the same side's O, or a zero at Q w0 spoils ripple and attenuation | per-cell .ac slope -40 dB/dec from 3 f0 to 10 f0; the model bench's zero check | C_D joins D to the same side's O in all three cells. The model bench (CI run of ddadb67): at tt -39.0 / -38.2 (nf_bq1), -38.8 / -39.5 (nf_bq2), -40.7 / -42.7 dB/dec (nf_bq3), 10 / 20 MHz mode: only nf_bq3's 20 MHz mode misses at tt; at ss_cold and ff_hot the neutralisers' MIM does not follow the feed-forward (DR-25). Missed (pending: model_fc). The planted fault with C_D to ground (tests/faults/cd_bank_to_ground.patch, nf_bq1's bank A) moves the slope as DR-1 says, but cannot be counted while the clean circuit misses (pending) |
+| DR-2 | open banks must float (no low-impedance hold); switches need overdrive at ss_cold | trim: fc20/fc10 and fc at codes 0 and 15, both modes, every corner | open C_D units float on the off switch's leakage; C_D switches sit on the low side (O in N cells, PMOS on O in the P cell), C_O switches at the bottom plate. CI run of ddadb67: fc20/fc10 with each mode's searched code within -0.07..+0.83 % of 2 at the trim points (tt, ss_cold) and -1.25 % at ff_hot; the code range covers every corner and crossing with one LSB to spare (DR-29) |
+| DR-3 | headroom: every device V_DS - V_dsat >= 100 mV at ss_cold and ff_hot | hd3 prints min_vds_margin_mv; edge prints the band-edge margin | the probes were wrong twice and are mended (notes 49, 52). CI run of ddadb67: the hd3 bench's least margin over the signal devices at the 1 MHz tone's peaks 29.0 mV (tt), 15.5 mV (ss_cold, nf_bq2's MALN), 10.5 mV (ff_hot, nf_bq1's MSN): under the plan's 100 mV, no row holds it; at the band edge (edge_headroom) -128 mV at ff_hot on nf_bq3: missed, listed |
+| DR-4 | nf_bq3's Q rests on output conductances; cascode M1 and the source at D | trim prints nf_bq3's fitted Q in both modes at every point | the fold, then the regulated fold (notes 13, 15, 57-60); CI run of ddadb67: track_q3 -3.33 % at ff_hot, 85 C, 1.14 V and +3.67 % at ss_cold, -20 C, 1.14 V against +-3 (review DR-26): missed, listed |
+| DR-5 | the mid-run BW20 change needs tones that follow the mode, a settling gap, whole-period FFTs | chansel at tt prints both windows | done as planned: 3 + 20 MHz, then 6 + 40 MHz after an inverter edge, 3 us discarded; sel10_db and sel20_db printed, sel_db the smaller: 59.4 dB at tt, at least 59.4 dB at every corner (CI run of ddadb67, met) |
+| DR-6 | the loop bench must cover both modes and codes 0, 15 and the searched code | loop at every corner | done: DM and CM, both modes, codes 0, 15 and the searched code, and each booster's loop; least phase margins 61.8 / 26.8 / 14.5 deg over the three corners (CI run of ddadb67; floors 45, 20, 6); least gain margin 46.4 dB (met) |
 | DR-7 | the cut-off rows must run at the supply and temperature extremes | trim rows at 4 points per corner | done by the locked `at`; the code is searched at 1.2 V / 27 C and held |
 | DR-8 | a dead bias must void every bench | the planted start-up fault fails startup_state (and power) | every bench reads IREF across the beta multiplier's rppd and prints no figure below 5 uA (a block's own dead bias line voids none: nf_bq2's was, notes 73, 74; pending bench_block_dead_state); the planted fault (start-up leg reversed) is caught at every corner by the start-up state row and at tt by the power row (signoff's faults check). Cutting the leg did not show at tt, so the slip is a reversal (design notes, 8) |
-| DR-9 | the noise split: later cells are boosted by 1/abs(H)^2 of those before | noise prints each block's share at every corner and both temperatures | printed (output noise power), CI run of 36ba1b5: nf_bq1 23-26 %, nf_bq2 34-35 %, nf_bq3 35-38 %, nf_buf about 4 %; 102-120 uVrms at -20 C, 132-156 at 85 C (156.4 at ss_cold: missed, listed) |
-| DR-10 | f0 ratios within +-0.5%, Q3 +-4%; nf_bq2's PMOS gm must track | trim prints each cell's f0, Q and f0 ratio error | the three cells' trim laws matched (notes 50, 69); over the corners (CI run of 36ba1b5) track_f0 -2.34..+3.85 %, a process term in nf_bq3's ratio and the 20 MHz mode's law (notes 75); track_q12 -2.28..+2.36 % (limit +-2 since DR-26): missed, listed |
+| DR-9 | the noise split: later cells are boosted by 1/abs(H)^2 of those before | noise prints each block's share at every corner and both temperatures | printed (output noise power), CI run of ddadb67: 96-113 uVrms at -20 C, 124-148 at 85 C (147.8 at ss_cold: met); the shares' values rest on ngspice's per-device totals, which the pending list questions (noise_block_shares) |
+| DR-10 | f0 ratios within +-0.5%, Q3 +-4%; nf_bq2's PMOS gm must track | trim prints each cell's f0, Q and f0 ratio error | the three cells' trim laws matched (notes 50, 69); over the corners (CI run of ddadb67) track_f0 -2.67..+4.16 %, a process term in nf_bq3's ratio and the 20 MHz mode's law (notes 75, 77); track_q12 -1.95..+2.06 % (limit +-2 since DR-26): missed, listed |
 | DR-11 | bank B must stand for each node's fixed capacitance | trim prints fc20/fc10 and per-cell f0 and Q in both modes | bank B is bank A scaled by its own factor for C_D and for C_O in each cell (bd, bo), set in the chain at tt |
-| DR-12 | arithmetic of the budgets | the datasheet's error budget, from the runs | the datasheet's budget by cell is generated (docs/make_datasheet.py, nf/budget.py) from a sign-off run. On the CI run of 36ba1b5 the cut-off budget (the cells' fits, their departures at fc and the rest of the chain's droop) explains the measured fc error to -0.10..+0.02 % at every point and mode; noise 156.4 uVrms worst (ss_cold, 85 C; limit 150, missed), HD3 -58.5 dBc worst (limit -40) |
+| DR-12 | arithmetic of the budgets | the datasheet's error budget, from the runs | the datasheet's budget by cell is generated (docs/make_datasheet.py, nf/budget.py) from the CI run of ddadb67: the cut-off budget (the cells' fits, their departures at fc and the rest of the chain's droop) explains the measured fc error to -0.09..+0.02 % at every point and mode; noise 147.8 uVrms worst (ss_cold, 85 C; limit 150, met), HD3 -58.5 dBc worst (limit -40) |
 
 ## Review of the first whole circuit (DR-13 to DR-23)
 
@@ -53,21 +53,22 @@ own decks, not in the repository; each is named in the cell header or design not
 
 The findings of the review of the drawn core ("Review of the drawn core" in the plan's design
 review), each with the run that shows it and its result on this step's circuit: nf_bq3 with a
-regulated fold, redrawn and extracted; nf_bq2 with a regulated fold; nf_bq1 refitted (design notes
-57-74). "CI run" is the project's `.ci/run` on a clean clone of commit 36ba1b5 (2026-12-24,
-15:52 UTC onward: `signoff run signoff/newel_follower.toml` and `signoff run signoff/nf_bq3.toml`;
+regulated fold, redrawn and extracted; nf_bq2 with a regulated fold, impedance-scaled for noise;
+nf_bq1 refitted (design notes 57-78). "CI run" is the project's `.ci/run` on a clean clone of
+commit ddadb67 (2026-12-24, 17:37-18:05 UTC, exit 0: `signoff run signoff/newel_follower.toml`
+and `signoff run signoff/nf_bq3.toml`;
 nf_bq3 as its extracted layout, the other blocks schematic, ngspice 45, the kit's corner models).
 "Cell bench" is `make cell C=nf_bqN CORNER=...` (nf/cell.py, benches/cell.sp). Where a result
 misses, the row stands in `signoff/pending` with its attempts.
 
 | # | finding (short) | run that shows it | result now |
 |---|---|---|---|
-| DR-24 | at the trim point the filter read 1.33 dB: nf_bq2 departs -1.06 dB from its section at 0.95 fc | trim: ripple at the trim point (ripple_trim) and each cell's departure at 0.95 fc, both modes, every corner | nf_bq2's M1 at a quarter of its gate (400 um at L 0.25 um), its fold regulated and made fast, C_Dg halved (notes 61, 62); cells refitted on design, no target moved (note 72). CI run: at tt 0.80 dB (10 MHz mode) and 0.88 dB (20 MHz mode) against 0.6; nf_bq2 departs -0.39 / -0.65 dB at tt (-0.44 / -0.64 at ss_cold, -0.33 / -0.62 at ff_hot), nf_bq1 and nf_bq3 within 0.08 dB at tt. Missed: ripple_trim, pending |
-| DR-25 | the fold's delay τ_F feeds forward (slopes), lifts Q (1/Q = 1/Q0 - ω0 τ_F) and spreads it over temperature | model bench: each cell's slope from 3 f0 to 10 f0, both modes; trim's track_q3; the bq3 row; the booster's return ratio in the loop bench | nf_bq3's fold held by a booster per side (MB, 30 uA at tt), MTC gone (notes 57-60); ω0 τ_F at most 0.0017 in the 20 MHz mode on the extracted cell (cell bench, nf_bq3's header; budget 0.012). CI run: slopes at tt -39.0 / -38.1 (nf_bq1), -39.0 / -40.2 (nf_bq2), -40.7 / -42.7 (nf_bq3; 10 / 20 MHz mode), so only nf_bq3's 20 MHz mode misses at tt; at ss_cold nf_bq1 -36.0 / -33.2, nf_bq2 -37.1 / -37.4, nf_bq3 -46.5 (20 MHz mode); at ff_hot nf_bq1 -42.8 / -44.9, nf_bq2 -44.6 (20 MHz mode): the MIM neutralisers do not follow the MOS capacitance they cancel. track_q3 -3.56 % (ff_hot, 85 C, 1.14 V) to +3.67 % (ss_cold, -20 C, 1.14 V) against +-3 (it was -7.5..+6.6 %); bq3 row -2.30..+3.58 %. Booster loops (the least over modes and codes, DM / CM): nf_bq3 53.9 / 58.6 deg at tt, 52.2 / 56.6 at ff_hot, 56.4 / 61.4 at ss_cold; nf_bq2 58.8 / 63.6, 58.9 / 63.7, 61.8 / 66.9 deg, unity gain 240-309 MHz. Missed: model_fc, track_q3, bq3_q, pending |
-| DR-26 | the plan's ripple split stacked to 1.66 dB | trim's tracking rows at the split's limits | the project's rows follow the split: track_f0 +-0.5 %, track_q12 +-2 %, track_q3 +-3 %, in signoff/newel_follower.toml and nf_bq3's own row (+-3 %). CI run: track_f0 -2.34..+3.85 %, track_q12 -2.28..+2.36 %, track_q3 -3.56..+3.67 %: missed, pending; the f0 ratios' process term and the 20 MHz mode's trim law are analysed in design notes 75 |
-| DR-27 | the model's ripple was 0.5-1.0 dB flatter than the transistors' | model bench: model_ripple_err_db at every corner and mode | printed. CI run: -0.39 dB (tt), -0.23 (ss_cold), -0.62 (ff_hot) against +-0.2 (the 20 MHz mode the worse): nf_bq2's departure, which the model's second-order sections do not hold. Missed, pending (model_ripple_err) |
+| DR-24 | at the trim point the filter read 1.33 dB: nf_bq2 departs -1.06 dB from its section at 0.95 fc | trim: ripple at the trim point (ripple_trim) and each cell's departure at 0.95 fc, both modes, every corner | nf_bq2's M1 at a quarter of its gate per unit of Gms1 (L 0.25 um), its fold regulated and made fast, C_Dg halved (notes 61, 62); cells refitted on design, no target moved (notes 72, 77). CI run: at tt 0.76 dB (10 MHz mode) and 0.73 dB (20 MHz mode) against 0.6; nf_bq2 departs -0.31 / -0.50 dB at 0.95 fc at tt (-0.35 / -0.47 at ss_cold, -0.27 / -0.48 at ff_hot), nf_bq3 within 0.07 dB, nf_bq1 within 0.2 dB at tt. Missed: ripple_trim, pending |
+| DR-25 | the fold's delay τ_F feeds forward (slopes), lifts Q (1/Q = 1/Q0 - ω0 τ_F) and spreads it over temperature | model bench: each cell's slope from 3 f0 to 10 f0, both modes; trim's track_q3; the bq3 row; the booster's return ratio in the loop bench | nf_bq3's fold held by a booster per side (MB, 30 uA at tt), MTC gone (notes 57-60); ω0 τ_F at most 0.0017 in the 20 MHz mode on the extracted cell (cell bench, nf_bq3's header; budget 0.012). CI run: slopes at tt -39.0 / -38.2 (nf_bq1), -38.8 / -39.5 (nf_bq2), -40.7 / -42.7 (nf_bq3; 10 / 20 MHz mode), so only nf_bq3's 20 MHz mode misses at tt; at ss_cold nf_bq1 -36.1 / -33.4, nf_bq2 -36.9 / -36.9, nf_bq3 -46.5 (20 MHz mode); at ff_hot nf_bq1 -42.8 / -44.9, nf_bq2 -43.6 (20 MHz mode): the MIM neutralisers do not follow the MOS capacitance they cancel. track_q3 -3.33 % (ff_hot, 85 C, 1.14 V) to +3.67 % (ss_cold, -20 C, 1.14 V) against +-3 (it was -7.5..+6.6 %); bq3 row -2.30..+3.58 %. Booster loops (the least over modes and codes, DM / CM): nf_bq3 53.9 / 58.6 deg at tt, 52.2 / 56.6 at ff_hot, 56.4 / 61.4 at ss_cold; nf_bq2 58.9 / 64.1, 58.9 / 64.1, 62.7 / 68.3 deg, unity gain 240-375 MHz. Missed: model_fc, track_q3, bq3_q, pending |
+| DR-26 | the plan's ripple split stacked to 1.66 dB | trim's tracking rows at the split's limits | the project's rows follow the split: track_f0 +-0.5 %, track_q12 +-2 %, track_q3 +-3 %, in signoff/newel_follower.toml and nf_bq3's own row (+-3 %). CI run: track_f0 -2.67..+4.16 %, track_q12 -1.95..+2.06 %, track_q3 -3.33..+3.67 %: missed, pending; the f0 ratios' process term and the 20 MHz mode's trim law are analysed in design notes 75 |
+| DR-27 | the model's ripple was 0.5-1.0 dB flatter than the transistors' | model bench: model_ripple_err_db at every corner and mode | printed. CI run: -0.25 dB (tt), -0.22 (ss_cold), -0.48 (ff_hot) against +-0.2: nf_bq2's departure near fc, which the model's second-order sections do not hold. Missed, pending (model_ripple_err) |
 | DR-28 | level tables and damping figures came from scratch decks | the cell bench at ss_cold and ff_hot reproduces each header's table | the cell bench (`make cell C=nf_bqN CORNER=ss_cold`, `ff_hot`; `EXTRACTED=` for the drawn nf_bq3) prints each cell's level table at 1.14 V, input CM +-50 mV, V_DS - V_dsat of every device, its code searched alone, f0, Q and slope in both modes, rule 3's damping terms and τ_F; every cell header's table and alone figures name it, and figures of earlier cuts moved to the design notes. Rerun on this step's final cells: see the cell headers (each names its commands) |
-| DR-29 | the code searched in the 10 MHz mode and held: the mode ratio off by up to 3 %; ss landed on code 0 | trim: fc20/fc10 at the trim point and the searched codes; crossings print the codes | the code is searched per mode, as a receiver's calibration does, and stated in the datasheet ("Trim"). CI run: codes 6 / 6 (tt), 1 / 1 (ss_cold), 14 / 13 (ff_hot), at least one LSB inside 0..15 at every corner (trim_code_margin, met); fc20/fc10 at the trim point with each mode's code -0.17 % (tt), +0.81 % (ss_cold), +0.80 % (ff_hot); with the 10 MHz mode's code held in both, -0.15, +1.16, -1.99 % |
-| DR-30 | buying Q back with C_O takes nf_bq3 over the kit's MIM recommendation | the drawn cell's DRC; the damping terms in nf_bq3's header | Q0 from the damping and the regulated fold, not from C_O: nf_bq3's MIM as drawn 142,732 um^2 (`make mim` after `make layout`) against the kit's 174,800 for the cell; DRC zero errors, LVS matched (CI run, signoff/nf_bq3.toml). The channel's MIM (about 0.52 mm^2) stays over the kit's whole-chip figure: pending (mim_area), stated in the datasheet |
-| DR-31 | shared gate lines held only by a resistor: a CM pole near 20 MHz | loop: nf_bq3's CM margin in both modes, every corner | nf_bq3's IB, NB and VNC each bypassed by 1 pF of cap_cmim; nf_bq2's IB, PB and VNC by MOS gates (100 um^2 each); the neutraliser in both modes. nf_bq3's least margin over codes 0, 15 and the searched code, DM / CM, 10 MHz mode | 20 MHz mode: tt 17.2 / 16.4 | 17.5 / 15.3 deg, ff_hot 17.8 / 17.0 | 18.7 / 16.8 deg (CI run); ss_cold 17.1 / 16.2 | 17.0 / 14.1 deg (`signoff sim signoff/newel_follower.toml loop --corner ss_cold` on d717fbc's cells with gminsteps=0, since the CI run's loop bench timed out there, design notes 76); floor 6 deg, met; the CM margin is 1-3 deg under the DM margin (6.5 against 15.9 deg before, review DR-31) |
-| DR-32 | nf_bq3's M1 in triode at ff, 85 C, 1.14 V, input CM +50 mV | the cell bench's level table at that point; hd3's min_vds_margin_mv | MTC gone with the held fold; F at 0.853 V there. Cell bench (nf_bq3's header, schematic): M1 +180 mV, MT +109 mV at ff, 85 C, 1.14 V, CM +50 mV (met); below 100 mV: MS +23..+33 mV, MSC +58..63 mV, MNB +58 mV (D's window). CI run: hd3's least V_DS margin 10.5 mV (ff_hot), 21.9 mV (ss_cold), 29.0 mV (tt) over every signal device at the 1 MHz tone's peaks (no row holds it; rule 1 of the plan, 100 mV, not met) |
+| DR-29 | the code searched in the 10 MHz mode and held: the mode ratio off by up to 3 %; ss landed on code 0 | trim: fc20/fc10 at the trim point and the searched codes; crossings print the codes | the code is searched per mode, as a receiver's calibration does, and stated in the datasheet (its Trim section). CI run: codes 6 / 6 (tt), 1 / 1 (ss_cold), 14 / 14 (ff_hot), at least one LSB inside 0..15 at every corner (trim_code_margin, met) and at every crossing (`make crossings`); fc20/fc10 at the trim point with each mode's code -0.07 % (tt), +0.83 % (ss_cold), -1.25 % (ff_hot); with the 10 MHz mode's code held in both, -0.06, +1.21, -1.68 % |
+| DR-30 | buying Q back with C_O takes nf_bq3 over the kit's MIM recommendation | the drawn cell's DRC; the damping terms in nf_bq3's header | Q0 from the damping and the regulated fold, not from C_O: nf_bq3's MIM as drawn 142,732 um^2 (`make mim` after `make layout`) against the kit's 174,800 for the cell; DRC zero errors, LVS matched (CI run, signoff/nf_bq3.toml). The channel's MIM (0.62 mm^2, `make mim`) stays over the kit's whole-chip figure: pending (mim_area), stated in the datasheet |
+| DR-31 | shared gate lines held only by a resistor: a CM pole near 20 MHz | loop: nf_bq3's CM margin in both modes, every corner | nf_bq3's IB, NB and VNC each bypassed by 1 pF of cap_cmim; nf_bq2's IB, PB and VNC by MOS gates (100 um^2 each); the neutraliser in both modes. CI run, nf_bq3's least margin over codes 0, 15 and the searched code, DM / CM, 10 MHz mode | 20 MHz mode: tt 17.1 / 16.5 | 17.3 / 15.8 deg, ss_cold 17.0 / 16.4 | 16.8 / 14.5 deg, ff_hot 17.6 / 17.2 | 18.5 / 17.1 deg; floor 6 deg, met; the CM margin is 0.4-2.3 deg under the DM margin (6.5 against 15.9 deg before, review DR-31). Under the 200 mVppd band-edge tone at ss_cold the 20 MHz mode's CM loop falls into a limit cycle the small-signal margin does not show (design notes 78; edge_gain_20m, pending) |
+| DR-32 | nf_bq3's M1 in triode at ff, 85 C, 1.14 V, input CM +50 mV | the cell bench's level table at that point; hd3's min_vds_margin_mv | MTC gone with the held fold; F at 0.853 V there. Cell bench (nf_bq3's header, schematic): M1 +180 mV, MT +109 mV at ff, 85 C, 1.14 V, CM +50 mV (met); below 100 mV: MS +23..+33 mV, MSC +58..63 mV, MNB +58 mV (D's window). CI run: hd3's least V_DS margin over every signal device at the 1 MHz tone's peaks 29.0 mV (tt, a device of the extracted nf_bq3), 15.5 mV (ss_cold, nf_bq2's MALN), 10.5 mV (ff_hot, nf_bq1's MSN): no row holds it; rule 1 of the plan, 100 mV, not met |
