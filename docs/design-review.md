@@ -63,7 +63,7 @@ misses, the row stands in `signoff/pending` with its attempts.
 
 | # | finding (short) | run that shows it | result now |
 |---|---|---|---|
-| DR-24 | at the trim point the filter read 1.33 dB: nf_bq2 departs -1.06 dB from its section at 0.95 fc | trim: ripple at the trim point (ripple_trim) and each cell's departure at 0.95 fc, both modes, every corner | nf_bq2's M1 at a quarter of its gate per unit of Gms1 (L 0.25 um), its fold regulated and made fast, C_Dg halved (notes 61, 62); cells refitted on design, no target moved (notes 72, 77). CI run: at tt 0.76 dB (10 MHz mode) and 0.73 dB (20 MHz mode) against 0.6; nf_bq2 departs -0.31 / -0.50 dB at 0.95 fc at tt (-0.35 / -0.47 at ss_cold, -0.27 / -0.48 at ff_hot), nf_bq3 within 0.07 dB, nf_bq1 within 0.2 dB at tt. Missed: ripple_trim, pending |
+| DR-24 | at the trim point the filter read 1.33 dB: nf_bq2 departs -1.06 dB from its section at 0.95 fc | trim: ripple at the trim point (ripple_trim) and each cell's departure at 0.95 fc, both modes, every corner | nf_bq2's M1 at L 0.25 um with about a fifth of the first cut's gate capacitance per unit of Gms1, its fold regulated and made fast, C_Dg halved (notes 61, 62); cells refitted on design, no target moved (notes 72, 77). CI run: at tt 0.76 dB (10 MHz mode) and 0.73 dB (20 MHz mode) against 0.6; nf_bq2 departs -0.31 / -0.50 dB at 0.95 fc at tt (-0.35 / -0.47 at ss_cold, -0.27 / -0.48 at ff_hot), nf_bq3 within 0.07 dB, nf_bq1 within 0.2 dB at tt. Missed: ripple_trim, pending |
 | DR-25 | the fold's delay τ_F feeds forward (slopes), lifts Q (1/Q = 1/Q0 - ω0 τ_F) and spreads it over temperature | model bench: each cell's slope from 3 f0 to 10 f0, both modes; trim's track_q3; the bq3 row; the booster's return ratio in the loop bench | nf_bq3's fold held by a booster per side (MB, 30 uA at tt), MTC gone (notes 57-60); ω0 τ_F at most 0.0017 in the 20 MHz mode on the extracted cell (cell bench, nf_bq3's header; budget 0.012). CI run: slopes at tt -39.0 / -38.2 (nf_bq1), -38.8 / -39.5 (nf_bq2), -40.7 / -42.7 (nf_bq3; 10 / 20 MHz mode), so only nf_bq3's 20 MHz mode misses at tt; at ss_cold nf_bq1 -36.1 / -33.4, nf_bq2 -36.9 / -36.9, nf_bq3 -46.5 (20 MHz mode); at ff_hot nf_bq1 -42.8 / -44.9, nf_bq2 -43.6 (20 MHz mode): the MIM neutralisers do not follow the MOS capacitance they cancel. track_q3 -3.33 % (ff_hot, 85 C, 1.14 V) to +3.67 % (ss_cold, -20 C, 1.14 V) against +-3 (it was -7.5..+6.6 %); bq3 row -2.30..+3.58 %. Booster loops (the least over modes and codes, DM / CM): nf_bq3 53.9 / 58.6 deg at tt, 52.2 / 56.6 at ff_hot, 56.4 / 61.4 at ss_cold; nf_bq2 58.9 / 64.1, 58.9 / 64.1, 62.7 / 68.3 deg, unity gain 240-375 MHz. Missed: model_fc, track_q3, bq3_q, pending |
 | DR-26 | the plan's ripple split stacked to 1.66 dB | trim's tracking rows at the split's limits | the project's rows follow the split: track_f0 +-0.5 %, track_q12 +-2 %, track_q3 +-3 %, in signoff/newel_follower.toml and nf_bq3's own row (+-3 %). CI run: track_f0 -2.67..+4.16 %, track_q12 -1.95..+2.06 %, track_q3 -3.33..+3.67 %: missed, pending; the f0 ratios' process term and the 20 MHz mode's trim law are analysed in design notes 75 |
 | DR-27 | the model's ripple was 0.5-1.0 dB flatter than the transistors' | model bench: model_ripple_err_db at every corner and mode | printed. CI run: -0.25 dB (tt), -0.22 (ss_cold), -0.48 (ff_hot) against +-0.2: nf_bq2's departure near fc, which the model's second-order sections do not hold. Missed, pending (model_ripple_err) |
