@@ -30,9 +30,10 @@ class LoopError(ValueError):
     probe cannot be placed (a biquad or its M2 not found in the netlist)."""
 
 
-# The net on M2's gate in each biquad (the break point) and the net on its drain (the cell's output
-# O): the probe goes between that gate net and every MOS that has both, so a drawn cell whose M2 is
-# several devices is broken at each of them, and device names do not matter.
+# The net on M2's gate in each biquad (the break point) and the cell's output O on M2's channel:
+# the probe goes between that gate net and every MOS whose gate is on it and whose drain or source
+# is O, so a drawn cell whose M2 is several fingers is broken at each of them whichever end of a
+# finger the extractor wrote first, and device names do not matter.
 M2_GATES = {"nf_bq1": ("DP", "DN"), "nf_bq2": ("DP", "DN"), "nf_bq3": ("DP", "DN")}
 M2_DRAINS = ("OUTP", "OUTN")
 PROBE = "nf_tian"       # the probe's subcircuit (ports x y), defined in benches/loop.sp
@@ -44,9 +45,11 @@ MOS = re.compile(r"sg13_lv_[np]mos", re.I)
 def probed_netlist(text):
     """The leaf netlist with the probe nf_tian placed at M2's gate, one a side in each biquad.
 
-    In each biquad, on every MOS whose drain is the side's output and whose gate is the side's M2
-    gate net G, the gate is renamed GX, and `xtianP GX G nf_tian` (xtianN on the N side) is placed
-    in the cell: x on the gate, y on the net that drives it.
+    In each biquad, on every MOS whose gate is the side's M2 gate net G and whose drain or source is
+    the side's output, the gate is renamed GX, and `xtianP GX G nf_tian` (xtianN on the N side) is
+    placed in the cell: x on the gate, y on the net that drives it. Drain or source: an extractor
+    writes a finger's two ends in either order (Magic lists half of a drawn M2's fingers with the
+    output as their source), and a finger left unbroken keeps closing the loop.
 
     Why the netlist is still rewritten: the loop broken is each biquad's own (D through M2 to O and
     back to D), closed inside the cell, so no instance outside the cell can break it; only the gate
@@ -64,13 +67,13 @@ def probed_netlist(text):
             hits = 0
             for n, line in enumerate(lines):
                 parts = line.split()
-                if (len(parts) > 5 and parts[0][:1] in "Xx" and re.fullmatch(r"sg13_lv_[np]mos", parts[5], re.I)
-                        and parts[1].upper() == drain and parts[2].upper() == gate.upper()):
+                if (len(parts) > 5 and parts[0][:1] in "Xx" and MOS.fullmatch(parts[5])
+                        and parts[2].upper() == gate.upper() and drain in (parts[1].upper(), parts[3].upper())):
                     parts[2] = f"{gate}X"
                     lines[n] = " ".join(parts)
                     hits += 1
             if not hits:
-                raise LoopError(f"{cell}: no MOS with drain {drain} and gate {gate}")
+                raise LoopError(f"{cell}: no MOS with gate {gate} and drain or source {drain}")
             lines.insert(len(lines) - 1, f"xtian{side} {gate}X {gate} {PROBE}")
         out = out[:m.start()] + "\n".join(lines) + out[m.end():]
     return out

@@ -142,3 +142,58 @@ def test_booster_loop_of_the_toy_in_ngspice(tmp_path):
         loop.margins_of_records(dv[:, :5], di)
     with pytest.raises(LoopError):
         loop.margins_of_records(dv, di[::2])
+
+
+# --- M2 drawn as fingers: the extractor lists O as some fingers' drain and others' source -------
+
+import importlib.util                                   # noqa: E402
+import shutil                                           # noqa: E402
+import subprocess                                       # noqa: E402
+
+FINGERS = Path(__file__).parent / "cases" / "m2_fingers_swapped.spice"
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def unbroken_m2_fingers(probed_netlist):
+    """The fingers of nf_bq3's M2 in the fingers case that the probe left closing the loop: every
+    MOS whose gate is still dp/dn and whose drain or source is the side's output; and the count of
+    fingers broken (gate on DPX/DNX)."""
+    out = probed_netlist(FINGERS.read_text())
+    body = out[out.index(".subckt nf_bq3"):out.index(".ends nf_bq3")]
+    left, broken = [], 0
+    for line in body.split("\n"):
+        parts = line.split()
+        if len(parts) < 6 or not parts[0].startswith("X"):
+            continue
+        gate = parts[2].upper()
+        ends = {parts[1].upper(), parts[3].upper()}
+        if gate in ("DPX", "DNX"):
+            broken += 1
+        elif (gate == "DP" and "OUTP" in ends) or (gate == "DN" and "OUTN" in ends):
+            left.append(parts[0])
+    return left, broken
+
+
+def test_probe_breaks_every_m2_finger_whichever_end_is_o():
+    left, broken = unbroken_m2_fingers(loop.probed_netlist)
+    assert left == [] and broken == 8
+    out = loop.probed_netlist(FINGERS.read_text())
+    assert "X340 s2n DNX OUTN VSS" in out and "X61 OUTP DPX s2p VSS" in out
+    assert "X267 dp gfp fp VDD" in out and "X698 dp vnc sxp VSS" in out    # not M2: kept
+
+
+def test_probe_with_the_drain_only_rule_fails_the_fingers_case(tmp_path):
+    """The planted bug tests/faults/probe_drain_only.patch (M2 matched by its drain alone) leaves
+    the fingers with O as their source unbroken: the case above must catch it."""
+    if shutil.which("patch") is None:
+        pytest.fail("the patch command is missing: the planted case cannot run")
+    (tmp_path / "nf").mkdir()
+    shutil.copy(ROOT / "nf" / "loop.py", tmp_path / "nf" / "loop.py")
+    patch = ROOT / "tests" / "faults" / "probe_drain_only.patch"
+    run = subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=tmp_path, capture_output=True, text=True)
+    assert run.returncode == 0, run.stdout + run.stderr
+    spec = importlib.util.spec_from_file_location("loop_planted", tmp_path / "nf" / "loop.py")
+    planted = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(planted)
+    left, broken = unbroken_m2_fingers(planted.probed_netlist)
+    assert sorted(left) == ["X340", "X484", "X70", "X72"] and broken == 4
