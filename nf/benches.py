@@ -43,6 +43,10 @@ mode. `trim_code` is the 10 MHz mode's code, trim_code_20m the 20 MHz mode's.
              V_DS - V_dsat, and each stage's own third harmonic
     bq3      nf_bq3 alone (the drawn cell's own row): its code searched in each mode (its f0
              nearest 0.972 fc of the mode), its fitted Q in both modes
+    recover  both codes, then in each mode a 200 mVppd burst at 0.95 fc for about 2 us, then
+             silence: the output's differential and common-mode peak-to-peak in a 2 us window
+             that opens 8 us after the burst ends (a filter at rest reads a few uV)
+    recover70  the same with a 70 mVppd burst
 """
 import os
 import re
@@ -501,6 +505,88 @@ def bench_edge():
     say("edge_vds_margin_mv", 1000 * worst_margin)
 
 
+# --- recover: the filter back at rest after a band-edge burst ---------------------------------
+
+# A burst of whole periods at 0.95 fc of each mode (at the mode's searched code) lasting about
+# RECOVER["burst"], then silence; the output's differential and common-mode peak-to-peak over a
+# window of RECOVER["window"] that opens RECOVER["wait"] after the burst ends. A filter at rest
+# reads a few uV there; one that a burst has thrown into a self-sustained oscillation reads the
+# oscillation. The burst's peak: 200 mVppd (recover) and 70 mVppd (recover70).
+RECOVER = {"burst": 2e-6, "wait": 8e-6, "window": 2e-6, "step": 1e-9}
+RECOVER_PEAK = {"recover": 0.1, "recover70": 0.035}
+
+
+def burst_run(head, netlist, folder, bw20, code, ftone, amp, tag):
+    """One burst through the whole filter (benches/burst.sp): amp (peak, V differential) at ftone
+    for the whole number of periods nearest RECOVER["burst"], then silence. Returns the output's
+    differential and common-mode peak-to-peak (V) in the quiet window, and the differential
+    peak-to-peak over the burst's last ten periods (the tone that passed). The run is voided
+    (BenchError) on a dead bias at the operating point or in the window, or a record that is
+    missing, short or garbled."""
+    periods = int(round(RECOVER["burst"] * ftone))
+    if periods < 1:
+        raise BenchError(f"{tag}: a burst of {RECOVER['burst']} s holds no period of {ftone:.6g} Hz")
+    t_burst = periods / ftone
+    start, length, step = t_burst + RECOVER["wait"], RECOVER["window"], RECOVER["step"]
+    deck = ngspice.deck("burst", header=head, netlist=netlist, code=code, mode=bw20, amp=amp,
+                        freq=f"{ftone:.10g}", t_burst=f"{t_burst:.10g}", step=f"{step:g}",
+                        stop=f"{start + length + 20 * step:.10g}", tag=tag)
+    log = ngspice.run(deck, folder, tag, timeout_s=3000)
+    check_bias(values(log))
+    cols, d = sweep.read_table(os.path.join(folder, f"{tag}_out.txt"))
+    if d.ndim != 2 or d.shape[1] != 4:
+        raise BenchError(f"{tag}_out.txt: columns {cols}, want time, OUTP, OUTN, IREF's node")
+    t, outp, outn = d[:, 0], d[:, 1], d[:, 2]
+    quiet = (t >= start) & (t <= start + length)
+    if not np.any(quiet) or not np.min(d[quiet, 3]) / r_nominal() >= IREF_NOMINAL / 2:
+        raise BenchError(f"{tag}: bias dead in the quiet window; run voided")
+    dm = spectrum.window_ptp(t, outp - outn, start, length)
+    cm = spectrum.window_ptp(t, (outp + outn) / 2, start, length)
+    last = min(periods, 10) / ftone
+    tone = spectrum.window_ptp(t, outp - outn, t_burst - last, last)
+    return dm, cm, tone
+
+
+def rest_figures(rest):
+    """The recover benches' figures from {bw20: (dm, cm)} in volts: each mode's differential and
+    common-mode peak-to-peak in mV (rest_dm10_mvpp, rest_cm20_mvpp, ...) and the larger of the two
+    modes for each (rest_dm_mvpp, rest_cm_mvpp). Raises BenchError unless both modes are there
+    with finite, non-negative values."""
+    if sorted(rest) != [0, 1]:
+        raise BenchError(f"quiet windows of modes {sorted(rest)}: want both, 0 and 1")
+    out = {}
+    for bw, m in ((0, "10"), (1, "20")):
+        for name, v in zip(("dm", "cm"), rest[bw]):
+            if not (np.isfinite(v) and v >= 0):
+                raise BenchError(f"BW20={bw}: a {name} peak-to-peak of {v}: not a measurement")
+            out[f"rest_{name}{m}_mvpp"] = 1000 * v
+    for name in ("dm", "cm"):
+        out[f"rest_{name}_mvpp"] = max(out[f"rest_{name}10_mvpp"], out[f"rest_{name}20_mvpp"])
+    return out
+
+
+def bench_recover(which="recover"):
+    """A burst at 0.95 fc in each mode, then silence: the output's peak-to-peak once the burst has
+    ended (RECOVER); which names the burst's level (RECOVER_PEAK)."""
+    header_path, netlist, folder = environment()
+    searched = searched_codes(header_path, netlist, folder)
+    head = ngspice.header(header_path)
+    amp = RECOVER_PEAK[which]
+    say("trim_code", searched[0][0])
+    say("trim_code_20m", searched[1][0])
+    rest = {}
+    for bw, m in ((0, "10"), (1, "20")):
+        code = searched[bw][0]
+        f, h, _, _ = ac_run(head, netlist, folder, bw, code, f"{which}_ac{bw}")
+        ftone = 0.95 * measure.cutoff_hz(f, h)
+        dm, cm, tone = burst_run(head, netlist, folder, bw, code, ftone, amp, f"{which}{bw}")
+        rest[bw] = (dm, cm)
+        say(f"burst{m}_mhz", ftone / 1e6)
+        say(f"burst_out{m}_mvpp", 1000 * tone)
+    for name, value in rest_figures(rest).items():
+        say(name, value)
+
+
 # --- bq3: the Q = 6.51 cell alone (the drawn core's own row) --------------------------------
 
 def bench_bq3():
@@ -537,7 +623,8 @@ def bench_bq3():
 
 
 BENCHES = {"trim": bench_trim, "noise": bench_noise, "loop": bench_loop, "chansel": bench_chansel,
-           "edge": bench_edge, "hd3": bench_hd3, "bq3": bench_bq3}
+           "edge": bench_edge, "hd3": bench_hd3, "bq3": bench_bq3,
+           "recover": lambda: bench_recover("recover"), "recover70": lambda: bench_recover("recover70")}
 
 
 def main(argv):

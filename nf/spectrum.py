@@ -1,4 +1,5 @@
-"""Tone amplitudes of a transient over a window of whole periods, and HD3.
+"""Tone amplitudes of a transient over a window of whole periods, HD3, and the peak-to-peak of a
+quiet window (what is left after a burst).
 
 The transient's time points need not be uniform: the window is resampled by linear interpolation
 onto a uniform grid (at least 256 points a period of the fundamental, and at least twice the data's
@@ -85,3 +86,35 @@ def hd3_dbc(t, v, freq, t_start, periods):
     if a3 <= 0:
         raise SpectrumError(f"third harmonic of {freq:.6g} Hz is exactly zero: not a measurement")
     return float(20 * np.log10(a3 / a1))
+
+
+# A quiet window: at least this many time points in it, and points at most this far apart (as a
+# share of the window), so that a line at a few times the filter's band cannot fall between them.
+MIN_POINTS_QUIET = 200
+MAX_GAP_QUIET = 0.01
+
+
+def window_ptp(t, v, t_start, length):
+    """Peak-to-peak of v over the window t_start .. t_start + length (max minus min of the points
+    in it, both ends included).
+
+    Raises SpectrumError if t and v are not equal finite 1-D arrays with t strictly rising, if
+    length is not positive, if the window leaves the data, if it holds fewer than
+    MIN_POINTS_QUIET points, or if two of its points lie more than MAX_GAP_QUIET of the window
+    apart (a coarse record could miss a line's peaks and read a ringing filter as quiet).
+    """
+    t, v = checked_pair(t, v, SpectrumError, "transient")
+    if not (np.isfinite(length) and length > 0 and np.isfinite(t_start)):
+        raise SpectrumError(f"window {t_start} s, {length} s: need a finite start and a positive length")
+    slack = 1e-9 * length
+    if t_start < t[0] - slack or t_start + length > t[-1] + slack:
+        raise SpectrumError(f"window {t_start:.6g}..{t_start + length:.6g} s leaves the data "
+                            f"{t[0]:.6g}..{t[-1]:.6g} s")
+    inside = (t >= t_start - slack) & (t <= t_start + length + slack)
+    if np.count_nonzero(inside) < MIN_POINTS_QUIET:
+        raise SpectrumError(f"window {t_start:.6g} s: {np.count_nonzero(inside)} points, "
+                            f"want {MIN_POINTS_QUIET} or more")
+    if np.max(np.diff(t[inside])) > MAX_GAP_QUIET * length:
+        raise SpectrumError(f"window {t_start:.6g} s: points {np.max(np.diff(t[inside])):.3g} s apart, "
+                            f"more than {MAX_GAP_QUIET:g} of the window")
+    return float(np.ptp(v[inside]))

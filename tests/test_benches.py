@@ -202,3 +202,24 @@ def test_code_figures_fail_without_the_held_code():
         benches.code_figures({0: (6, 10e6, {6: 10e6}), 1: (5, 19.8e6, {5: 19.8e6})})
     with pytest.raises(benches.BenchError):
         benches.code_figures({0: (6, 10e6, {6: 10e6}), 1: (6, 19.8e6, {6: float("nan")})})
+
+
+def test_rest_figures_known_answer_and_the_worse_mode_in_both_orders():
+    a = benches.rest_figures({0: (2e-6, 1e-6), 1: (0.0486, 0.0239)})
+    assert a["rest_dm10_mvpp"] == pytest.approx(0.002) and a["rest_cm20_mvpp"] == pytest.approx(23.9)
+    assert a["rest_dm_mvpp"] == pytest.approx(48.6) and a["rest_cm_mvpp"] == pytest.approx(23.9)
+    b = benches.rest_figures({0: (0.0486, 0.0239), 1: (2e-6, 1e-6)})
+    assert b["rest_dm_mvpp"] == pytest.approx(48.6) and b["rest_cm_mvpp"] == pytest.approx(23.9)
+    assert b["rest_dm20_mvpp"] == pytest.approx(0.002)
+    with pytest.raises(benches.BenchError):
+        benches.rest_figures({1: (1e-6, 1e-6)})                      # a mode missing
+    with pytest.raises(benches.BenchError):
+        benches.rest_figures({0: (float("nan"), 0.0), 1: (0.0, 0.0)})   # garbled
+
+
+def test_burst_deck_takes_its_fields():
+    text = ngspice.deck("burst", header="* h", netlist="n.spice", code=1, mode=1, amp=0.1, freq="19e6",
+                        t_burst="2e-06", step="1e-09", stop="1.2e-05", tag="recover1")
+    assert "bsig sig 0 v=0.1*sin(6.28318530718*19e6*time)*(time<2e-06)" in text
+    assert "tran 1e-09 1.2e-05 0 1e-09" in text and "wrdata recover1_out.txt v(outp) v(outn)" in text
+    assert ".param code=1 code_after={code} t_code=1 bw20=1" in text

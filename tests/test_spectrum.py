@@ -72,3 +72,38 @@ def test_bad_data_raises():
     noise = np.random.default_rng(3).normal(0.0, 1e-3, t.size)
     with pytest.raises(SpectrumError, match="no fundamental"):
         hd3_dbc(t, 0.6 + noise + 1e-4 * np.sin(2 * np.pi * F * t), F, 2 / F, 5)
+
+
+# --- the quiet window's peak-to-peak (the recover benches) -------------------------------------
+
+from nf.spectrum import window_ptp                      # noqa: E402
+
+
+def quiet_record(a=0.02, f=15.5e6, t_end=12e-6, step=1e-9, offset=0.3):
+    t = np.arange(0, t_end + step / 2, step)
+    return t, offset + a * np.sin(2 * np.pi * f * t)
+
+
+def test_window_ptp_known_answer():
+    t, v = quiet_record()
+    assert window_ptp(t, v, 10e-6, 2e-6) == pytest.approx(0.04, rel=2e-3)      # 2 a, not a
+    # a burst that has died out: only the window counts, not the burst before it
+    v2 = np.where(t < 2e-6, 0.3 + 0.1 * np.sin(2 * np.pi * 19e6 * t), 0.3 + 1e-6 * np.sin(2 * np.pi * 5e6 * t))
+    assert window_ptp(t, v2, 10e-6, 2e-6) == pytest.approx(2e-6, rel=1e-2)
+    assert window_ptp(t, v2, 0.5e-6, 1e-6) == pytest.approx(0.2, rel=1e-2)
+    # a sign flip of the signal reads the same peak-to-peak
+    assert window_ptp(t, -v, 10e-6, 2e-6) == pytest.approx(window_ptp(t, v, 10e-6, 2e-6))
+
+
+def test_window_ptp_refuses_what_it_cannot_measure():
+    t, v = quiet_record()
+    with pytest.raises(SpectrumError):
+        window_ptp(t, v, 11e-6, 2e-6)                    # leaves the data
+    with pytest.raises(SpectrumError):
+        window_ptp(t, v, 10e-6, 0)                       # no window
+    with pytest.raises(SpectrumError):
+        window_ptp(t[::40], v[::40], 10e-6, 2e-6)        # 40 ns apart: too coarse for a line
+    with pytest.raises(SpectrumError):
+        window_ptp(t, np.where(t > 11e-6, np.nan, v), 10e-6, 2e-6)    # garbled
+    with pytest.raises(SpectrumError):
+        window_ptp([], [], 0, 1e-6)                      # missing
