@@ -199,6 +199,73 @@ def bench_points(folder, bench):
     return out
 
 
+def offset_levels(folder):
+    """{corner: {"out_cm_v": (least, greatest), "o3_cm_v": (least, greatest)}} over the offset
+    bench's mismatch samples (spec/offset/CORNER_sample_N/run.log, the operating point of the whole
+    filter at the input's 0.80 V common mode). Raises DatasheetError if the bench's folders, a
+    sample's log or either level is missing, or a corner of CORNERS has no sample."""
+    base = os.path.join(folder, "spec", "offset")
+    if not os.path.isdir(base):
+        raise DatasheetError(f"{base}: the offset bench's folders are not in the run")
+    out = {}
+    for p in sorted(os.listdir(base)):
+        m = re.fullmatch(r"(\w+?)_sample_\d+", p)
+        if not m or not os.path.isdir(os.path.join(base, p)):
+            continue
+        log = os.path.join(base, p, "run.log")
+        if not os.path.isfile(log):
+            raise DatasheetError(f"{log}: missing")
+        vals = {}
+        for line in open(log, errors="replace"):
+            mm = re.match(r"\s*(out_cm_v|o3_cm_v)\s*=\s*([-+0-9.eE]+)\s*$", line)
+            if mm:
+                vals[mm.group(1)] = float(mm.group(2))
+        for name in ("out_cm_v", "o3_cm_v"):
+            if name not in vals:
+                raise DatasheetError(f"{log}: no {name}")
+            lo, hi = out.setdefault(m.group(1), {}).get(name, (vals[name], vals[name]))
+            out[m.group(1)][name] = (min(lo, vals[name]), max(hi, vals[name]))
+    for corner in CORNERS:
+        if corner not in out:
+            raise DatasheetError(f"{base}: no sample of corner {corner}")
+    return out
+
+
+RECOVER_ROWS = ("recover_dm", "recover_cm", "recover70_dm", "recover70_cm")
+
+
+def recover_text(values, lim):
+    """The operating range's words on a band-edge burst, from the recover rows' figures: where the
+    filter is left oscillating (a figure above the row's max), or that it comes back to rest at
+    every point run. Raises DatasheetError if a recover row has no figure or no max."""
+    left = []
+    for row in RECOVER_ROWS:
+        if row not in values or not values[row]:
+            raise DatasheetError(f"the recover row {row} has no figure in the run")
+        if lim.get(row, {}).get("max") is None:
+            raise DatasheetError(f"the recover row {row} has no max in the configuration")
+        level = "70" if row.startswith("recover70") else "200"
+        for where, v, unit, _ in values[row]:
+            if v > lim[row]["max"]:
+                left.append(f"{csv_where_text(where)} after a {level} mVppd burst ({row}: {v:.3g} {unit})")
+    if not left:
+        runs = sorted({csv_where_text(w) for row in RECOVER_ROWS for w, _, _, _ in values[row]})
+        return ("after a burst at 0.95 fc (200 mVppd at every corner, 70 mVppd at ss_cold) the filter "
+                f"comes back to rest in both modes at every point run ({', '.join(runs)}; the recover rows)")
+    return ("after a burst at 0.95 fc the filter is left oscillating, with no input, at "
+            + "; ".join(left) + " (the recover rows, pending); taking BW20 to the other mode and "
+            "back clears it")
+
+
+def levels_text(levels, name):
+    """'0.83 V at tt, ...' for one level of offset_levels, each corner's range over its samples."""
+    parts = []
+    for corner in CORNERS:
+        lo, hi = levels[corner][name]
+        parts.append(f"{lo:.3f} V at {corner}" if abs(hi - lo) < 0.0005 else f"{lo:.3f} to {hi:.3f} V at {corner}")
+    return ", ".join(parts)
+
+
 def need(vals, point, *names):
     missing = [n for n in names if n not in vals]
     if missing:
@@ -576,6 +643,7 @@ def generate(run, bq3_run, plots_dir, root=ROOT, hd3_run=None, gds=None):
         bq3 = read_report(bq3_run)
         bq3_values = read_values(bq3_run)
     trim = bench_points(run, "trim")
+    levels = offset_levels(run)
     noise = bench_points(run, "noise")
     hd3 = bench_points(run, "hd3")
     hd3_extra = bench_points(hd3_run, "hd3") if hd3_run else None
@@ -637,14 +705,25 @@ def generate(run, bq3_run, plots_dir, root=ROOT, hd3_run=None, gds=None):
          "| INP/INN (nf_bq1's input, N) | 0.80 V common mode (0.75 to 0.85 V in the cell bench) |",
          "| nf_bq1 out (O1) | 0.347 to 0.434 V / 0.457 to 0.542 V |",
          "| nf_bq2 out (O2, P cell) | 0.806 to 0.905 V / 0.770 to 0.869 V |",
-         "| nf_bq3 out (O3, N cell) | 0.300 to 0.386 V / 0.434 to 0.519 V |",
-         "| OUTP/OUTN (nf_buf, P follower) | 0.78 V at ss_cold, 0.70 V at tt, 0.61 V at ff_hot (the sign-off corners) for a 0.30 V input common mode (nf_buf's header, `make buf`, schematic) |",
+         "| nf_bq3 out (O3, N cell) | 0.300 to 0.386 V / 0.434 to 0.519 V (alone, from an ideal source at 0.82 V +-50 mV) |",
          "| IREF | 10 uA from the beta multiplier, one 10 uA copy into each block's diode |",
+         "",
+         "In the whole filter at the sign-off corners, from this run's operating points (the offset "
+         "bench: input common mode 0.80 V, 10 MHz mode, code 6, over its mismatch samples; "
+         f"{short_view}):",
+         "",
+         "| node | level at the sign-off corners |",
+         "|---|---|",
+         f"| nf_bq3 out (O3, nf_buf's input) | {levels_text(levels, 'o3_cm_v')} |",
+         f"| OUTP/OUTN common mode (nf_buf, P follower) | {levels_text(levels, 'out_cm_v')} |",
          "",
          "## Operating range",
          "",
          "The specification's: supply 1.14 to 1.26 V, -20 to 85 C; source 200 ohm differential, load "
-         "2 pF a side; signal up to 200 mVppd differential; trim code chosen at 1.2 V and 27 C for the "
+         "2 pF a side; signal up to 200 mVppd differential at 1 MHz (the HD3 row); nearer the band "
+         "edge a 200 mVppd tone is compressed (the edge rows, pending); "
+         f"{recover_text(values, lim)}; "
+         "trim code chosen at 1.2 V and 27 C for the "
          "process corner in each mode (as a receiver's calibration does: the 10 MHz mode's code and the "
          "20 MHz mode's, each loaded with BW20) and held across supply and temperature (the codes: "
          "Trim, below). Corners run: tt (1.2 V, 27 C), "

@@ -98,3 +98,58 @@ def test_mim_section_missing_or_garbled_fails(bad):
         ds.mim_section(bad)
     with pytest.raises(ds.DatasheetError):
         ds.mim_section({"nf_bq1": 1.0, "nf_bq2": 1.0, "nf_bq3": 1.0}, drawn_um2=float("nan"))
+
+
+# --- the level table from the offset bench's operating points -------------------------------------
+
+def offset_run(tmp_path, samples):
+    """A run folder holding spec/offset/CORNER_sample_N/run.log with the given levels."""
+    for (corner, n), (out_cm, o3_cm) in samples.items():
+        d = tmp_path / "spec" / "offset" / f"{corner}_sample_{n}"
+        d.mkdir(parents=True)
+        lines = ["iref_ua = 1.0e+01", "offset_mv = 1.2e+00"]
+        if out_cm is not None:
+            lines.append(f"out_cm_v = {out_cm:.10e}")
+        if o3_cm is not None:
+            lines.append(f"o3_cm_v = {o3_cm:.10e}")
+        (d / "run.log").write_text("\n".join(lines) + "\n")
+    return tmp_path
+
+
+def test_offset_levels_range_per_corner_in_both_orders(tmp_path):
+    run = offset_run(tmp_path, {("tt", 1): (0.831, 0.432), ("tt", 2): (0.834, 0.436),
+                                ("ss_cold", 1): (0.85, 0.40), ("ss_cold", 2): (0.84, 0.38),
+                                ("ff_hot", 1): (0.81, 0.49)})
+    lv = ds.offset_levels(str(run))
+    assert lv["tt"]["out_cm_v"] == (pytest.approx(0.831), pytest.approx(0.834))
+    assert lv["ss_cold"]["out_cm_v"] == (pytest.approx(0.84), pytest.approx(0.85))     # lower sample second
+    assert lv["ss_cold"]["o3_cm_v"] == (pytest.approx(0.38), pytest.approx(0.40))
+    text = ds.levels_text(lv, "o3_cm_v")
+    assert text == "0.432 to 0.436 V at tt, 0.380 to 0.400 V at ss_cold, 0.490 V at ff_hot"
+
+
+def test_offset_levels_missing_fail(tmp_path):
+    with pytest.raises(ds.DatasheetError):
+        ds.offset_levels(str(tmp_path))                                        # no bench folders
+    run = offset_run(tmp_path, {("tt", 1): (0.83, 0.43), ("ss_cold", 1): (0.85, None),
+                                ("ff_hot", 1): (0.81, 0.49)})
+    with pytest.raises(ds.DatasheetError, match="o3_cm_v"):
+        ds.offset_levels(str(run))                                             # a level missing
+
+
+def test_offset_levels_corner_missing_fails(tmp_path):
+    run = offset_run(tmp_path, {("tt", 1): (0.83, 0.43), ("ff_hot", 1): (0.81, 0.49)})
+    with pytest.raises(ds.DatasheetError, match="ss_cold"):
+        ds.offset_levels(str(run))
+
+
+def test_recover_text_names_where_the_filter_is_left_oscillating():
+    lim = {r: {"max": 1.0} for r in ds.RECOVER_ROWS}
+    rest = {r: [("tt", 0.0001, "mVpp", "x"), ("ss_cold", 0.0002, "mVpp", "x")] for r in ds.RECOVER_ROWS}
+    assert "comes back to rest" in ds.recover_text(rest, lim)
+    bad = dict(rest, recover_cm=[("tt", 0.0001, "mVpp", "x"), ("ss_cold", 23.9, "mVpp", "x")])
+    text = ds.recover_text(bad, lim)
+    assert "left oscillating" in text and "ss_cold after a 200 mVppd burst (recover_cm: 23.9 mVpp)" in text
+    assert "BW20" in text and "tt after" not in text
+    with pytest.raises(ds.DatasheetError):
+        ds.recover_text({k: v for k, v in rest.items() if k != "recover70_dm"}, lim)   # a row missing
