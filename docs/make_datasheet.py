@@ -176,6 +176,19 @@ def same_netlists(run, other):
     return "its simulated netlists are the sign-off run's, file for file"
 
 
+def log_figures(log):
+    """{name: value} of the `name = number` lines of one log (the last of each name). Raises
+    DatasheetError if the log is missing."""
+    if not os.path.isfile(log):
+        raise DatasheetError(f"{log}: missing")
+    vals = {}
+    for line in open(log, errors="replace"):
+        m = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
+        if m:
+            vals[m.group(1)] = float(m.group(2))
+    return vals
+
+
 def bench_points(folder, bench):
     """{point folder name: {figure: value}} of one bench's command.log files."""
     base = os.path.join(folder, "spec", bench)
@@ -183,17 +196,9 @@ def bench_points(folder, bench):
         raise DatasheetError(f"{base}: the {bench} bench's folders are not in the run")
     out = {}
     for p in sorted(os.listdir(base)):
-        log = os.path.join(base, p, "command.log")
         if not os.path.isdir(os.path.join(base, p)):
             continue
-        if not os.path.isfile(log):
-            raise DatasheetError(f"{log}: missing")
-        vals = {}
-        for line in open(log, errors="replace"):
-            m = re.match(r"\s*([\w.]+)\s*=\s*([-+0-9.eE]+|nan|inf)\s*$", line)
-            if m:
-                vals[m.group(1)] = float(m.group(2))
-        out[p] = vals
+        out[p] = log_figures(os.path.join(base, p, "command.log"))
     if not out:
         raise DatasheetError(f"{base}: no point folders")
     return out
@@ -213,16 +218,10 @@ def offset_levels(folder):
         if not m or not os.path.isdir(os.path.join(base, p)):
             continue
         log = os.path.join(base, p, "run.log")
-        if not os.path.isfile(log):
-            raise DatasheetError(f"{log}: missing")
-        vals = {}
-        for line in open(log, errors="replace"):
-            mm = re.match(r"\s*(out_cm_v|o3_cm_v)\s*=\s*([-+0-9.eE]+)\s*$", line)
-            if mm:
-                vals[mm.group(1)] = float(mm.group(2))
+        vals = log_figures(log)
         for name in ("out_cm_v", "o3_cm_v"):
-            if name not in vals:
-                raise DatasheetError(f"{log}: no {name}")
+            if name not in vals or vals[name] != vals[name] or abs(vals[name]) == float("inf"):
+                raise DatasheetError(f"{log}: no {name}, or not a finite level")
             lo, hi = out.setdefault(m.group(1), {}).get(name, (vals[name], vals[name]))
             out[m.group(1)][name] = (min(lo, vals[name]), max(hi, vals[name]))
     for corner in CORNERS:

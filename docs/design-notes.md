@@ -1401,3 +1401,54 @@ saturation (edge_headroom -105 mV at ss_cold), which moves the CM loop's gain an
 bench, at the operating point, cannot see it. Not mended: the CM loop of the drawn cell (its CM
 margin, and D's window at the band edge, DR-19, DR-21) needs a redesign and a redraw; listed
 under edge_gain_20m.
+
+## 79. A band-edge burst left nf_bq3 oscillating at ss_cold: the fold ran out of current (fixed)
+
+Seen: the recover bench (`signoff sim signoff/newel_follower.toml recover --corner ss_cold`, on
+51871e4's circuit, nf_bq3 extracted): after a 200 mVppd burst at 0.95 fc for 2 us, 8 to 10 us after
+its end, the output carried 48.56 mVpp differential and 23.92 mVpp common mode in the 20 MHz mode
+(code 1), a steady line near 15 MHz; the 10 MHz mode came back to rest (0.000003 mVpp). Same run
+with the 70 mVppd burst (recover70) not made on that circuit; the level comes from the report that
+found the fault.
+Cause (scratch runs of the same burst on that circuit, code 1 held, a diagnosis, not a run: the
+nodes of nf_bq3 recorded over the oscillation): one side oscillates (the N side: O3N 0.352-0.402 V,
+O3P within 8 mV; hence DM about twice CM). Its D swings 0.20-0.66 V, its GF 0.12-1.13 V, S2 falls to
+0 V (M2 off) for a third of each period. MF is cut off while GF is at the rail: M1's signal current
+is (C_D + C_Dg) dV_D/dt, it leaves F through MF, and MF carried I_F = 40 uA at tt, 33 uA at ss,
+-20 C (IREF 8.2 uA). With D at 1.8 pF in the 20 MHz mode (C_D 1.4 pF, C_Dg 0.39 pF drawn) D then
+falls at I_F/C only (about 12 V/us), while it rises at up to MT's whole current. The lag of that
+slewing is more than the loop's margin, 8.8 deg by its Q, so the loop runs on without input. The
+schematic cell (C_Dg 0.11 pF, no wiring) came back to rest from the same burst.
+Attempts (each on a scratch copy of the repository with nf_bq3 changed as said, drawn and extracted
+by `make layout` and `signoff extract`; "burst" a scratch deck of the recover bench's stimulus at
+code 1, 20 MHz mode, ss_cold, a diagnosis; "noise", "recover", "power", "loop" the project's
+benches by `signoff sim ... --corner C` on that copy):
+- A class-AB sink on D that opens as MF cuts off: ideal (0.5 mS from D to VSS times GF - F + 0.45 V)
+  left 153 mVpp; in transistors (a copy of MB at an eighth against half of MND, mirrored ten times
+  into D) 135 mVpp (burst), and at ff, 85 C it sank 8.2 uA at rest (its copy's V_SD). A faster fall
+  of D only made the cycle larger. Not kept.
+- More I_F from MT (ideal sources first: +20 and +40 uA into F and out of D came back to rest,
+  burst): MT 160 / MS 50 uA came back to rest, noise 149.8 uVrms (ss_cold, 85 C, not refitted); the
+  same with the booster at 20 uA (power unchanged) stayed latched, 50.7 mVpp (burst); MT 165 / MS 55
+  / MNB 20 uA came back to rest at 200 and 400 mVppd and at 1.26 V (burst) but read 152.2 uVrms
+  after the refit (noise; limit 150). Not kept: MT is the largest noise source of the cell, and more
+  current in it spends the noise row.
+- The same 150 uA split I1 80 / I_F 60 uA, M1 three times as wide (Gms1 kept): D fell 70 mV at
+  ff, 85 C (MSC -6 mV). With R2 twice as long for D's level, Gm2 fell to 0.35 mS and the fit shrank
+  C_D's unit to 7.5 fF (C_Dg then carries Q); with R2 1.26 times as long, noise 136.1 uVrms but the
+  ss corner's code went to 0 (fc 10.14 MHz at code 0, 9.79 at code 1; ff_hot at 14): M1 in weak
+  inversion (0.67 uA/um) follows rppd less than the bias core does, and trim_code_margin would be
+  lost. Not kept.
+Fix (kept): I1 90 / I_F 60 uA from the same 150 uA in MT; M1 80 um (1.1 uA/um, Gms1 2.30 mS at
+ss, -20 C against 2.24 mS before), MF 120 um, MS 6 copies and MSC 6 fingers (their densities kept),
+M2 33 um (its density kept) and R2 7.4 um so that D sits where it sat (0.477 V at ss, -20 C, 0.377 V
+at ff, 85 C, 1.14 V; cell bench); units refitted (`python3 design/fit_caps.py bq3 4`, then `bq3 3`,
+then `python3 design/fit_caps.py 6`). On the scratch copy before it was committed: noise 146.04
+uVrms (ss_cold, 85 C, code 1), 129.32 (tt), 122.51 (ff_hot); codes 1 / 6 / 14; power 2.365 mW;
+recover at ss_cold 0.000011 / 0.0000035 mVpp; the burst at 400 mVppd, at ss, 1.26 V, -20 C and with
+fast passives under ss transistors (codes 6 and 9) came back to rest; loop at ss_cold, tt, ff_hot,
+every M2 finger broken: nf_bq3's least margin 7.97 deg (ss_cold, CM, 20 MHz mode). The sign-off's
+figures of the committed cut are the CI run's (README, datasheet).
+What it does not mend: at 200 mVppd and 0.95 fc the tone is still compressed (M2 carries I1 against
+w C_O |V_O|, about 0.2 mA; edge_gain rows) and D's band-edge swing still leaves the window
+(edge_headroom), both pending as before (review DR-21).
