@@ -1296,7 +1296,7 @@ of the operating point (the trim bench's small-signal deck reduced to `op` at th
 points, both modes, codes 0, 6 and 15) converged at all 90 points without gmin stepping (with it,
 40 converged by gmin stepping and 50 by source stepping), in a quarter of the time.
 With it, `signoff sim signoff/newel_follower.toml loop --corner ss_cold` (d717fbc's cells) ran in
-6 minutes: margins 66.5 / 28.1 / 14.1 deg and gain margin 48.9 dB (66.3 / 28.1 / 14.2 and 46.5 on
+6 minutes: margins 66.5 / 28.1 / 14.1 deg (nf_bq3's read with half of M2's fingers broken, note 80) and gain margin 48.9 dB (66.3 / 28.1 / 14.2 and 46.5 on
 5658945's run). `signoff run signoff/newel_follower.toml --only faults` (stopped by hand once the
 two start-up faults had run, before the clean circuit's full rerun): with the start-up leg reversed
 the start-up state row and the power row get no value at tt, as without the option.
@@ -1396,7 +1396,10 @@ deck, 6 us, a diagnosis, not a run): with no tone nf_bq3 rests; with a 20 mVppd 
 follows the tone linearly (14.9 mVpp at 19 MHz); with the 200 mVppd tone its output common mode
 swings 45 mVpp at about 15.6 MHz and its differential output sits at 12 MHz: a large-signal limit
 cycle of the cell's common-mode loop, whose small-signal margin in this mode is the least of the
-cell's (14.1 deg at ss_cold, loop bench; DM 17.0 deg). The tone's peaks take nf_bq3's devices out of
+cell's (7.35 deg at ss_cold in this mode at code 1, 7.25 at code 0, DM 8.75 deg: the loop bench
+with its probe mended, breaking every finger of M2, `signoff sim signoff/newel_follower.toml loop
+--corner ss_cold` on 652b0a7, whose cells are this circuit's; the 14.1 deg it read before broke
+half of them, note 80). The tone's peaks take nf_bq3's devices out of
 saturation (edge_headroom -105 mV at ss_cold), which moves the CM loop's gain and poles; the loop
 bench, at the operating point, cannot see it. Not mended: the CM loop of the drawn cell (its CM
 margin, and D's window at the band edge, DR-19, DR-21) needs a redesign and a redraw; listed
@@ -1452,3 +1455,21 @@ figures of the committed cut are the CI run's (README, datasheet).
 What it does not mend: at 200 mVppd and 0.95 fc the tone is still compressed (M2 carries I1 against
 w C_O |V_O|, about 0.2 mA; edge_gain rows) and D's band-edge swing still leaves the window
 (edge_headroom), both pending as before (review DR-21).
+
+## 80. The loop probe broke only half of the drawn nf_bq3's M2 fingers
+
+Seen: on the extracted nf_bq3 the loop bench read 14-18 deg of phase margin for a cell whose Q of
+6.5 allows about 8.8 deg (atan(1/Q)), and |T| near 0 dB at 100 kHz where a closed integrator loop
+has some 50 dB.
+Cause: nf.loop.probed_netlist renamed M2's gate only on devices whose drain was OUTP or OUTN. Magic
+writes a finger's two ends in either order, and two of each side's four M2 fingers list the output
+as their source: those fingers kept closing the loop past the probe. The schematic cells (one M2 a
+side) were read right.
+Fix: the probe breaks every MOS whose gate is M2's gate net and whose drain or source is the
+side's output; tests/cases/m2_fingers_swapped.spice holds such a cell, and the planted rule that
+matches drains alone (tests/faults/probe_drain_only.patch, applied to a copy in tests/test_loop.py)
+leaves four of its eight fingers unbroken, which the test catches. With the probe mended, on the
+circuit before note 79's cut (`signoff sim signoff/newel_follower.toml loop --corner ss_cold` on
+652b0a7): nf_bq3's least margin 7.25 deg (CM, 20 MHz mode, code 0), 7.35 CM and 8.75 DM at the
+searched code 1, against the 14.5 deg the CI run of ddadb67 had read. The specification's floor,
+6 deg, held there too.
