@@ -1,9 +1,14 @@
 * newel_follower: one channel (I or Q) of the sixth-order 0.5 dB Chebyshev-I baseband low-pass filter.
 * Top level: wires the blocks; it has no devices of its own but the estimated wire loads of the
 * inter-block routes (schematic only, kit cparasitic).
-*   INP/INN (input CM 0.80 V) -> nf_bq1 (N, 0.381 fc, Q 0.684) -> about 0.25 V
-*     -> nf_bq2 (P, 0.738 fc, Q 1.810) -> about 0.67 V -> nf_bq3 (N, cascoded, 0.972 fc, Q 6.51) -> about 0.26 V
-*     -> nf_buf (P source follower) -> OUTP/OUTN about 0.7 V, 2 pF a side
+*   INP/INN (input CM 0.80 V) -> nf_bq1 (N, folded, 0.381 fc, Q 0.684)
+*     -> nf_bq2 (P, regulated fold, 0.738 fc, Q 1.810) -> nf_bq3 (N, regulated fold, 0.972 fc, Q 6.51)
+*     -> nf_buf (P source follower) -> OUTP/OUTN, 2 pF a side
+*   Levels at the operating point (the offset bench, benches/offset.sp: input CM 0.80 V, 10 MHz mode,
+*   code 6, over its mismatch samples; `signoff run signoff/newel_follower.toml`, nf_bq3 extracted,
+*   the rest schematic): nf_bq3's output O3 0.40-0.41 V (ss_cold), 0.46-0.47 V (tt), 0.53-0.54 V
+*   (ff_hot); OUTP/OUTN 0.87 V (ss_cold), 0.86-0.87 V (tt), 0.85-0.86 V (ff_hot). nf_bq1's and
+*   nf_bq2's levels: their headers' tables.
 * nf_bias (beta multiplier, 10 uA) -> nf_mirror -> one 10 uA current into each block's own diode.
 * BW20 = 0 selects 10 MHz, 1 selects 20 MHz; TRIM<3:0> binary, code 0 the least capacitance.
 .subckt newel_follower VDD VSS INP INN OUTP OUTN BW20 TRIM0 TRIM1 TRIM2 TRIM3

@@ -704,7 +704,7 @@ def generate(run, bq3_run, plots_dir, root=ROOT, hd3_run=None, gds=None):
          "| INP/INN (nf_bq1's input, N) | 0.80 V common mode (0.75 to 0.85 V in the cell bench) |",
          "| nf_bq1 out (O1) | 0.347 to 0.434 V / 0.457 to 0.542 V |",
          "| nf_bq2 out (O2, P cell) | 0.806 to 0.905 V / 0.770 to 0.869 V |",
-         "| nf_bq3 out (O3, N cell) | 0.300 to 0.386 V / 0.434 to 0.519 V (alone, from an ideal source at 0.82 V +-50 mV) |",
+         "| nf_bq3 out (O3, N cell) | 0.330 to 0.416 V / 0.479 to 0.563 V (alone, from an ideal source at 0.82 V +-50 mV) |",
          "| IREF | 10 uA from the beta multiplier, one 10 uA copy into each block's diode |",
          "",
          "In the whole filter at the sign-off corners, from this run's operating points (the offset "

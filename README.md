@@ -29,7 +29,7 @@ same side's O and C_O loads O, so H = (1/n) / (1 + s C_D/Gms1 + s^2 C_D C_O/(Gms
 input also reaches O past the loop, through M1's gate capacitance and through the fold's delay
 τ_F = C_F/g_mF (review DR-25). In nf_bq2 and nf_bq3 the fold is regulated: a booster amplifier
 per side holds F by driving MF's gate, which divides τ_F by its gain (nf_bq3: ω0·τ_F at most
-0.0017 against the plan's 0.012, from the cell bench on its extracted layout, `make cell C=nf_bq3
+0.0012 against the plan's 0.012, from the cell bench on its extracted layout, `make cell C=nf_bq3
 CORNER=ss_cold EXTRACTED=...` and ff_hot, as its header gives) and lets nf_bq3 drop the top cascode for M1's headroom (DR-32).
 A cross-coupled MIM neutraliser from the other side's input to O cancels what is left in every
 cell and both modes at tt; a MIM does not follow the MOS capacitance it cancels over process, so
@@ -43,52 +43,52 @@ extracted netlist.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit ddadb67 (2026-12-24, 17:37-18:05 UTC, exit 0:
+Figures from `.ci/run` on a clean clone of commit 08582b3 (2026-12-25, 04:32-05:04 UTC, exit 0:
 `signoff run signoff/newel_follower.toml` and `signoff run signoff/nf_bq3.toml`, both SIGNOFF
 OPEN; ngspice 45, the kit's corner models), nf_bq3 as its extracted layout and the other blocks as
-schematics with estimated wire loads. The full table, the error budget by cell (the cut-off
-budget explains the measured fc error to within 0.1 % at every point and mode), the channel's MIM
+schematics with estimated wire loads. The full table, the error budget by cell, the channel's MIM
 and the curves are in the datasheet (docs/datasheet.md, generated from that run's reports by
-docs/make_datasheet.py). "Before": the CI run of 920f509, the circuit before the regulated folds
-(design notes 57-78 since). Commits after ddadb67 change docs, the pending list and the outside-CI
-tables only.
+docs/make_datasheet.py). "Before": the CI run of ddadb67, the circuit before nf_bq3's fold current
+was raised and the loop probe mended (design notes 79, 80). Commits after 08582b3 change docs, comments and the outside-CI tables only.
 
 | row (specification or project) | limit | this circuit: worst | where | before | status |
 |---|---|---|---|---|---|
-| cut-off, 10 MHz mode | 9.2 to 10.8 MHz | 9.77 to 10.09 MHz | every point | 9.71 to 10.26 MHz | met |
-| cut-off, 20 MHz mode | 18.4 to 21.6 MHz | 19.48 to 20.18 MHz | every point | 18.75 to 21.09 MHz | met |
-| ripple to 0.95 fc, 10 MHz | at most 1.5 dB | 1.81 dB (0.65 dB the least) | ss_cold, 85 C, 1.14 V | 2.29 dB | missed |
-| ripple to 0.95 fc, 20 MHz | at most 1.5 dB | 1.62 dB (0.66 dB the least) | ff_hot, 85 C, 1.14 V | 2.23 dB | missed |
-| attenuation at 2 fc, 10 / 20 MHz | at least 45 dB | 54.7 / 53.4 dB | ss_cold, 85 C, 1.26 V | 53.4 / 53.7 dB | met |
-| input noise 10 kHz-10 MHz | at most 150 uVrms | 147.8 uVrms | ss_cold, 85 C | 138.1 uVrms | met (stretch 100 missed) |
-| HD3, 200 mVppd at 1 MHz | at most -40 dBc | -58.5 dBc | ss_cold | -57.5 dBc | met (stretch -50 met) |
-| output offset, abs(mean) + 3 sigma | at most 20 mV | 7.2 mV | ff_hot, 30 samples | 6.6 mV | met |
-| supply power | at most 2.4 mW | 2.37 mW | tt | 1.89 mW | met |
-| channel selection, tt, BW20 changed mid-run | at least 45 dB | 59.4 dB | tt | 59.6 dB | met |
-| channel selection, every corner | at least 45 dB | 59.4 dB | tt | 56.5 dB | met |
-| loop phase margin, Q 0.684 / 1.810 / 6.51 cells | 45 / 20 / 6 deg | 61.8 / 26.8 / 14.5 deg | tt, tt, ss_cold | 46.4 / 23.5 / 6.5 deg | met |
-| loop gain margin | at least 10 dB | 46.4 dB | ff_hot | 36.6 dB | met |
-| bias start-up time / state | 10 us / 0.98-1.02 | 1.19 us / 1.00 | ss_cold / every corner | 1.28 us / 1.00 | met |
-| model cut-off against transistors | within 3 % | no figure: DR-1's slope check stops the bench (only nf_bq3's 20 MHz mode at tt, -42.7 dB/dec) | every corner | no figure | missed (pending) |
-| nf_bq3 alone, extracted: Q error (bq3_q) | +-3 % | -2.30 / +3.58 % | ff_hot / ss_cold, 20 MHz mode | -5.2 / +7.0 % (+-4) | missed |
+| cut-off, 10 MHz mode | 9.2 to 10.8 MHz | 9.70 to 10.16 MHz | every point | 9.77 to 10.09 MHz | met |
+| cut-off, 20 MHz mode | 18.4 to 21.6 MHz | 19.55 to 20.41 MHz | every point | 19.48 to 20.18 MHz | met |
+| ripple to 0.95 fc, 10 MHz | at most 1.5 dB | 1.90 dB (0.66 dB the least; tt and ff_hot at most 0.89) | ss_cold, -20 C, 1.14 V | 1.81 dB | missed |
+| ripple to 0.95 fc, 20 MHz | at most 1.5 dB | 1.29 dB (0.75 dB the least) | ff_hot, -20 C, 1.14 V | 1.62 dB | met |
+| attenuation at 2 fc, 10 / 20 MHz | at least 45 dB | 54.4 / 53.3 dB | ss_cold, 85 C | 54.7 / 53.4 dB | met |
+| input noise 10 kHz-10 MHz | at most 150 uVrms | 146.0 uVrms | ss_cold, 85 C | 147.8 uVrms | met (stretch 100 missed) |
+| HD3, 200 mVppd at 1 MHz | at most -40 dBc | -58.6 dBc | ss_cold | -58.5 dBc | met (stretch -50 met) |
+| output offset, abs(mean) + 3 sigma | at most 20 mV | 5.8 mV | ff_hot, 30 samples | 7.2 mV | met |
+| supply power | at most 2.4 mW | 2.365 mW | tt | 2.37 mW | met |
+| channel selection, tt, BW20 changed mid-run | at least 45 dB | 59.3 dB | tt | 59.4 dB | met |
+| channel selection, every corner | at least 45 dB | 59.3 dB | tt | 59.4 dB | met |
+| loop phase margin, Q 0.684 / 1.810 / 6.51 cells | 45 / 20 / 6 deg | 61.8 / 26.8 / 7.97 deg | tt, tt, ss_cold | 61.8 / 26.8 / 14.5 deg (nf_bq3 read with half of M2's fingers broken; 7.25 deg with all, design notes 80) | met |
+| loop gain margin | at least 10 dB | 46.4 dB | ff_hot | 46.4 dB | met |
+| bias start-up time / state | 10 us / 0.98-1.02 | 1.19 us / 1.00 | ss_cold / every corner | 1.19 us / 1.00 | met |
+| back at rest after a 200 mVppd burst at 0.95 fc, DM / CM (recover) | at most 1 mVpp | 0.000011 / 0.0000035 mVpp | ss_cold | 48.56 / 23.92 mVpp at ss_cold, 20 MHz mode (recover bench on 51871e4) | met |
+| the same after a 70 mVppd burst (recover70) | at most 1 mVpp | 0.000011 / 0.000004 mVpp | ss_cold | not run | met |
+| model cut-off against transistors | within 3 % | +0.30 % at tt; no figure at ss_cold and ff_hot (DR-1's slope check stops the bench: nf_bq1 and nf_bq2 there, nf_bq3 -42.8 dB/dec at ss_cold, 20 MHz mode) | every corner | no figure | missed (pending) |
+| nf_bq3 alone, extracted: Q error (bq3_q) | +-3 % | +3.76 / +3.70 % | ss_cold / ff_hot | +3.58 / -2.30 % | missed |
 | nf_bq3 drawn: DRC, LVS, extraction, layout fault | zero errors, match | pass | signoff/nf_bq3.toml | pass | met |
-| project rows track_f0 / track_q12 / track_q3 | +-0.5 / +-2 / +-3 % | +4.16 / +2.06 / +3.67 % | ss_cold | +4.8 / -2.9 / -7.5 % (+-1 / +-3 / +-4) | missed |
-| project row f0_supply | +-0.5 % | -0.57 % | ss_cold, -20 C, 1.14 V | +0.61 % | missed |
-| project row ripple_trim (the trim point, DR-24) | 0.6 dB | 0.76 dB | tt | 1.33 dB (review's deck) | missed |
-| project row ripple_codes | 1.5 dB | 3.13 dB | ss_cold, 85 C, 1.14 V | 2.46 dB | missed |
-| project row trim_code_margin (DR-29) | 1 LSB | 1 LSB | ss_cold, ff_hot | code 0 at ss | met |
-| project row model_ripple_err (DR-27) | +-0.2 dB | no figure (the bench prints -0.25 / -0.22 / -0.48 dB) | tt / ss_cold / ff_hot | - | missed (pending) |
-| band edge (edge rows) | +-1.5 dB, 100 mV | -6.4 dB, -47.5 dB (a CM limit cycle in nf_bq3, design notes 78), -128 mV | ss_cold, ss_cold, ff_hot | -7.60 dB, -92.8 mV | missed |
+| project rows track_f0 / track_q12 / track_q3 | +-0.5 / +-2 / +-3 % | +3.87 / +2.16 / +7.86 % | ss_cold / ss_cold / ff_hot | +4.16 / +2.06 / +3.67 % | missed |
+| project row f0_supply | +-0.5 % | -0.57 % | ss_cold, -20 C, 1.14 V | -0.57 % | missed |
+| project row ripple_trim (the trim point, DR-24) | 0.6 dB | 0.72 dB | tt | 0.76 dB | missed |
+| project row ripple_codes | 1.5 dB | 3.77 dB | ss_cold, -20 C, 1.14 V | 3.13 dB | missed |
+| project row trim_code_margin (DR-29) | 1 LSB | 1 LSB | ss_cold, ff_hot | 1 LSB | met |
+| project row model_ripple_err (DR-27) | +-0.2 dB | -0.21 dB at tt; no figure at ss_cold and ff_hot | tt | no figure | missed (pending) |
+| band edge (edge rows) | +-1.5 dB, 100 mV | -5.57 dB, -9.34 dB (compression), -129.9 mV | ss_cold, ss_cold, ff_hot | -6.4 dB, -47.5 dB (nf_bq3 left oscillating), -128 mV | missed |
 
-Outside CI, on ddadb67's circuit: `make crossings` (docs/crossings.md: fc, attenuation, HD3,
+Outside CI, on ddadb67's circuit (not rerun on this cut of nf_bq3; listed in `signoff/pending`): `make crossings` (docs/crossings.md: fc, attenuation, HD3,
 start-up and ripple_10m hold at all six crossings, each at least one LSB inside the code range;
 ripple_20m 1.93 dB at ss with fast passives) and `make mismatch` (docs/mismatch.md: 10 fixed
 seeds at tt, fc 9.93-10.14 and 19.84-20.26 MHz, ripple at most 1.45 / 1.39 dB). The long
 multitone records through the model (docs/model.md) were run on the circuit of 87b802a and not
 since.
 
-The channel's MIM is 618,485 um^2 on the schematics (`make mim`), 3.54 times the kit's
-recommended 174,800 um^2 for a whole chip (MIM.gR); nf_bq3 as drawn holds 142,732 um^2, within
+The channel's MIM is 615,426 um^2 on the schematics (`make mim`), 3.52 times the kit's
+recommended 174,800 um^2 for a whole chip (MIM.gR); nf_bq3 as drawn holds 139,965 um^2, within
 that figure for the cell (review DR-30). Open, in `signoff/pending`.
 
 What stays open, with its reason and attempts, is in `signoff/pending`; the review's findings
@@ -146,8 +146,8 @@ SystemVerilog model).
 |---|---|
 | `cells/` | one block a file: `nf_bias`, `nf_mirror`, `nf_bank` (switched unit, banks, trim decoder), `nf_bq1`, `nf_bq2`, `nf_bq3`, `nf_buf`, and the top `newel_follower` |
 | `layout/` | `nf_bq3.py`, the layout script of the drawn core (klayout.db, the kit's PCells), its notes and plot script |
-| `benches/` | the shared fixture deck and every bench's ngspice deck: the plain decks `offset.sp`, `power.sp`, `startup.sp` that signoff runs as they are, and the command benches' decks (`ac.sp`, `search.sp`, `noise.sp`, `loop.sp` with the loop probe `nf_tian`, `chansel.sp`, `tone.sp`, `stages.sp`, `bq3.sp`) that `nf.ngspice.deck` fills with named fields |
-| `nf/` | measurement code and the command benches (`python3 -m nf.benches trim|noise|loop|chansel|edge|hd3|bq3`), the finger check `nf.devices`, the headroom probes `nf.probes` |
+| `benches/` | the shared fixture deck and every bench's ngspice deck: the plain decks `offset.sp`, `power.sp`, `startup.sp` that signoff runs as they are, and the command benches' decks (`ac.sp`, `search.sp`, `noise.sp`, `loop.sp` with the loop probe `nf_tian`, `chansel.sp`, `tone.sp`, `burst.sp`, `stages.sp`, `bq3.sp`) that `nf.ngspice.deck` fills with named fields |
+| `nf/` | measurement code and the command benches (`python3 -m nf.benches trim|noise|loop|chansel|edge|hd3|bq3|recover|recover70`), the finger check `nf.devices`, the headroom probes `nf.probes` |
 | `model/` | the real-number SystemVerilog model (`nf_filter.sv`, `nf_biquad.sv`), its testbench and the long-record script; its bench is `python3 -m nf.model` |
 | `tests/` | pytest cases (`tests/cases/` self-written inputs), planted faults (`tests/faults/`) |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
