@@ -80,10 +80,13 @@ was raised and the loop probe mended (design notes 79, 80). Commits after 08582b
 | project row model_ripple_err (DR-27) | +-0.2 dB | -0.21 dB at tt; no figure at ss_cold and ff_hot | tt | no figure | missed (pending) |
 | band edge (edge rows) | +-1.5 dB, 100 mV | -5.57 dB, -9.34 dB (compression), -129.9 mV | ss_cold, ss_cold, ff_hot | -6.4 dB, -47.5 dB (nf_bq3 left oscillating), -128 mV | missed |
 
-Outside CI, on ddadb67's circuit (not rerun on this cut of nf_bq3; listed in `signoff/pending`): `make crossings` (docs/crossings.md: fc, attenuation, HD3,
-start-up and ripple_10m hold at all six crossings, each at least one LSB inside the code range;
-ripple_20m 1.93 dB at ss with fast passives) and `make mismatch` (docs/mismatch.md: 10 fixed
-seeds at tt, fc 9.93-10.14 and 19.84-20.26 MHz, ripple at most 1.45 / 1.39 dB). The long
+Outside CI, on 08582b3's circuit: `make crossings` (docs/crossings.md: fc, attenuation, HD3 and
+start-up hold at all six crossings; with passives against transistors the trim codes reach the
+range's ends, 15 at ss with fast passives and 0 at ff with slow passives, and ripple there reaches
+2.75 dB) and `make mismatch` (docs/mismatch.md: 10 fixed seeds at tt, fc 9.90-10.13 and
+19.95-20.24 MHz, ripple up to 1.75 / 1.66 dB at one seed). Both are worse than on ddadb67's
+circuit: nf_bq3's M1 now runs at half the bias core's inversion level, the price of its larger fold
+current at equal noise and power (design notes 79); listed in `signoff/pending`. The long
 multitone records through the model (docs/model.md) were run on the circuit of 87b802a and not
 since.
 

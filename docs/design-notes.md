@@ -1440,10 +1440,10 @@ benches by `signoff sim ... --corner C` on that copy):
   ff, 85 C (MSC -6 mV). With R2 twice as long for D's level, Gm2 fell to 0.35 mS and the fit shrank
   C_D's unit to 7.5 fF (C_Dg then carries Q); with R2 1.26 times as long, noise 136.1 uVrms but the
   ss corner's code went to 0 (fc 10.14 MHz at code 0, 9.79 at code 1; ff_hot at 14): M1 in weak
-  inversion (0.67 uA/um) follows rppd less than the bias core does, and trim_code_margin would be
-  lost. Not kept.
-Fix (kept): I1 90 / I_F 60 uA from the same 150 uA in MT; M1 80 um (1.1 uA/um, Gms1 2.30 mS at
-ss, -20 C against 2.24 mS before), MF 120 um, MS 6 copies and MSC 6 fingers (their densities kept),
+  inversion (0.67 uA/um, 0.13 uA per square) follows rppd more steeply than the bias core's gm
+  does, and trim_code_margin would be lost. Not kept.
+Fix (kept): I1 90 / I_F 60 uA from the same 150 uA in MT; M1 80 um (0.23 uA per square, half the
+bias core's; Gms1 2.30 mS at ss, -20 C against 2.24 mS before), MF 120 um, MS 6 copies and MSC 6 fingers (their densities kept),
 M2 33 um (its density kept) and R2 7.4 um so that D sits where it sat (0.477 V at ss, -20 C, 0.377 V
 at ff, 85 C, 1.14 V; cell bench); units refitted (`python3 design/fit_caps.py bq3 4`, then `bq3 3`,
 then `python3 design/fit_caps.py 6`). On the scratch copy before it was committed: noise 146.04
@@ -1452,6 +1452,20 @@ recover at ss_cold 0.000011 / 0.0000035 mVpp; the burst at 400 mVppd, at ss, 1.2
 fast passives under ss transistors (codes 6 and 9) came back to rest; loop at ss_cold, tt, ff_hot,
 every M2 finger broken: nf_bq3's least margin 7.97 deg (ss_cold, CM, 20 MHz mode). The sign-off's
 figures of the committed cut are the CI run's (README, datasheet).
+What it costs (the CI run of 08582b3 and, outside CI, `make crossings` and `make mismatch` on the
+same circuit): M1 now runs at half the bias core's inversion level, deeper in weak inversion, where
+its gm follows the bias current (about 1/R^2 with rppd) instead of the core's 1/R, and D's
+capacitance leans more on C_Dg now that C_D is a third smaller. Over the sign-off points the held
+rows hold (noise 146.0 uVrms, power 2.365 mW, loops, codes 1 / 6 / 14) and ripple_20m is now met
+(1.29 dB, was 1.62), but ripple_10m reads 1.90 dB at ss_cold (was 1.81), track_q3 -6.30..+7.86 %
+(was -3.33..+3.67) and ripple_codes 3.77 dB (was 3.13). At the crossings the codes spread one code
+wider: 15 / 14 at ss, -20 C, 1.14 V with fast passives and 0 / 0 at ff, 85 C, 1.14 V with slow
+passives (both were 1 LSB inside), and ripple there 2.46 / 2.75 dB (was 1.29 / 1.93) and 0.86 /
+1.70 dB (was 1.32 / 0.86). Over 10 mismatch seeds at tt the ripple reaches 1.75 / 1.66 dB (seed 6:
+nf_bq3's f0 ratio +2.3 %; it was at most 1.45 / 1.39 dB). Keeping M1 at the core's level needs
+I1 110 uA and so MT 170 uA for I_F 60: 2.41 mW (limit 2.4) and, by the MT 165 uA attempt above,
+about 152 uVrms (limit 150). The cut trades that tracking for the latch; it stands in
+signoff/pending (corner_crossings, mismatch_ripple, the tracking rows).
 What it does not mend: at 200 mVppd and 0.95 fc the tone is still compressed (M2 carries I1 against
 w C_O |V_O|, about 0.2 mA; edge_gain rows) and D's band-edge swing still leaves the window
 (edge_headroom), both pending as before (review DR-21).

@@ -14,7 +14,7 @@ the plan".
 | # | finding (short) | run that shows it | result now |
 |---|---|---|---|
 | DR-1 | C_D must join D to the same side's O, or a zero at Q w0 spoils ripple and attenuation | per-cell .ac slope -40 dB/dec from 3 f0 to 10 f0; the model bench's zero check | C_D joins D to the same side's O in all three cells. The model bench (CI run): at tt -39.0 / -38.2 (nf_bq1), -38.8 / -39.5 (nf_bq2), -40.5 / -40.5 dB/dec (nf_bq3), 10 / 20 MHz mode: every cell within the check at tt; at ss_cold and ff_hot the neutralisers' MIM does not follow the feed-forward (DR-25). Missed (pending: model_fc). The planted fault with C_D to ground (tests/faults/cd_bank_to_ground.patch, nf_bq1's bank A) moves the slope as DR-1 says, but cannot be counted while the clean circuit misses (pending) |
-| DR-2 | open banks must float (no low-impedance hold); switches need overdrive at ss_cold | trim: fc20/fc10 and fc at codes 0 and 15, both modes, every corner | open C_D units float on the off switch's leakage; C_D switches sit on the low side (O in N cells, PMOS on O in the P cell), C_O switches at the bottom plate. CI run: fc20/fc10 with each mode's searched code -0.44 % (tt), +0.77 % (ss_cold), +0.20 % (ff_hot) of 2 at the trim points; the code range covers every corner and crossing with one LSB to spare (DR-29) |
+| DR-2 | open banks must float (no low-impedance hold); switches need overdrive at ss_cold | trim: fc20/fc10 and fc at codes 0 and 15, both modes, every corner | open C_D units float on the off switch's leakage; C_D switches sit on the low side (O in N cells, PMOS on O in the P cell), C_O switches at the bottom plate. CI run: fc20/fc10 with each mode's searched code -0.44 % (tt), +0.77 % (ss_cold), +0.20 % (ff_hot) of 2 at the trim points; the code range covers every corner with one LSB to spare, not the crossings of passives against transistors (DR-29) |
 | DR-3 | headroom: every device V_DS - V_dsat >= 100 mV at ss_cold and ff_hot | hd3 prints min_vds_margin_mv; edge prints the band-edge margin | the probes were wrong twice and are mended (notes 49, 52). CI run: the hd3 bench's least margin over the signal devices at the 1 MHz tone's peaks 28.5 mV (tt, nf_bq3's MS), 15.5 mV (ss_cold, nf_bq2's MALN), 7.2 mV (ff_hot, nf_bq3's MSC): under the plan's 100 mV, no row holds it; at the band edge (edge_headroom) -129.9 mV at ff_hot on nf_bq3's MSC: missed, listed |
 | DR-4 | nf_bq3's Q rests on output conductances; cascode M1 and the source at D | trim prints nf_bq3's fitted Q in both modes at every point | the fold, then the regulated fold (notes 13, 15, 57-60); CI run: track_q3 -6.30 % at ss_cold, 85 C, 1.14 V and +7.86 % at ff_hot, -20 C, 1.26 V against +-3 (review DR-26): missed, listed |
 | DR-5 | the mid-run BW20 change needs tones that follow the mode, a settling gap, whole-period FFTs | chansel at tt prints both windows | done as planned: 3 + 20 MHz, then 6 + 40 MHz after an inverter edge, 3 us discarded; sel10_db and sel20_db printed, sel_db the smaller: 59.3 dB at tt, at least 59.3 dB at every corner (CI run, met) |
@@ -68,7 +68,7 @@ misses, the row stands in `signoff/pending` with its attempts.
 | DR-26 | the plan's ripple split stacked to 1.66 dB | trim's tracking rows at the split's limits | the project's rows follow the split: track_f0 +-0.5 %, track_q12 +-2 %, track_q3 +-3 %, in signoff/newel_follower.toml and nf_bq3's own row (+-3 %). CI run: track_f0 -2.66..+3.87 %, track_q12 -1.97..+2.16 %, track_q3 -6.30..+7.86 %: missed, pending; the f0 ratios' process term and the 20 MHz mode's trim law are analysed in design notes 75 |
 | DR-27 | the model's ripple was 0.5-1.0 dB flatter than the transistors' | model bench: model_ripple_err_db at every corner and mode | printed. CI run: -0.21 dB at tt against +-0.2; at ss_cold and ff_hot the slope check stops the bench (its runs print +0.15 and +0.34 dB): nf_bq2's departure near fc, which the model's second-order sections do not hold. Missed, pending (model_ripple_err) |
 | DR-28 | level tables and damping figures came from scratch decks | the cell bench at ss_cold and ff_hot reproduces each header's table | the cell bench (`make cell C=nf_bqN CORNER=ss_cold`, `ff_hot`; `EXTRACTED=` for the drawn nf_bq3) prints each cell's level table at 1.14 V, input CM +-50 mV, V_DS - V_dsat of every device, its code searched alone, f0, Q and slope in both modes, rule 3's damping terms and τ_F; every cell header's table and alone figures name it, and figures of earlier cuts moved to the design notes. Rerun on this step's final cells: see the cell headers (each names its commands) |
-| DR-29 | the code searched in the 10 MHz mode and held: the mode ratio off by up to 3 %; ss landed on code 0 | trim: fc20/fc10 at the trim point and the searched codes; crossings print the codes | the code is searched per mode, as a receiver's calibration does, and stated in the datasheet (its Trim section). CI run: codes 6 / 6 (tt), 1 / 1 (ss_cold), 14 / 13 (ff_hot), at least one LSB inside 0..15 at every corner (trim_code_margin, met; the crossings were last run on ddadb67's circuit, `make crossings`); fc20/fc10 at the trim point with each mode's code -0.44 % (tt), +0.77 % (ss_cold), +0.20 % (ff_hot); with the 10 MHz mode's code held in both, -0.47, +1.12, -2.34 % |
+| DR-29 | the code searched in the 10 MHz mode and held: the mode ratio off by up to 3 %; ss landed on code 0 | trim: fc20/fc10 at the trim point and the searched codes; crossings print the codes | the code is searched per mode, as a receiver's calibration does, and stated in the datasheet (its Trim section). CI run: codes 6 / 6 (tt), 1 / 1 (ss_cold), 14 / 13 (ff_hot), at least one LSB inside 0..15 at every corner (trim_code_margin, met); at the crossings of passives against transistors the codes reach 15 and 0 (`make crossings` on this circuit; pending: corner_crossings, design notes 79); fc20/fc10 at the trim point with each mode's code -0.44 % (tt), +0.77 % (ss_cold), +0.20 % (ff_hot); with the 10 MHz mode's code held in both, -0.47, +1.12, -2.34 % |
 | DR-30 | buying Q back with C_O takes nf_bq3 over the kit's MIM recommendation | the drawn cell's DRC; the damping terms in nf_bq3's header | Q0 from the damping and the regulated fold, not from C_O: nf_bq3's MIM as drawn 139,965 um^2 (`make mim` after `make layout`) against the kit's 174,800 for the cell; DRC zero errors, LVS matched (CI run, signoff/nf_bq3.toml). The channel's MIM (0.62 mm^2, `make mim`) stays over the kit's whole-chip figure: pending (mim_area), stated in the datasheet |
 | DR-31 | shared gate lines held only by a resistor: a CM pole near 20 MHz | loop: nf_bq3's CM margin in both modes, every corner | nf_bq3's IB, NB and VNC each bypassed by 1 pF of cap_cmim; nf_bq2's IB, PB and VNC by MOS gates; the neutraliser in both modes. The loop probe now breaks every M2 finger (notes 80). CI run: nf_bq3's least margin 7.97 deg (ss_cold, CM, 20 MHz mode), DM and CM within 1 deg; floor 6 deg, met |
 | DR-32 | nf_bq3's M1 in triode at ff, 85 C, 1.14 V, input CM +50 mV | the cell bench's level table at that point; hd3's min_vds_margin_mv | MTC gone with the held fold; F at 0.853 V there. Cell bench (nf_bq3's header, schematic): M1 +145 mV, MT +109 mV at ff, 85 C, 1.14 V, CM +50 mV (met); below 100 mV: MS +23..+32 mV, MSC +45..49 mV, MNB +57 mV (D's window). CI run: hd3's least V_DS margin over every signal device at the 1 MHz tone's peaks 28.5 mV (tt, nf_bq3's MS), 15.5 mV (ss_cold, nf_bq2's MALN), 7.2 mV (ff_hot, nf_bq3's MSC): no row holds it; rule 1 of the plan, 100 mV, not met |
