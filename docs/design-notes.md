@@ -1487,3 +1487,69 @@ circuit before note 79's cut (`signoff sim signoff/newel_follower.toml loop --co
 652b0a7): nf_bq3's least margin 7.25 deg (CM, 20 MHz mode, code 0), 7.35 CM and 8.75 DM at the
 searched code 1, against the 14.5 deg the CI run of ddadb67 had read. The specification's floor,
 6 deg, held there too.
+
+## 81. The 10 MHz mode's ripple at ss, -20 C, 1.2 and 1.26 V: nf_bq3's sink copy and the trim range (open)
+
+Seen: the new row ripple_10m_cold (`signoff sim signoff/newel_follower.toml trim --corner ss_cold
+--at vdd=1.2,1.26 --at temp=-20`, on 47ea718's circuit, nf_bq3 extracted) reads 1.695 dB at 1.2 V
+and 1.575 dB at 1.26 V (limit 1.5), code 1; nf_bq3's f0 ratio to nf_bq1 +3.72 / +3.57 %, its Q
+-0.56 / +0.44 %. The same command on 51871e4 (before note 79's cut) reads 1.357 / 1.216 dB. The
+locked row's worst point, ss_cold, -20 C, 1.14 V, reads 1.903 dB (`signoff sim ... trim --corner
+ss_cold,ff_hot,tt`, same circuit), and the trim bench's search at ss_cold reads 1.743 dB at the
+trim point itself (1.2 V, 27 C): the miss is the ss process at every temperature, largest where Q3
+is highest.
+
+Cause (diagnosis, not a run: scratch decks of the whole filter's operating point at 1.2 V, code 6,
+typical passives, schematic cells, and the trim bench's small-signal deck at code 6 with the
+in-situ fits of nf.benches.response). nf_bq3's I1 is I_T - I_F, and I_F is MS's copy of the NB
+diode MND. MS sits at V_DS = SX (0.12-0.18 V, about 1.25 V_dsat: its knee) while MND sits at
+V_DS = V_GS (0.16-0.29 V), so MS carries 0.92 of six times MND's current at ss, -20 C and 1.08 at
+ff, 85 C. Since note 79's cut I_F is 0.67 of I1 (it was 0.36), so I1 over nf_bq3's IB moves from
+its tt, 27 C value by +6.0 % (ss, -20 C), -0.7 % (ss, 85 C), -0.3 % (ff, -20 C) and -6.6 % (ff,
+85 C): a process part (+3 % at ss, -3 % at ff, the same at every temperature) and a temperature
+part (-6.5 % from -20 to 85 C, the same at every process). M1 is in weak inversion (gm1 follows
+I1), so at code 6, 27 C, typical passives nf_bq3's f0 ratio reads +2.3 % at ss and -1.8 % at ff
+(nf_bq1 and nf_bq2 move under 0.6 %); wcs passives add about 1 % at tt. That is the process term
+of notes 75 and 79. Its temperature part cancels nf_bq3's own rise hot against nf_bq1 (the ratio
+at tt reads -0.42 / -0.14 % at -20 / 85 C with it; at ss it rises 3 % from -20 to 85 C without
+it, attempt 1).
+
+Attempts (each on a scratch copy of the repository with nf_bq3 changed as said, redrawn and
+extracted by `make layout` and `signoff extract signoff/nf_bq3.toml nf_bq3`, its units and the
+chain refitted by `python3 design/fit_caps.py bq3 4`, `... bq3 3` and `python3 design/fit_caps.py
+6`, then `signoff sim signoff/newel_follower.toml trim --corner ss_cold,ff_hot,tt` on that copy;
+on the circuit as committed the same command reads ripple_10m 1.903 dB, ripple_20m 1.286 dB,
+track_f0 +3.87 %, track_q3 +7.86 %, codes ss 1 / ff 14 in the 10 MHz mode):
+1. MND's drain under a cascode MNDC (10 um x 0.5 um, MSC's density, gate VNC), the diode taken
+   from MNDC's drain, so MND sits at MS's V_DS: the new row 0.966 / 0.846 dB (met), but the 10 MHz
+   mode's code at ss goes to 0 (trim_code_margin 0), ripple_20m 1.732 dB at ff_hot, 85 C, 1.14 V
+   (lost), ripple_10m 1.979 dB at ss_cold, 85 C, 1.14 V and track_f0 +4.50 % there (the
+   temperature part gone: nf_bq3 now rises hot). Not kept.
+2. SX = V_GS(MND) (RN replaced by a copy of MND as a diode: the plain cascode mirror): the new
+   row 0.981 / 0.859 dB, but codes 0 at ss and 15 at ff, ripple_20m 2.266 dB, ripple_10m 2.053
+   dB, track_q3 +9.27 %, and MSC's margin at ss, -20 C, 1.14 V falls from 252 to 92 mV (scratch
+   operating point). Not kept.
+3. Half the reference cascoded (MND as two fingers diode-connected and two under a 5 um MNDC):
+   the new row 1.495 / 1.373 dB, but code 0 at ss, ripple_20m 1.508 dB, ripple_10m 1.943 dB,
+   track_f0 +4.41 %. With three fingers of four diode-connected the bench's operating point at
+   ss, -20 C (1.14 and 1.2 V) fell back to a transient and the bench stopped. Not kept.
+4. Attempt 1 with a quarter of R2 in rsil (rppd 2 um x 5.55 um in series with rsil 1 um x 34 um,
+   TC1 3100 against 170 ppm/K, so Gm2 falls hot and cancels nf_bq3's rise): the ss_cold points of
+   the 10 MHz mode read 1.05-1.51 dB (1.505 at -20 C, 1.14 V; the new row 1.291 / 1.164 dB;
+   track_f0 +2.93 %), but the 10 MHz mode's codes reach 0 at ss and 15 at ff, ripple_20m reads
+   1.826 dB and ripple_10m 1.533 dB at ff_hot, -20 C, 1.14 V, and track_q3 +9.01 %: Q3 moves with
+   process (ss -6.0 %, ff +9.0 % cold) once I1 no longer does. Not kept.
+
+What stops the mend: the sink copy's error has been standing in for three things at once. (a) The
+trim range: the 10 MHz mode's searches land 0.18 % of fc from code 0 at ss (fc 10.188 MHz at code
+0, 9.849 at code 1) and 0.16 % from code 15 at ff (10.092 at code 14, 9.875 at code 15; the trim
+bench's search runs at ss_cold and ff_hot, same command), so any cut that removes nf_bq3's process
+term takes a code to the range's end; trim_code_margin holds today by those 0.16-0.18 %. (b)
+nf_bq3's own rise hot against nf_bq1 (attempt 4's rsil cancels it). (c) Q3's own process term
+(attempt 4). A mend at the cause is therefore attempt 4 with the 10 MHz mode's trim range widened
+(bank B's LSB in all three cells, the laws of notes 50 and 69 matched again) and Q3's process term
+taken out of D's damping: a redesign of the banks and of nf_bq3's damping, not started here. The
+circuit stays as committed; the points stand unmet in signoff/pending (ripple_10m,
+ripple_10m_cold) and in the datasheet's ripple statement. The trim bench at tt, -20 C, 1.2 V (no
+sign-off point: the `--corner` override ran the new row there) also stopped on a transient
+operating point on the committed circuit.
