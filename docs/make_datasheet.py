@@ -256,6 +256,61 @@ def recover_text(values, lim):
             "back clears it")
 
 
+# the passband ripple rows of each mode: the locked rows and the project's ss, -20 C row
+RIPPLE_ROWS = {"10 MHz": ("ripple_10m", "ripple_10m_cold"), "20 MHz": ("ripple_20m",)}
+SUPPLIES = ("1.14", "1.2", "1.26")
+
+
+def ripple_text(values, lim):
+    """The datasheet's ripple statement, from the ripple rows' figures (RIPPLE_ROWS): each mode
+    meets the limit at every point run, or misses it where named. A corner and temperature whose
+    every supply of SUPPLIES was run and missed is named once, 'at every supply', with each supply's
+    figure. A point run by two rows counts once (the same bench at the same point). Raises
+    DatasheetError if a ripple row has no figure or no max, if the rows of a mode have different
+    maxima, or if a point reads two different figures."""
+    parts = []
+    for mode, rows in RIPPLE_ROWS.items():
+        maxima = set()
+        points = {}
+        for row in rows:
+            if row not in values or not values[row]:
+                raise DatasheetError(f"the ripple row {row} has no figure in the run")
+            if lim.get(row, {}).get("max") is None:
+                raise DatasheetError(f"the ripple row {row} has no max in the configuration")
+            maxima.add(lim[row]["max"])
+            for where, v, unit, _ in values[row]:
+                if where in points and abs(points[where][0] - v) > 1e-9 * max(1.0, abs(v)):
+                    raise DatasheetError(f"{where}: ripple {points[where][0]} and {v} in two rows")
+                points[where] = (v, unit)
+        if len(maxima) != 1:
+            raise DatasheetError(f"the {mode} mode's ripple rows have maxima {sorted(maxima)}")
+        limit = maxima.pop()
+        unit = next(iter(points.values()))[1]
+        groups = {}
+        for where, (v, _) in points.items():
+            toks = dict(t.partition("=")[::2] for t in where.split()[1:])
+            groups.setdefault((where.split()[0], toks.get("temp")), {})[toks.get("vdd")] = (where, v)
+        missed = []
+        for (corner, temp), byvdd in sorted(groups.items(), key=lambda kv: (kv[0][0], float(kv[0][1] or 0))):
+            bad = {vdd: wv for vdd, wv in byvdd.items() if wv[1] > limit}
+            if not bad:
+                continue
+            if temp is not None and set(SUPPLIES) <= set(bad):
+                figs = ", ".join(f"{vdd} V {bad[vdd][1]:.2f} {unit}" for vdd in SUPPLIES)
+                missed.append(f"at {corner}, {temp} C at every supply ({figs})")
+                for vdd in set(bad) - set(SUPPLIES):
+                    missed.append(f"at {csv_where_text(bad[vdd][0])} ({bad[vdd][1]:.2f} {unit})")
+            else:
+                for vdd in sorted(bad, key=lambda x: float(x or 0)):
+                    missed.append(f"at {csv_where_text(bad[vdd][0])} ({bad[vdd][1]:.2f} {unit})")
+        names = " and ".join(rows)
+        if missed:
+            parts.append(f"the {mode} mode misses {limit:g} {unit} " + "; ".join(missed) + f" ({names}, pending)")
+        else:
+            parts.append(f"the {mode} mode meets {limit:g} {unit} at every point run ({names})")
+    return "Passband ripple to 0.95 fc: " + "; ".join(parts) + "."
+
+
 def levels_text(levels, name):
     """'0.83 V at tt, ...' for one level of offset_levels, each corner's range over its samples."""
     parts = []
@@ -727,7 +782,10 @@ def generate(run, bq3_run, plots_dir, root=ROOT, hd3_run=None, gds=None):
          "20 MHz mode's, each loaded with BW20) and held across supply and temperature (the codes: "
          "Trim, below). Corners run: tt (1.2 V, 27 C), "
          "ss_cold (ss, 1.14 V, -20 C, rppd and MIM wcs), ff_hot (ff, 1.26 V, 85 C, bcs); the frequency "
-         "rows also at 1.14 and 1.26 V, -20 and 85 C of each corner, the noise row at -20 and 85 C.",
+         "rows also at 1.14 and 1.26 V, -20 and 85 C of each corner, the noise row at -20 and 85 C, "
+         "and the 10 MHz mode's ripple at ss_cold, -20 C also at 1.2 V.",
+         "",
+         ripple_text(values, lim),
          "",
          "## Trim",
          "",

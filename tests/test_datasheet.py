@@ -143,6 +143,52 @@ def test_offset_levels_corner_missing_fails(tmp_path):
         ds.offset_levels(str(run))
 
 
+def _ripple_values(cold12=1.70, cold114=1.90, cold126=1.58, hot114=1.68, r20=1.29):
+    row10 = [("ss_cold temp=-20 vdd=1.14", cold114, "dB", "x"), ("ss_cold temp=-20 vdd=1.26", cold126, "dB", "x"),
+             ("ss_cold temp=85 vdd=1.14", hot114, "dB", "x"), ("ss_cold temp=85 vdd=1.26", 1.31, "dB", "x"),
+             ("tt temp=-20 vdd=1.14", 0.70, "dB", "x")]
+    cold = [("ss_cold temp=-20 vdd=1.2", cold12, "dB", "x"), ("ss_cold temp=-20 vdd=1.26", cold126, "dB", "x")]
+    row20 = [("ss_cold temp=-20 vdd=1.14", 0.81, "dB", "x"), ("ff_hot temp=-20 vdd=1.14", r20, "dB", "x")]
+    return {"ripple_10m": row10, "ripple_10m_cold": cold, "ripple_20m": row20}
+
+
+RIPPLE_LIM = {r: {"max": 1.5} for r in ("ripple_10m", "ripple_10m_cold", "ripple_20m")}
+
+
+def test_ripple_text_names_a_cold_corner_missed_at_every_supply():
+    text = ds.ripple_text(_ripple_values(), RIPPLE_LIM)
+    assert ("the 10 MHz mode misses 1.5 dB at ss_cold, -20 C at every supply (1.14 V 1.90 dB, "
+            "1.2 V 1.70 dB, 1.26 V 1.58 dB); at ss_cold, 85 C, 1.14 V (1.68 dB)") in text
+    assert "the 20 MHz mode meets 1.5 dB at every point run (ripple_20m)" in text
+    assert "85 C, 1.26 V" not in text and "tt" not in text        # points under the limit are not named
+
+
+def test_ripple_text_one_supply_met_lists_the_points():
+    # 1.2 V meets: the cold corner is no longer 'at every supply'; the others are named one by one
+    text = ds.ripple_text(_ripple_values(cold12=1.45), RIPPLE_LIM)
+    assert "every supply" not in text
+    assert "at ss_cold, -20 C, 1.14 V (1.90 dB); at ss_cold, -20 C, 1.26 V (1.58 dB)" in text
+    assert "1.2 V" not in text
+
+
+def test_ripple_text_all_met_and_the_20_mhz_mode_missed():
+    text = ds.ripple_text(_ripple_values(1.2, 1.3, 1.4, 1.45, r20=1.62), RIPPLE_LIM)
+    assert "the 10 MHz mode meets 1.5 dB at every point run (ripple_10m and ripple_10m_cold)" in text
+    assert "the 20 MHz mode misses 1.5 dB at ff_hot, -20 C, 1.14 V (1.62 dB) (ripple_20m, pending)" in text
+
+
+def test_ripple_text_fails_on_missing_or_garbled_rows():
+    vals = _ripple_values()
+    with pytest.raises(ds.DatasheetError):
+        ds.ripple_text({k: v for k, v in vals.items() if k != "ripple_10m_cold"}, RIPPLE_LIM)
+    with pytest.raises(ds.DatasheetError):                      # a row without a max
+        ds.ripple_text(vals, {k: v for k, v in RIPPLE_LIM.items() if k != "ripple_20m"})
+    with pytest.raises(ds.DatasheetError):                      # the same point, two figures
+        ds.ripple_text(dict(vals, ripple_10m_cold=[("ss_cold temp=-20 vdd=1.26", 1.2, "dB", "x")]), RIPPLE_LIM)
+    with pytest.raises(ds.DatasheetError):                      # one mode's rows at two limits
+        ds.ripple_text(vals, dict(RIPPLE_LIM, ripple_10m_cold={"max": 1.4}))
+
+
 def test_recover_text_names_where_the_filter_is_left_oscillating():
     lim = {r: {"max": 1.0} for r in ds.RECOVER_ROWS}
     rest = {r: [("tt", 0.0001, "mVpp", "x"), ("ss_cold", 0.0002, "mVpp", "x")] for r in ds.RECOVER_ROWS}

@@ -72,3 +72,4 @@ misses, the row stands in `signoff/pending` with its attempts.
 | DR-30 | buying Q back with C_O takes nf_bq3 over the kit's MIM recommendation | the drawn cell's DRC; the damping terms in nf_bq3's header | Q0 from the damping and the regulated fold, not from C_O: nf_bq3's MIM as drawn 139,965 um^2 (`make mim` after `make layout`) against the kit's 174,800 for the cell; DRC zero errors, LVS matched (CI run, signoff/nf_bq3.toml). The channel's MIM (0.62 mm^2, `make mim`) stays over the kit's whole-chip figure: pending (mim_area), stated in the datasheet |
 | DR-31 | shared gate lines held only by a resistor: a CM pole near 20 MHz | loop: nf_bq3's CM margin in both modes, every corner | nf_bq3's IB, NB and VNC each bypassed by 1 pF of cap_cmim; nf_bq2's IB, PB and VNC by MOS gates; the neutraliser in both modes. The loop probe now breaks every M2 finger (notes 80). CI run: nf_bq3's least margin 7.97 deg (ss_cold, CM, 20 MHz mode), DM and CM within 1 deg; floor 6 deg, met |
 | DR-32 | nf_bq3's M1 in triode at ff, 85 C, 1.14 V, input CM +50 mV | the cell bench's level table at that point; hd3's min_vds_margin_mv | MTC gone with the held fold; F at 0.853 V there. Cell bench (nf_bq3's header, schematic): M1 +145 mV, MT +109 mV at ff, 85 C, 1.14 V, CM +50 mV (met); below 100 mV: MS +23..+32 mV, MSC +45..49 mV, MNB +57 mV (D's window). CI run: hd3's least V_DS margin over every signal device at the 1 MHz tone's peaks 28.5 mV (tt, nf_bq3's MS), 15.5 mV (ss_cold, nf_bq2's MALN), 7.2 mV (ff_hot, nf_bq3's MSC): no row holds it; rule 1 of the plan, 100 mV, not met |
+| notes 81 | 10 MHz mode misses at ss, -20 C, 1.2 and 1.26 V | trim: ripple_10m_cold | 1.70 / 1.58 dB, unmet: nf_bq3's sink copy; removing it took codes to the range's ends, lost ripple_20m |
