@@ -43,19 +43,21 @@ extracted netlist.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 08582b3 (2026-12-25, 04:32-05:04 UTC, exit 0:
+Figures from `.ci/run` on a clean clone of commit 79b7691 (2026-12-25, 09:09-09:32 UTC, exit 0:
 `signoff run signoff/newel_follower.toml` and `signoff run signoff/nf_bq3.toml`, both SIGNOFF
 OPEN; ngspice 45, the kit's corner models), nf_bq3 as its extracted layout and the other blocks as
 schematics with estimated wire loads. The full table, the error budget by cell, the channel's MIM
 and the curves are in the datasheet (docs/datasheet.md, generated from that run's reports by
 docs/make_datasheet.py). "Before": the CI run of ddadb67, the circuit before nf_bq3's fold current
-was raised and the loop probe mended (design notes 79, 80). Commits after 08582b3 change docs, comments and the outside-CI tables only.
+was raised and the loop probe mended (design notes 79, 80). The circuit is that of 08582b3 (its CI
+run read the same figures); commits after 79b7691 change docs and comments only.
 
 | row (specification or project) | limit | this circuit: worst | where | before | status |
 |---|---|---|---|---|---|
 | cut-off, 10 MHz mode | 9.2 to 10.8 MHz | 9.70 to 10.16 MHz | every point | 9.77 to 10.09 MHz | met |
 | cut-off, 20 MHz mode | 18.4 to 21.6 MHz | 19.55 to 20.41 MHz | every point | 19.48 to 20.18 MHz | met |
-| ripple to 0.95 fc, 10 MHz | at most 1.5 dB | 1.90 dB (0.66 dB the least; tt and ff_hot at most 0.89) | ss_cold, -20 C, 1.14 V | 1.81 dB | missed |
+| ripple to 0.95 fc, 10 MHz | at most 1.5 dB | 1.90 dB (0.66 dB the least; tt and ff_hot at most 0.89) | ss_cold, -20 C, 1.14 V | 1.81 dB | missed: unmet at ss_cold, -20 C at every supply and at 85 C, 1.14 V (design notes 81) |
+| ripple to 0.95 fc, 10 MHz, ss_cold's process, -20 C, 1.2 / 1.26 V (project row ripple_10m_cold) | at most 1.5 dB | 1.70 / 1.58 dB | ss_cold, -20 C | 1.36 / 1.22 dB (51871e4: `signoff sim ... trim --corner ss_cold --at vdd=1.2,1.26 --at temp=-20`) | missed: unmet (design notes 81) |
 | ripple to 0.95 fc, 20 MHz | at most 1.5 dB | 1.29 dB (0.75 dB the least) | ff_hot, -20 C, 1.14 V | 1.62 dB | met |
 | attenuation at 2 fc, 10 / 20 MHz | at least 45 dB | 54.4 / 53.3 dB | ss_cold, 85 C | 54.7 / 53.4 dB | met |
 | input noise 10 kHz-10 MHz | at most 150 uVrms | 146.0 uVrms | ss_cold, 85 C | 147.8 uVrms | met (stretch 100 missed) |
@@ -76,7 +78,7 @@ was raised and the loop probe mended (design notes 79, 80). Commits after 08582b
 | project row f0_supply | +-0.5 % | -0.57 % | ss_cold, -20 C, 1.14 V | -0.57 % | missed |
 | project row ripple_trim (the trim point, DR-24) | 0.6 dB | 0.72 dB | tt | 0.76 dB | missed |
 | project row ripple_codes | 1.5 dB | 3.77 dB | ss_cold, -20 C, 1.14 V | 3.13 dB | missed |
-| project row trim_code_margin (DR-29) | 1 LSB | 1 LSB | ss_cold, ff_hot | 1 LSB | met |
+| project row trim_code_margin (DR-29) | 1 LSB | 1 LSB (the 10 MHz mode's searches 0.18 / 0.16 % of fc from taking code 0 / 15, design notes 81) | ss_cold, ff_hot | 1 LSB | met |
 | project row model_ripple_err (DR-27) | +-0.2 dB | -0.21 dB at tt; no figure at ss_cold and ff_hot | tt | no figure | missed (pending) |
 | band edge (edge rows) | +-1.5 dB, 100 mV | -5.57 dB, -9.34 dB (compression), -129.9 mV | ss_cold, ss_cold, ff_hot | -6.4 dB, -47.5 dB (nf_bq3 left oscillating), -128 mV | missed |
 
@@ -85,8 +87,8 @@ start-up hold at all six crossings; with passives against transistors the trim c
 range's ends, 15 at ss with fast passives and 0 at ff with slow passives, and ripple there reaches
 2.75 dB) and `make mismatch` (docs/mismatch.md: 10 fixed seeds at tt, fc 9.90-10.13 and
 19.95-20.24 MHz, ripple up to 1.75 / 1.66 dB at one seed). Both are worse than on ddadb67's
-circuit: nf_bq3's M1 now runs at half the bias core's inversion level, the price of its larger fold
-current at equal noise and power (design notes 79); listed in `signoff/pending`. The long
+circuit: nf_bq3's larger fold current makes I_F 0.67 of its I1, so the sink copy's process error
+reaches I1 nearly twice as large (design notes 79, 81); listed in `signoff/pending`. The long
 multitone records through the model (docs/model.md) were run on the circuit of 87b802a and not
 since.
 
@@ -95,7 +97,7 @@ recommended 174,800 um^2 for a whole chip (MIM.gR); nf_bq3 as drawn holds 139,96
 that figure for the cell (review DR-30). Open, in `signoff/pending`.
 
 What stays open, with its reason and attempts, is in `signoff/pending`; the review's findings
-DR-1 to DR-32 and their results are in docs/design-review.md.
+DR-1 to DR-32 and their results, and the row for design notes 81, are in docs/design-review.md.
 
 ## Set-up
 

@@ -1512,7 +1512,8 @@ I1), so at code 6, 27 C, typical passives nf_bq3's f0 ratio reads +2.3 % at ss a
 (nf_bq1 and nf_bq2 move under 0.6 %); wcs passives add about 1 % at tt. That is the process term
 of notes 75 and 79. Its temperature part cancels nf_bq3's own rise hot against nf_bq1 (the ratio
 at tt reads -0.42 / -0.14 % at -20 / 85 C with it; at ss it rises 3 % from -20 to 85 C without
-it, attempt 1).
+it, attempt 1). Note 79 put the cost down to M1's inversion level; the same operating points put most
+of it on I_F's share of I1: at ss, 27 C M1's gm over its current moves +2.1 %, I1 +2.3 %.
 
 Attempts (each on a scratch copy of the repository with nf_bq3 changed as said, redrawn and
 extracted by `make layout` and `signoff extract signoff/nf_bq3.toml nf_bq3`, its units and the

@@ -55,7 +55,8 @@ The findings of the review of the drawn core ("Review of the drawn core" in the 
 review), each with the run that shows it and its result on this step's circuit: nf_bq3 with a
 regulated fold, redrawn and extracted; nf_bq2 with a regulated fold, impedance-scaled for noise;
 nf_bq1 refitted (design notes 57-78); nf_bq3's fold current raised (design notes 79). "CI run" is the project's `.ci/run` on a clean clone of
-commit 08582b3 (2026-12-25, 04:32-05:04 UTC, exit 0: `signoff run signoff/newel_follower.toml`
+commit 79b7691 (2026-12-25, 09:09-09:32 UTC, exit 0, the circuit of 08582b3 with the same figures, and the row
+ripple_10m_cold added: `signoff run signoff/newel_follower.toml`
 and `signoff run signoff/nf_bq3.toml`;
 nf_bq3 as its extracted layout, the other blocks schematic, ngspice 45, the kit's corner models).
 "Cell bench" is `make cell C=nf_bqN CORNER=...` (nf/cell.py, benches/cell.sp). Where a result
