@@ -259,19 +259,66 @@ def recover_text(values, lim):
 # the passband ripple rows of each mode: the locked rows and the project's ss, -20 C row
 RIPPLE_ROWS = {"10 MHz": ("ripple_10m", "ripple_10m_cold"), "20 MHz": ("ripple_20m",)}
 SUPPLIES = ("1.14", "1.2", "1.26")
+# the trim bench prints each mode's ripple at the trim point itself (1.2 V, 27 C, the corner's
+# process, each mode at the code searched there) at every point it runs; no ripple row reads it
+TRIM_POINT_RIPPLE = {"10 MHz": "ripple_trim10_db", "20 MHz": "ripple_trim20_db"}
+TRIM_POINT = ("27", "1.2")
+# Points that no bench of the run reads and that miss the ripple limit: the whole filter with
+# ss_cold's process at 27 C, 1.14 V and 1.26 V, the 10 MHz mode at the code searched at 1.2 V /
+# 27 C (issue 24's .ac of the filter there; the rows run 1.14 and 1.26 V at -20 and 85 C, the trim
+# bench 1.2 V at 27 C). They are written only beside a run point of the same corner and
+# temperature that misses; where one of that group's run points meets, ripple_text fails, for
+# these words would then be stale.
+MISSED_UNREAD = {"10 MHz": {("ss_cold", "27"): ("1.14", "1.26")}}
 
 
-def ripple_text(values, lim):
-    """The datasheet's ripple statement, from the ripple rows' figures (RIPPLE_ROWS): each mode
-    meets the limit at every point run, or misses it where named. A corner and temperature whose
-    every supply of SUPPLIES was run and missed is named once, 'at every supply', with each supply's
-    figure. A point run by two rows counts once (the same bench at the same point). Raises
-    DatasheetError if a ripple row has no figure or no max, if the rows of a mode have different
-    maxima, or if a point reads two different figures."""
+def trim_point_ripple(trim):
+    """{mode: {corner: dB}}: each mode's ripple at the corner's trim point (TRIM_POINT_RIPPLE),
+    from the trim bench's points {folder: {figure: value}}. Raises DatasheetError if a point lacks
+    a figure or a corner's points disagree (the trim point is the same for all of them)."""
+    out = {mode: {} for mode in TRIM_POINT_RIPPLE}
+    for p, vals in trim.items():
+        corner = re.match(r"(.+?)(?:_temp_|_vdd_|$)", p).group(1)
+        for mode, name in TRIM_POINT_RIPPLE.items():
+            v, = need(vals, p, name)
+            if corner in out[mode] and abs(out[mode][corner] - v) > 1e-9 * max(1.0, abs(v)):
+                raise DatasheetError(f"trim bench, corner {corner}: {name} {out[mode][corner]} and {v} "
+                                     "at two points")
+            out[mode][corner] = v
+    return out
+
+
+def _where_key(where):
+    """'ss_cold temp=-20 vdd=1.14' -> ('ss_cold', '-20', '1.14'); a bare corner -> (corner, None, None)."""
+    toks = dict(t.partition("=")[::2] for t in where.split()[1:])
+    return where.split()[0], toks.get("temp"), toks.get("vdd")
+
+
+def _and(items):
+    return items[0] if len(items) == 1 else ", ".join(items[:-1]) + " and " + items[-1]
+
+
+def ripple_text(values, lim, trimpt, unread=MISSED_UNREAD):
+    """The datasheet's ripple statement, from the ripple rows' figures (RIPPLE_ROWS) and each
+    corner's trim point (trimpt: trim_point_ripple's {mode: {corner: dB}}, at TRIM_POINT): each
+    mode meets the limit at every point run, or misses it where named, corner by corner, then
+    temperature by temperature. A temperature whose every supply of SUPPLIES misses (run, or typed
+    in unread) is named once, 'at every supply', with each run supply's figure; otherwise each
+    supply that misses is named with its figure, and the run supplies that hold after it. A point
+    run by two rows counts once (the same bench at the same point). Raises DatasheetError if a
+    ripple row has no figure or no max, if the rows of a mode have different maxima, if a point
+    reads two different figures, if a mode has no trim-point figure, or if a typed point of
+    unread stands beside no run point or beside one that meets."""
     parts = []
     for mode, rows in RIPPLE_ROWS.items():
         maxima = set()
         points = {}
+
+        def add(key, v, unit):
+            if key in points and abs(points[key][0] - v) > 1e-9 * max(1.0, abs(v)):
+                raise DatasheetError(f"{key}: ripple {points[key][0]} and {v} in two figures")
+            points[key] = (v, unit)
+
         for row in rows:
             if row not in values or not values[row]:
                 raise DatasheetError(f"the ripple row {row} has no figure in the run")
@@ -279,36 +326,64 @@ def ripple_text(values, lim):
                 raise DatasheetError(f"the ripple row {row} has no max in the configuration")
             maxima.add(lim[row]["max"])
             for where, v, unit, _ in values[row]:
-                if where in points and abs(points[where][0] - v) > 1e-9 * max(1.0, abs(v)):
-                    raise DatasheetError(f"{where}: ripple {points[where][0]} and {v} in two rows")
-                points[where] = (v, unit)
+                add(_where_key(where), v, unit)
         if len(maxima) != 1:
             raise DatasheetError(f"the {mode} mode's ripple rows have maxima {sorted(maxima)}")
         limit = maxima.pop()
         unit = next(iter(points.values()))[1]
+        if not trimpt.get(mode):
+            raise DatasheetError(f"the {mode} mode has no ripple at the trim point")
+        for corner, v in trimpt[mode].items():
+            add((corner, *TRIM_POINT), v, unit)
         groups = {}
-        for where, (v, _) in points.items():
-            toks = dict(t.partition("=")[::2] for t in where.split()[1:])
-            groups.setdefault((where.split()[0], toks.get("temp")), {})[toks.get("vdd")] = (where, v)
+        for (corner, temp, vdd), (v, _) in points.items():
+            groups.setdefault(corner, {}).setdefault(temp, {})[vdd] = v
+        typed = unread.get(mode, {})
+        for (corner, temp), vdds in typed.items():
+            run = groups.get(corner, {}).get(temp)
+            if not run:
+                raise DatasheetError(f"{corner}, {temp} C: typed as missed beside no run point")
+            if any(v <= limit for v in run.values()):
+                raise DatasheetError(f"{corner}, {temp} C: typed as missed beside a run point that "
+                                     f"meets {limit:g} {unit}")
         missed = []
-        for (corner, temp), byvdd in sorted(groups.items(), key=lambda kv: (kv[0][0], float(kv[0][1] or 0))):
-            bad = {vdd: wv for vdd, wv in byvdd.items() if wv[1] > limit}
-            if not bad:
-                continue
-            if temp is not None and set(SUPPLIES) <= set(bad):
-                figs = ", ".join(f"{vdd} V {bad[vdd][1]:.2f} {unit}" for vdd in SUPPLIES)
-                missed.append(f"at {corner}, {temp} C at every supply ({figs})")
-                for vdd in set(bad) - set(SUPPLIES):
-                    missed.append(f"at {csv_where_text(bad[vdd][0])} ({bad[vdd][1]:.2f} {unit})")
-            else:
-                for vdd in sorted(bad, key=lambda x: float(x or 0)):
-                    missed.append(f"at {csv_where_text(bad[vdd][0])} ({bad[vdd][1]:.2f} {unit})")
-        names = " and ".join(rows)
+        for corner in sorted(groups):
+            clauses = []
+            for temp in sorted(groups[corner], key=lambda t: float(t) if t is not None else -1e9):
+                run = groups[corner][temp]
+                if temp is None:
+                    clauses += [f"at its own point ({v:.2f} {unit})" for v in run.values() if v > limit]
+                    continue
+                extra = [vdd for vdd in typed.get((corner, temp), ()) if vdd not in run]
+                bad = sorted((vdd for vdd in run if run[vdd] > limit), key=float)
+                if not bad:             # a typed point's group misses wherever run (checked above)
+                    continue
+
+                def fig(vdd):
+                    own = ", the trim point," if (temp, vdd) == TRIM_POINT else ""
+                    return f"{vdd} V{own} {run[vdd]:.2f} {unit}"
+
+                def fig_paren(vdd):
+                    own = ", the trim point" if (temp, vdd) == TRIM_POINT else ""
+                    return f"{vdd} V{own} ({run[vdd]:.2f} {unit})"
+
+                also = (f"; {_and([f'{x} V' for x in sorted(extra, key=float)])} also over "
+                        f"{limit:g} {unit}" if extra else "")
+                if set(SUPPLIES) <= set(bad) | set(extra):
+                    clauses.append(f"at {temp} C at every supply ({', '.join(fig(x) for x in bad)}{also})")
+                else:
+                    held = sorted((vdd for vdd in run if run[vdd] <= limit), key=float)
+                    hold = f", holding at {_and([fig_paren(x) for x in held])}" if held else ""
+                    extra_text = f" ({also[2:]})" if extra else ""
+                    clauses.append(f"at {temp} C, {_and([fig_paren(x) for x in bad])}{extra_text}{hold}")
+            if clauses:
+                missed.append(f"with {corner}'s process: " + "; ".join(clauses))
+        names = ", ".join(rows) + " and the trim bench's trim point"
         if missed:
-            parts.append(f"the {mode} mode misses {limit:g} {unit} " + "; ".join(missed) + f" ({names}, pending)")
+            parts.append(f"The {mode} mode ({names}, pending) misses {limit:g} {unit} " + "; ".join(missed) + ".")
         else:
-            parts.append(f"the {mode} mode meets {limit:g} {unit} at every point run ({names})")
-    return "Passband ripple to 0.95 fc: " + "; ".join(parts) + "."
+            parts.append(f"The {mode} mode ({names}) meets {limit:g} {unit} at every point run.")
+    return "Passband ripple to 0.95 fc. " + " ".join(parts)
 
 
 def levels_text(levels, name):
@@ -783,9 +858,10 @@ def generate(run, bq3_run, plots_dir, root=ROOT, hd3_run=None, gds=None):
          "Trim, below). Corners run: tt (1.2 V, 27 C), "
          "ss_cold (ss, 1.14 V, -20 C, rppd and MIM wcs), ff_hot (ff, 1.26 V, 85 C, bcs); the frequency "
          "rows also at 1.14 and 1.26 V, -20 and 85 C of each corner, the noise row at -20 and 85 C, "
-         "and the 10 MHz mode's ripple at ss_cold, -20 C also at 1.2 V.",
+         "the 10 MHz mode's ripple at ss_cold, -20 C also at 1.2 V, and both modes' ripple at each "
+         "corner's trim point (1.2 V, 27 C, the trim bench's search).",
          "",
-         ripple_text(values, lim),
+         ripple_text(values, lim, trim_point_ripple(trim)),
          "",
          "## Trim",
          "",

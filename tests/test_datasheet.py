@@ -152,41 +152,96 @@ def _ripple_values(cold12=1.70, cold114=1.90, cold126=1.58, hot114=1.68, r20=1.2
     return {"ripple_10m": row10, "ripple_10m_cold": cold, "ripple_20m": row20}
 
 
+def _trimpt(ss10=1.74, tt10=0.72, ss20=0.95):
+    return {"10 MHz": {"tt": tt10, "ss_cold": ss10, "ff_hot": 0.80},
+            "20 MHz": {"tt": 0.70, "ss_cold": ss20, "ff_hot": 0.85}}
+
+
 RIPPLE_LIM = {r: {"max": 1.5} for r in ("ripple_10m", "ripple_10m_cold", "ripple_20m")}
 
 
-def test_ripple_text_names_a_cold_corner_missed_at_every_supply():
-    text = ds.ripple_text(_ripple_values(), RIPPLE_LIM)
-    assert ("the 10 MHz mode misses 1.5 dB at ss_cold, -20 C at every supply (1.14 V 1.90 dB, "
-            "1.2 V 1.70 dB, 1.26 V 1.58 dB); at ss_cold, 85 C, 1.14 V (1.68 dB)") in text
-    assert "the 20 MHz mode meets 1.5 dB at every point run (ripple_20m)" in text
-    assert "85 C, 1.26 V" not in text and "tt" not in text        # points under the limit are not named
+def test_ripple_text_names_every_temperature_missed_with_the_slow_process():
+    # issue 24: ss_cold's process misses at -20 C and at 27 C (the trim point, and 1.14 / 1.26 V
+    # typed in MISSED_UNREAD) at every supply, and at 85 C, 1.14 V; 85 C, 1.26 V holds
+    text = ds.ripple_text(_ripple_values(), RIPPLE_LIM, _trimpt())
+    assert ("The 10 MHz mode (ripple_10m, ripple_10m_cold and the trim bench's trim point, pending) misses "
+            "1.5 dB with ss_cold's process: at -20 C at every supply (1.14 V 1.90 dB, 1.2 V 1.70 dB, 1.26 V "
+            "1.58 dB); at 27 C at every supply (1.2 V, the trim point, 1.74 dB; 1.14 V and 1.26 V also over "
+            "1.5 dB); at 85 C, 1.14 V (1.68 dB), holding at 1.26 V (1.31 dB).") in text
+    assert "The 20 MHz mode (ripple_20m and the trim bench's trim point) meets 1.5 dB at every point run." in text
+    assert "tt" not in text and "ff_hot" not in text          # points under the limit are not named
 
 
 def test_ripple_text_one_supply_met_lists_the_points():
-    # 1.2 V meets: the cold corner is no longer 'at every supply'; the others are named one by one
-    text = ds.ripple_text(_ripple_values(cold12=1.45), RIPPLE_LIM)
-    assert "every supply" not in text
-    assert "at ss_cold, -20 C, 1.14 V (1.90 dB); at ss_cold, -20 C, 1.26 V (1.58 dB)" in text
-    assert "1.2 V" not in text
+    # 1.2 V meets at -20 C: that temperature is no longer 'at every supply'; the misses are named one
+    # by one and the supply that holds after them
+    text = ds.ripple_text(_ripple_values(cold12=1.45), RIPPLE_LIM, _trimpt())
+    assert "at -20 C at every supply" not in text
+    assert "at -20 C, 1.14 V (1.90 dB) and 1.26 V (1.58 dB), holding at 1.2 V (1.45 dB);" in text
+    assert "at 27 C at every supply" in text
 
 
 def test_ripple_text_all_met_and_the_20_mhz_mode_missed():
-    text = ds.ripple_text(_ripple_values(1.2, 1.3, 1.4, 1.45, r20=1.62), RIPPLE_LIM)
-    assert "the 10 MHz mode meets 1.5 dB at every point run (ripple_10m and ripple_10m_cold)" in text
-    assert "the 20 MHz mode misses 1.5 dB at ff_hot, -20 C, 1.14 V (1.62 dB) (ripple_20m, pending)" in text
+    text = ds.ripple_text(_ripple_values(1.2, 1.3, 1.4, 1.45, r20=1.62), RIPPLE_LIM,
+                          _trimpt(ss10=1.2), unread={})
+    assert ("The 10 MHz mode (ripple_10m, ripple_10m_cold and the trim bench's trim point) meets 1.5 dB at "
+            "every point run.") in text
+    assert ("The 20 MHz mode (ripple_20m and the trim bench's trim point, pending) misses 1.5 dB with "
+            "ff_hot's process: at -20 C, 1.14 V (1.62 dB).") in text
+
+
+def test_ripple_text_the_trim_point_alone_missed():
+    # the rows all met and the trim point over the limit, in the other mode: named with its figure
+    text = ds.ripple_text(_ripple_values(1.2, 1.3, 1.4, 1.45), RIPPLE_LIM, _trimpt(ss10=1.2, ss20=1.55),
+                          unread={})
+    assert "The 10 MHz mode (ripple_10m, ripple_10m_cold and the trim bench's trim point) meets" in text
+    assert "misses 1.5 dB with ss_cold's process: at 27 C, 1.2 V, the trim point (1.55 dB)." in text
+
+
+def test_ripple_text_typed_misses_go_stale_with_the_trim_point():
+    # the trim point meets: the typed 27 C misses of MISSED_UNREAD can no longer stand
+    with pytest.raises(ds.DatasheetError, match="meets"):
+        ds.ripple_text(_ripple_values(), RIPPLE_LIM, _trimpt(ss10=1.40))
+    # no trim-point figure at ss_cold: the typed points stand beside no run point
+    tp = _trimpt()
+    del tp["10 MHz"]["ss_cold"]
+    with pytest.raises(ds.DatasheetError, match="no run point"):
+        ds.ripple_text(_ripple_values(), RIPPLE_LIM, tp)
 
 
 def test_ripple_text_fails_on_missing_or_garbled_rows():
     vals = _ripple_values()
+    tp = _trimpt()
     with pytest.raises(ds.DatasheetError):
-        ds.ripple_text({k: v for k, v in vals.items() if k != "ripple_10m_cold"}, RIPPLE_LIM)
+        ds.ripple_text({k: v for k, v in vals.items() if k != "ripple_10m_cold"}, RIPPLE_LIM, tp)
     with pytest.raises(ds.DatasheetError):                      # a row without a max
-        ds.ripple_text(vals, {k: v for k, v in RIPPLE_LIM.items() if k != "ripple_20m"})
+        ds.ripple_text(vals, {k: v for k, v in RIPPLE_LIM.items() if k != "ripple_20m"}, tp)
     with pytest.raises(ds.DatasheetError):                      # the same point, two figures
-        ds.ripple_text(dict(vals, ripple_10m_cold=[("ss_cold temp=-20 vdd=1.26", 1.2, "dB", "x")]), RIPPLE_LIM)
+        ds.ripple_text(dict(vals, ripple_10m_cold=[("ss_cold temp=-20 vdd=1.26", 1.2, "dB", "x")]), RIPPLE_LIM, tp)
     with pytest.raises(ds.DatasheetError):                      # one mode's rows at two limits
-        ds.ripple_text(vals, dict(RIPPLE_LIM, ripple_10m_cold={"max": 1.4}))
+        ds.ripple_text(vals, dict(RIPPLE_LIM, ripple_10m_cold={"max": 1.4}), tp)
+    with pytest.raises(ds.DatasheetError, match="trim point"):  # a mode without its trim points
+        ds.ripple_text(vals, RIPPLE_LIM, {"10 MHz": tp["10 MHz"]})
+    with pytest.raises(ds.DatasheetError):                      # a row's point at 27 C, 1.2 V, another figure
+        ds.ripple_text(dict(vals, ripple_20m=vals["ripple_20m"] + [("tt temp=27 vdd=1.2", 0.9, "dB", "x")]),
+                       RIPPLE_LIM, tp)
+
+
+def test_trim_point_ripple_per_corner_in_both_orders():
+    a = {"ss_cold_temp_-20_vdd_1.14": {"ripple_trim10_db": 1.743, "ripple_trim20_db": 0.95},
+         "ss_cold_temp_85_vdd_1.26": {"ripple_trim10_db": 1.743, "ripple_trim20_db": 0.95},
+         "tt_temp_-20_vdd_1.14": {"ripple_trim10_db": 0.72, "ripple_trim20_db": 0.70}}
+    for trim in (a, dict(reversed(list(a.items())))):
+        assert ds.trim_point_ripple(trim) == {"10 MHz": {"ss_cold": 1.743, "tt": 0.72},
+                                              "20 MHz": {"ss_cold": 0.95, "tt": 0.70}}
+
+
+def test_trim_point_ripple_disagreeing_or_missing_fail():
+    with pytest.raises(ds.DatasheetError, match="two points"):
+        ds.trim_point_ripple({"tt_temp_-20_vdd_1.14": {"ripple_trim10_db": 0.72, "ripple_trim20_db": 0.70},
+                              "tt_temp_85_vdd_1.26": {"ripple_trim10_db": 0.36, "ripple_trim20_db": 0.70}})
+    with pytest.raises(ds.DatasheetError, match="ripple_trim20_db"):
+        ds.trim_point_ripple({"tt": {"ripple_trim10_db": 0.72}})
 
 
 def test_recover_text_names_where_the_filter_is_left_oscillating():

@@ -56,7 +56,7 @@ run read the same figures); commits after 79b7691 change docs and comments only.
 |---|---|---|---|---|---|
 | cut-off, 10 MHz mode | 9.2 to 10.8 MHz | 9.70 to 10.16 MHz | every point | 9.77 to 10.09 MHz | met |
 | cut-off, 20 MHz mode | 18.4 to 21.6 MHz | 19.55 to 20.41 MHz | every point | 19.48 to 20.18 MHz | met |
-| ripple to 0.95 fc, 10 MHz | at most 1.5 dB | 1.90 dB (0.66 dB the least; tt and ff_hot at most 0.89) | ss_cold, -20 C, 1.14 V | 1.81 dB | missed: unmet at ss_cold, -20 C at every supply and at 85 C, 1.14 V (design notes 81) |
+| ripple to 0.95 fc, 10 MHz | at most 1.5 dB | 1.90 dB (0.66 dB the least; tt and ff_hot at most 0.89) | ss_cold, -20 C, 1.14 V | 1.81 dB | missed: unmet with ss_cold's process at -20 C and 27 C at every supply (1.74 dB at the trim point, 1.2 V, 27 C) and at 85 C, 1.14 V; it holds at 85 C, 1.26 V (design notes 81) |
 | ripple to 0.95 fc, 10 MHz, ss_cold's process, -20 C, 1.2 / 1.26 V (project row ripple_10m_cold) | at most 1.5 dB | 1.70 / 1.58 dB | ss_cold, -20 C | 1.36 / 1.22 dB (51871e4: `signoff sim ... trim --corner ss_cold --at vdd=1.2,1.26 --at temp=-20`) | missed: unmet (design notes 81) |
 | ripple to 0.95 fc, 20 MHz | at most 1.5 dB | 1.29 dB (0.75 dB the least) | ff_hot, -20 C, 1.14 V | 1.62 dB | met |
 | attenuation at 2 fc, 10 / 20 MHz | at least 45 dB | 54.4 / 53.3 dB | ss_cold, 85 C | 54.7 / 53.4 dB | met |
