@@ -43,14 +43,14 @@ extracted netlist.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 79b7691 (2026-12-25, 09:09-09:32 UTC, exit 0:
+Figures from `.ci/run` on a clean clone of commit 603ab11 (2026-12-25, 12:44-13:07 UTC, exit 0:
 `signoff run signoff/newel_follower.toml` and `signoff run signoff/nf_bq3.toml`, both SIGNOFF
 OPEN; ngspice 45, the kit's corner models), nf_bq3 as its extracted layout and the other blocks as
 schematics with estimated wire loads. The full table, the error budget by cell, the channel's MIM
 and the curves are in the datasheet (docs/datasheet.md, generated from that run's reports by
 docs/make_datasheet.py). "Before": the CI run of ddadb67, the circuit before nf_bq3's fold current
 was raised and the loop probe mended (design notes 79, 80). The circuit is that of 08582b3 (its CI
-run read the same figures); commits after 79b7691 change docs and comments only.
+run, and 79b7691's, read the same figures); commits after 603ab11 change docs and comments only.
 
 | row (specification or project) | limit | this circuit: worst | where | before | status |
 |---|---|---|---|---|---|

@@ -1,6 +1,6 @@
 # newel-follower datasheet
 
-**Generated file: do not edit.** Written by `docs/make_datasheet.py` from the sign-off run `signoff run signoff/newel_follower.toml` (report build/signoff/newel_follower/report.json, sha256 271391a60d95, written 2026-12-25 09:31 UTC, signoff 1.6c, verdict **OPEN**) and its bench folders, and from `signoff run signoff/nf_bq3.toml` (report sha256 38e427b047be). Every figure below is from ngspice on the kit's models with nf_bq3 extracted; nf_bank, nf_bias, nf_bq1, nf_bq2, nf_buf, nf_mirror schematic, as the run simulated them; none is from the model. The results and budget tables are generated from the run's files, not typed; the pins, levels and operating range are typed in the script (the cells' headers and the specification).
+**Generated file: do not edit.** Written by `docs/make_datasheet.py` from the sign-off run `signoff run signoff/newel_follower.toml` (report build/signoff/newel_follower/report.json, sha256 033b7972473f, written 2026-12-25 13:06 UTC, signoff 1.6c, verdict **OPEN**) and its bench folders, and from `signoff run signoff/nf_bq3.toml` (report sha256 cb9c100a452d). Every figure below is from ngspice on the kit's models with nf_bq3 extracted; nf_bank, nf_bias, nf_bq1, nf_bq2, nf_buf, nf_mirror schematic, as the run simulated them; none is from the model. The results and budget tables are generated from the run's files, not typed; the pins, levels and operating range are typed in the script (the cells' headers and the specification).
 
 ## What it is
 
@@ -37,9 +37,9 @@ In the whole filter at the sign-off corners, from this run's operating points (t
 
 ## Operating range
 
-The specification's: supply 1.14 to 1.26 V, -20 to 85 C; source 200 ohm differential, load 2 pF a side; signal up to 200 mVppd differential at 1 MHz (the HD3 row); nearer the band edge a 200 mVppd tone is compressed (the edge rows, pending); after a burst at 0.95 fc (200 mVppd at every corner, 70 mVppd at ss_cold) the filter comes back to rest in both modes at every point run (ff_hot, ss_cold, tt; the recover rows); trim code chosen at 1.2 V and 27 C for the process corner in each mode (as a receiver's calibration does: the 10 MHz mode's code and the 20 MHz mode's, each loaded with BW20) and held across supply and temperature (the codes: Trim, below). Corners run: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, rppd and MIM wcs), ff_hot (ff, 1.26 V, 85 C, bcs); the frequency rows also at 1.14 and 1.26 V, -20 and 85 C of each corner, the noise row at -20 and 85 C, and the 10 MHz mode's ripple at ss_cold, -20 C also at 1.2 V.
+The specification's: supply 1.14 to 1.26 V, -20 to 85 C; source 200 ohm differential, load 2 pF a side; signal up to 200 mVppd differential at 1 MHz (the HD3 row); nearer the band edge a 200 mVppd tone is compressed (the edge rows, pending); after a burst at 0.95 fc (200 mVppd at every corner, 70 mVppd at ss_cold) the filter comes back to rest in both modes at every point run (ff_hot, ss_cold, tt; the recover rows); trim code chosen at 1.2 V and 27 C for the process corner in each mode (as a receiver's calibration does: the 10 MHz mode's code and the 20 MHz mode's, each loaded with BW20) and held across supply and temperature (the codes: Trim, below). Corners run: tt (1.2 V, 27 C), ss_cold (ss, 1.14 V, -20 C, rppd and MIM wcs), ff_hot (ff, 1.26 V, 85 C, bcs); the frequency rows also at 1.14 and 1.26 V, -20 and 85 C of each corner, the noise row at -20 and 85 C, the 10 MHz mode's ripple at ss_cold, -20 C also at 1.2 V, and both modes' ripple at each corner's trim point (1.2 V, 27 C, the trim bench's search).
 
-Passband ripple to 0.95 fc: the 10 MHz mode misses 1.5 dB at ss_cold, -20 C at every supply (1.14 V 1.90 dB, 1.2 V 1.70 dB, 1.26 V 1.58 dB); at ss_cold, 85 C, 1.14 V (1.68 dB) (ripple_10m and ripple_10m_cold, pending); the 20 MHz mode meets 1.5 dB at every point run (ripple_20m).
+Passband ripple to 0.95 fc. The 10 MHz mode (ripple_10m, ripple_10m_cold and the trim bench's trim point, pending) misses 1.5 dB with ss_cold's process: at -20 C at every supply (1.14 V 1.90 dB, 1.2 V 1.70 dB, 1.26 V 1.58 dB); at 27 C at every supply (1.2 V, the trim point, 1.74 dB; 1.14 V and 1.26 V also over 1.5 dB); at 85 C, 1.14 V (1.68 dB), holding at 1.26 V (1.31 dB). The 20 MHz mode (ripple_20m and the trim bench's trim point) meets 1.5 dB at every point run.
 
 ## Trim
 
@@ -53,7 +53,7 @@ The codes the trim bench searched at 1.2 V and 27 C for each corner's process, o
 
 ## Results at every corner
 
-Each row of the configuration (`signoff/newel_follower.toml` and the locked rows it includes): its limit, the worst figure over every point and where (the report's), the worst at each corner (from the run's values table, over that corner's points; a mismatch row: the worse of mean - 3 sigma and mean + 3 sigma), the report's status of the row (met; missed; not measured; (pending): the row stands in signoff/pending; stretch rows gate nothing) and the view simulated. Run: `signoff run signoff/newel_follower.toml`, report sha256 271391a60d95.
+Each row of the configuration (`signoff/newel_follower.toml` and the locked rows it includes): its limit, the worst figure over every point and where (the report's), the worst at each corner (from the run's values table, over that corner's points; a mismatch row: the worse of mean - 3 sigma and mean + 3 sigma), the report's status of the row (met; missed; not measured; (pending): the row stands in signoff/pending; stretch rows gate nothing) and the view simulated. Run: `signoff run signoff/newel_follower.toml`, report sha256 033b7972473f.
 
 | row | limit | worst | where | tt | ss_cold | ff_hot | status | view |
 |---|---|---|---|---|---|---|---|---|
@@ -110,7 +110,7 @@ The run's other checks (the report's status, and each item that is not a pass or
 
 ### nf_bq3 alone, drawn (extracted layout)
 
-Run: `signoff run signoff/nf_bq3.toml`, report build/signoff/nf_bq3/report.json (sha256 38e427b047be, written 2026-12-25 09:32 UTC), verdict OPEN.
+Run: `signoff run signoff/nf_bq3.toml`, report build/signoff/nf_bq3/report.json (sha256 cb9c100a452d, written 2026-12-25 13:07 UTC), verdict OPEN.
 
 | check | status |
 |---|---|
@@ -243,23 +243,23 @@ Totals over every point, 20 MHz mode: measured fc error -2.27 to +2.06 % (limit 
 
 ![response](plots/response_corners.png)
 
-The filter's response at every trim point (code searched at 1.2 V / 27 C and held), both modes (trim bench). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 271391a60d95); nf_bq3 extracted, the other blocks schematic.
+The filter's response at every trim point (code searched at 1.2 V / 27 C and held), both modes (trim bench). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 033b7972473f); nf_bq3 extracted, the other blocks schematic.
 
 ![cells](plots/cells_tt.png)
 
-Each biquad in the chain, its output over its input, at the first tt point (trim bench). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 271391a60d95); nf_bq3 extracted, the other blocks schematic.
+Each biquad in the chain, its output over its input, at the first tt point (trim bench). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 033b7972473f); nf_bq3 extracted, the other blocks schematic.
 
 ![noise_density](plots/noise_density.png)
 
-Input-referred noise density, 10 MHz mode, every noise point (noise bench's noise_in.txt). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 271391a60d95); nf_bq3 extracted, the other blocks schematic.
+Input-referred noise density, 10 MHz mode, every noise point (noise bench's noise_in.txt). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 033b7972473f); nf_bq3 extracted, the other blocks schematic.
 
 ![hd3_runs](plots/hd3_runs.png)
 
-The HD3 run at each corner: 200 mVppd at 1 MHz, the output over the 5-period window and its harmonics (hd3 bench's transient). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 271391a60d95); nf_bq3 extracted, the other blocks schematic.
+The HD3 run at each corner: 200 mVppd at 1 MHz, the output over the 5-period window and its harmonics (hd3 bench's transient). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 033b7972473f); nf_bq3 extracted, the other blocks schematic.
 
 ![edge_runs](plots/edge_runs.png)
 
-The band-edge run at each corner: 200 mVppd at 0.95 fc in each mode (edge bench's transient). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 271391a60d95); nf_bq3 extracted, the other blocks schematic.
+The band-edge run at each corner: 200 mVppd at 0.95 fc in each mode (edge bench's transient). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 033b7972473f); nf_bq3 extracted, the other blocks schematic.
 
 ![layout](plots/layout_nf_bq3.png)
 
