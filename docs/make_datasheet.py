@@ -263,12 +263,14 @@ SUPPLIES = ("1.14", "1.2", "1.26")
 # process, each mode at the code searched there) at every point it runs; no ripple row reads it
 TRIM_POINT_RIPPLE = {"10 MHz": "ripple_trim10_db", "20 MHz": "ripple_trim20_db"}
 TRIM_POINT = ("27", "1.2")
-# Points that no bench of the run reads and that miss the ripple limit: the whole filter with
-# ss_cold's process at 27 C, 1.14 V and 1.26 V, the 10 MHz mode at the code searched at 1.2 V /
-# 27 C (issue 24's .ac of the filter there; the rows run 1.14 and 1.26 V at -20 and 85 C, the trim
-# bench 1.2 V at 27 C). They are written only beside a run point of the same corner and
-# temperature that misses; where one of that group's run points meets, ripple_text fails, for
-# these words would then be stale.
+# Points that no bench of the run reads (the rows run 1.14 and 1.26 V at -20 and 85 C, the trim
+# bench 1.2 V at 27 C) and that miss the ripple limit, written in words with no figure: the whole
+# filter with ss_cold's process at 27 C, 1.14 V and 1.26 V, the 10 MHz mode at the code searched at
+# 1.2 V / 27 C. An .ac of the whole filter there, with the trim bench's source, load and code,
+# reads both over the limit; the run's trend agrees (at ss_cold the ripple falls as the supply
+# rises at each temperature run, and the trim point itself misses). They are written
+# only beside a run point of the same corner and temperature that misses; where one of that
+# group's run points meets, ripple_text fails, for these words would then be stale.
 MISSED_UNREAD = {"10 MHz": {("ss_cold", "27"): ("1.14", "1.26")}}
 
 

@@ -161,7 +161,7 @@ RIPPLE_LIM = {r: {"max": 1.5} for r in ("ripple_10m", "ripple_10m_cold", "ripple
 
 
 def test_ripple_text_names_every_temperature_missed_with_the_slow_process():
-    # issue 24: ss_cold's process misses at -20 C and at 27 C (the trim point, and 1.14 / 1.26 V
+    # the run's case: ss_cold's process misses at -20 C and at 27 C (the trim point, and 1.14 / 1.26 V
     # typed in MISSED_UNREAD) at every supply, and at 85 C, 1.14 V; 85 C, 1.26 V holds
     text = ds.ripple_text(_ripple_values(), RIPPLE_LIM, _trimpt())
     assert ("The 10 MHz mode (ripple_10m, ripple_10m_cold and the trim bench's trim point, pending) misses "
