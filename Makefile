@@ -63,10 +63,13 @@ devices:
 clean:
 	rm -rf build .pytest_cache
 
-# the drawn nf_bq3: layout/nf_bq3.py writes build/gds/nf_bq3.gds (sizes from cells/nf_bq3.spice)
+# the drawn nf_bq3: layout/nf_bq3.py writes build/gds/nf_bq3.gds (sizes from cells/nf_bq3.spice);
+# then layout/latchup.py holds every part of its NMOS diffusion within the kit's LU.b reach of a
+# substrate tie (the kit's deck, as signoff runs it, passes a shape when any part of it is in reach)
 .PHONY: layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/nf_bq3.py
+	klayout -zz -r layout/latchup.py -rd gds=build/gds/nf_bq3.gds
 
 # outside CI: one biquad alone at one corner (benches/cell.sp, nf/cell.py): its level table at
 # 1.14 V, input CM -50/0/+50 mV; its code searched alone, f0, Q and slope in both modes; the

@@ -24,7 +24,10 @@ are wired is written here, by role:
   A device row: units (PCell fingers) side by side on one baseline; each unit's gate, source and
   drain come out as Metal1 bars (gate and source below, drain above) and Metal1 stubs drop from
   them to horizontal Metal2 tracks, one track per net and direction; a tap strip (substrate, or
-  n-well in a PMOS row) at the top and the bottom of the row, outside the tracks, on a supply rail.
+  n-well in a PMOS row) at the top and the bottom of the row, outside the tracks, on a supply rail;
+  in an NMOS row whose strips lie too far apart to reach every part of every device within
+  LU_REACH (the C_O switches under their many drain tracks), p+ columns between the units join the
+  two strips (the kit's LU.b; layout/latchup.py checks each part of the diffusion).
   A capacitor array: cap_cmim units of one size (an even count a capacitor), in columns; each
   capacitor's units in pairs mirrored through the centre of its side's columns (so each has its
   centroid there); a shorted dummy at both ends of every column and a dummy column at both sides
@@ -86,6 +89,8 @@ SPINE_W, SPINE_P = 0.4, 1.0        # Metal3 spines in the channel
 UNIT_GAP = 0.6                     # between units of a row
 ROW_GAP = 2.0                      # between rows
 FINGER_MAX = 10.0                  # W/ng <= 10 um (the kit's model range)
+LU_REACH = 19.0                    # every part of N+ Activ within this of a substrate tie (the kit's
+                                   # LU.b allows 20 um; 1 um kept in hand)
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "Metal2": (10, 0),
           "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0), "NWell": (31, 0),
@@ -293,6 +298,27 @@ class Cap(Unit):
         return {"d": (cx, ytop + 2.6, "up"), "s": (cx, y - 1.6, "down")}
 
 
+class Tie(Unit):
+    """A substrate tie across an NMOS row: a p+ column from the bottom tap strip to the top one,
+    contacted along its length, its Metal1 joined to both strips' (VSS). Set in rows whose two
+    strips are too far apart to reach every part of every device (Row.with_ties)."""
+    width = 0.9
+
+    def __init__(self):
+        self.nets, self.name, self.span = {}, "tie", None
+
+    def draw(self, x, y):
+        lo, hi = self.span                                   # the two strips' centres
+        box("Activ", x + 0.2, lo - 0.25, x + 0.7, hi + 0.25)
+        box("pSD", x, lo - 0.45, x + 0.9, hi + 0.45)
+        box("Metal1", x + 0.25, lo, x + 0.65, hi)
+        yc = lo + 0.6
+        while yc < hi - 0.55:
+            box("Cont", x + 0.37, yc - 0.08, x + 0.53, yc + 0.08)
+            yc += 0.36
+        return {}
+
+
 # ---------------------------------------------------------------- rows, channel, drops
 class Channel:
     """Vertical Metal3 spines on the left, one a net; every block's tracks of that net reach it."""
@@ -354,8 +380,10 @@ def first_n(nets):
 class Row:
     """Units on one baseline, tracks above (drains) and below (gates, sources), and a tap strip
     (substrate p+ for 'n', 'r' and 'c' rows; n-well n+ for 'p' rows, in the row's n-well) at the
-    top and at the bottom, outside the tracks, so that no stub crosses a tap and every device
-    lies within 20 um of one (the kit's latch-up rules)."""
+    top and at the bottom, outside the tracks, so that no stub crosses a tap. Where the two strips
+    are too far apart for every part of every device to lie within LU_REACH of one (an NMOS row
+    with many tracks, such as C_O's switches), p+ columns (Tie) join them between the units
+    (the kit's latch-up rules LU.a and LU.b, each part of the diffusion)."""
 
     def __init__(self, kind, units):
         self.kind, self.units = kind, units
@@ -372,6 +400,39 @@ class Row:
 
     def both(self):
         return set(self.nets_of("up")) & set(self.nets_of("down"))
+
+    def with_ties(self, x0, base, tap_bot, tap_top):
+        """The units, with a Tie at each end and between units wherever the next unit's far end
+        would lie more than LU_REACH from both neighbouring ties; as they are where the two strips
+        reach every part of the devices (from each strip's diffusion edge)."""
+        lo, hi = tap_bot + 0.25 + LU_REACH, tap_top - 0.25 - LU_REACH    # what neither strip reaches
+        acts = [(base, base + u.h) for u in self.units if isinstance(u, Mos)]
+        if not acts or max(lo, min(a for a, b in acts)) >= min(hi, max(b for a, b in acts)):
+            return self.units
+        a0, a1 = min(a for a, b in acts), max(b for a, b in acts)
+        mid = min(max((tap_top + tap_bot) / 2, a0), a1)
+        far = max(min(tap_top - 0.25 - y, y - tap_bot - 0.25) for y in (a0, a1, mid))
+        if self.kind != "n":    # an n-well row would need n+ columns clear of its pSD: not drawn
+            raise RuntimeError(f"a {self.kind} row {tap_top - tap_bot:.1f} um tall: its strips do not "
+                               f"reach every device within {LU_REACH} um, and only NMOS rows get ties")
+        out, x = [], x0
+        tie_r = None
+        for u in self.units:
+            if u.width + UNIT_GAP + 0.4 > 2 * LU_REACH:
+                raise RuntimeError(f"{u.name}: a unit {u.width:.1f} um wide is out of reach between two ties")
+            if tie_r is None or x + u.width + UNIT_GAP + 0.2 - tie_r > 2 * LU_REACH:
+                out.append(Tie())
+                tie_r = x + 0.7
+                x += Tie.width + UNIT_GAP
+            out.append(u)
+            x += u.width + UNIT_GAP
+        out.append(Tie())
+        ties = [t for t in out if isinstance(t, Tie)]
+        for t in ties:
+            t.span = (tap_bot, tap_top)
+        if not DRY[0]:
+            print(f"row at y = {tap_top:.2f} um: its strips alone reach {far:.2f} um; {len(ties)} tie columns")
+        return out
 
     def tap(self, x1, x2, y, channel):
         """A tap strip centred at y from x1 to x2, its metal on a Metal2 rail to the supply spine."""
@@ -420,7 +481,7 @@ class Row:
         bottom = tap_bot - 0.9
         ends = {}
         x = x0
-        for u in self.units:
+        for u in self.with_ties(x0, base, tap_bot, tap_top):
             for key, (sx, sy, way) in u.draw(x, base).items():
                 net = u.nets[key]
                 STUBS.setdefault(net, []).append(sx)

@@ -109,7 +109,7 @@ $PDK_ROOT):
     make test     # the tests of the measurement code (pytest)
 
 `make bench B=noise C=ss_cold` runs one bench at one corner; `make layout` draws nf_bq3
-(build/gds/nf_bq3.gds, never committed); `make signoff` runs the whole sign-off of the filter as CI
+(build/gds/nf_bq3.gds, never committed) and checks its substrate ties (LU.b, part by part); `make signoff` runs the whole sign-off of the filter as CI
 does (`bash .ci/run` installs what it needs, runs the tests, draws the core, signs off both
 configurations and prints the pending list). Outside CI: `make crossings` (each block's benches at
 the crossings of the ranges, into docs/crossings.md), `make mismatch` (fc and ripple over 10
@@ -131,7 +131,12 @@ The filter's configuration is of kind models: every block is a schematic with es
 but nf_bq3, which is drawn and simulated as its extracted layout in every row. `signoff run
 signoff/nf_bq3.toml` (kind analog) holds the drawn nf_bq3 to zero DRC errors in the kit's KLayout
 deck, an LVS match (Magic and Netgen), its capacitance extraction, its own row (bq3: the cell alone,
-extracted, its fitted Q in both modes) and the planted layout fault. The circuit has no
+extracted, its fitted Q in both modes) and the planted layout fault. The kit's deck reads the
+latch-up rule LU.b (every part of N+ Activ in PWell within 20 um of a substrate tie) shape by
+shape: it passes a shape of which any part is within reach. `make layout` therefore ends with the
+project's own check, `layout/latchup.py`, which reads it part by part on the deck's derivations
+and fails on any part out of reach (0 parts on the drawn nf_bq3; its tests, with the planted
+rows without ties `tests/faults/layout_no_ties.patch`, are in `tests/test_latchup.py`). The circuit has no
 synthesised logic (the switch drivers are transistor-level gates in nf_bank), so there is no logic
 fault and no logic flow. The planted circuit fault is the bias generator's start-up leg reversed
 (`tests/faults/startup_leg.patch`); it must fail the start-up state row and void the power row.
@@ -150,7 +155,7 @@ SystemVerilog model).
 | path | what |
 |---|---|
 | `cells/` | one block a file: `nf_bias`, `nf_mirror`, `nf_bank` (switched unit, banks, trim decoder), `nf_bq1`, `nf_bq2`, `nf_bq3`, `nf_buf`, and the top `newel_follower` |
-| `layout/` | `nf_bq3.py`, the layout script of the drawn core (klayout.db, the kit's PCells), its notes and plot script |
+| `layout/` | `nf_bq3.py`, the layout script of the drawn core (klayout.db, the kit's PCells), `latchup.py` (LU.b read part by part), its notes and plot script |
 | `benches/` | the shared fixture deck and every bench's ngspice deck: the plain decks `offset.sp`, `power.sp`, `startup.sp` that signoff runs as they are, and the command benches' decks (`ac.sp`, `search.sp`, `noise.sp`, `loop.sp` with the loop probe `nf_tian`, `chansel.sp`, `tone.sp`, `burst.sp`, `stages.sp`, `bq3.sp`) that `nf.ngspice.deck` fills with named fields |
 | `nf/` | measurement code and the command benches (`python3 -m nf.benches trim|noise|loop|chansel|edge|hd3|bq3|recover|recover70`), the finger check `nf.devices`, the headroom probes `nf.probes` |
 | `model/` | the real-number SystemVerilog model (`nf_filter.sv`, `nf_biquad.sv`), its testbench and the long-record script; its bench is `python3 -m nf.model` |

@@ -16,7 +16,10 @@ it says schematic.
   except D, G2 and F of each side, whose spines (local spines) run beside their devices.
 - A device row: PCell units on one baseline; gate and source bars below, drain bar above (Metal1),
   Metal1 stubs to Metal2 tracks, one track per net and direction; a tap strip (substrate or
-  n-well) at the top and at the bottom of the row, outside the tracks.
+  n-well) at the top and at the bottom of the row, outside the tracks. An NMOS row whose strips
+  leave part of a device more than 19 um from both (LU_REACH: the kit's LU.b 20 um, 1 um in hand)
+  gets p+ tie columns between its units, one at each end and at most 38 um apart, each joining
+  the two strips (see 11).
 - Pairs: ABBA along the row, a dummy (gate, source and drain shorted to the row's supply) at each
   end; a pair's own bias devices (the IB diode and its copies with MT, the NB diode with MS, the
   VPF diode with MF, the VBL replica with M2) sit in the middle of the pair's row.
@@ -140,3 +143,23 @@ it says schematic.
 - Not done: the neutraliser sits far from M1 and the C_O array; its wiring is on O and the
   inputs, which the extraction counts, but the placement was not chosen for matching with M1's
   capacitance over process (the fit of design notes 40 is at tt).
+
+## 11. Part of the C_O switches was out of the kit's LU.b reach
+- Seen: LU.b read part by part (layout/latchup.py, now the last step of `make layout`) on the
+  cut before the tie columns: 18 parts of N+ Activ out of reach, each a band 0.115 um tall across
+  one C_O switch (y = -1051.8 to -1051.7 um, x = 45 to 138 um). signoff's DRC passed that cut:
+  the kit's deck keeps only the N+ shapes that touch no grown tie, and the rest of each of these
+  switches lies within reach of one strip or the other.
+- Cause: the C_O switch row carries 18 drain tracks above its 10 um fingers and 10 gate and
+  source tracks below, so its two strips' diffusions lie 40.1 um apart and the fingers cross the
+  middle, where neither is within 20 um.
+- Fix: Row.with_ties sets p+ columns (Tie) in a row whose strips alone leave part of a device
+  more than 19 um away, and `make layout` prints each such row: by their strips alone the C_O
+  switches reach 20.06 um and the C_D switches 19.76 um; those two rows now have tie columns (5
+  and 2) and no other row needs them. A PMOS row out of that reach stops the script, which draws
+  no n+ columns; none is (the kit's LU.a, which the maximal deck reads part by part, passes).
+- Run (`make layout`, `signoff run signoff/nf_bq3.toml --only drc,lvs,pex` and `--only faults`,
+  this cut): LU.b 0 parts out of reach, DRC clean (LU.a and LU.d1 of the maximal deck included),
+  LVS matched, wiring 9853.1 fF before and 9853.6 fF after, the planted pair-gate fault caught by
+  LVS. tests/test_latchup.py plants the rows without ties (tests/faults/layout_no_ties.patch) and
+  the check lists the bands across the C_O switches again.
