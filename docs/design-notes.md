@@ -1554,3 +1554,16 @@ circuit stays as committed; the points stand unmet in signoff/pending (ripple_10
 ripple_10m_cold) and in the datasheet's ripple statement. The trim bench at tt, -20 C, 1.2 V (no
 sign-off point: the `--corner` override ran the new row there) also stopped on a transient
 operating point on the committed circuit.
+
+## 82. Part of nf_bq3's C_O switches lay beyond the kit's LU.b reach of a substrate tie (fixed)
+Runs: `make layout` (the drawn layout, not a simulation) and `signoff run signoff/nf_bq3.toml
+--only drc,lvs,pex`; the whole entry is the layout notes' 11.
+- Seen: read part by part, LU.b (every part of N+ Activ in PWell within 20 um of a substrate tie)
+  left 18 bands, 0.115 um tall, across the C_O switches; signoff's DRC passed them, since the
+  kit's deck flags only a shape that no grown tie touches.
+- Cause: the C_O switch row's two tap strips lay 40.1 um apart, under 18 drain and 10 gate and
+  source tracks, and the switches' 10 um fingers crossed the middle.
+- Fix: p+ tie columns between the units of such a row (5 in the C_O switch row, 2 in the C_D
+  switch row, whose strips alone reached 19.76 um against the 19 um the script keeps), and the
+  project's own part-by-part check (layout/latchup.py) as the last step of `make layout`: 0 parts
+  out of reach, DRC clean, LVS matched.
