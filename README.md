@@ -43,14 +43,17 @@ extracted netlist.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 603ab11 (2026-12-25, 12:44-13:07 UTC, exit 0:
+Figures from `.ci/run` on a clean clone of commit 10350f1 (2026-12-26, 05:05-05:54 UTC, exit 0:
 `signoff run signoff/newel_follower.toml` and `signoff run signoff/nf_bq3.toml`, both SIGNOFF
 OPEN; ngspice 45, the kit's corner models), nf_bq3 as its extracted layout and the other blocks as
 schematics with estimated wire loads. The full table, the error budget by cell, the channel's MIM
 and the curves are in the datasheet (docs/datasheet.md, generated from that run's reports by
 docs/make_datasheet.py). "Before": the CI run of ddadb67, the circuit before nf_bq3's fold current
-was raised and the loop probe mended (design notes 79, 80). The circuit is that of 08582b3 (its CI
-run, and 79b7691's, read the same figures); commits after 603ab11 change docs and comments only.
+was raised and the loop probe mended (design notes 79, 80). The circuit is that of 08582b3 with
+nf_bq3's substrate tie columns (design notes 82): against 603ab11's CI run the rows moved by at
+most a few units in their third significant digit, but for the offset row (5.8 to 5.1 mV); the
+extraction renumbered nf_bq3's devices, so the fixed-seed mismatch draws of that row's samples
+likely fall on other devices (not run apart). Commits after 10350f1 change docs and comments only.
 
 | row (specification or project) | limit | this circuit: worst | where | before | status |
 |---|---|---|---|---|---|
@@ -62,25 +65,25 @@ run, and 79b7691's, read the same figures); commits after 603ab11 change docs an
 | attenuation at 2 fc, 10 / 20 MHz | at least 45 dB | 54.4 / 53.3 dB | ss_cold, 85 C | 54.7 / 53.4 dB | met |
 | input noise 10 kHz-10 MHz | at most 150 uVrms | 146.0 uVrms | ss_cold, 85 C | 147.8 uVrms | met (stretch 100 missed) |
 | HD3, 200 mVppd at 1 MHz | at most -40 dBc | -58.6 dBc | ss_cold | -58.5 dBc | met (stretch -50 met) |
-| output offset, abs(mean) + 3 sigma | at most 20 mV | 5.8 mV | ff_hot, 30 samples | 7.2 mV | met |
+| output offset, abs(mean) + 3 sigma | at most 20 mV | 5.1 mV | ff_hot, 30 samples | 7.2 mV | met |
 | supply power | at most 2.4 mW | 2.365 mW | tt | 2.37 mW | met |
 | channel selection, tt, BW20 changed mid-run | at least 45 dB | 59.3 dB | tt | 59.4 dB | met |
 | channel selection, every corner | at least 45 dB | 59.3 dB | tt | 59.4 dB | met |
 | loop phase margin, Q 0.684 / 1.810 / 6.51 cells | 45 / 20 / 6 deg | 61.8 / 26.8 / 7.97 deg | tt, tt, ss_cold | 61.8 / 26.8 / 14.5 deg (nf_bq3 read with half of M2's fingers broken; 7.25 deg with all, design notes 80) | met |
 | loop gain margin | at least 10 dB | 46.4 dB | ff_hot | 46.4 dB | met |
 | bias start-up time / state | 10 us / 0.98-1.02 | 1.19 us / 1.00 | ss_cold / every corner | 1.19 us / 1.00 | met |
-| back at rest after a 200 mVppd burst at 0.95 fc, DM / CM (recover) | at most 1 mVpp | 0.000011 / 0.0000035 mVpp | ss_cold | 48.56 / 23.92 mVpp at ss_cold, 20 MHz mode (recover bench on 51871e4) | met |
-| the same after a 70 mVppd burst (recover70) | at most 1 mVpp | 0.000011 / 0.000004 mVpp | ss_cold | not run | met |
+| back at rest after a 200 mVppd burst at 0.95 fc, DM / CM (recover) | at most 1 mVpp | 0.000012 / 0.000004 mVpp | ss_cold | 48.56 / 23.92 mVpp at ss_cold, 20 MHz mode (recover bench on 51871e4) | met |
+| the same after a 70 mVppd burst (recover70) | at most 1 mVpp | 0.00001 / 0.0000035 mVpp | ss_cold | not run | met |
 | model cut-off against transistors | within 3 % | +0.30 % at tt; no figure at ss_cold and ff_hot (DR-1's slope check stops the bench: nf_bq1 and nf_bq2 there, nf_bq3 -42.8 dB/dec at ss_cold, 20 MHz mode) | every corner | no figure | missed (pending) |
-| nf_bq3 alone, extracted: Q error (bq3_q) | +-3 % | +3.76 / +3.70 % | ss_cold / ff_hot | +3.58 / -2.30 % | missed |
+| nf_bq3 alone, extracted: Q error (bq3_q) | +-3 % | +3.78 / +3.70 % | ss_cold / ff_hot | +3.58 / -2.30 % | missed |
 | nf_bq3 drawn: DRC, LVS, extraction, layout fault | zero errors, match | pass | signoff/nf_bq3.toml | pass | met |
-| project rows track_f0 / track_q12 / track_q3 | +-0.5 / +-2 / +-3 % | +3.87 / +2.16 / +7.86 % | ss_cold / ss_cold / ff_hot | +4.16 / +2.06 / +3.67 % | missed |
+| project rows track_f0 / track_q12 / track_q3 | +-0.5 / +-2 / +-3 % | +3.88 / +2.16 / +7.87 % | ss_cold / ss_cold / ff_hot | +4.16 / +2.06 / +3.67 % | missed |
 | project row f0_supply | +-0.5 % | -0.57 % | ss_cold, -20 C, 1.14 V | -0.57 % | missed |
-| project row ripple_trim (the trim point, DR-24) | 0.6 dB | 0.72 dB | tt | 0.76 dB | missed |
+| project row ripple_trim (the trim point, DR-24) | 0.6 dB | 0.73 dB | tt | 0.76 dB | missed |
 | project row ripple_codes | 1.5 dB | 3.77 dB | ss_cold, -20 C, 1.14 V | 3.13 dB | missed |
 | project row trim_code_margin (DR-29) | 1 LSB | 1 LSB (the 10 MHz mode's searches 0.18 / 0.16 % of fc from taking code 0 / 15, design notes 81) | ss_cold, ff_hot | 1 LSB | met |
 | project row model_ripple_err (DR-27) | +-0.2 dB | -0.21 dB at tt; no figure at ss_cold and ff_hot | tt | no figure | missed (pending) |
-| band edge (edge rows) | +-1.5 dB, 100 mV | -5.57 dB, -9.34 dB (compression), -129.9 mV | ss_cold, ss_cold, ff_hot | -6.4 dB, -47.5 dB (nf_bq3 left oscillating), -128 mV | missed |
+| band edge (edge rows) | +-1.5 dB, 100 mV | -5.56 dB, -9.34 dB (compression), -129.9 mV | ss_cold, ss_cold, ff_hot | -6.4 dB, -47.5 dB (nf_bq3 left oscillating), -128 mV | missed |
 
 Outside CI, on 08582b3's circuit: `make crossings` (docs/crossings.md: fc, attenuation, HD3 and
 start-up hold at all six crossings; with passives against transistors the trim codes reach the

@@ -1,6 +1,6 @@
 # newel-follower datasheet
 
-**Generated file: do not edit.** Written by `docs/make_datasheet.py` from the sign-off run `signoff run signoff/newel_follower.toml` (report build/signoff/newel_follower/report.json, sha256 033b7972473f, written 2026-12-25 13:06 UTC, signoff 1.6c, verdict **OPEN**) and its bench folders, and from `signoff run signoff/nf_bq3.toml` (report sha256 cb9c100a452d). Every figure below is from ngspice on the kit's models with nf_bq3 extracted; nf_bank, nf_bias, nf_bq1, nf_bq2, nf_buf, nf_mirror schematic, as the run simulated them; none is from the model. The results and budget tables are generated from the run's files, not typed; the pins, levels and operating range are typed in the script (the cells' headers and the specification).
+**Generated file: do not edit.** Written by `docs/make_datasheet.py` from the sign-off run `signoff run signoff/newel_follower.toml` (report build/signoff/newel_follower/report.json, sha256 44cbe0043613, written 2026-12-26 05:51 UTC, signoff 1.6c, verdict **OPEN**) and its bench folders, and from `signoff run signoff/nf_bq3.toml` (report sha256 aec64e8ae8b5). Every figure below is from ngspice on the kit's models with nf_bq3 extracted; nf_bank, nf_bias, nf_bq1, nf_bq2, nf_buf, nf_mirror schematic, as the run simulated them; none is from the model. The results and budget tables are generated from the run's files, not typed; the pins, levels and operating range are typed in the script (the cells' headers and the specification).
 
 ## What it is
 
@@ -32,8 +32,8 @@ In the whole filter at the sign-off corners, from this run's operating points (t
 
 | node | level at the sign-off corners |
 |---|---|
-| nf_bq3 out (O3, nf_buf's input) | 0.464 to 0.474 V at tt, 0.398 to 0.408 V at ss_cold, 0.528 to 0.539 V at ff_hot |
-| OUTP/OUTN common mode (nf_buf, P follower) | 0.863 to 0.871 V at tt, 0.865 to 0.874 V at ss_cold, 0.848 to 0.856 V at ff_hot |
+| nf_bq3 out (O3, nf_buf's input) | 0.465 to 0.474 V at tt, 0.398 to 0.408 V at ss_cold, 0.529 to 0.538 V at ff_hot |
+| OUTP/OUTN common mode (nf_buf, P follower) | 0.863 to 0.871 V at tt, 0.866 to 0.873 V at ss_cold, 0.848 to 0.856 V at ff_hot |
 
 ## Operating range
 
@@ -47,27 +47,27 @@ The codes the trim bench searched at 1.2 V and 27 C for each corner's process, o
 
 | corner | code, 10 MHz mode | code, 20 MHz mode | least distance from 0 or 15 (LSB) | fc20/fc10 at the trim point | its error against 2 (%) | with the 10 MHz code held (%) |
 |---|---|---|---|---|---|---|
-| tt | 6 | 6 | 6 | 1.9913 | -0.44 | -0.47 |
-| ss_cold | 1 | 1 | 1 | 2.0154 | +0.77 | +1.12 |
-| ff_hot | 14 | 13 | 1 | 2.0041 | +0.20 | -2.34 |
+| tt | 6 | 6 | 6 | 1.9914 | -0.43 | -0.46 |
+| ss_cold | 1 | 1 | 1 | 2.0154 | +0.77 | +1.13 |
+| ff_hot | 14 | 13 | 1 | 2.0042 | +0.21 | -2.34 |
 
 ## Results at every corner
 
-Each row of the configuration (`signoff/newel_follower.toml` and the locked rows it includes): its limit, the worst figure over every point and where (the report's), the worst at each corner (from the run's values table, over that corner's points; a mismatch row: the worse of mean - 3 sigma and mean + 3 sigma), the report's status of the row (met; missed; not measured; (pending): the row stands in signoff/pending; stretch rows gate nothing) and the view simulated. Run: `signoff run signoff/newel_follower.toml`, report sha256 033b7972473f.
+Each row of the configuration (`signoff/newel_follower.toml` and the locked rows it includes): its limit, the worst figure over every point and where (the report's), the worst at each corner (from the run's values table, over that corner's points; a mismatch row: the worse of mean - 3 sigma and mean + 3 sigma), the report's status of the row (met; missed; not measured; (pending): the row stands in signoff/pending; stretch rows gate nothing) and the view simulated. Run: `signoff run signoff/newel_follower.toml`, report sha256 44cbe0043613.
 
 | row | limit | worst | where | tt | ss_cold | ff_hot | status | view |
 |---|---|---|---|---|---|---|---|---|
 | fc_10m: -3 dB cut-off after trim, 10 MHz mode, extracted core | 9.2 to 10.8 MHz | 9.695 MHz | ss_cold, 85 C, 1.14 V | 10.15 | 9.695 | 10.16 | met | nf_bq3 extracted, rest schematic |
 | fc_20m: -3 dB cut-off after trim, 20 MHz mode, extracted core | 18.4 to 21.6 MHz | 19.55 MHz | ss_cold, 85 C, 1.14 V | 19.64 | 19.55 | 20.41 | met | nf_bq3 extracted, rest schematic |
-| ripple_10m: passband ripple peak to peak up to 0.95 fc, 10 MHz mode | at most 1.5 dB | 1.903 dB | ss_cold, -20 C, 1.14 V | 0.8383 | 1.903 | 0.8904 | missed (pending) | nf_bq3 extracted, rest schematic |
-| ripple_20m: passband ripple peak to peak up to 0.95 fc, 20 MHz mode | at most 1.5 dB | 1.286 dB | ff_hot, -20 C, 1.14 V | 0.8208 | 0.9244 | 1.286 | met | nf_bq3 extracted, rest schematic |
+| ripple_10m: passband ripple peak to peak up to 0.95 fc, 10 MHz mode | at most 1.5 dB | 1.904 dB | ss_cold, -20 C, 1.14 V | 0.8369 | 1.904 | 0.8906 | missed (pending) | nf_bq3 extracted, rest schematic |
+| ripple_20m: passband ripple peak to peak up to 0.95 fc, 20 MHz mode | at most 1.5 dB | 1.289 dB | ff_hot, -20 C, 1.14 V | 0.8214 | 0.9237 | 1.289 | met | nf_bq3 extracted, rest schematic |
 | atten_10m: attenuation at 2 fc below the DC gain, 10 MHz mode | at least 45 dB | 54.4 dB | ss_cold, 85 C, 1.14 V | 55.14 | 54.4 | 56.05 | met | nf_bq3 extracted, rest schematic |
 | atten_20m: attenuation at 2 fc below the DC gain, 20 MHz mode | at least 45 dB | 53.33 dB | ss_cold, 85 C, 1.26 V | 54.53 | 53.33 | 55.94 | met | nf_bq3 extracted, rest schematic |
 | noise: input-referred noise 10 kHz to 10 MHz, 10 MHz mode, from .noise | at most 150 uVrms | 146 uVrms | ss_cold, 85 C | 129.3 | 146 | 122.5 | met | nf_bq3 extracted, rest schematic |
 | noise_stretch: stretch: input-referred noise 10 kHz to 10 MHz | at most 100 uVrms | 146 uVrms | ss_cold, 85 C | 129.3 | 146 | 122.5 | stretch, missed | nf_bq3 extracted, rest schematic |
 | hd3: HD3, 200 mVppd differential at 1 MHz, 10 MHz mode | at most -40 dBc | -58.61 dBc | ss_cold | -63.63 | -58.61 | -67.86 | met | nf_bq3 extracted, rest schematic |
 | hd3_stretch: stretch: HD3, 200 mVppd differential at 1 MHz | at most -50 dBc | -58.61 dBc | ss_cold | -63.63 | -58.61 | -67.86 | stretch, met | nf_bq3 extracted, rest schematic |
-| offset: differential output offset, mean +- 3 sigma of 30 mismatch samples | -20 to 20 mV | -5.757 mV | ff_hot, 3sigma of 30 samples | -5.248 | -5.301 | -5.757 | met | nf_bq3 extracted, rest schematic |
+| offset: differential output offset, mean +- 3 sigma of 30 mismatch samples | -20 to 20 mV | -5.1 mV | ff_hot, 3sigma of 30 samples | -4.378 | -4.347 | -5.1 | met | nf_bq3 extracted, rest schematic |
 | power: supply power, each mode, from a transient | at most 2.4 mW | 2.365 mW | tt | 2.365 | - | - | met | nf_bq3 extracted, rest schematic |
 | chansel_tt: channel selection in a transient of the whole filter, typical corner | at least 45 dB | 59.34 dB | tt | 59.34 | - | - | met | nf_bq3 extracted, rest schematic |
 | chansel: channel selection in a transient of the whole filter, every corner | at least 45 dB | 59.34 dB | tt | 59.34 | 60.41 | 59.55 | met | nf_bq3 extracted, rest schematic |
@@ -78,20 +78,20 @@ Each row of the configuration (`signoff/newel_follower.toml` and the locked rows
 | startup_time: bias current within 2% of its final value, after VDD reaches 95%, fast and slow ramps | at most 10 us | 1.19 us | ss_cold | 0.6581 | 1.19 | 0.2933 | met | nf_bq3 extracted, rest schematic |
 | startup_state: bias current after a supply ramp over that of a run started in the working state | 0.98 to 1.02 | 1  | tt | 1 | 1 | 1 | met | nf_bq3 extracted, rest schematic |
 | model_fc: -3 dB frequency of the SystemVerilog model against the transistors, each mode and simulator | -3 to 3 % | no figure | 2 of 3 runs gave no value: at ss_cold, the command of bench model exited with 1: bench model failed: not all-pole to 10 f0 (review DR-1; slope from 3 f0 to 10 f | - | - | - | not measured (error) (pending) | nf_bq3 extracted, rest schematic |
-| edge_gain_10m: 200 mVppd at 0.95 fc, 10 MHz mode: gain against the small-signal gain | -1.5 to 1.5 dB | -5.573 dB | ss_cold | -4.367 | -5.573 | -3.667 | missed (pending) | nf_bq3 extracted, rest schematic |
-| edge_gain_20m: 200 mVppd at 0.95 fc, 20 MHz mode: gain against the small-signal gain | -1.5 to 1.5 dB | -9.343 dB | ss_cold | -5.542 | -9.343 | -4.137 | missed (pending) | nf_bq3 extracted, rest schematic |
-| edge_headroom: least V_DS - V_dsat of the devices that carry the band-edge swing, both modes | at least 100 mV | -129.9 mV | ff_hot | -84.57 | -79.05 | -129.9 | missed (pending) | nf_bq3 extracted, rest schematic |
-| recover_dm: differential output 8-10 us after a 200 mVppd burst at 0.95 fc, the worse mode | at most 1 mVpp | 1.1e-05 mVpp | ss_cold | 6e-06 | 1.1e-05 | 6e-06 | met | nf_bq3 extracted, rest schematic |
-| recover_cm: common-mode output 8-10 us after a 200 mVppd burst at 0.95 fc, the worse mode | at most 1 mVpp | 3.5e-06 mVpp | ss_cold | 3e-06 | 3.5e-06 | 2.5e-06 | met | nf_bq3 extracted, rest schematic |
-| recover70_dm: differential output 8-10 us after a 70 mVppd burst at 0.95 fc, the worse mode | at most 1 mVpp | 1.1e-05 mVpp | ss_cold | - | 1.1e-05 | - | met | nf_bq3 extracted, rest schematic |
-| recover70_cm: common-mode output 8-10 us after a 70 mVppd burst at 0.95 fc, the worse mode | at most 1 mVpp | 4e-06 mVpp | ss_cold | - | 4e-06 | - | met | nf_bq3 extracted, rest schematic |
-| ripple_10m_cold: passband ripple peak to peak up to 0.95 fc, 10 MHz mode, ss, -20 C, 1.2 V and 1.26 V | at most 1.5 dB | 1.695 dB | ss_cold, -20 C, 1.2 V | - | 1.695 | - | missed (pending) | nf_bq3 extracted, rest schematic |
-| track_f0: f0 of nf_bq2 and nf_bq3 over f0 of nf_bq1 against the design's ratios, both modes | -0.5 to 0.5 % | 3.873 % | ss_cold, -20 C, 1.14 V | 1.369 | 3.873 | -2.66 | missed (pending) | nf_bq3 extracted, rest schematic |
-| track_q12: fitted Q of nf_bq1 and nf_bq2 against 0.684 and 1.810, both modes | -2 to 2 % | 2.16 % | ss_cold, -20 C, 1.26 V | -1.464 | 2.16 | -1.973 | missed (pending) | nf_bq3 extracted, rest schematic |
-| track_q3: fitted Q of nf_bq3 against 6.51, both modes | -3 to 3 % | 7.863 % | ff_hot, -20 C, 1.26 V | -5.052 | -6.299 | 7.863 | missed (pending) | nf_bq3 extracted, rest schematic |
-| f0_supply: each cell's f0 at the row's supply against 1.2 V, same temperature and code, both modes | -0.5 to 0.5 % | -0.5695 % | ss_cold, -20 C, 1.14 V | -0.4777 | -0.5695 | -0.4636 | missed (pending) | nf_bq3 extracted, rest schematic |
-| ripple_codes: passband ripple to 0.95 fc at trim codes 0 and 15, both modes (every code must hold) | at most 1.5 dB | 3.765 dB | ss_cold, -20 C, 1.14 V | 2.562 | 3.765 | 2.668 | missed (pending) | nf_bq3 extracted, rest schematic |
-| ripple_trim: passband ripple to 0.95 fc at tt, 1.2 V, 27 C, each mode's searched code, the worse mode (DR-24) | at most 0.6 dB | 0.7238 dB | tt | 0.7238 | - | - | missed (pending) | nf_bq3 extracted, rest schematic |
+| edge_gain_10m: 200 mVppd at 0.95 fc, 10 MHz mode: gain against the small-signal gain | -1.5 to 1.5 dB | -5.56 dB | ss_cold | -4.366 | -5.56 | -3.667 | missed (pending) | nf_bq3 extracted, rest schematic |
+| edge_gain_20m: 200 mVppd at 0.95 fc, 20 MHz mode: gain against the small-signal gain | -1.5 to 1.5 dB | -9.337 dB | ss_cold | -5.541 | -9.337 | -4.136 | missed (pending) | nf_bq3 extracted, rest schematic |
+| edge_headroom: least V_DS - V_dsat of the devices that carry the band-edge swing, both modes | at least 100 mV | -129.9 mV | ff_hot | -84.57 | -79 | -129.9 | missed (pending) | nf_bq3 extracted, rest schematic |
+| recover_dm: differential output 8-10 us after a 200 mVppd burst at 0.95 fc, the worse mode | at most 1 mVpp | 1.2e-05 mVpp | ss_cold | 4e-06 | 1.2e-05 | 4e-06 | met | nf_bq3 extracted, rest schematic |
+| recover_cm: common-mode output 8-10 us after a 200 mVppd burst at 0.95 fc, the worse mode | at most 1 mVpp | 4e-06 mVpp | ss_cold | 2.5e-06 | 4e-06 | 2e-06 | met | nf_bq3 extracted, rest schematic |
+| recover70_dm: differential output 8-10 us after a 70 mVppd burst at 0.95 fc, the worse mode | at most 1 mVpp | 1e-05 mVpp | ss_cold | - | 1e-05 | - | met | nf_bq3 extracted, rest schematic |
+| recover70_cm: common-mode output 8-10 us after a 70 mVppd burst at 0.95 fc, the worse mode | at most 1 mVpp | 3.5e-06 mVpp | ss_cold | - | 3.5e-06 | - | met | nf_bq3 extracted, rest schematic |
+| ripple_10m_cold: passband ripple peak to peak up to 0.95 fc, 10 MHz mode, ss, -20 C, 1.2 V and 1.26 V | at most 1.5 dB | 1.696 dB | ss_cold, -20 C, 1.2 V | - | 1.696 | - | missed (pending) | nf_bq3 extracted, rest schematic |
+| track_f0: f0 of nf_bq2 and nf_bq3 over f0 of nf_bq1 against the design's ratios, both modes | -0.5 to 0.5 % | 3.876 % | ss_cold, -20 C, 1.14 V | 1.369 | 3.876 | -2.66 | missed (pending) | nf_bq3 extracted, rest schematic |
+| track_q12: fitted Q of nf_bq1 and nf_bq2 against 0.684 and 1.810, both modes | -2 to 2 % | 2.161 % | ss_cold, -20 C, 1.26 V | -1.464 | 2.161 | -1.973 | missed (pending) | nf_bq3 extracted, rest schematic |
+| track_q3: fitted Q of nf_bq3 against 6.51, both modes | -3 to 3 % | 7.866 % | ff_hot, -20 C, 1.26 V | -5.026 | -6.299 | 7.866 | missed (pending) | nf_bq3 extracted, rest schematic |
+| f0_supply: each cell's f0 at the row's supply against 1.2 V, same temperature and code, both modes | -0.5 to 0.5 % | -0.5694 % | ss_cold, -20 C, 1.14 V | -0.4777 | -0.5694 | -0.4636 | missed (pending) | nf_bq3 extracted, rest schematic |
+| ripple_codes: passband ripple to 0.95 fc at trim codes 0 and 15, both modes (every code must hold) | at most 1.5 dB | 3.768 dB | ss_cold, -20 C, 1.14 V | 2.566 | 3.768 | 2.666 | missed (pending) | nf_bq3 extracted, rest schematic |
+| ripple_trim: passband ripple to 0.95 fc at tt, 1.2 V, 27 C, each mode's searched code, the worse mode (DR-24) | at most 0.6 dB | 0.7253 dB | tt | 0.7253 | - | - | missed (pending) | nf_bq3 extracted, rest schematic |
 | trim_code_margin: least distance of the searched codes (both modes) from the ends of the range 0..15 | at least 1 LSB | 1 LSB | ss_cold | 6 | 1 | 1 | met | nf_bq3 extracted, rest schematic |
 | model_ripple_err: model's passband ripple minus the transistors', each mode and simulator (DR-27) | -0.2 to 0.2 dB | no figure | 2 of 3 runs gave no value: at ss_cold, the command of bench model exited with 1: bench model failed: not all-pole to 10 f0 (review DR-1; slope from 3 f0 to 10 f | - | - | - | not measured (error) (pending) | nf_bq3 extracted, rest schematic |
 
@@ -110,7 +110,7 @@ The run's other checks (the report's status, and each item that is not a pass or
 
 ### nf_bq3 alone, drawn (extracted layout)
 
-Run: `signoff run signoff/nf_bq3.toml`, report build/signoff/nf_bq3/report.json (sha256 cb9c100a452d, written 2026-12-25 13:07 UTC), verdict OPEN.
+Run: `signoff run signoff/nf_bq3.toml`, report build/signoff/nf_bq3/report.json (sha256 aec64e8ae8b5, written 2026-12-26 05:52 UTC), verdict OPEN.
 
 | check | status |
 |---|---|
@@ -126,9 +126,9 @@ Run: `signoff run signoff/nf_bq3.toml`, report build/signoff/nf_bq3/report.json 
 
 | row | point | figure |
 |---|---|---|
-| bq3_q | tt | 0.5757 % (schematic) |
-| bq3_q | ss_cold | 3.761 % (schematic) |
-| bq3_q | ff_hot | 3.7 % (schematic) |
+| bq3_q | tt | 0.5796 % (schematic) |
+| bq3_q | ss_cold | 3.784 % (schematic) |
+| bq3_q | ff_hot | 3.703 % (schematic) |
 
 ## Area: MIM
 
@@ -184,7 +184,7 @@ From the trim bench's in-situ fits of each cell (its output over its input in th
 | quantisation (the whole filter's fc at the trim point, 1.2 V, 27 C) | | | -1.51 | | |
 | common scale less the quantisation (drift from the trim point; what the trim made up there) | | | -0.99 | | |
 | nf_bq1 | -1.80 | -1.86 | -0.39 | -0.34 / -0.05 | 0.71 |
-| nf_bq2 | +0.03 | -0.54 | -0.01 | +0.01 / -0.02 | 0.53 |
+| nf_bq2 | +0.03 | -0.53 | -0.01 | +0.01 / -0.02 | 0.53 |
 | nf_bq3 | +1.80 | -6.30 | +0.29 | +0.95 / -0.55 | 1.29 |
 | interaction of the cells (together less the sum) | | | -0.11 | | |
 | the three cells together, as fitted | | | -0.22 | | 1.52 |
@@ -206,17 +206,17 @@ Each cell's worst over the 16 points of the 10 MHz mode:
 | nf_bq2 | -0.37 | ff_hot, -20 C, 1.14 V | 0.81 | ff_hot, -20 C, 1.14 V |
 | nf_bq3 | +1.07 | ss_cold, -20 C, 1.26 V | 1.39 | ss_cold |
 
-Totals over every point, 10 MHz mode: measured fc error -3.05 to +1.57 % (limit +-8 %: met); predicted by the fits -2.71 to +1.97 % (measured over it -0.66 to -0.04 %); residual (measured over explained) -0.10 to -0.00 %. The filter's ripple 0.66 to 1.90 dB (limit 1.5 dB: missed); the ideal chain's 0.51 dB on the same measure.
+Totals over every point, 10 MHz mode: measured fc error -3.05 to +1.57 % (limit +-8 %: met); predicted by the fits -2.71 to +1.97 % (measured over it -0.66 to -0.04 %); residual (measured over explained) -0.10 to +0.00 %. The filter's ripple 0.66 to 1.90 dB (limit 1.5 dB: missed); the ideal chain's 0.51 dB on the same measure.
 
 **20 MHz mode.** At the point of the largest cut-off error (ss_cold, 85 C, 1.14 V): the measured fc is -2.27 % from 20 MHz; the budget explains -2.31 % (residual +0.04 %; the fits alone -2.56 %).
 
 | term | f0 error (%) | Q error (%) | share of fc error (%) | of which f0 / Q | ripple (dB) |
 |---|---|---|---|---|---|
-| quantisation (the whole filter's fc at the trim point, 1.2 V, 27 C) | | | -0.40 | | |
-| common scale less the quantisation (drift from the trim point; what the trim made up there) | | | -2.13 | | |
+| quantisation (the whole filter's fc at the trim point, 1.2 V, 27 C) | | | -0.39 | | |
+| common scale less the quantisation (drift from the trim point; what the trim made up there) | | | -2.14 | | |
 | nf_bq1 | -1.17 | -1.75 | -0.26 | -0.22 / -0.05 | 0.64 |
 | nf_bq2 | +0.52 | +1.24 | +0.19 | +0.14 / +0.05 | 0.69 |
-| nf_bq3 | +0.66 | -3.48 | +0.05 | +0.35 / -0.29 | 0.80 |
+| nf_bq3 | +0.66 | -3.46 | +0.05 | +0.36 / -0.29 | 0.80 |
 | interaction of the cells (together less the sum) | | | -0.00 | | |
 | the three cells together, as fitted | | | -0.03 | | 0.72 |
 | predicted by the fits (the scale and the cells together) | | | -2.56 | | |
@@ -235,7 +235,7 @@ Each cell's worst over the 16 points of the 20 MHz mode:
 |---|---|---|---|---|
 | nf_bq1 | -0.26 | ss_cold, 85 C, 1.14 V | 0.76 | ff_hot, -20 C, 1.26 V |
 | nf_bq2 | -0.43 | ff_hot, -20 C, 1.14 V | 0.89 | ff_hot, -20 C, 1.14 V |
-| nf_bq3 | +0.93 | ss_cold | 0.87 | ss_cold |
+| nf_bq3 | +0.94 | ss_cold | 0.87 | ss_cold |
 
 Totals over every point, 20 MHz mode: measured fc error -2.27 to +2.06 % (limit +-8 %: met); predicted by the fits -2.56 to +2.67 % (measured over it -1.09 to +0.40 %); residual (measured over explained) -0.09 to +0.04 %. The filter's ripple 0.71 to 1.29 dB (limit 1.5 dB: met); the ideal chain's 0.51 dB on the same measure.
 
@@ -243,23 +243,23 @@ Totals over every point, 20 MHz mode: measured fc error -2.27 to +2.06 % (limit 
 
 ![response](plots/response_corners.png)
 
-The filter's response at every trim point (code searched at 1.2 V / 27 C and held), both modes (trim bench). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 033b7972473f); nf_bq3 extracted, the other blocks schematic.
+The filter's response at every trim point (code searched at 1.2 V / 27 C and held), both modes (trim bench). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 44cbe0043613); nf_bq3 extracted, the other blocks schematic.
 
 ![cells](plots/cells_tt.png)
 
-Each biquad in the chain, its output over its input, at the first tt point (trim bench). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 033b7972473f); nf_bq3 extracted, the other blocks schematic.
+Each biquad in the chain, its output over its input, at the first tt point (trim bench). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 44cbe0043613); nf_bq3 extracted, the other blocks schematic.
 
 ![noise_density](plots/noise_density.png)
 
-Input-referred noise density, 10 MHz mode, every noise point (noise bench's noise_in.txt). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 033b7972473f); nf_bq3 extracted, the other blocks schematic.
+Input-referred noise density, 10 MHz mode, every noise point (noise bench's noise_in.txt). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 44cbe0043613); nf_bq3 extracted, the other blocks schematic.
 
 ![hd3_runs](plots/hd3_runs.png)
 
-The HD3 run at each corner: 200 mVppd at 1 MHz, the output over the 5-period window and its harmonics (hd3 bench's transient). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 033b7972473f); nf_bq3 extracted, the other blocks schematic.
+The HD3 run at each corner: 200 mVppd at 1 MHz, the output over the 5-period window and its harmonics (hd3 bench's transient). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 44cbe0043613); nf_bq3 extracted, the other blocks schematic.
 
 ![edge_runs](plots/edge_runs.png)
 
-The band-edge run at each corner: 200 mVppd at 0.95 fc in each mode (edge bench's transient). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 033b7972473f); nf_bq3 extracted, the other blocks schematic.
+The band-edge run at each corner: 200 mVppd at 0.95 fc in each mode (edge bench's transient). ngspice; `signoff run signoff/newel_follower.toml` (report sha256 44cbe0043613); nf_bq3 extracted, the other blocks schematic.
 
 ![layout](plots/layout_nf_bq3.png)
 
