@@ -383,7 +383,8 @@ class Row:
     top and at the bottom, outside the tracks, so that no stub crosses a tap. Where the two strips
     are too far apart for every part of every device to lie within LU_REACH of one (an NMOS row
     with many tracks, such as C_O's switches), p+ columns (Tie) join them between the units
-    (the kit's latch-up rules LU.a and LU.b, each part of the diffusion)."""
+    (the kit's latch-up rules, read for each part of the diffusion: LU.a for the n-well strips of
+    the PMOS rows, LU.b for the substrate's)."""
 
     def __init__(self, kind, units):
         self.kind, self.units = kind, units
@@ -402,9 +403,10 @@ class Row:
         return set(self.nets_of("up")) & set(self.nets_of("down"))
 
     def with_ties(self, x0, base, tap_bot, tap_top):
-        """The units, with a Tie at each end and between units wherever the next unit's far end
-        would lie more than LU_REACH from both neighbouring ties; as they are where the two strips
-        reach every part of the devices (from each strip's diffusion edge)."""
+        """The units as they are where the two strips reach every part of every device within
+        LU_REACH (counted from each strip's diffusion edge); else with a Tie at each end and
+        between units wherever the next unit's far end would lie more than LU_REACH from both of
+        its neighbouring ties."""
         lo, hi = tap_bot + 0.25 + LU_REACH, tap_top - 0.25 - LU_REACH    # what neither strip reaches
         acts = [(base, base + u.h) for u in self.units if isinstance(u, Mos)]
         if not acts or max(lo, min(a for a, b in acts)) >= min(hi, max(b for a, b in acts)):

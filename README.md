@@ -112,9 +112,9 @@ $PDK_ROOT):
     make test     # the tests of the measurement code (pytest)
 
 `make bench B=noise C=ss_cold` runs one bench at one corner; `make layout` draws nf_bq3
-(build/gds/nf_bq3.gds, never committed) and checks its substrate ties (LU.b, part by part); `make signoff` runs the whole sign-off of the filter as CI
-does (`bash .ci/run` installs what it needs, runs the tests, draws the core, signs off both
-configurations and prints the pending list). Outside CI: `make crossings` (each block's benches at
+(build/gds/nf_bq3.gds, never committed) and checks its substrate ties (LU.b, part by part); `make
+signoff` runs the whole sign-off of the filter as CI does (`bash .ci/run` installs what it needs,
+runs the tests, draws the core, signs off both configurations and prints the pending list). Outside CI: `make crossings` (each block's benches at
 the crossings of the ranges, into docs/crossings.md), `make mismatch` (fc and ripple over 10
 fixed-seed mismatch samples at tt, into docs/mismatch.md), `make devices` (every MOS at most 10 um
 a finger); `make model` runs the SystemVerilog model against the transistors at tt and `make
@@ -139,9 +139,9 @@ latch-up rule LU.b (every part of N+ Activ in PWell within 20 um of a substrate 
 shape: it passes a shape of which any part is within reach. `make layout` therefore ends with the
 project's own check, `layout/latchup.py`, which reads it part by part on the deck's derivations
 and fails on any part out of reach (0 parts on the drawn nf_bq3; its tests, with the planted
-rows without ties `tests/faults/layout_no_ties.patch`, are in `tests/test_latchup.py`). The circuit has no
-synthesised logic (the switch drivers are transistor-level gates in nf_bank), so there is no logic
-fault and no logic flow. The planted circuit fault is the bias generator's start-up leg reversed
+rows without ties `tests/faults/layout_no_ties.patch`, are in `tests/test_latchup.py`). The
+circuit has no synthesised logic (the switch drivers are transistor-level gates in nf_bank), so
+there is no logic fault and no logic flow. The planted circuit fault is the bias generator's start-up leg reversed
 (`tests/faults/startup_leg.patch`); it must fail the start-up state row and void the power row.
 The planted layout fault (`tests/faults/layout_pair_gate.patch`) gives the second side of a
 common-centroid pair the first side's gate; LVS must fail. The planted fault for the model's row
